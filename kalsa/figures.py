@@ -1,0 +1,238 @@
+# ==============================================================================
+# figures.py  Column bench figures from written waveforms
+# ==============================================================================
+"""Prints the figures of one column bench from its waveform file.
+
+Usage: python3 -m kalsa.figures BENCH [DATAFILE]
+
+The data file defaults to BENCH.dat in $SIGNOFF_DIR. It is ngspice wrdata
+output written with wr_singlescale and wr_vecnames.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kalsa import sequence as seq
+
+NS = 1e-9
+
+# A restored output counts as a clean 0 or 1 only past these shares of VDDA.
+LOW_SHARE = 0.2
+HIGH_SHARE = 0.8
+
+# Outputs are sampled this long before the end of the sense cycle.
+SAMPLE_BEFORE_NS = 0.1
+
+
+class FigureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def load(path, needed):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise FigureError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise FigureError(f"{path}: first line is not a vector-name header")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise FigureError(f"{path}: unreadable number ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise FigureError(f"{path}: a row does not hold {len(names)} columns")
+    table = np.array(rows)
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise FigureError(f"{path}: time does not increase")
+    data = {name.lower(): table[:, column] for column, name in enumerate(names)}
+    missing = [name for name in needed if name not in data]
+    if missing:
+        raise FigureError(f"{path}: no column for {', '.join(missing)}")
+    return data
+
+
+def covers(data, until_s):
+    if data["time"][-1] < until_s:
+        raise FigureError(f"waveform ends at {data['time'][-1] / NS:.3f} ns, "
+                          f"before {until_s / NS:.3f} ns")
+
+
+def value_at(data, name, time_s):
+    covers(data, time_s)
+    return float(np.interp(time_s, data["time"], data[name]))
+
+
+def crossing(data, name, level, direction, start_s, stop_s):
+    """First time in [start, stop] at which the vector crosses level."""
+    time, wave = data["time"], data[name]
+    inside = np.nonzero((time >= start_s) & (time <= stop_s))[0]
+    if len(inside) < 2:
+        raise FigureError(f"{name}: no samples between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
+    for index in inside[:-1]:
+        before, after = wave[index] - level, wave[index + 1] - level
+        rising = before < 0 <= after
+        falling = before > 0 >= after
+        if (direction == "rise" and rising) or (direction == "fall" and falling):
+            share = before / (before - after)
+            return time[index] + share * (time[index + 1] - time[index])
+    raise FigureError(f"{name} does not {direction} through {level:.3f} V "
+                      f"between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
+
+
+def supply(data, name):
+    level = float(np.median(data[name]))
+    if level <= 0:
+        raise FigureError(f"{name} is not a positive supply")
+    return level
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+def falling_output(bit):
+    """DOUT falls for a stored 0, DOUTB for a stored 1."""
+    return ("v(dout)", "v(doutb)") if bit == 0 else ("v(doutb)", "v(dout)")
+
+
+def function_figures(data):
+    operations, initial = seq.function_programme()
+    vdda = supply(data, "v(vdda)")
+    correct = 0
+    for index, _address, bit in seq.expected_reads(operations, initial):
+        when = (seq.end_ns(index) - SAMPLE_BEFORE_NS) * NS
+        low, high = falling_output(bit)
+        if value_at(data, low, when) < LOW_SHARE * vdda and value_at(data, high, when) > HIGH_SHARE * vdda:
+            correct += 1
+    return {"bits_read_correctly": correct}
+
+
+def word_line_rise(data, index, vdda):
+    """WL 50% of the probe cell in the access cycle of operation index."""
+    return crossing(data, f"v(wl{seq.PROBE_ADDRESS})", vdda / 2, "rise",
+                    seq.access_phase_ns(index) * NS, seq.sense_phase_ns(index) * NS)
+
+
+def read_figures(data):
+    operations, initial = seq.read_programme()
+    vdda = supply(data, "v(vdda)")
+    vdds = supply(data, "v(vdds)")
+    accesses, splits = [], []
+    for index, _address, bit in seq.expected_reads(operations, initial):
+        end = seq.end_ns(index) * NS
+        word_line = word_line_rise(data, index, vdda)
+        low, high = falling_output(bit)
+        output = crossing(data, low, vdda / 2, "fall", word_line, end)
+        if value_at(data, high, end - SAMPLE_BEFORE_NS * NS) < HIGH_SHARE * vdda:
+            raise FigureError(f"read of {bit} at {index}: {high} fell as well")
+        accesses.append((output - word_line) / NS)
+
+        enable = crossing(data, "v(xcol.saeh)", vdds / 2, "rise", seq.sense_phase_ns(index) * NS, end)
+        bitline = value_at(data, "v(xcol.bl)", enable)
+        complement = value_at(data, "v(xcol.blb)", enable)
+        # The bitline on the side of the stored 0 is the one that discharges.
+        split = complement - bitline if bit == 0 else bitline - complement
+        splits.append(split * 1e3)
+    if not accesses:
+        raise FigureError("the read programme holds no read")
+    return {"access_ns": max(accesses), "split_mv": min(splits)}
+
+
+def write_figures(data):
+    operations, _initial = seq.write_programme()
+    vdda = supply(data, "v(vdda)")
+    cell = f"xcol.xc{seq.PROBE_ADDRESS}"
+    times = []
+    for index, operation in enumerate(operations):
+        word_line = word_line_rise(data, index, vdda)
+        difference = {"time": data["time"], "d": data[f"v({cell}.q)"] - data[f"v({cell}.qb)"]}
+        direction = "rise" if operation.data else "fall"
+        flip = crossing(difference, "d", 0.0, direction, word_line, seq.end_ns(index) * NS)
+        times.append((flip - word_line) / NS)
+    return {"write_ns": max(times)}
+
+
+def charge(data, name, start_s, stop_s):
+    """Charge delivered by a supply source over a window, in coulombs."""
+    covers(data, stop_s)
+    time = data["time"]
+    inside = (time >= start_s) & (time <= stop_s)
+    # ngspice counts source current into the positive node, so a supply
+    # delivering charge reads negative.
+    return -float(np.trapezoid(data[name][inside], time[inside]))
+
+
+def energy_figures(data):
+    rails = [("v(vdda)", "i(vdda)"), ("v(vddw)", "i(vddw)"), ("v(vdds)", "i(vdds)")]
+    energies, word_line_charges = [], []
+    for index in seq.ENERGY_READS:
+        start = seq.access_phase_ns(index) * NS
+        stop = seq.access_phase_ns(index + 1) * NS
+        energy = sum(supply(data, volts) * charge(data, amps, start, stop) for volts, amps in rails)
+        energies.append(energy * 1e12)
+        word_line_charges.append(charge(data, "i(vddw)", start, stop) * 1e15)
+    return {"read_pj": max(energies), "wldrv_fc": max(word_line_charges)}
+
+
+def leakage_figures(data):
+    stop = seq.IDLE_NS * NS
+    covers(data, stop)
+    time = data["time"]
+    settled = (time >= stop / 2) & (time <= stop)
+    current = -(data["i(vdda)"] + data["i(vddw)"] + data["i(vdds)"])
+    return {"standby_na": float(np.mean(current[settled])) * 1e9}
+
+
+BENCHES = {
+    "function": (function_figures, ["v(vdda)", "v(dout)", "v(doutb)"]),
+    "read": (read_figures, ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(dout)",
+                            "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)"]),
+    "write": (write_figures, ["v(vdda)", f"v(wl{seq.PROBE_ADDRESS})",
+                              f"v(xcol.xc{seq.PROBE_ADDRESS}.q)", f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)"]),
+    "energy": (energy_figures, ["v(vdda)", "v(vddw)", "v(vdds)", "i(vdda)", "i(vddw)", "i(vdds)"]),
+    "leakage": (leakage_figures, ["i(vdda)", "i(vddw)", "i(vdds)"]),
+}
+
+
+def figures(bench, path):
+    if bench not in BENCHES:
+        raise FigureError(f"no bench named {bench!r}")
+    compute, needed = BENCHES[bench]
+    return compute(load(path, needed))
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    bench = argv[1]
+    if len(argv) == 3:
+        path = Path(argv[2])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("figures: SIGNOFF_DIR is not set and no data file was given", file=sys.stderr)
+            return 2
+        path = Path(folder) / f"{bench}.dat"
+    try:
+        values = figures(bench, path)
+    except FigureError as error:
+        print(f"figures: {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

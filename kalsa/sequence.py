@@ -1,0 +1,146 @@
+# ==============================================================================
+# sequence.py  Column operations, phase timing and expected reads
+# ==============================================================================
+
+from dataclasses import dataclass
+
+PERIOD_NS = 2.0
+CYCLES_PER_OPERATION = 3
+OPERATION_NS = PERIOD_NS * CYCLES_PER_OPERATION
+EDGE_NS = 0.05
+CELLS = 16
+
+# One idle precharge cycle before the first operation and after the last, so
+# the bitlines start and end restored.
+LEAD_NS = PERIOD_NS
+TAIL_NS = PERIOD_NS
+
+
+@dataclass(frozen=True)
+class Operation:
+    kind: str
+    address: int
+    data: int = 0
+
+    def __post_init__(self):
+        if self.kind not in ("read", "write"):
+            raise ValueError(f"unknown operation {self.kind!r}")
+        if not 0 <= self.address < CELLS:
+            raise ValueError(f"address {self.address} outside 0..{CELLS - 1}")
+        if self.data not in (0, 1):
+            raise ValueError(f"data {self.data!r} is not a bit")
+
+
+def write(address, data):
+    return Operation("write", address, data)
+
+
+def read(address):
+    return Operation("read", address)
+
+
+# ------------------------------------------------------------------------------
+# Phase times
+# ------------------------------------------------------------------------------
+# Operation k holds P, A and S, each one clock period, from its start time.
+
+def start_ns(index):
+    return LEAD_NS + index * OPERATION_NS
+
+
+def access_phase_ns(index):
+    return start_ns(index) + PERIOD_NS
+
+
+def sense_phase_ns(index):
+    return start_ns(index) + 2 * PERIOD_NS
+
+
+def end_ns(index):
+    return start_ns(index) + OPERATION_NS
+
+
+def stop_ns(operations):
+    return end_ns(len(operations) - 1) + TAIL_NS
+
+
+# ------------------------------------------------------------------------------
+# Stored data
+# ------------------------------------------------------------------------------
+
+def checkerboard(inverse=False):
+    return [(address % 2) ^ int(inverse) for address in range(CELLS)]
+
+
+def expected_reads(operations, initial):
+    """Data each read must return, in order, tracking the writes before it."""
+    if len(initial) != CELLS:
+        raise ValueError(f"initial state holds {len(initial)} cells, not {CELLS}")
+    stored = list(initial)
+    expected = []
+    for index, operation in enumerate(operations):
+        if operation.kind == "write":
+            stored[operation.address] = operation.data
+        else:
+            expected.append((index, operation.address, stored[operation.address]))
+    return expected
+
+
+# ------------------------------------------------------------------------------
+# Bench programmes
+# ------------------------------------------------------------------------------
+
+def function_programme():
+    """Checkerboard and its inverse written to all cells, each read back."""
+    operations = []
+    for inverse in (False, True):
+        pattern = checkerboard(inverse)
+        operations += [write(address, pattern[address]) for address in range(CELLS)]
+        operations += [read(address) for address in range(CELLS)]
+    return operations, checkerboard(True)
+
+
+# The cell farthest from the periphery in the drawn column is read and written.
+PROBE_ADDRESS = CELLS - 1
+
+
+def read_programme():
+    operations = [write(PROBE_ADDRESS, 0), read(PROBE_ADDRESS),
+                  write(PROBE_ADDRESS, 1), read(PROBE_ADDRESS)]
+    return operations, checkerboard(False)
+
+
+def write_programme():
+    # The probe cell starts at 0 (an odd address holds 1 in the checkerboard,
+    # so the initial state is the inverse pattern).
+    operations = [write(PROBE_ADDRESS, 1), write(PROBE_ADDRESS, 0)]
+    return operations, checkerboard(True)
+
+
+def energy_programme():
+    # A read's bitline restore falls in the precharge cycle of the next
+    # operation, so each measured read is followed by a second read.
+    operations = [write(PROBE_ADDRESS, 0), read(PROBE_ADDRESS), read(PROBE_ADDRESS),
+                  write(PROBE_ADDRESS, 1), read(PROBE_ADDRESS), read(PROBE_ADDRESS)]
+    return operations, checkerboard(False)
+
+
+ENERGY_READS = (1, 4)
+
+
+# Standby: the column idles in precharge with every word line low. Current is
+# averaged over the second half, once the start-up transient has died away.
+IDLE_NS = 40.0
+
+
+def leakage_programme():
+    return [], checkerboard(False)
+
+
+PROGRAMMES = {
+    "function": function_programme,
+    "read": read_programme,
+    "write": write_programme,
+    "energy": energy_programme,
+    "leakage": leakage_programme,
+}

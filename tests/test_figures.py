@@ -1,0 +1,258 @@
+# ==============================================================================
+# test_figures.py  Column bench figures on waveforms with known answers
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kalsa import figures
+from kalsa import sequence as seq
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+STEP = 10e-12
+VDDA = 1.32
+VDDS = 1.71
+
+
+def write_table(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def grid(stop_ns):
+    return np.arange(0.0, stop_ns * NS + STEP / 2, STEP)
+
+
+def ramp(time, start_s, low, high, edge_s=50e-12):
+    """Level low before start, high after start plus edge, linear between."""
+    share = np.clip((time - start_s) / edge_s, 0.0, 1.0)
+    return low + (high - low) * share
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def test_crossing_interpolates_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    data = {"time": time, "v": np.array([0.0, 0.0, 1.0, 1.0])}
+    assert figures.crossing(data, "v", 0.25, "rise", 0, 3 * NS) == pytest.approx(1.25 * NS)
+    assert figures.crossing(data, "v", 0.25, "rise", 0, 3 * NS) != pytest.approx(1.75 * NS)
+    with pytest.raises(figures.FigureError):
+        figures.crossing(data, "v", 0.25, "fall", 0, 3 * NS)
+
+
+def test_crossing_outside_window_is_an_error():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    data = {"time": time, "v": np.array([0.0, 0.0, 1.0, 1.0])}
+    with pytest.raises(figures.FigureError):
+        figures.crossing(data, "v", 0.5, "rise", 2.2 * NS, 3 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Function bench
+# ------------------------------------------------------------------------------
+
+def function_waves(flip=None):
+    operations, initial = seq.function_programme()
+    time = grid(seq.stop_ns(operations))
+    dout = np.full_like(time, VDDA)
+    doutb = np.full_like(time, VDDA)
+    for index, _address, bit in seq.expected_reads(operations, initial):
+        if index == flip:
+            bit ^= 1
+        fall = seq.sense_phase_ns(index) * NS + 0.5 * NS
+        rise = seq.end_ns(index) * NS + 0.2 * NS
+        inside = (time >= fall) & (time < rise)
+        (dout if bit == 0 else doutb)[inside] = 0.0
+    return time, dout, doutb
+
+
+def test_function_counts_every_correct_read(tmp_path):
+    time, dout, doutb = function_waves()
+    path = write_table(tmp_path / "f.dat", {"time": time, "v(vdda)": np.full_like(time, VDDA),
+                                            "v(dout)": dout, "v(doutb)": doutb})
+    assert figures.figures("function", path) == {"bits_read_correctly": 32}
+
+
+def test_function_swapped_outputs_read_nothing(tmp_path):
+    time, dout, doutb = function_waves()
+    path = write_table(tmp_path / "f.dat", {"time": time, "v(vdda)": np.full_like(time, VDDA),
+                                            "v(dout)": doutb, "v(doutb)": dout})
+    assert figures.figures("function", path) == {"bits_read_correctly": 0}
+
+
+def test_function_one_wrong_read_is_counted_out(tmp_path):
+    reads = [index for index, _a, _b in seq.expected_reads(*seq.function_programme())]
+    time, dout, doutb = function_waves(flip=reads[7])
+    path = write_table(tmp_path / "f.dat", {"time": time, "v(vdda)": np.full_like(time, VDDA),
+                                            "v(dout)": dout, "v(doutb)": doutb})
+    assert figures.figures("function", path) == {"bits_read_correctly": 31}
+
+
+def test_function_truncated_run_fails(tmp_path):
+    time, dout, doutb = function_waves()
+    keep = time < 200 * NS
+    path = write_table(tmp_path / "f.dat", {"time": time[keep], "v(vdda)": np.full(keep.sum(), VDDA),
+                                            "v(dout)": dout[keep], "v(doutb)": doutb[keep]})
+    with pytest.raises(figures.FigureError):
+        figures.figures("function", path)
+
+
+# ------------------------------------------------------------------------------
+# Read bench
+# ------------------------------------------------------------------------------
+
+def read_waves(accesses_ns, splits_v, wrong_output=False):
+    """Two reads (0 then 1) with the given access times and bitline splits."""
+    operations, initial = seq.read_programme()
+    time = grid(seq.stop_ns(operations))
+    word_line = np.zeros_like(time)
+    dout = np.full_like(time, VDDA)
+    doutb = np.full_like(time, VDDA)
+    bl = np.full_like(time, VDDA)
+    blb = np.full_like(time, VDDA)
+    saeh = np.zeros_like(time)
+    reads = seq.expected_reads(operations, initial)
+    assert [bit for _i, _a, bit in reads] == [0, 1]
+    for (index, _address, bit), access, split in zip(reads, accesses_ns, splits_v):
+        rise = seq.access_phase_ns(index) * NS + 0.1 * NS
+        word_line += ramp(time, rise - 25e-12, 0, VDDA) - ramp(time, seq.sense_phase_ns(index) * NS, 0, VDDA)
+        out = rise + access * NS
+        falling = (time >= out) & (time < seq.end_ns(index) * NS + 0.2 * NS)
+        if wrong_output:
+            bit ^= 1
+        (dout if bit == 0 else doutb)[falling] = 0.0
+        enable = seq.sense_phase_ns(index) * NS + 0.1 * NS
+        saeh += ramp(time, enable - 25e-12, 0, VDDS) - ramp(time, seq.end_ns(index) * NS, 0, VDDS)
+        window = (time >= rise) & (time < seq.end_ns(index) * NS)
+        (bl if bit == 0 else blb)[window] = VDDA - split
+    return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
+            f"v(wl{seq.PROBE_ADDRESS})": word_line, "v(dout)": dout, "v(doutb)": doutb,
+            "v(xcol.bl)": bl, "v(xcol.blb)": blb, "v(xcol.saeh)": saeh}
+
+
+@pytest.mark.parametrize("accesses, splits", [((1.5, 2.5), (0.3, 0.8)), ((2.5, 1.5), (0.8, 0.3))])
+def test_read_takes_slowest_access_and_smallest_split(tmp_path, accesses, splits):
+    path = write_table(tmp_path / "r.dat", read_waves(accesses, splits))
+    values = figures.figures("read", path)
+    assert values["access_ns"] == pytest.approx(2.5, abs=0.02)
+    assert values["split_mv"] == pytest.approx(300, abs=1)
+
+
+def test_read_split_of_wrong_sign_is_negative(tmp_path):
+    waves = read_waves((2.0, 2.0), (0.5, 0.5))
+    waves["v(xcol.bl)"], waves["v(xcol.blb)"] = waves["v(xcol.blb)"], waves["v(xcol.bl)"]
+    values = figures.figures("read", write_table(tmp_path / "r.dat", waves))
+    assert values["split_mv"] == pytest.approx(-500, abs=1)
+
+
+def test_read_wrong_output_is_no_figure(tmp_path):
+    path = write_table(tmp_path / "r.dat", read_waves((2.0, 2.0), (0.5, 0.5), wrong_output=True))
+    with pytest.raises(figures.FigureError):
+        figures.figures("read", path)
+
+
+# ------------------------------------------------------------------------------
+# Write bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flips", [(0.4, 0.9), (0.9, 0.4)])
+def test_write_takes_slowest_flip(tmp_path, flips):
+    operations, _initial = seq.write_programme()
+    time = grid(seq.stop_ns(operations))
+    word_line = np.zeros_like(time)
+    q = np.zeros_like(time)
+    for index, (operation, flip) in enumerate(zip(operations, flips)):
+        rise = seq.access_phase_ns(index) * NS + 0.1 * NS
+        word_line += ramp(time, rise - 25e-12, 0, VDDA) - ramp(time, seq.sense_phase_ns(index) * NS, 0, VDDA)
+        target = VDDA if operation.data else 0.0
+        centre = rise + flip * NS
+        after = time >= centre - 50e-12
+        q[after] = ramp(time[after], centre - 50e-12, VDDA - target, target, 100e-12)
+    columns = {"time": time, "v(vdda)": np.full_like(time, VDDA), f"v(wl{seq.PROBE_ADDRESS})": word_line,
+               f"v(xcol.xc{seq.PROBE_ADDRESS}.q)": q, f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)": VDDA - q}
+    values = figures.figures("write", write_table(tmp_path / "w.dat", columns))
+    assert values["write_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_write_that_never_flips_fails(tmp_path):
+    operations, _initial = seq.write_programme()
+    time = grid(seq.stop_ns(operations))
+    word_line = ramp(time, seq.access_phase_ns(0) * NS, 0, VDDA)
+    columns = {"time": time, "v(vdda)": np.full_like(time, VDDA), f"v(wl{seq.PROBE_ADDRESS})": word_line,
+               f"v(xcol.xc{seq.PROBE_ADDRESS}.q)": np.zeros_like(time),
+               f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)": np.full_like(time, VDDA)}
+    with pytest.raises(figures.FigureError):
+        figures.figures("write", write_table(tmp_path / "w.dat", columns))
+
+
+# ------------------------------------------------------------------------------
+# Energy and leakage benches
+# ------------------------------------------------------------------------------
+
+def energy_waves(first_ua, second_ua):
+    operations, _initial = seq.energy_programme()
+    time = grid(seq.stop_ns(operations))
+    vdda_current = np.zeros_like(time)
+    for index, microamps in zip(seq.ENERGY_READS, (first_ua, second_ua)):
+        window = (time >= seq.access_phase_ns(index) * NS) & (time <= seq.access_phase_ns(index + 1) * NS)
+        vdda_current[window] = -microamps * 1e-6
+    # The word-line rail delivers 2 uA and the sense rail 5 uA throughout.
+    return {"time": time, "v(vdda)": np.full_like(time, 1.4), "v(vddw)": np.full_like(time, 1.4),
+            "v(vdds)": np.full_like(time, 1.8), "i(vdda)": vdda_current,
+            "i(vddw)": np.full_like(time, -2e-6), "i(vdds)": np.full_like(time, -5e-6)}
+
+
+@pytest.mark.parametrize("currents", [(10, 30), (30, 10)])
+def test_energy_takes_costlier_read(tmp_path, currents):
+    values = figures.figures("energy", write_table(tmp_path / "e.dat", energy_waves(*currents)))
+    # 6 ns at (30 uA + 2 uA) x 1.4 V + 5 uA x 1.8 V
+    assert values["read_pj"] == pytest.approx(6e-9 * (32e-6 * 1.4 + 5e-6 * 1.8) * 1e12, rel=0.01)
+    assert values["wldrv_fc"] == pytest.approx(12.0, rel=0.01)
+
+
+def test_leakage_sums_three_rails(tmp_path):
+    time = grid(seq.IDLE_NS)
+    columns = {"time": time, "i(vdda)": np.full_like(time, -20e-9), "i(vddw)": np.full_like(time, -3e-9),
+               "i(vdds)": np.full_like(time, -7e-9)}
+    values = figures.figures("leakage", write_table(tmp_path / "l.dat", columns))
+    assert values["standby_na"] == pytest.approx(30.0, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Broken input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["garbled_number.dat", "no_header.dat", "short_row.dat"])
+def test_garbled_files_fail(case):
+    with pytest.raises(figures.FigureError):
+        figures.figures("leakage", CASES / case)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.figures("read", tmp_path / "absent.dat")
+
+
+def test_missing_column_fails(tmp_path):
+    time = grid(seq.IDLE_NS)
+    path = write_table(tmp_path / "l.dat", {"time": time, "i(vdda)": np.zeros_like(time)})
+    with pytest.raises(figures.FigureError):
+        figures.figures("leakage", path)
+
+
+def test_command_exits_non_zero_on_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "kalsa.figures", "read", str(tmp_path / "absent.dat")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
