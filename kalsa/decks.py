@@ -154,7 +154,7 @@ TITLES = {
 PROBE = f"xcol.xc{seq.PROBE_ADDRESS}"
 SAVED = {
     "function": ["v(vdda)", "v(dout)", "v(doutb)"],
-    "read": ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(dout)", "v(doutb)",
+    "read": ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(sae)", "v(dout)", "v(doutb)",
              "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)"],
     "write": ["v(vdda)", f"v(wl{seq.PROBE_ADDRESS})", f"v({PROBE}.q)", f"v({PROBE}.qb)"],
     "energy": ["v(vdda)", "v(vddw)", "v(vdds)", "i(vdda)", "i(vddw)", "i(vdds)"],

@@ -127,7 +127,7 @@ def read_figures(data):
     operations, initial = seq.read_programme()
     vdda = supply(data, "v(vdda)")
     vdds = supply(data, "v(vdds)")
-    accesses, splits = [], []
+    accesses, splits, senses = [], [], []
     for index, _address, bit in seq.expected_reads(operations, initial):
         end = seq.end_ns(index) * NS
         word_line = word_line_rise(data, index, vdda)
@@ -136,6 +136,8 @@ def read_figures(data):
         if value_at(data, high, end - SAMPLE_BEFORE_NS * NS) < HIGH_SHARE * vdda:
             raise FigureError(f"read of {bit} at {index}: {high} fell as well")
         accesses.append((output - word_line) / NS)
+        sense = crossing(data, "v(sae)", vdda / 2, "rise", seq.sense_phase_ns(index) * NS, end)
+        senses.append((output - sense) / NS)
 
         enable = crossing(data, "v(xcol.saeh)", vdds / 2, "rise", seq.sense_phase_ns(index) * NS, end)
         bitline = value_at(data, "v(xcol.bl)", enable)
@@ -145,7 +147,7 @@ def read_figures(data):
         splits.append(split * 1e3)
     if not accesses:
         raise FigureError("the read programme holds no read")
-    return {"access_ns": max(accesses), "split_mv": min(splits)}
+    return {"access_ns": max(accesses), "split_mv": min(splits), "sense_ns": max(senses)}
 
 
 def write_figures(data):
@@ -195,7 +197,7 @@ def leakage_figures(data):
 
 BENCHES = {
     "function": (function_figures, ["v(vdda)", "v(dout)", "v(doutb)"]),
-    "read": (read_figures, ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(dout)",
+    "read": (read_figures, ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(sae)", "v(dout)",
                             "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)"]),
     "write": (write_figures, ["v(vdda)", f"v(wl{seq.PROBE_ADDRESS})",
                               f"v(xcol.xc{seq.PROBE_ADDRESS}.q)", f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)"]),

@@ -122,6 +122,7 @@ def read_waves(accesses_ns, splits_v, wrong_output=False):
     bl = np.full_like(time, VDDA)
     blb = np.full_like(time, VDDA)
     saeh = np.zeros_like(time)
+    sae = np.zeros_like(time)
     reads = seq.expected_reads(operations, initial)
     assert [bit for _i, _a, bit in reads] == [0, 1]
     for (index, _address, bit), access, split in zip(reads, accesses_ns, splits_v):
@@ -134,11 +135,12 @@ def read_waves(accesses_ns, splits_v, wrong_output=False):
         (dout if bit == 0 else doutb)[falling] = 0.0
         enable = seq.sense_phase_ns(index) * NS + 0.1 * NS
         saeh += ramp(time, enable - 25e-12, 0, VDDS) - ramp(time, seq.end_ns(index) * NS, 0, VDDS)
+        sae += ramp(time, enable - 75e-12, 0, VDDA) - ramp(time, seq.end_ns(index) * NS, 0, VDDA)
         window = (time >= rise) & (time < seq.end_ns(index) * NS)
         (bl if bit == 0 else blb)[window] = VDDA - split
     return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
             f"v(wl{seq.PROBE_ADDRESS})": word_line, "v(dout)": dout, "v(doutb)": doutb,
-            "v(xcol.bl)": bl, "v(xcol.blb)": blb, "v(xcol.saeh)": saeh}
+            "v(xcol.bl)": bl, "v(xcol.blb)": blb, "v(xcol.saeh)": saeh, "v(sae)": sae}
 
 
 @pytest.mark.parametrize("accesses, splits", [((1.5, 2.5), (0.3, 0.8)), ((2.5, 1.5), (0.8, 0.3))])
@@ -147,6 +149,9 @@ def test_read_takes_slowest_access_and_smallest_split(tmp_path, accesses, splits
     values = figures.figures("read", path)
     assert values["access_ns"] == pytest.approx(2.5, abs=0.02)
     assert values["split_mv"] == pytest.approx(300, abs=1)
+    # WL 50% is 0.1 ns into the access cycle and SAE 50% 0.05 ns into the
+    # sense cycle, so the sense path is the access less 1.95 ns.
+    assert values["sense_ns"] == pytest.approx(0.55, abs=0.02)
 
 
 def test_read_split_of_wrong_sign_is_negative(tmp_path):
