@@ -1,0 +1,141 @@
+.. ==============================================================================
+.. design_review.rst  Review findings of the KALSA plan and their cover
+.. ==============================================================================
+
+=======================
+KALSA plan review table
+=======================
+
+1. Findings
+===========
+
+The plan of the column was reviewed before design by reading and hand
+calculation, and was revised for each finding. The table below gives each
+finding with its failing case, severity, fix and the test or run that covers
+it. A cover marked *planned* names a part that is not built yet and stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.32 V the pass gate conducts only 15 to 30 ps after WL 50% and
+       is fully on near 95 ps, so a model with a step word line predicts
+       167 mV of split at 100 ps against about 60 mV on transistors.
+     - blocker
+     - The model takes the cell current against bitline and word-line voltage
+       and the word-line waveform from its own block runs.
+     - model_split at every corner, and a model test on a ramped word line
+       (planned)
+   * - R2
+     - A dfxtp_1 at ss_n40C_1v28 takes 2.14 ns from clock to output, so the
+       sequencer cannot close 2 ns on the array rail.
+     - blocker
+     - The sequencer logic runs on VDDS and is timed with ss_n40C_1v60 and
+       ff_n40C_1v95. Its phase outputs reach the column through kit buffers
+       on VDDA.
+     - sequencer_setup, sequencer_hold (planned)
+   * - R3
+     - A word-line load device from a precharged bitline to a low source
+       conducts while WL is high, about 3.9 pJ a read at tt.
+     - serious
+     - kalsa_wlload holds one fifteen-finger device with both terminals on
+       VSS and one with both on VDDA, so it is a gate load only.
+     - read_energy, whose bench also prints the word-line drivers' own charge
+       (energy.wldrv_fc)
+   * - R4
+     - The sequencer had no DOUT input, so rdata had no source.
+     - serious
+     - DOUT and DOUTB return through kalsa_lshift, are registered at the end
+       of S, and a read with both or neither fallen is flagged.
+     - sequencer_bench, and the function rows once the sequencer drives the
+       column (planned)
+   * - R5
+     - With OUT on the BL side every bit would read inverted.
+     - minor
+     - OUT is the BLB-side output, and DOUT falls for a stored 0.
+     - function_typical, function (run)
+   * - R6
+     - Rows the specification requires extracted (read access, split, write,
+       model agreement) pass on the schematic in a configuration of kind
+       models.
+     - serious
+     - signoff/pending carries the layout and these four rows under keys of
+       the project's own until the column is drawn.
+     - the column's analog configuration (planned)
+   * - R7
+     - A SPICE-only patch that ties the equaliser gate low does not reach the
+       extracted netlist, and the split it leaves is caught only by the model.
+     - serious
+     - Once drawn, the fault patch also changes the layout script, with
+       fails = spec:model_split.
+     - that fault entry (planned)
+   * - R8
+     - A minimum input pair has about 78 mV of offset sigma, and a narrow trim
+       search would void runs rather than fail the row.
+     - serious
+     - The offset search spans -0.2 to +0.2 V and fails the run when its ends
+       do not decide.
+     - latch_offset (run), and its fault entry (planned)
+   * - R9
+     - At fs, 0 C, VDDA 1.32 V and VDDS 1.89 V the level shifter's weakest
+       pull-down faces its strongest pull-up (ratio near 3.5) and can stick.
+     - serious
+     - The shifter is sized for that crossing with margin.
+     - lshift bench at that crossing, doc/crossings.rst (run)
+   * - R10
+     - Sixteen word-line drivers with L = 0.15 um PMOS leak about 0.6 uA at
+       ff, 85 C against the 50 nA stretch row.
+     - minor, stretch
+     - A 300 ps edge budget and a longer PMOS channel.
+     - standby_leakage (run)
+   * - R11
+     - With the kit's mismatch factor a 0.42/0.15 nfet has 55 mV threshold
+       sigma, so read SNM less 3 sigma falls about 70 mV below its mean.
+     - serious
+     - No minimum-area NMOS in the cell.
+     - read_snm at every corner (run)
+   * - R12
+     - Energy per read was budgeted at 0.23 pJ, against about 0.31 pJ
+       recomputed.
+     - minor
+     - Budget updated; the limit of 0.4 pJ still holds.
+     - read_energy (run)
+   * - R13
+     - A 3 um cell pitch does not fit the device generators' guard rings.
+     - minor
+     - Guard rings off and shared taps in the layout script.
+     - DRC in the column's analog configuration (planned)
+   * - S1
+     - A drawn column holds only its own two pass gates per word line, so an
+       extracted bench would see a fast word line and most of the word-line
+       energy would vanish.
+     - serious
+     - WL0 to WL15 are pins of kalsa_column, and every column bench hangs
+       kalsa_wlload and the fifteen other columns' wire on them
+       (bench/column/column_harness.spice).
+     - function, read, write, energy and leakage benches (run)
+   * - S2
+     - At ss the path from the SAE register through the VDDA buffer, the
+       sense path and the return shifter to the DOUT capture register has
+       about 1.1 ns for the flop, buffer, setup and skew, and no check covers
+       it.
+     - serious
+     - The sequencer flow must constrain SAE, DOUT and DOUTB with external
+       delays measured on the extracted column at ss, and S is lengthened to
+       two cycles if slack is negative. The read bench prints the column's
+       own part (read.sense_ns).
+     - sequencer_setup with those delays (planned)
+   * - S3
+     - Read SNM is locked at sf, 0 C, but fast NMOS at 85 C is worse and the
+       ranges allow it.
+     - serious
+     - A row of the project's own, read_snm_sf_hot, holds the cell to 60 mV at
+       sf, 85 C, 1.32 V.
+     - read_snm_sf_hot (run)
