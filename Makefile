@@ -7,13 +7,22 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-export TMPDIR := /tmp
+export TMPDIR   := /tmp
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all decks typical unit signoff test clean
+.PHONY: setup all decks typical unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
+
+# ngspice, signoff and the kit come with the machine and cannot be fetched.
+setup:
+	@for tool in ngspice $(SIGNOFF); do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "no sky130A under PDK_ROOT" >&2; exit 1; }
+	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check pytest numpy matplotlib
 
 all: decks
 
@@ -29,13 +38,13 @@ bench/column: decks
 # Runs
 # ------------------------------------------------------------------------------
 
-typical: all
+typical: setup all
 	$(SIGNOFF) sim signoff/kalsa.toml function --corner $(CORNER)
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
