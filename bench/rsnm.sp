@@ -1,0 +1,41 @@
+kalsa read static noise margin, butterfly of one cell
+
+* ------------------------------------------------------------------------------
+* Cell in read condition
+* ------------------------------------------------------------------------------
+vsupply  vdda  0    {vdd}
+rbl      vdda  bl   10
+rblb     vdda  blb  10
+rwl      vdda  wl   10
+xcell    bl    blb  wl  vdda  0  kalsa_bitcell
+
+* ------------------------------------------------------------------------------
+* Forcing of the storage nodes
+* ------------------------------------------------------------------------------
+* The resistors reach q and qb by their flattened names. Only one of them is
+* 1 ohm at a time, the other 1e12 ohm.
+vforceq   forceq   0  0
+vforceqb  forceqb  0  0
+rforceq   forceq   xcell.q   1
+rforceqb  forceqb  xcell.qb  1e12
+
+* ------------------------------------------------------------------------------
+* Both half-cell curves, largest squares in kalsa.rsnm
+* ------------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vtop = v(vdda)
+set top = "$&vtop"
+
+dc vforceq 0 $top 2m
+wrdata rsnm_forced_q.dat v(xcell.q) v(xcell.qb)
+
+alter rforceq  1e12
+alter rforceqb 1
+dc vforceqb 0 $top 2m
+wrdata rsnm_forced_qb.dat v(xcell.q) v(xcell.qb)
+.endc
+
+.end
