@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks typical unit signoff test clean
+.PHONY: setup all decks typical plots unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -40,6 +40,14 @@ bench/column: decks
 
 typical: setup all
 	$(SIGNOFF) sim signoff/kalsa.toml function --corner $(CORNER)
+
+# The datasheet's read waveform, committed as doc/read_tt.png.
+READ_RUN := build/signoff/kalsa.sim.read/spec/read/tt_vdd_1.32/read.dat
+
+plots: setup all
+	$(SIGNOFF) sim signoff/kalsa.toml read --corner tt
+	$(PYTHON) -m kalsa.plots $(READ_RUN) doc/read_tt.png \
+	    "Read of a stored 0 at tt, VDDA 1.32 V, VDDS 1.80 V (schematic)"
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -94,7 +94,8 @@ signoff/pending.
        ff, 85 C against the 50 nA stretch row.
      - minor, stretch
      - A 300 ps edge budget and a longer PMOS channel.
-     - standby_leakage (run)
+     - standby_leakage (run). The drivers now leak 1.5 nA, but the row is
+       missed at 67.2 nA from the sense rail and stands in signoff/pending.
    * - R11
      - With the kit's mismatch factor a 0.42/0.15 nfet has 55 mV threshold
        sigma, so read SNM less 3 sigma falls about 70 mV below its mean.

@@ -51,7 +51,8 @@ contention crossing (fs, 0 C, 1.32 V, 1.89 V) switches in 178 ps.
 The first latch measured 13.1 mV offset sigma at tt over 40 samples (offset
 bench), of which the cross-coupled NMOS at 1.0/0.20 gave about 8 mV. Widening
 that pair to 2.0/0.30 brought the sigma to 10.3 mV, and an input pair of
-2.5/0.30 to 8.9 mV.
+2.5/0.30 to 8.9 mV. The current offset bench gives 9.1 mV
+(``signoff sim offset --corner tt --samples 40``).
 
 2.3 Control-language traps in the offset search
 -----------------------------------------------
@@ -61,3 +62,19 @@ is read as a redirection (``lt`` is used), vectors made after a ``tran`` vanish
 with that run's plot (the search state is made before the first run and set
 with ``let const.name``), ``compose`` reads ``1 -1`` as a subtraction, and
 ``$&a[$&i]`` does not nest.
+
+3. Column
+=========
+
+3.1 Standby leakage above the stretch row
+-----------------------------------------
+
+The leakage bench at ff, 85 C measured 67.2 nA against the 50 nA stretch row
+(``signoff sim leakage --corner ff``, schematic). Of this, 62.3 nA flows from
+VDDS, 3.4 nA from VDDA and 1.5 nA from the word-line drivers' VDDW. In standby
+SAE is low, so the level shifter's 4 um firing pull-down and the latch's 2 um
+tail are off with nearly the full sense rail across them, both at
+L = 0.15 um. The array blocks already use L = 0.20 um for their off devices,
+which leaks far less in this kit at the hot fast corner. No fix has been tried
+yet, because a longer channel in the sense path costs delay at ss, and the
+row stands in signoff/pending with its figure.

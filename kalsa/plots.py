@@ -28,13 +28,18 @@ TRACES = [
 ]
 
 
+# The read of a stored 0, after the probe cell was written.
+READ_SHOWN = 1
+
+
 def plot_read(data_path, out_path, title):
     _compute, needed = figures.BENCHES["read"]
     data = figures.load(data_path, needed)
     time = data["time"] / NS
+    shown = (time >= seq.start_ns(READ_SHOWN)) & (time <= seq.end_ns(READ_SHOWN))
     figure, axis = plt.subplots(figsize=(7.0, 3.6), dpi=100)
     for name, label, colour in TRACES:
-        axis.plot(time, data[name], label=label, color=colour, linewidth=1.2)
+        axis.plot(time[shown], data[name][shown], label=label, color=colour, linewidth=1.2)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
     axis.set_title(title, fontsize=10)

@@ -59,7 +59,34 @@ The pins of `kalsa_column` are listed below in netlist order.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below are schematic, from `signoff sim signoff/kalsa.toml BENCH
+--corner CORNER` runs of the bench named, at the five locked corners unless
+the row names fewer. The layout is not drawn yet, so no figure is extracted.
+Read access, split and write are taken with the array at 1.32 V.
+
+| Row | Bench | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| function | function | 32 bits | 32 | 32 | 32 | 32 | 32 |
+| read_access | read | at most 4.0 ns | 2.27 | 2.31 | 2.25 | 2.21 | 2.33 |
+| bitline_split | read | at least 100 mV | 1377 | 1295 | 1469 | 1282 | 1311 |
+| write_time | write | at most 1.5 ns | 0.18 | 0.22 | 0.17 | 0.17 | 0.29 |
+| read_snm, 30 samples, mean less 3 sigma | rsnm | at least 60 mV | 293 | 290 | 290 | 251 | 323 |
+| latch_offset, 40 samples, sigma | offset | at most 15 mV | 9.1 | | | | |
+| read_energy | energy | at most 0.4 pJ | 0.350 | | | | |
+| standby_leakage (stretch) | leakage | at most 50 nA | | | 67.2, missed | | |
+
+The read energy counts both rails of the column and the whole word-line
+driver. The drivers' own supply charge in a read is 46.8 fC at tt
+(energy.wldrv_fc). The project's own row read_snm_sf_hot gives 259 mV at sf,
+85 C, 1.32 V. The sense path from SAE to the restored output (read.sense_ns)
+takes 0.58 ns at ss. The model, the sequencer and the layout are not built
+yet, and their rows stand in signoff/pending.
+
+The waveform below is a read of a stored 0 at tt (`make plots`, schematic).
+The word line opens in A, BL falls, and in S the latch enable SAEH swings to
+VDDS while DOUT falls from VDDA.
+
+![Read at tt](doc/read_tt.png)
 
 ## 4. Sign-off and tests
 
