@@ -55,7 +55,7 @@ unit: setup
 signoff: setup all
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run -v $$config || exit 1; \
 	done
 
 test: unit signoff

@@ -100,7 +100,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make typical    # runs the column at the typical corner (checkerboard write and read)
-make test       # unit tests, then signoff run on each configuration in signoff/
+make test       # unit tests, then signoff run -v on each configuration in signoff/
 ```
 
 `.ci/run` installs what it uses and calls `make test`.
