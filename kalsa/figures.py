@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from kalsa import sequence as seq
+from kalsa import wrdata
 
 NS = 1e-9
 
@@ -36,22 +37,11 @@ class FigureError(Exception):
 # ------------------------------------------------------------------------------
 
 def load(path, needed):
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"{path}: no such waveform file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
+    names, table = wrdata.read_table(path, FigureError)
+    if len(table) < 2:
         raise FigureError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    if not names or names[0] != "time":
+    if names[0] != "time":
         raise FigureError(f"{path}: first line is not a vector-name header")
-    try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
-    except ValueError as error:
-        raise FigureError(f"{path}: unreadable number ({error})") from None
-    if any(len(row) != len(names) for row in rows):
-        raise FigureError(f"{path}: a row does not hold {len(names)} columns")
-    table = np.array(rows)
     if not np.all(np.diff(table[:, 0]) > 0):
         raise FigureError(f"{path}: time does not increase")
     data = {name.lower(): table[:, column] for column, name in enumerate(names)}

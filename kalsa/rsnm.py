@@ -3,11 +3,12 @@
 # ==============================================================================
 """Largest inscribed square of the butterfly of one cell, after the rsnm bench."""
 
-import math
 import os
 import sys
 
 import numpy as np
+
+from kalsa import wrdata
 
 # wrdata files of the bench, each with v-sweep, v(xcell.q) and v(xcell.qb)
 FORCED_Q_FILE = "rsnm_forced_q.dat"
@@ -31,32 +32,15 @@ class ButterflyError(ValueError):
 
 def read_sweep(path, forced):
     """Return (q, qb) arrays of one sweep in which the node `forced` was driven."""
-    if not os.path.isfile(path):
-        raise ButterflyError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise ButterflyError(f"{path}: empty")
-
-    header = lines[0]
+    header, table = wrdata.read_table(path, ButterflyError)
     if Q_COLUMN not in header or QB_COLUMN not in header:
         raise ButterflyError(f"{path}: header {header} lacks {Q_COLUMN} or {QB_COLUMN}")
+    bad_rows = np.flatnonzero(~np.all(np.isfinite(table), axis=1))
+    if len(bad_rows):
+        raise ButterflyError(f"{path}:{bad_rows[0] + 2}: non-finite value")
+    if len(table) < MIN_POINTS:
+        raise ButterflyError(f"{path}: {len(table)} points, expected at least {MIN_POINTS}")
 
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise ButterflyError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ButterflyError(f"{path}:{number}: not a number in {fields}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ButterflyError(f"{path}:{number}: non-finite value")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise ButterflyError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
-
-    table = np.array(rows)
     q = table[:, header.index(Q_COLUMN)]
     qb = table[:, header.index(QB_COLUMN)]
     driven, answer = (q, qb) if forced == "q" else (qb, q)
