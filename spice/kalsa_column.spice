@@ -64,39 +64,4 @@ XSA   BL BLB SAEH OUT OUTB VDDS VSS   kalsa_latch
 XRB   OUT  DOUT  VDDA VSS             kalsa_rbuf
 XRBB  OUTB DOUTB VDDA VSS             kalsa_rbuf
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Bitlines: about 45 um of met2 each at 0.08 fF/um to ground, and 0.02 fF/um
-* to each other where they run side by side.
-CBL    BL   VSS 3.6f
-CBLB   BLB  VSS 3.6f
-CBLX   BL   BLB 0.9f
-
-* Own share of each word line: one column pitch of met1.
-CWL0   WL0  VSS 0.4f
-CWL1   WL1  VSS 0.4f
-CWL2   WL2  VSS 0.4f
-CWL3   WL3  VSS 0.4f
-CWL4   WL4  VSS 0.4f
-CWL5   WL5  VSS 0.4f
-CWL6   WL6  VSS 0.4f
-CWL7   WL7  VSS 0.4f
-CWL8   WL8  VSS 0.4f
-CWL9   WL9  VSS 0.4f
-CWL10  WL10 VSS 0.4f
-CWL11  WL11 VSS 0.4f
-CWL12  WL12 VSS 0.4f
-CWL13  WL13 VSS 0.4f
-CWL14  WL14 VSS 0.4f
-CWL15  WL15 VSS 0.4f
-
-* Periphery nets: precharge line along the column, and short local wires.
-CPCH   PCHB  VSS 2.0f
-CSAEH  SAEH  VSS 1.5f
-COUT   OUT   VSS 0.8f
-COUTB  OUTB  VSS 0.8f
-CWE    WE    VSS 1.0f
-CDIN   DIN   VSS 1.0f
-CSAE   SAE   VSS 1.0f
 .ends kalsa_column
