@@ -45,11 +45,16 @@ def harness():
     lines += [GENERATED, ""]
     lines += rule("Phase buffers on their own rail")
     lines.append("* Each source reaches a kit buffer through its own impedance, so the")
-    lines.append("* column sees a real edge and vbuf carries the buffers' charge alone.")
+    lines.append("* column sees a real edge and vbuf carries the buffers' charge alone. A 0 V")
+    lines.append("* source on each word-line driver input gives the charge into WLB.")
     for phase in PHASES:
         pin = COLUMN_PINS[phase]
         lines.append(f"R{phase}  {phase}_src {phase}_in {SOURCE_OHMS}")
-        lines.append(f"XB{phase}  {phase}_in 0 0 vbuf vbuf {pin} sky130_fd_sc_hd__buf_2")
+        if phase.startswith("wl"):
+            lines.append(f"XB{phase}  {phase}_in 0 0 vbuf vbuf {pin}_drive sky130_fd_sc_hd__buf_2")
+            lines.append(f"V{pin}  {pin}_drive {pin} 0")
+        else:
+            lines.append(f"XB{phase}  {phase}_in 0 0 vbuf vbuf {pin} sky130_fd_sc_hd__buf_2")
     lines.append("")
     lines += rule("Column")
     pins = (["pchb"] + [f"wlb{a}" for a in range(seq.CELLS)] + [f"wl{a}" for a in range(seq.CELLS)]
@@ -85,7 +90,6 @@ def phase_levels(operations):
     for address in range(seq.CELLS):
         levels[f"wl{address}"] = [1] * cycles
     lead = round(seq.LEAD_NS / seq.PERIOD_NS)
-    din = 0
     for index, operation in enumerate(operations):
         precharge = lead + index * seq.CYCLES_PER_OPERATION
         access, sense = precharge + 1, precharge + 2
@@ -93,14 +97,14 @@ def phase_levels(operations):
         levels["pch"][sense] = 1
         levels[f"wl{operation.address}"][access] = 0
         if operation.kind == "write":
-            din = operation.data
             levels["we"][access] = 1
             levels["we"][sense] = 1
+            # Data changes on the same edge as WE, as the sequencer drives it,
+            # and is held until the next write.
+            for cycle in range(access, cycles):
+                levels["din"][cycle] = operation.data
         else:
             levels["sae"][sense] = 1
-        # Data is set up from the precharge cycle of each write and held.
-        for cycle in range(precharge, cycles):
-            levels["din"][cycle] = din
     return levels
 
 

@@ -164,16 +164,35 @@ def charge(data, name, start_s, stop_s):
     return -float(np.trapezoid(data[name][inside], time[inside]))
 
 
+def inflow(data, name, start_s, stop_s):
+    """Charge carried into an input pin over a window, counting inflow only."""
+    covers(data, stop_s)
+    time = data["time"]
+    inside = (time >= start_s) & (time <= stop_s)
+    return float(np.trapezoid(np.clip(data[name][inside], 0.0, None), time[inside]))
+
+
+RAILS = {"vdda": ("v(vdda)", "i(vdda)"), "vddw": ("v(vddw)", "i(vddw)"), "vdds": ("v(vdds)", "i(vdds)")}
+
+# The probe word line's driver input, through a 0 V source in the harness.
+WLB_CURRENT = f"i(vwlb{seq.PROBE_ADDRESS})"
+
+
 def energy_figures(data):
-    rails = [("v(vdda)", "i(vdda)"), ("v(vddw)", "i(vddw)"), ("v(vdds)", "i(vdds)")]
-    energies, word_line_charges = [], []
+    reads = []
     for index in seq.ENERGY_READS:
         start = seq.access_phase_ns(index) * NS
         stop = seq.access_phase_ns(index + 1) * NS
-        energy = sum(supply(data, volts) * charge(data, amps, start, stop) for volts, amps in rails)
-        energies.append(energy * 1e12)
-        word_line_charges.append(charge(data, "i(vddw)", start, stop) * 1e15)
-    return {"read_pj": max(energies), "wldrv_fc": max(word_line_charges)}
+        charges = {rail: charge(data, amps, start, stop) for rail, (_volts, amps) in RAILS.items()}
+        charges["wlb"] = inflow(data, WLB_CURRENT, start, stop)
+        energy = sum(supply(data, volts) * charges[rail] for rail, (volts, _amps) in RAILS.items())
+        # The buffer that drives WLB sits on the array rail.
+        energy += supply(data, "v(vdda)") * charges["wlb"]
+        reads.append((energy, charges))
+    energy, charges = max(reads, key=lambda read: read[0])
+    values = {"read_pj": energy * 1e12}
+    values.update({f"{rail}_fc": coulombs * 1e15 for rail, coulombs in charges.items()})
+    return values
 
 
 def leakage_figures(data):
@@ -191,7 +210,8 @@ BENCHES = {
                             "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)"]),
     "write": (write_figures, ["v(vdda)", f"v(wl{seq.PROBE_ADDRESS})",
                               f"v(xcol.xc{seq.PROBE_ADDRESS}.q)", f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)"]),
-    "energy": (energy_figures, ["v(vdda)", "v(vddw)", "v(vdds)", "i(vdda)", "i(vddw)", "i(vdds)"]),
+    "energy": (energy_figures, ["v(vdda)", "v(vddw)", "v(vdds)", "i(vdda)", "i(vddw)", "i(vdds)",
+                                WLB_CURRENT]),
     "leakage": (leakage_figures, ["i(vdda)", "i(vddw)", "i(vdds)"]),
 }
 

@@ -209,21 +209,39 @@ def energy_waves(first_ua, second_ua):
     operations, _initial = seq.energy_programme()
     time = grid(seq.stop_ns(operations))
     vdda_current = np.zeros_like(time)
+    wlb_current = np.zeros_like(time)
     for index, microamps in zip(seq.ENERGY_READS, (first_ua, second_ua)):
         window = (time >= seq.access_phase_ns(index) * NS) & (time <= seq.access_phase_ns(index + 1) * NS)
         vdda_current[window] = -microamps * 1e-6
+        # WLB gives up 10 fC as it falls in A and takes 10 fC back as it
+        # rises in S; only the inflow is drawn from a supply.
+        falling = (time >= seq.access_phase_ns(index) * NS) & (time < (seq.access_phase_ns(index) + 1) * NS)
+        rising = (time >= seq.sense_phase_ns(index) * NS) & (time < (seq.sense_phase_ns(index) + 1) * NS)
+        wlb_current[falling] = -10e-6
+        wlb_current[rising] = 10e-6
     # The word-line rail delivers 2 uA and the sense rail 5 uA throughout.
     return {"time": time, "v(vdda)": np.full_like(time, 1.4), "v(vddw)": np.full_like(time, 1.4),
             "v(vdds)": np.full_like(time, 1.8), "i(vdda)": vdda_current,
-            "i(vddw)": np.full_like(time, -2e-6), "i(vdds)": np.full_like(time, -5e-6)}
+            "i(vddw)": np.full_like(time, -2e-6), "i(vdds)": np.full_like(time, -5e-6),
+            figures.WLB_CURRENT: wlb_current}
 
 
 @pytest.mark.parametrize("currents", [(10, 30), (30, 10)])
 def test_energy_takes_costlier_read(tmp_path, currents):
     values = figures.figures("energy", write_table(tmp_path / "e.dat", energy_waves(*currents)))
-    # 6 ns at (30 uA + 2 uA) x 1.4 V + 5 uA x 1.8 V
-    assert values["read_pj"] == pytest.approx(6e-9 * (32e-6 * 1.4 + 5e-6 * 1.8) * 1e12, rel=0.01)
-    assert values["wldrv_fc"] == pytest.approx(12.0, rel=0.01)
+    # 6 ns at (30 uA + 2 uA) x 1.4 V + 5 uA x 1.8 V, and 10 fC into WLB at 1.4 V
+    assert values["read_pj"] == pytest.approx(6e-9 * (32e-6 * 1.4 + 5e-6 * 1.8) * 1e12 + 0.014, rel=0.01)
+    assert values["vdda_fc"] == pytest.approx(180.0, rel=0.01)
+    assert values["vddw_fc"] == pytest.approx(12.0, rel=0.01)
+    assert values["vdds_fc"] == pytest.approx(30.0, rel=0.01)
+    assert values["wlb_fc"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_energy_without_wlb_probe_fails(tmp_path):
+    columns = energy_waves(10, 30)
+    del columns[figures.WLB_CURRENT]
+    with pytest.raises(figures.FigureError):
+        figures.figures("energy", write_table(tmp_path / "e.dat", columns))
 
 
 def test_leakage_sums_three_rails(tmp_path):
