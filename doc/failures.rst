@@ -31,6 +31,78 @@ from WE to the bitline at 10% (wdrv bench). L = 0.18 um gave 476 ps but leaked
 inverter NMOS 0.84 um, second inverter PMOS 4.0 um in two fingers), giving
 537 ps and 0.10 nA.
 
+1.3 Bitline released late into precharge
+----------------------------------------
+
+After a write, the stack held BL near 0.1 V well into the precharge phase at
+ss and sf, 0 C. The falling WE edge reached the stack gates through XMPW1, a
+0.42/0.15 um PMOS charging wen against the 4.0 um gate of XMPW2, and then
+through XMNW2. In a trial run at sf, wen crossed half rail 422 ps after WE and
+wei 595 ps after WE. The precharge bench had started from a bitline already
+released (914 ps at sf with 18 fF a side), so it did not show the delay. It
+now holds BL low through the write driver and releases it on the precharge
+edge, with 20 fF a side.
+
+The fix widens XMPW1 to 2.0/0.15 um in two fingers. Its gate load on WE
+delayed the write start, so XMNW1 was widened to 2.0 um in two fingers at
+L = 0.18 um. This NMOS is off in standby, and at L = 0.18 um it leaks 25
+times less per width than at L = 0.15 um at ff, 85 C. A wider XMNW2 only
+loaded wen and gained nothing. The restore time from the precharge edge to both bitlines
+within 10 mV of VDDA (restore_ps) is given below, from
+``signoff sim signoff/kalsa.toml precharge --corner CORNER`` on the schematic
+with the new bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Before (ps)
+     - After (ps)
+   * - tt
+     - 926
+     - 759
+   * - ss
+     - 1472
+     - 1163
+   * - ff
+     - 636
+     - 543
+   * - sf
+     - 1525
+     - 1157
+   * - fs
+     - 829
+     - 708
+
+The column write bench gives 0.258 ns at fs against 0.254 ns before
+(``signoff sim signoff/kalsa.toml write --corner fs``). In the write-driver
+bench the bitline reaches 10% within 4 ps of its time before, counted from
+the source edge, and the drop of the bitline that must stay high is at most
+13 mV over the five corners against 52 mV before. The block's standby current at ff,
+85 C falls from 0.102 to 0.081 nA (``signoff sim signoff/kalsa.toml wdrv
+--corner ff``), and the column leakage bench gives 67.14 nA against 67.16 nA
+before (``signoff sim signoff/kalsa.toml leakage --corner ff``).
+
+1.4 New data pulls the other bitline at the precharge edge
+----------------------------------------------------------
+
+When the next write's data is launched on the edge that ends a write, DIN
+reaches its stack before the stack gates fall, so the bitline that was high
+is pulled low at the start of precharge. The column benches launch DIN this
+way. The precharge bench has a second bitline pair for this case, with DIN
+rising on the edge (restore_newdata_ps). BLB falls to 0.08 V at sf and the
+restore takes 1286 ps at sf and 1269 ps at ss, against 1579 and 1543 ps
+before the fix of 1.3. This is within the 2.0 ns phase but above the 1.2 ns
+aim.
+
+A third NMOS in each stack, gated by WE directly at the VSS end, was tried on
+a copy of the driver that was not kept. It brought this case to 1155 ps at
+sf, but the column write at fs grew to 0.355 ns with 2.0 um devices and to
+0.329 ns with 3.0 um devices, so it was not adopted. The case stays open. It
+is avoided if DIN is held through P after a write, or launched with WE on the
+edge that opens A.
+
 2. Level shifter and sense latch
 ================================
 
