@@ -57,3 +57,99 @@ signoff/kalsa.toml.
 The shortest bench of every other block has not been run at the crossings yet
 (slow and cold, fast and hot at low supply). This comes with the closure of
 the corners.
+
+4. Array and write path
+=======================
+
+The cells, precharge, word-line driver and write driver draw only from VDDA.
+The shortest bench of each was run once at the two crossings below on the
+schematic. signoff refuses a VDDS setting on a deck that never uses
+``{vdds}``, so the VDDS part of each crossing was left out, which does not
+change what these blocks see. At ss, 0 C and 1.32 V the array benches
+therefore run at exactly the locked ss corner. The commands were the
+following:
+
+- ss, 0 C, 1.32 V: ``signoff sim signoff/kalsa.toml wldrv precharge wdrv
+  --corner ss`` and ``signoff sim signoff/kalsa.toml rsnm --corner ss
+  --samples 30``
+- ff, 85 C, 1.32 V: ``signoff sim signoff/kalsa.toml wldrv precharge wdrv
+  --corner ff --at vdd=1.32`` and ``signoff sim signoff/kalsa.toml rsnm
+  --corner ff --at vdd=1.32 --samples 30``
+
+The figures are given in the table below, with the limit or design aim that
+each is held to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 16 16 20
+
+   * - Bench
+     - Figure
+     - ss, 0 C, 1.32 V
+     - ff, 85 C, 1.32 V
+     - Limit or aim
+   * - wldrv
+     - WL rise 10 to 90% (rise_ps)
+     - 235 ps
+     - 133 ps
+     - at most 300 ps
+   * - wldrv
+     - WL fall 90 to 10% (fall_ps)
+     - 148 ps
+     - 107 ps
+     -
+   * - wldrv
+     - driver standby current (leak_na)
+     - 0.001 nA
+     - 0.077 nA
+     -
+   * - precharge
+     - restore after a write, data held (restore_ps)
+     - 1163 ps
+     - 656 ps
+     - within 2.0 ns, aim 1.2 ns
+   * - precharge
+     - restore after a write, data rising on the edge (restore_newdata_ps)
+     - 1269 ps
+     - 690 ps
+     - within 2.0 ns, aim 1.2 ns
+   * - wdrv
+     - WE to bitline at 10% (fall_ps)
+     - 491 ps
+     - 291 ps
+     -
+   * - wdrv
+     - write with stand-in cell (standin_write_ps)
+     - 295 ps
+     - 232 ps
+     - at most 1.5 ns
+   * - wdrv
+     - drop of the high bitline (droop_mv)
+     - 12.6 mV
+     - -23.9 mV
+     -
+   * - wdrv
+     - block standby current (leak_na)
+     - 0.007 nA
+     - 0.070 nA
+     -
+   * - rsnm
+     - read SNM, mean less 3 sigma of 30 samples
+     - 290 mV
+     - 290 mV
+     - at least 60 mV
+
+Every block works at both crossings and meets its limit. A negative drop
+means that the bitline rose above VDDA by coupling. The restore with data
+rising on the precharge edge is above the 1.2 ns aim at ss (see the design
+failure notes, section 1.4).
+
+The column write bench was also run at the level-shifter contention crossing,
+fs, 0 C, VDDA 1.32 V and VDDS 1.89 V, with the present write driver
+(``signoff sim signoff/kalsa.toml write --corner fs --at temp=0 --at
+vdds=1.89``). It gives write_ns = 0.221 ns against 0.258 ns at the locked fs
+corner and the 1.5 ns limit. The figure of section 1 was taken with the
+earlier write driver.
+
+The level shifter, sense latch and restore buffer were not run at the
+crossings of this section.
