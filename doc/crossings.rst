@@ -100,7 +100,7 @@ each is held to.
      -
    * - wldrv
      - driver standby current (leak_na)
-     - 0.001 nA
+     - 0.0013 nA
      - 0.077 nA
      -
    * - precharge
@@ -122,7 +122,7 @@ each is held to.
      - write with stand-in cell (standin_write_ps)
      - 295 ps
      - 232 ps
-     - at most 1.5 ns
+     - column row at most 1.5 ns
    * - wdrv
      - drop of the high bitline (droop_mv)
      - 12.6 mV
@@ -141,8 +141,8 @@ each is held to.
 
 Every block works at both crossings and meets its limit. A negative drop
 means that the bitline rose above VDDA by coupling. The restore with data
-rising on the precharge edge is above the 1.2 ns aim at ss (see the design
-failure notes, section 1.4).
+rising on the precharge edge is above the 1.2 ns aim at ss (KALSA design
+failures, section 1.4).
 
 The column write bench was also run at the level-shifter contention crossing,
 fs, 0 C, VDDA 1.32 V and VDDS 1.89 V, with the present write driver
