@@ -89,8 +89,8 @@ before (``signoff sim signoff/kalsa.toml leakage --corner ff``).
 
 When the next write's data is launched on the edge that ends a write, DIN
 reaches its stack before the stack gates fall, so the bitline that was high
-is pulled low at the start of precharge. The column benches launch DIN this
-way. The precharge bench has a second bitline pair for this case, with DIN
+is pulled low at the start of precharge. The first column decks launched DIN
+this way, from the precharge cycle of each write. The precharge bench has a second bitline pair for this case, with DIN
 rising on the edge (restore_newdata_ps). BLB falls to 0.08 V at sf and the
 restore takes 1286 ps at sf and 1269 ps at ss, against 1579 and 1543 ps
 before the fix of 1.3. This is within the 2.0 ns phase but above the 1.2 ns
@@ -99,9 +99,11 @@ aim.
 A third NMOS in each stack, gated by WE directly at the VSS end, was tried on
 a copy of the driver that was not kept. It brought this case to 1155 ps at
 sf, but the column write at fs grew to 0.355 ns with 2.0 um devices and to
-0.329 ns with 3.0 um devices, so it was not adopted. The case stays open. It
-is avoided if DIN is held through P after a write, or launched with WE on the
-edge that opens A.
+0.329 ns with 3.0 um devices, so it was not adopted. The case is avoided by
+the timing of the phases instead. DIN is launched with WE on the edge that
+opens A and held through P after a write, which is how the column decks now
+drive it and how the sequencer must drive it. The precharge bench keeps the
+case as a check of the margin.
 
 2. Level shifter and sense latch
 ================================
