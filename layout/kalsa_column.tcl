@@ -14,6 +14,8 @@ set sizes {
     XC.XMPDR    nfet  1.00  0.20  1
     XC.XMPUL    pfet  0.42  0.20  1
     XC.XMPUR    pfet  0.42  0.20  1
+    XWD.XMP     pfet  7.00  0.20  2
+    XWD.XMN     nfet  2.00  0.15  2
 }
 
 foreach {name kind w l nf} $sizes {
@@ -148,7 +150,7 @@ set yNodePD  [expr {$yNodePG + 0.34}]
 set yPD      [expr {$yNodePD + $pdL / 2 + 0.145}]
 set yRail    [expr {$yPD + $pdL / 2 + 0.145}]
 set pitch    [expr {2 * $yRail}]
-set yWL      [expr {$pitch - 0.72}]
+set yWL      [expr {$pitch - 0.84}]
 
 set xN       2.04
 set xL       [expr {$xN - 0.8}]
@@ -228,15 +230,99 @@ foreach x [list $xBL $xBLB $xPtap $xNtap] {
 }
 
 # ------------------------------------------------------------------------------
-# Test stack
+# Word-line driver
+# ------------------------------------------------------------------------------
+# Turned like the cell devices. The kit's generator puts the gate contacts of
+# a short two-finger device at opposite ends, so a poly bar at one end joins
+# the fingers, and the PMOS lower-finger contact meets the NMOS upper-finger
+# contact between the devices.
+
+begin kalsa_wldrv
+
+proc finger_pitch {instance} {
+    lassign [dict get $::size $instance] kind w l nf
+    set half [expr {$nf > 1 ? max($l, 0.185) / 2 : $l / 2}]
+    expr {2 * ([snapped $half] + 0.145)}
+}
+
+set mpW   [expr {[lparam XWD.XMP w] / [lparam XWD.XMP nf]}]
+set mnW   [expr {[lparam XWD.XMN w] / [lparam XWD.XMN nf]}]
+set mpL   [lparam XWD.XMP l]
+set mnL   [lparam XWD.XMN l]
+set mpDx  [finger_pitch XWD.XMP]
+set mnDx  [finger_pitch XWD.XMN]
+set mpPc  [expr {$mpW / 2 + 0.32}]
+set mnPc  [expr {$mnW / 2 + 0.275}]
+
+set yD    $yWL
+set xIn   0.35
+set xMP   [expr {$xIn + 0.4 + $mpPc}]
+set mpWell [expr {$mpPc + 0.165 + 0.18}]
+set xMN   [expr {$xMP + $mpWell + 0.34 + $mnW / 2}]
+set xVddw [expr {$xMP - $mpW / 4}]
+set xVss  $xMN
+set driverWidth [expr {$xMN + $mnPc + 0.165 + 0.3}]
+
+place [device XWD.XMP] $xMP $yD 90
+place [device XWD.XMN] $xMN $yD 90
+
+# gates
+foreach {x w dx l} [list $xMP $mpW $mpDx $mpL $xMN $mnW $mnDx $mnL] {
+    rect poly [expr {$x - $w / 2 - 0.23}] [expr {$yD - $dx / 2 - $l / 2}] \
+        [expr {$x - $w / 2 - 0.075}] [expr {$yD + $dx / 2 + $l / 2}]
+}
+set xJoin [expr {$xMP + $mpPc}]
+rect poly [expr {$xJoin - 0.165}] [expr {$yD - $mpDx / 2 - 0.165}] \
+    [expr {$xMN - $mnPc + 0.165}] [expr {$yD - $mpDx / 2 + 0.165}]
+rect poly [expr {$xMN - $mnPc - 0.165}] [expr {$yD - $mpDx / 2 - 0.165}] \
+    [expr {$xMN - $mnPc + 0.165}] [expr {$yD + $mnDx / 2 + 0.165}]
+set yIn [expr {$yD + $mpDx / 2}]
+rect li $xIn [expr {$yIn - 0.085}] [expr {$xMP - $mpPc}] [expr {$yIn + 0.085}]
+mcon $xIn $yIn v
+patch m1 $xIn $yIn 0.29 0.35
+
+# output
+rect m1 [expr {$xMP - $mpW / 2}] [expr {$yD - 0.115}] $driverWidth [expr {$yD + 0.115}]
+foreach x [list [expr {$xMP - $mpW / 4}] [expr {$xMP + $mpW / 4}] $xMN] {
+    mcon $x $yD h
+}
+
+# supplies
+foreach sign {-1 1} {
+    set y [expr {$yD + $sign * $mpDx}]
+    foreach x [list $xVddw [expr {$xMP + $mpW / 4}]] {
+        mcon $x $y h
+        via1 $x $y v
+    }
+    set y [expr {$yD + $sign * $mnDx}]
+    mcon $xVss $y h
+    via1 $xVss $y v
+}
+set yTap [expr {$yD - $mpDx - 0.6}]
+foreach {kind x} [list n $xVddw n [expr {$xMP + $mpW / 4}] p $xVss] {
+    tap $kind $x $yTap
+    mcon $x $yTap v
+    via1 $x $yTap v
+}
+foreach x [list $xVddw [expr {$xMP + $mpW / 4}] $xVss] {
+    rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pitch
+}
+rect nwell [expr {$xMP - $mpWell}] 0 [expr {$xMP + $mpWell}] $pitch
+
+# ------------------------------------------------------------------------------
+# Array
 # ------------------------------------------------------------------------------
 
+begin kalsa_row
+place kalsa_wldrv 0 0
+place kalsa_cell $driverWidth 0
+
 begin kalsa_column
-for {set row 0} {$row < 4} {incr row} {
+for {set row 0} {$row < 16} {incr row} {
     if {$row % 2 == 0} {
-        place kalsa_cell 0 [expr {$row * $pitch}] 0
+        place kalsa_row 0 [expr {$row * $pitch}] 0
     } else {
-        place kalsa_cell 0 [expr {($row + 1) * $pitch}] v
+        place kalsa_row 0 [expr {($row + 1) * $pitch}] v
     }
 }
 gds write [file join $out kalsa_column.gds]
