@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks typical plots unit signoff test clean
+.PHONY: setup all decks layout typical plots unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -33,6 +33,13 @@ decks:
 # Rewrites the committed decks after a change to the sequence or harness.
 bench/column: decks
 	cp build/decks/* bench/column/
+
+# The column and its word-line load, drawn by one Magic script into
+# build/layout.
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/kalsa_column.tcl </dev/null
 
 # ------------------------------------------------------------------------------
 # Runs

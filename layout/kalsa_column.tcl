@@ -5,21 +5,56 @@
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-# w is the total width over all fingers, as in the schematics.
+# w is the total width over all fingers, as in the schematics. Matched pairs
+# share one line so that they cannot drift apart, and both restore buffers
+# (XRB and XRBB) are drawn from the XRB lines.
 
 set sizes {
-    XC.XMPGL    nfet  0.42  0.30  1
-    XC.XMPGR    nfet  0.42  0.30  1
-    XC.XMPDL    nfet  1.00  0.20  1
-    XC.XMPDR    nfet  1.00  0.20  1
-    XC.XMPUL    pfet  0.42  0.20  1
-    XC.XMPUR    pfet  0.42  0.20  1
-    XWD.XMP     pfet  7.00  0.20  2
-    XWD.XMN     nfet  2.00  0.15  2
+    XC.XMPGL                  nfet  0.42  0.30  1
+    XC.XMPGR                  nfet  0.42  0.30  1
+    XC.XMPDL                  nfet  1.00  0.20  1
+    XC.XMPDR                  nfet  1.00  0.20  1
+    XC.XMPUL                  pfet  0.42  0.20  1
+    XC.XMPUR                  pfet  0.42  0.20  1
+    XWD.XMP                   pfet  7.00  0.20  2
+    XWD.XMN                   nfet  2.00  0.15  2
+    XPRE.XMPBL                pfet  1.26  0.15  1
+    XPRE.XMPBLB               pfet  1.26  0.15  1
+    XPRE.XMEQ                 pfet  0.42  0.15  1
+    XWR.XMPI                  pfet  2.00  0.25  1
+    XWR.XMNI                  nfet  0.42  0.15  1
+    XWR.XMPW1                 pfet  0.42  0.15  1
+    XWR.XMNW1                 nfet  0.84  0.15  1
+    XWR.XMPW2                 pfet  4.00  0.25  2
+    XWR.XMNW2                 nfet  0.84  0.15  1
+    XWR.XMNWL                 nfet  2.00  0.15  2
+    XWR.XMNDL                 nfet  2.00  0.15  2
+    XWR.XMNWB                 nfet  2.00  0.15  2
+    XWR.XMNDB                 nfet  2.00  0.15  2
+    XLS.XMNI                  nfet  0.60  0.15  1
+    XLS.XMPI                  pfet  3.00  0.15  2
+    XLS.XMN1                  nfet  4.00  0.15  2
+    XLS.XMN2                  nfet  2.00  0.15  1
+    XLS.XMP1                  pfet  2.00  0.30  1
+    XLS.XMP2                  pfet  0.42  0.30  1
+    XLS.XMNO                  nfet  1.00  0.15  1
+    XLS.XMPO                  pfet  1.50  0.15  1
+    XSA.XMT                   nfet  2.00  0.15  1
+    XSA.XMI1,XSA.XMI2         nfet  2.50  0.30  1
+    XSA.XMN1,XSA.XMN2         nfet  2.00  0.30  1
+    XSA.XMP1,XSA.XMP2         pfet  1.00  0.15  1
+    XSA.XMR1,XSA.XMR2         pfet  0.60  0.15  1
+    XSA.XMR3,XSA.XMR4         pfet  0.42  0.15  1
+    XRB.XMP1                  pfet  1.50  0.15  1
+    XRB.XMN1                  nfet  0.42  0.15  1
+    XRB.XMP2                  pfet  0.84  0.15  1
+    XRB.XMN2                  nfet  2.00  0.15  2
 }
 
-foreach {name kind w l nf} $sizes {
-    dict set size $name [list $kind $w $l $nf]
+foreach {names kind w l nf} $sizes {
+    foreach name [split $names ,] {
+        dict set size $name [list $kind $w $l $nf]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -93,10 +128,9 @@ proc tap {kind x y} {
 }
 
 # One cell per device size, drawn by the kit's generator with its centre at
-# the cell origin. Guard rings are off, and taps are drawn once per row.
-proc device {instance {options {}}} {
-    lassign [dict get $::size $instance] kind w l nf
-    set name [string map {. p} [format "kalsa_%s_w%.2f_l%.2f_nf%d" $kind $w $l $nf]]
+# the cell origin. Guard rings are off, and taps are drawn apart and shared.
+proc devcell {kind wf l nf {options {}}} {
+    set name [string map {. p} [format "kalsa_%s_w%.2f_l%.2f_nf%d" $kind $wf $l $nf]]
     foreach {key value} $options {
         append name _$key$value
     }
@@ -105,11 +139,16 @@ proc device {instance {options {}}} {
         box values 0 0 0 0
         set parameters [dict merge [sky130::sky130_fd_pr__${kind}_01v8_defaults] \
             {guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0} \
-            [list w [expr {$w / $nf}] l $l nf $nf] $options]
+            [list w $wf l $l nf $nf] $options]
         sky130::sky130_fd_pr__${kind}_01v8_draw $parameters
         load $::editing -silent
     }
     return $name
+}
+
+proc device {instance {options {}}} {
+    lassign [dict get $::size $instance] kind w l nf
+    devcell $kind [expr {$w / $nf}] $l $nf $options
 }
 
 proc begin {cell} {
@@ -310,6 +349,233 @@ foreach x [list $xVddw [expr {$xMP + $mpW / 4}] $xVss] {
 rect nwell [expr {$xMP - $mpWell}] 0 [expr {$xMP + $mpWell}] $pitch
 
 # ------------------------------------------------------------------------------
+# Periphery helpers
+# ------------------------------------------------------------------------------
+# Periphery devices stand upright (gates along y) in rows. A device's near
+# side holds its gate contact and faces its row's channel, and its far side
+# faces the row's rail. Signals run as met2 stubs from a terminal to met3
+# tracks in the channels, and as met4 risers between channels.
+
+proc geometry {wf l nf} {
+    set half [expr {$nf > 1 ? [snapped [expr {max($l, 0.185) / 2}]] : $l / 2}]
+    set dx [expr {2 * ($half + 0.145)}]
+    list $dx [expr {0.29 + $nf * $dx}]
+}
+
+proc width_of {instance {units 1}} {
+    lassign [dict get $::size $instance] kind w l nf
+    lassign [geometry [expr {$w / $nf / $units}] $l [expr {$nf * $units}]] dx width
+    return $width
+}
+
+# Places a device with its near diffusion edge at y = edge and its left
+# diffusion edge at x = left. In bar mode a poly bar on the near side joins
+# all fingers to one gate contact left of the device.
+proc put {key kind wf l nf left edge near {mode bar} {orient 0}} {
+    lassign [geometry $wf $l $nf] dx width
+    set options [expr {$mode eq "bar" ? {} : ($near > 0 ? {topc 1} : {botc 1})}]
+    # The generator centres a device on its bounding box, so a gate contact on
+    # one side only moves the diffusion off the origin.
+    set shift 0
+    if {$mode ne "bar" && ($nf == 1 || $l >= 0.26)} {
+        if {$kind ne "nfet"} {
+            error "one-sided gate contacts are set up for nfet only"
+        }
+        set shift [expr {$near * 0.155}]
+    }
+    place [devcell $kind $wf $l $nf $options] [expr {$left + $width / 2}] \
+        [expr {$edge - $near * $wf / 2 + $shift}] $orient
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$left + 0.145 + $k * $dx}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$left + 0.145 + ($i + 0.5) * $dx}]
+    }
+    dict set ::dev $key [dict create left $left width $width edge $edge near $near \
+        wf $wf contacts $contacts gates $gates kind $kind]
+    if {$mode eq "bar"} {
+        set x [expr {$left - 0.3}]
+        rect poly [expr {$x - 0.165}] [expr {$edge + $near * 0.075}] \
+            [expr {[lindex $gates end] + $l / 2}] [expr {$edge + $near * 0.23}]
+        polycontact $x [expr {$edge + $near * 0.21}] h
+        dict set ::dev $key gate [list $x [expr {$edge + $near * 0.21}]]
+    }
+    return [expr {$left + $width}]
+}
+
+proc dv {key field} {
+    dict get $::dev $key $field
+}
+
+proc cx {key k} {
+    lindex [dv $key contacts] $k
+}
+
+# Contact k of a device, at its near or far end.
+proc cend {key k side} {
+    set near [dv $key near]
+    set edge [dv $key edge]
+    if {$side eq "near"} {
+        set y [expr {$edge - $near * 0.145}]
+    } else {
+        set y [expr {$edge - $near * ([dv $key wf] - 0.145)}]
+    }
+    list [cx $key $k] $y
+}
+
+proc gatepin {key} {
+    dv $key gate
+}
+
+proc via2 {x y} {
+    patch v2 $x $y 0.28 0.28
+    patch m2 $x $y 0.28 0.37
+    patch m3 $x $y 0.33 0.33
+}
+
+proc via3 {x y} {
+    patch v3 $x $y 0.32 0.32
+    patch m3 $x $y 0.4 0.4
+    patch m4 $x $y 0.4 0.4
+}
+
+# A terminal on li (contact end or gate contact) up to a met3 track. Tracks
+# named by a net are drawn at the end over all the points they collect.
+proc term {point track {net {}}} {
+    lassign $point x y
+    mcon $x $y v
+    via1 $x $y v
+    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $track
+    if {$net eq ""} {
+        via2 $x $track
+    }
+    collect $net $track $x stub
+}
+
+# A point on a met1 strip up to a met3 track.
+proc mterm {x y track {net {}}} {
+    via1 $x $y v
+    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $track
+    if {$net eq ""} {
+        via2 $x $track
+    }
+    collect $net $track $x stub
+}
+
+proc collect {net track x kind} {
+    if {$net ne ""} {
+        dict lappend ::tracks [list $net $track] [list $x $kind]
+    }
+}
+
+# Stubs of one net closer than a via2 pitch share one via2 and a met2 bar.
+proc finish_tracks {} {
+    dict for {key points} $::tracks {
+        set y [lindex $key 1]
+        set xs {}
+        set stubs {}
+        foreach point $points {
+            lassign $point x kind
+            lappend xs $x
+            if {$kind eq "stub"} {
+                lappend stubs $x
+            }
+        }
+        track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        set last -100
+        foreach x [lsort -real -unique $stubs] {
+            if {$x - $last < 0.45} {
+                rect m2 [expr {$last - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            } else {
+                via2 $x $y
+                set last $x
+            }
+        }
+    }
+}
+set tracks {}
+
+proc track {y x1 x2} {
+    rect m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+# Riser in met4 between channels, landing on the net's track in each.
+proc riser {net x ys} {
+    rect m4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys {
+        via3 $x $y
+        collect $net $y $x riser
+    }
+}
+
+proc rail {y x1 x2} {
+    rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
+}
+
+proc torail {key k rail} {
+    lassign [cend $key $k far] x y
+    mcon $x $y v
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $rail
+}
+
+# Dummy with gate, source and drain on the rail.
+proc dummy {key rail} {
+    lassign [gatepin $key] x y
+    set near [dv $key near]
+    set edge [dv $key edge]
+    rect li [expr {$x - 0.085}] [expr {$edge - $near * 0.15}] [expr {[cx $key 0] + 0.085}] [expr {$edge + $near * 0.375}]
+    torail $key 0 $rail
+    torail $key 1 $rail
+}
+
+# Inverter from a PMOS and an NMOS of equal left edge: gate link in li
+# across the channel, output strip in met1 from drain to drain.
+proc inverter {pkey nkey} {
+    lassign [gatepin $pkey] x yp
+    lassign [gatepin $nkey] x yn
+    rect li [expr {$x - 0.085}] $yn [expr {$x + 0.085}] $yp
+    outstrip $pkey $nkey
+}
+
+proc outstrip {pkey nkey {k 1}} {
+    lassign [cend $pkey $k near] xp yp
+    lassign [cend $nkey $k near] xn yn
+    mcon $xp $yp v
+    mcon $xn $yn v
+    rect m1 [expr {$xn - 0.115}] $yn [expr {$xn + 0.115}] $::yGap
+    rect m1 [expr {min($xn, $xp) - 0.115}] [expr {$::yGap - 0.115}] [expr {max($xn, $xp) + 0.115}] [expr {$::yGap + 0.115}]
+    rect m1 [expr {$xp - 0.115}] $::yGap [expr {$xp + 0.115}] $yp
+    list $xn $xp
+}
+
+# Tap on a rail: its contact, its li and the mcon under the rail.
+proc railtap {kind x y} {
+    tap $kind $x $y
+    mcon $x $y h
+}
+
+# Row pair: supply rail on top, PMOS, channel, NMOS, ground rail below.
+proc pair {top wp wn gap} {
+    set ::railP [expr {$top - 0.24}]
+    set ::pEdge [expr {$top - 0.48 - 0.75 - $wp}]
+    set ::yGap  [expr {$::pEdge - $gap / 2}]
+    set ::nEdge [expr {$::pEdge - $gap}]
+    set ::railN [expr {$::nEdge - $wn - 0.75 - 0.24}]
+    expr {$::railN - 0.24}
+}
+
+proc maxw {args} {
+    set m 0
+    foreach instance $args {
+        lassign [dict get $::size $instance] kind w l nf
+        set m [expr {max($m, $w / $nf)}]
+    }
+    return $m
+}
+
+# ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
 
@@ -325,5 +591,563 @@ for {set row 0} {$row < 16} {incr row} {
         place kalsa_row 0 [expr {($row + 1) * $pitch}] v
     }
 }
-gds write [file join $out kalsa_column.gds]
+set arrayTop   [expr {16 * $pitch}]
+set right      [expr {$driverWidth + $cellWidth}]
+set xColBL     [expr {$driverWidth + $xBL}]
+set xColBLB    [expr {$driverWidth + $xBLB}]
+set xArrayVss  [expr {$driverWidth + $xPtap}]
+set xArrayVdda [expr {$driverWidth + $xNtap}]
+set xDrvVss    $xVss
+set xSpineVdda 0.3
+set xSpineVss  0.7
+set xSpineVdds 1.1
+set xStart     0.1
+set xEnd       [expr {$right - 0.2}]
+
+# ------------------------------------------------------------------------------
+# Precharge and equaliser
+# ------------------------------------------------------------------------------
+
+set yVssTop -0.25
+rect m1 $xStart [expr {$yVssTop - 0.15}] [expr {$xArrayVss + 0.2}] [expr {$yVssTop + 0.15}]
+foreach x [list $xSpineVss $xDrvVss $xArrayVss] {
+    via1 $x $yVssTop v
+}
+foreach x [list $xDrvVss $xArrayVss] {
+    rect m2 [expr {$x - 0.13}] $yVssTop [expr {$x + 0.13}] 0
+}
+
+set preEdge [expr {-0.68 - [maxw XPRE.XMPBL XPRE.XMPBLB]}]
+set eqWidth [width_of XPRE.XMEQ]
+set eqLeft  [expr {($xColBL + $xColBLB) / 2 - $eqWidth / 2}]
+lassign [dict get $size XPRE.XMEQ] kind w l nf
+put XMEQ $kind $w $l $nf $eqLeft $preEdge -1
+lassign [dict get $size XPRE.XMPBL] kind w l nf
+put XMPBL $kind $w $l $nf [expr {$eqLeft - 0.67 - [width_of XPRE.XMPBL]}] $preEdge -1
+lassign [dict get $size XPRE.XMPBLB] kind w l nf
+put XMPBLB $kind $w $l $nf [expr {$eqLeft + $eqWidth + 0.67}] $preEdge -1
+
+# PCHB
+set yPchb [expr {$preEdge - 0.21}]
+foreach key {XMPBL XMEQ XMPBLB} {
+    mcon [lindex [gatepin $key] 0] $yPchb h
+}
+rect m1 $xStart [expr {$yPchb - 0.115}] [lindex [gatepin XMPBLB] 0] [expr {$yPchb + 0.115}]
+
+# bitlines
+set yBit [expr {$preEdge + [lparam XPRE.XMEQ w] / 2}]
+foreach point [list [list [cx XMPBL 1] $yBit] [list [cx XMEQ 0] $yBit] [list [cx XMEQ 1] $yBit] [list [cx XMPBLB 0] $yBit]] {
+    mcon {*}$point v
+}
+rect m1 [expr {[cx XMPBL 1] - 0.115}] [expr {$yBit - 0.115}] [expr {max([cx XMEQ 0] + 0.115, $xColBL + 0.16)}] [expr {$yBit + 0.115}]
+rect m1 [expr {min([cx XMEQ 1] - 0.115, $xColBLB - 0.16)}] [expr {$yBit - 0.115}] [expr {[cx XMPBLB 0] + 0.115}] [expr {$yBit + 0.115}]
+via1 $xColBL $yBit h
+via1 $xColBLB $yBit h
+
+# supply
+set yPreVdda [expr {$preEdge + [maxw XPRE.XMPBL XPRE.XMPBLB] - 0.145}]
+mcon [cx XMPBL 0] $yPreVdda h
+mcon [cx XMPBLB 1] $yPreVdda h
+rect m1 $xStart [expr {$yPreVdda - 0.15}] [expr {$xArrayVdda + 0.2}] [expr {$yPreVdda + 0.15}]
+via1 $xSpineVdda $yPreVdda v
+via1 $xArrayVdda $yPreVdda v
+rect m2 [expr {$xArrayVdda - 0.13}] $yPreVdda [expr {$xArrayVdda + 0.13}] 0
+set nwTop [expr {$preEdge + [maxw XPRE.XMPBL XPRE.XMPBLB] + 0.18}]
+rect nwell [expr {[dv XMPBL left] - 0.6}] [expr {$preEdge - 0.75}] [expr {$xArrayVdda + 0.385}] $nwTop
+rect nwell [expr {$xArrayVdda - 1.55}] $nwTop [expr {$xArrayVdda + 0.385}] 0
+
+# ------------------------------------------------------------------------------
+# Write driver stacks
+# ------------------------------------------------------------------------------
+# Both stacks sit left of the bitlines, WE device next to its bitline, so
+# that only its drain loads the bitline in a read.
+
+set stackEdge [expr {$preEdge - 1.3}]
+set stackW [maxw XWR.XMNWL XWR.XMNDL XWR.XMNWB XWR.XMNDB]
+set x 2.2
+foreach {key name} {WL XWR.XMNWL DL XWR.XMNDL WB XWR.XMNWB DB XWR.XMNDB} {
+    lassign [dict get $size $name] kind w l nf
+    set x [expr {[put $key $kind [expr {$w / $nf}] $l $nf $x $stackEdge 1] + 0.65}]
+}
+set yStackRail [expr {$stackEdge - $stackW - 0.75 - 0.24}]
+rail $yStackRail $xStart $xEnd
+via1 $xSpineVss $yStackRail v
+railtap p 1.6 $yStackRail
+foreach key {DL DB} {
+    torail $key 0 $yStackRail
+    torail $key 2 $yStackRail
+}
+
+set tNbl [expr {$stackEdge + 0.6}]
+set tBL  [expr {$stackEdge + 1.3}]
+set tBLB [expr {$stackEdge + 2.0}]
+foreach {w d} {WL DL WB DB} {
+    foreach point [list [cend $w 0 near] [cend $w 2 near] [cend $d 1 near]] {
+        term $point $tNbl
+    }
+    track $tNbl [cx $w 0] [cx $d 1]
+}
+term [cend WL 1 near] $tBL
+track $tBL [cx WL 1] $xColBL
+via2 $xColBL $tBL
+term [cend WB 1 near] $tBLB
+track $tBLB [cx WB 1] $xColBLB
+via2 $xColBLB $tBLB
+
+# ------------------------------------------------------------------------------
+# Write driver logic
+# ------------------------------------------------------------------------------
+
+set top [expr {$yStackRail - 0.24 - 0.3}]
+set bottom [pair $top [maxw XWR.XMPW1 XWR.XMPW2 XWR.XMPI] [maxw XWR.XMNW1 XWR.XMNW2 XWR.XMNI] 2.1]
+set x 2.3
+foreach {stage pname nname} {W1 XWR.XMPW1 XWR.XMNW1 W2 XWR.XMPW2 XWR.XMNW2 I XWR.XMPI XWR.XMNI} {
+    lassign [dict get $size $pname] kind w l nf
+    set xp [put P$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
+    lassign [dict get $size $nname] kind w l nf
+    set xn [put N$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
+    inverter P$stage N$stage
+    set nfP [lindex [dict get $size $pname] 3]
+    set nfN [lindex [dict get $size $nname] 3]
+    for {set k 0} {$k <= $nfP} {incr k 2} { torail P$stage $k $railP }
+    for {set k 0} {$k <= $nfN} {incr k 2} { torail N$stage $k $railN }
+    set x [expr {max($xp, $xn) + 0.7}]
+}
+rail $railP $xStart $xEnd
+rail $railN $xStart $xEnd
+via1 $xSpineVdda $railP v
+via1 $xSpineVss $railN v
+railtap n 1.6 $railP
+railtap p 1.6 $railN
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$x + 0.2}] [expr {$top + 0.1}]
+
+# WE and wen on met1 in the channel
+set gW1 [lindex [gatepin PW1] 0]
+set gW2 [lindex [gatepin PW2] 0]
+rect m1 $xStart [expr {$yGap - 0.115}] $gW1 [expr {$yGap + 0.115}]
+mcon $gW1 $yGap h
+rect m1 [cx NW1 1] [expr {$yGap - 0.115}] $gW2 [expr {$yGap + 0.115}]
+mcon $gW2 $yGap h
+set yWE $yGap
+
+set tWei  [expr {$yGap + 0.7}]
+set tDin  $yGap
+set tDinb [expr {$yGap - 0.7}]
+mterm [cx PW2 1] $tWei $tWei
+track $tWei [lindex [gatepin WL] 0] [lindex [gatepin WB] 0]
+foreach key {WL WB} {
+    term [gatepin $key] $tWei
+}
+mterm [cx NI 1] $tDinb $tDinb
+track $tDinb [lindex [gatepin DL] 0] [cx NI 1]
+term [gatepin DL] $tDinb
+set gI [lindex [gatepin PI] 0]
+term [list $gI $tDin] $tDin
+term [gatepin DB] $tDin
+track $tDin $xStart [lindex [gatepin DB] 0]
+set wdBottom $bottom
+
+# ------------------------------------------------------------------------------
+# Sense latch
+# ------------------------------------------------------------------------------
+# Three rows. The input pair and the cross-coupled NMOS and PMOS are each laid
+# out A B B A between dummies, and split into single units where a half
+# width would fall under the kit's 0.42 um.
+
+set xLatch [expr {$xEnd - 0.1}]
+set l1Edge [expr {$wdBottom - 2.1}]
+
+# input pair, tail and dummies
+lassign [dict get $size XSA.XMI1] kind w l nf
+set units [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
+set iw [expr {$w / $nf / $units}]
+set pairWidth [lindex [geometry $iw $l [expr {2 * $units}]] 1]
+set dummyWidth [expr {$l + 0.58}]
+set dmr [expr {$xLatch - $dummyWidth}]
+set pairLeft [expr {$dmr - 0.65 - $pairWidth}]
+set dml [expr {$pairLeft - 0.3 - $dummyWidth}]
+put IDR $kind $iw $l 1 $dmr $l1Edge 1
+put PAIR $kind $iw $l [expr {2 * $units}] $pairLeft $l1Edge 1 fingers
+put IDL $kind $iw $l 1 $dml $l1Edge 1
+lassign [dict get $size XSA.XMT] kind w l nf
+set tailLeft [expr {$dml - 0.65 - [width_of XSA.XMT]}]
+put XMT $kind [expr {$w / $nf}] $l $nf $tailLeft $l1Edge 1
+set railL1 [expr {$l1Edge - max($iw, [maxw XSA.XMT]) - 0.75 - 0.24}]
+rail $railL1 $xStart $xEnd
+via1 $xSpineVss $railL1 v
+railtap p 1.6 $railL1
+dummy IDL $railL1
+dummy IDR $railL1
+torail XMT 0 $railL1
+
+# input gates
+set gates [dv PAIR gates]
+set pcY [expr {$l1Edge + 0.275}]
+if {$units == 2} {
+    set gatesBL  [list [lindex $gates 0] [lindex $gates 3]]
+    set gatesBLB [list [lindex $gates 1] [lindex $gates 2]]
+    set nodes {ibl tail iblb tail ibl}
+} else {
+    set gatesBL  [list [lindex $gates 0]]
+    set gatesBLB [list [lindex $gates 1]]
+    set nodes {ibl tail iblb}
+}
+foreach x $gatesBL {
+    mcon $x $pcY h
+}
+rect m1 [expr {[lindex $gatesBL 0] - 0.145}] [expr {$pcY - 0.115}] [expr {[lindex $gatesBL end] + 0.145}] [expr {$pcY + 0.115}]
+set xGateBL [lindex $gatesBL 0]
+via1 $xGateBL $pcY h
+rect li [lindex $gatesBLB 0] [expr {$pcY - 0.085}] [lindex $gatesBLB end] [expr {$pcY + 0.085}]
+set xGateBLB [expr {([lindex $gatesBLB 0] + [lindex $gatesBLB end]) / 2}]
+set yGateBLB [expr {$pcY + 0.5}]
+rect li [expr {$xGateBLB - 0.085}] $pcY [expr {$xGateBLB + 0.085}] $yGateBLB
+
+proc stack {x y} {
+    mcon $x $y v
+    via1 $x $y v
+}
+
+# BLB to latch input gate
+stack $xGateBLB $yGateBLB
+
+# bitlines down from the array
+set yJogBLB [expr {$pcY + 1.0}]
+set yJogBL  [expr {$pcY + 1.6}]
+rect m2 [expr {$xColBL - 0.13}] $yJogBL [expr {$xColBL + 0.13}] 0
+rect m2 [expr {$xColBLB - 0.13}] $yJogBLB [expr {$xColBLB + 0.13}] 0
+rect m2 [expr {$xGateBL - 0.13}] [expr {$yJogBL - 0.13}] [expr {$xColBL + 0.13}] [expr {$yJogBL + 0.13}]
+rect m2 [expr {$xGateBL - 0.13}] $pcY [expr {$xGateBL + 0.13}] $yJogBL
+rect m2 [expr {$xGateBLB - 0.13}] [expr {$yJogBLB - 0.13}] [expr {$xColBLB + 0.13}] [expr {$yJogBLB + 0.13}]
+rect m2 [expr {$xGateBLB - 0.13}] $yGateBLB [expr {$xGateBLB + 0.13}] $yJogBLB
+
+# channel below the first row
+set tTail  [expr {$railL1 - 0.24 - 0.5}]
+set tIbl   [expr {$tTail - 0.7}]
+set tIblb  [expr {$tTail - 1.4}]
+set tOutb  [expr {$tTail - 2.1}]
+set tOut   [expr {$tTail - 2.8}]
+set tSaeh0 [expr {$pcY + 1.3}]
+term [gatepin XMT] $tSaeh0 saeh
+term [cend XMT 1 far] $tTail tail
+set k 0
+foreach node $nodes {
+    term [cend PAIR $k far] [set t[string totitle $node]] $node
+    incr k
+}
+
+# cross-coupled NMOS and dummies
+set railL2 [expr {$tOut - 0.5 - 0.24}]
+lassign [dict get $size XSA.XMN1] kind w l nf
+set nUnits [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
+set nw [expr {$w / $nf / $nUnits}]
+set l2Edge [expr {$railL2 - 0.24 - 0.75 - $nw}]
+set x [expr {$xLatch - ($l + 0.58)}]
+put NDR $kind $nw $l 1 $x $l2Edge -1
+if {$nUnits == 2} {
+    set x [expr {$x - 0.65 - ($l + 0.58)}]
+    put N1B $kind $nw $l 1 $x $l2Edge -1
+    set x [expr {$x - 0.65 - [lindex [geometry $nw $l 2] 1]}]
+    put N2 $kind $nw $l 2 $x $l2Edge -1
+    set x [expr {$x - 0.65 - ($l + 0.58)}]
+    put N1A $kind $nw $l 1 $x $l2Edge -1
+    set cross {N1A {outb ibl} N2 {iblb out iblb} N1B {ibl outb}}
+    set crossGates {N1A out N2 outb N1B out}
+} else {
+    set x [expr {$x - 0.65 - ($l + 0.58)}]
+    put N2 $kind $nw $l 1 $x $l2Edge -1
+    set x [expr {$x - 0.65 - ($l + 0.58)}]
+    put N1A $kind $nw $l 1 $x $l2Edge -1
+    set cross {N1A {outb ibl} N2 {iblb out}}
+    set crossGates {N1A out N2 outb}
+}
+set x [expr {$x - 0.65 - ($l + 0.58)}]
+put NDL $kind $nw $l 1 $x $l2Edge -1
+rail $railL2 $xStart $xEnd
+via1 $xSpineVss $railL2 v
+railtap p 1.6 $railL2
+dummy NDL $railL2
+dummy NDR $railL2
+foreach {key list} $cross {
+    set k 0
+    foreach node $list {
+        term [cend $key $k far] [set t[string totitle $node]] $node
+        incr k
+    }
+}
+foreach {key node} $crossGates {
+    term [gatepin $key] [expr {$node eq "out" ? $l2Edge - 0.8 : $l2Edge - 1.5}] $node
+}
+set tOut2  [expr {$l2Edge - 0.8}]
+set tOutb2 [expr {$l2Edge - 1.5}]
+set tSaeh2 [expr {$l2Edge - 2.2}]
+
+# cross-coupled PMOS, resets and dummies
+set l3Edge [expr {$l2Edge - 2.9}]
+lassign [dict get $size XSA.XMP1] kind w l nf
+set pUnits [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
+set pw [expr {$w / $nf / $pUnits}]
+lassign [dict get $size XSA.XMR1] kindR wR lR nfR
+lassign [dict get $size XSA.XMR3] kindS wS lS nfS
+set wL3 [expr {max($pw, $wR, $wS)}]
+set railL3 [expr {$l3Edge - $wL3 - 0.75 - 0.24}]
+set x 1.9
+set x [expr {[put R12 $kindR $wR $lR 2 $x $l3Edge 1] + 0.65}]
+set leftArr $x
+set x [expr {[put PL $kind $pw $l 2 $x $l3Edge 1 fingers] + 0.65}]
+if {$pUnits == 2} {
+    set x [expr {[put PM $kind $pw $l 2 $x $l3Edge 1] + 0.65}]
+}
+set x [expr {[put PR $kind $pw $l 2 $x $l3Edge 1 fingers h] + 0.65}]
+set x [expr {[put R34 $kindS $wS $lS 2 $x $l3Edge 1] + 0.65}]
+rail $railL3 $xStart $xEnd
+via1 $xSpineVdds $railL3 v
+railtap n 1.6 $railL3
+rect nwell 1.2 [expr {$railL3 - 0.5}] $xEnd [expr {$l3Edge + 0.75}]
+foreach {key k} {R12 1 R34 1 PL 0 PL 1 PR 1 PR 2} {
+    torail $key $k $railL3
+}
+if {$pUnits == 2} {
+    torail PM 1 $railL3
+}
+foreach {key finger} {PL 0 PR 1} {
+    set x [lindex [dv $key gates] $finger]
+    set y [expr {$l3Edge - $pw - 0.32}]
+    mcon $x $y h
+    rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $railL3
+}
+set pcTop [expr {$l3Edge + 0.32}]
+term [list [lindex [dv PL gates] 1] $pcTop] $tOut2 out
+if {$pUnits == 2} {
+    term [gatepin PM] $tOutb2 outb
+    term [list [lindex [dv PR gates] 0] $pcTop] $tOut2 out
+    set drains {R12 {outb - out} PL {- - outb} PM {out - out} PR {outb - -} R34 {ibl - iblb}}
+} else {
+    term [list [lindex [dv PR gates] 0] $pcTop] $tOutb2 outb
+    set drains {R12 {outb - out} PL {- - outb} PR {out - -} R34 {ibl - iblb}}
+}
+term [gatepin R12] $tSaeh2 saeh
+term [gatepin R34] $tSaeh2 saeh
+
+set tOutb3 [expr {$railL3 - 0.24 - 0.5}]
+set tOut3  [expr {$tOutb3 - 0.7}]
+set tIbl3  [expr {$tOutb3 - 1.4}]
+set tIblb3 [expr {$tOutb3 - 2.1}]
+foreach {key list} $drains {
+    set k 0
+    foreach node $list {
+        if {$node ne "-"} {
+            term [cend $key $k far] [set t[string totitle $node]3] $node
+        }
+        incr k
+    }
+}
+set latchBottom [expr {$tIblb3 - 0.2}]
+
+# ------------------------------------------------------------------------------
+# Level shifter
+# ------------------------------------------------------------------------------
+# The input inverter sits on its own VDDA well at the right, 1.27 um or more
+# from the VDDS well of the rest.
+
+set top [expr {$latchBottom - 0.4}]
+set lsTop $top
+set bottom [pair $top [maxw XLS.XMP1 XLS.XMP2 XLS.XMPO XLS.XMPI] [maxw XLS.XMN1 XLS.XMN2 XLS.XMNO XLS.XMNI] 4.0]
+set tSae  [expr {$nEdge + 0.7}]
+set tInb  [expr {$nEdge + 1.4}]
+set tUp   [expr {$nEdge + 2.1}]
+set tUpb  [expr {$nEdge + 2.8}]
+set tSaeh [expr {$nEdge + 3.5}]
+set x 2.3
+foreach {stage pname nname} {1 XLS.XMP1 XLS.XMN1 2 XLS.XMP2 XLS.XMN2 O XLS.XMPO XLS.XMNO} {
+    lassign [dict get $size $pname] kind w l nf
+    set xp [put LP$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
+    lassign [dict get $size $nname] kind w l nf
+    set xn [put LN$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
+    set x [expr {max($xp, $xn) + 0.7}]
+}
+set vddsEnd [expr {$x - 0.2}]
+set x [expr {$x + 2.2}]
+lassign [dict get $size XLS.XMPI] kind w l nf
+set xp [put LPI $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
+lassign [dict get $size XLS.XMNI] kind w l nf
+set xn [put LNI $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
+set vddaStart [expr {$x - 0.5}]
+
+lassign [outstrip LP1 LN1] xn1 xp1
+lassign [outstrip LP2 LN2] xn2 xp2
+inverter LPO LNO
+inverter LPI LNI
+term [gatepin LN1] $tSae sae
+term [gatepin LP1] $tUp up
+term [gatepin LN2] $tInb inb
+term [gatepin LP2] $tUpb upb
+mterm $xp1 $tUpb $tUpb upb
+mterm $xp2 $tUp $tUp up
+term [list [lindex [gatepin LPO] 0] $tUpb] $tUpb upb
+mterm [cx LPO 1] $tSaeh $tSaeh saeh
+term [list [lindex [gatepin LPI] 0] $tSae] $tSae sae
+mterm [cx LNI 1] $tInb $tInb inb
+collect sae $tSae $xStart end
+set ySae $tSae
+
+foreach {key nf} [list LP1 1 LP2 1 LPO 1] {
+    torail $key 0 $railP
+}
+torail LPI 0 $railP
+torail LPI 2 $railP
+foreach key {LN1 LN2 LNO LNI} {
+    torail $key 0 $railN
+}
+torail LN1 2 $railN
+rail $railP $xStart $vddsEnd
+rail $railP $vddaStart $xEnd
+rail $railN $xStart $xEnd
+via1 $xSpineVdds $railP v
+via1 $xArrayVdda $railP v
+via1 $xSpineVss $railN v
+railtap n 1.6 $railP
+railtap n [expr {$xEnd - 0.2}] $railP
+railtap p 1.6 $railN
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$vddsEnd + 0.2}] [expr {$top + 0.1}]
+rect nwell [expr {$vddaStart - 0.2}] [expr {$pEdge - 0.75}] [expr {$xEnd + 0.2}] [expr {$top + 0.1}]
+set yLsVdds $railP
+set lsBottom $bottom
+
+# ------------------------------------------------------------------------------
+# Restore buffers
+# ------------------------------------------------------------------------------
+
+set top [expr {$lsBottom - 0.3}]
+set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
+set tRbOut  [expr {$yGap + 0.7}]
+set tRbOutb [expr {$yGap - 0.7}]
+set x 2.3
+foreach buffer {A B} {
+    foreach {stage pname nname} {1 XRB.XMP1 XRB.XMN1 2 XRB.XMP2 XRB.XMN2} {
+        lassign [dict get $size $pname] kind w l nf
+        set xp [put RP$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
+        lassign [dict get $size $nname] kind w l nf
+        set xn [put RN$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
+        inverter RP$buffer$stage RN$buffer$stage
+        set nfP [lindex [dict get $size $pname] 3]
+        set nfN [lindex [dict get $size $nname] 3]
+        for {set k 0} {$k <= $nfP} {incr k 2} { torail RP$buffer$stage $k $railP }
+        for {set k 0} {$k <= $nfN} {incr k 2} { torail RN$buffer$stage $k $railN }
+        set x [expr {max($xp, $xn) + 0.7}]
+    }
+    set g2 [lindex [gatepin RP${buffer}2] 0]
+    rect m1 [cx RN${buffer}1 1] [expr {$yGap - 0.115}] $g2 [expr {$yGap + 0.115}]
+    mcon $g2 $yGap h
+}
+term [list [lindex [gatepin RPA1] 0] $tRbOut] $tRbOut out
+term [list [lindex [gatepin RPB1] 0] $tRbOutb] $tRbOutb outb
+rail $railP $xStart $xEnd
+rail $railN $xStart $xEnd
+via1 $xSpineVdda $railP v
+via1 $xArrayVdda $railP v
+via1 $xSpineVss $railN v
+railtap n 1.6 $railP
+railtap p 1.6 $railN
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$x + 0.2}] [expr {$top + 0.1}]
+set yDout  [list [cx RPA2 1] [expr {$pEdge + 0.145}]]
+set yDoutb [list [cx RPB2 1] [expr {$pEdge + 0.145}]]
+set rbBottom $bottom
+set yRbVdda $railP
+set yRbVss $railN
+
+# ------------------------------------------------------------------------------
+# Risers and supply spines
+# ------------------------------------------------------------------------------
+
+riser saeh 4.3 [list $tSaeh0 $tSaeh2 $tSaeh]
+riser outb 6.3 [list $tOutb $tOutb2 $tOutb3 $tRbOutb]
+riser out  7.0 [list $tOut $tOut2 $tOut3 $tRbOut]
+riser ibl  10.3 [list $tIbl $tIbl3]
+riser iblb 11.0 [list $tIblb $tIblb3]
+finish_tracks
+
+rect m2 [expr {$xSpineVdda - 0.13}] $railP [expr {$xSpineVdda + 0.13}] $yPreVdda
+rect m2 [expr {$xSpineVss - 0.13}] $railN [expr {$xSpineVss + 0.13}] $yVssTop
+rect m2 [expr {$xSpineVdds - 0.13}] $yLsVdds [expr {$xSpineVdds + 0.13}] $railL3
+rect m2 [expr {$xArrayVdda - 0.13}] $railP [expr {$xArrayVdda + 0.13}] $yPreVdda
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+proc pin {name layer x y} {
+    patch $layer $x $y 0.2 0.2
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name c $layer
+}
+
+for {set row 0} {$row < 16} {incr row} {
+    if {$row % 2 == 0} {
+        set base [expr {$row * $pitch}]
+        set sign 1
+    } else {
+        set base [expr {($row + 1) * $pitch}]
+        set sign -1
+    }
+    pin WLB$row m1 $xIn [expr {$base + $sign * $yIn}]
+    pin WL$row m1 [expr {$right - 0.1}] [expr {$base + $sign * $yWL}]
+}
+pin PCHB  m1 [expr {$xStart + 0.1}] $yPchb
+pin WE    m1 [expr {$xStart + 0.1}] $yWE
+pin DIN   m3 [expr {$xStart + 0.1}] $tDin
+pin SAE   m3 [expr {$xStart + 0.1}] $ySae
+pin DOUT  m1 {*}$yDout
+pin DOUTB m1 {*}$yDoutb
+pin VDDA  m2 $xSpineVdda $yRbVdda
+pin VSS   m2 $xSpineVss $yRbVss
+pin VDDS  m2 $xSpineVdds [expr {$yLsVdds + 0.5}]
+pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
+
+# ------------------------------------------------------------------------------
+# Word-line load
+# ------------------------------------------------------------------------------
+# One column slice holds the two pass gates of one cell on the word line,
+# placed as in the cell, one side with both ends on VSS and the other on
+# VDDA.
+
+begin kalsa_wlload_slice
+set yLow  [expr {$yNodePG / 2}]
+set yHigh [expr {$pitch - $yNodePG / 2}]
+place [device XC.XMPGR] $xN $yPG 90
+place [device XC.XMPGL] $xN [expr {$pitch - $yPG}] 90
+foreach y [list $yPG [expr {$pitch - $yPG}]] {
+    rect poly $xW [expr {$y - $pgL / 2}] [expr {$xN - $pgHalf + 0.02}] [expr {$y + $pgL / 2}]
+    polycontact $xW $y h
+}
+rect li [expr {$xW - 0.085}] [expr {$yPG - 0.165}] [expr {$xW + 0.085}] [expr {$pitch - $yPG + 0.165}]
+mcon $xW $yWL h
+rect m1 0 [expr {$yWL - 0.115}] $cellWidth [expr {$yWL + 0.115}]
+rect li [expr {$xN - 0.2}] -0.085 [expr {$xN + 0.2}] [expr {$yNodePG + 0.085}]
+rect li [expr {$xN - 0.2}] [expr {$pitch - $yNodePG - 0.085}] [expr {$xN + 0.2}] [expr {$pitch + 0.085}]
+mcon $xN $yLow h
+mcon $xN $yHigh h
+rect m1 0 [expr {$yLow - 0.15}] $cellWidth [expr {$yLow + 0.15}]
+rect m1 0 [expr {$yHigh - 0.15}] $cellWidth [expr {$yHigh + 0.15}]
+tap p $xPtap $yRail
+mcon $xPtap $yRail h
+rect m1 [expr {$xPtap - 0.115}] $yLow [expr {$xPtap + 0.115}] $yRail
+
+begin kalsa_wlload
+for {set column 0} {$column < 15} {incr column} {
+    place kalsa_wlload_slice [expr {$column * $cellWidth}] 0
+}
+pin WL   m1 0.1 $yWL
+pin VSS  m1 0.1 $yLow
+pin VDDA m1 0.1 $yHigh
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+foreach cell {kalsa_column kalsa_wlload} {
+    load $cell
+    select top cell
+    gds write [file join $out $cell.gds]
+}
 quit -noprompt
