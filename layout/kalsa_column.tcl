@@ -755,23 +755,28 @@ set wdBottom $bottom
 # width would fall under the kit's 0.42 um.
 
 set xLatch [expr {$xEnd - 0.1}]
-set l1Edge [expr {$wdBottom - 2.1}]
+set l1Edge [expr {$wdBottom - 2.9}]
 
 # input pair, tail and dummies
 lassign [dict get $size XSA.XMI1] kind w l nf
 set units [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
 set iw [expr {$w / $nf / $units}]
-set pairWidth [lindex [geometry $iw $l [expr {2 * $units}]] 1]
-set dummyWidth [expr {$l + 0.58}]
-set dmr [expr {$xLatch - $dummyWidth}]
-set pairLeft [expr {$dmr - 0.65 - $pairWidth}]
-set dml [expr {$pairLeft - 0.3 - $dummyWidth}]
-put IDR $kind $iw $l 1 $dmr $l1Edge 1
-put PAIR $kind $iw $l [expr {2 * $units}] $pairLeft $l1Edge 1 fingers
-put IDL $kind $iw $l 1 $dml $l1Edge 1
+set unitWidth [expr {$l + 0.58}]
+set x [expr {$xLatch - $unitWidth}]
+put IDR $kind $iw $l 1 $x $l1Edge 1
+if {$units == 2} {
+    set inputs {A2 {tail ibl} B2 {iblb tail} B1 {tail iblb} A1 {ibl tail}}
+} else {
+    set inputs {B1 {tail iblb} A1 {ibl tail}}
+}
+foreach {key nodes} $inputs {
+    set x [expr {$x - 0.65 - $unitWidth}]
+    put $key $kind $iw $l 1 $x $l1Edge 1
+}
+set x [expr {$x - 0.65 - $unitWidth}]
+put IDL $kind $iw $l 1 $x $l1Edge 1
 lassign [dict get $size XSA.XMT] kind w l nf
-set tailLeft [expr {$dml - 0.65 - [width_of XSA.XMT]}]
-put XMT $kind [expr {$w / $nf}] $l $nf $tailLeft $l1Edge 1
+put XMT $kind [expr {$w / $nf}] $l $nf [expr {$x - 0.65 - [width_of XSA.XMT]}] $l1Edge 1
 set railL1 [expr {$l1Edge - max($iw, [maxw XSA.XMT]) - 0.75 - 0.24}]
 rail $railL1 $xStart $xEnd
 via1 $xSpineVss $railL1 v
@@ -780,28 +785,29 @@ dummy IDL $railL1
 dummy IDR $railL1
 torail XMT 0 $railL1
 
-# input gates
-set gates [dv PAIR gates]
-set pcY [expr {$l1Edge + 0.275}]
-if {$units == 2} {
-    set gatesBL  [list [lindex $gates 0] [lindex $gates 3]]
-    set gatesBLB [list [lindex $gates 1] [lindex $gates 2]]
-    set nodes {ibl tail iblb tail ibl}
-} else {
-    set gatesBL  [list [lindex $gates 0]]
-    set gatesBLB [list [lindex $gates 1]]
-    set nodes {ibl tail iblb}
+# input gates, BL on the A units and BLB on the B units
+set yGateBL  [expr {$l1Edge + 1.0}]
+set yGateBLB [expr {$l1Edge + 0.5}]
+set gatesBL {}
+set gatesBLB {}
+foreach {key nodes} $inputs {
+    set x [lindex [gatepin $key] 0]
+    if {[string index $key 0] eq "A"} {
+        rect li [expr {$x - 0.085}] [expr {$l1Edge + 0.21}] [expr {$x + 0.085}] [expr {$yGateBL + 0.085}]
+        mcon $x $yGateBL h
+        lappend gatesBL $x
+    } else {
+        rect li [expr {$x - 0.085}] [expr {$l1Edge + 0.21}] [expr {$x + 0.085}] [expr {$yGateBLB + 0.085}]
+        lappend gatesBLB $x
+    }
 }
-foreach x $gatesBL {
-    mcon $x $pcY h
-}
-rect m1 [expr {[lindex $gatesBL 0] - 0.145}] [expr {$pcY - 0.115}] [expr {[lindex $gatesBL end] + 0.145}] [expr {$pcY + 0.115}]
+set gatesBL [lsort -real $gatesBL]
+set gatesBLB [lsort -real $gatesBLB]
+rect m1 [expr {[lindex $gatesBL 0] - 0.145}] [expr {$yGateBL - 0.115}] [expr {[lindex $gatesBL end] + 0.145}] [expr {$yGateBL + 0.115}]
+rect li [expr {[lindex $gatesBLB 0] - 0.085}] [expr {$yGateBLB - 0.085}] [expr {[lindex $gatesBLB end] + 0.085}] [expr {$yGateBLB + 0.085}]
 set xGateBL [lindex $gatesBL 0]
-via1 $xGateBL $pcY h
-rect li [lindex $gatesBLB 0] [expr {$pcY - 0.085}] [lindex $gatesBLB end] [expr {$pcY + 0.085}]
+via1 $xGateBL $yGateBL h
 set xGateBLB [expr {([lindex $gatesBLB 0] + [lindex $gatesBLB end]) / 2}]
-set yGateBLB [expr {$pcY + 0.5}]
-rect li [expr {$xGateBLB - 0.085}] $pcY [expr {$xGateBLB + 0.085}] $yGateBLB
 
 proc stack {x y} {
     mcon $x $y v
@@ -812,12 +818,12 @@ proc stack {x y} {
 stack $xGateBLB $yGateBLB
 
 # bitlines down from the array
-set yJogBLB [expr {$pcY + 1.0}]
-set yJogBL  [expr {$pcY + 1.6}]
+set yJogBLB [expr {$yGateBL + 0.6}]
+set yJogBL  [expr {$yGateBL + 1.2}]
 rect m2 [expr {$xColBL - 0.13}] $yJogBL [expr {$xColBL + 0.13}] 0
 rect m2 [expr {$xColBLB - 0.13}] $yJogBLB [expr {$xColBLB + 0.13}] 0
 rect m2 [expr {$xGateBL - 0.13}] [expr {$yJogBL - 0.13}] [expr {$xColBL + 0.13}] [expr {$yJogBL + 0.13}]
-rect m2 [expr {$xGateBL - 0.13}] $pcY [expr {$xGateBL + 0.13}] $yJogBL
+rect m2 [expr {$xGateBL - 0.13}] $yGateBL [expr {$xGateBL + 0.13}] $yJogBL
 rect m2 [expr {$xGateBLB - 0.13}] [expr {$yJogBLB - 0.13}] [expr {$xColBLB + 0.13}] [expr {$yJogBLB + 0.13}]
 rect m2 [expr {$xGateBLB - 0.13}] $yGateBLB [expr {$xGateBLB + 0.13}] $yJogBLB
 
@@ -827,13 +833,15 @@ set tIbl   [expr {$tTail - 0.7}]
 set tIblb  [expr {$tTail - 1.4}]
 set tOutb  [expr {$tTail - 2.1}]
 set tOut   [expr {$tTail - 2.8}]
-set tSaeh0 [expr {$pcY + 1.3}]
+set tSaeh0 [expr {$yGateBL + 0.9}]
 term [gatepin XMT] $tSaeh0 saeh
 term [cend XMT 1 far] $tTail tail
-set k 0
-foreach node $nodes {
-    term [cend PAIR $k far] [set t[string totitle $node]] $node
-    incr k
+foreach {key nodes} $inputs {
+    set k 0
+    foreach node $nodes {
+        term [cend $key $k far] [set t[string totitle $node]] $node
+        incr k
+    }
 }
 
 # cross-coupled NMOS and dummies
