@@ -953,13 +953,53 @@ foreach {key list} $drains {
 set latchBottom [expr {$tIblb3 - 0.2}]
 
 # ------------------------------------------------------------------------------
+# Restore buffers
+# ------------------------------------------------------------------------------
+
+set top [expr {$latchBottom - 0.4}]
+set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
+set tRbOut  [expr {$yGap + 0.7}]
+set tRbOutb [expr {$yGap - 0.7}]
+set x 2.3
+foreach buffer {A B} {
+    foreach {stage pname nname} {1 XRB.XMP1 XRB.XMN1 2 XRB.XMP2 XRB.XMN2} {
+        lassign [dict get $size $pname] kind w l nf
+        set xp [put RP$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
+        lassign [dict get $size $nname] kind w l nf
+        set xn [put RN$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
+        inverter RP$buffer$stage RN$buffer$stage
+        set nfP [lindex [dict get $size $pname] 3]
+        set nfN [lindex [dict get $size $nname] 3]
+        for {set k 0} {$k <= $nfP} {incr k 2} { torail RP$buffer$stage $k $railP }
+        for {set k 0} {$k <= $nfN} {incr k 2} { torail RN$buffer$stage $k $railN }
+        set x [expr {max($xp, $xn) + 0.7}]
+    }
+    set g2 [lindex [gatepin RP${buffer}2] 0]
+    rect m1 [cx RN${buffer}1 1] [expr {$yGap - 0.115}] $g2 [expr {$yGap + 0.115}]
+    mcon $g2 $yGap h
+}
+term [list [lindex [gatepin RPA1] 0] $tRbOut] $tRbOut out
+term [list [lindex [gatepin RPB1] 0] $tRbOutb] $tRbOutb outb
+rail $railP $xStart $xEnd
+rail $railN $xStart $xEnd
+via1 $xSpineVdda $railP v
+via1 $xArrayVdda $railP v
+via1 $xSpineVss $railN v
+railtap n 1.6 $railP
+railtap p 1.6 $railN
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$x + 0.2}] [expr {$top + 0.1}]
+set yDout  [list [cx RPA2 1] [expr {$pEdge + 0.145}]]
+set yDoutb [list [cx RPB2 1] [expr {$pEdge + 0.145}]]
+set rbBottom $bottom
+set yRbVdda $railP
+
+# ------------------------------------------------------------------------------
 # Level shifter
 # ------------------------------------------------------------------------------
 # The input inverter sits on its own VDDA well at the right, 1.27 um or more
 # from the VDDS well of the rest.
 
-set top [expr {$latchBottom - 0.4}]
-set lsTop $top
+set top [expr {$rbBottom - 0.3}]
 set bottom [pair $top [maxw XLS.XMP1 XLS.XMP2 XLS.XMPO XLS.XMPI] [maxw XLS.XMN1 XLS.XMN2 XLS.XMNO XLS.XMNI] 4.0]
 set tSae  [expr {$nEdge + 0.7}]
 set tInb  [expr {$nEdge + 1.4}]
@@ -1020,49 +1060,7 @@ railtap p 1.6 $railN
 rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$vddsEnd + 0.2}] [expr {$top + 0.1}]
 rect nwell [expr {$vddaStart - 0.2}] [expr {$pEdge - 0.75}] [expr {$xEnd + 0.2}] [expr {$top + 0.1}]
 set yLsVdds $railP
-set lsBottom $bottom
-
-# ------------------------------------------------------------------------------
-# Restore buffers
-# ------------------------------------------------------------------------------
-
-set top [expr {$lsBottom - 0.3}]
-set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
-set tRbOut  [expr {$yGap + 0.7}]
-set tRbOutb [expr {$yGap - 0.7}]
-set x 2.3
-foreach buffer {A B} {
-    foreach {stage pname nname} {1 XRB.XMP1 XRB.XMN1 2 XRB.XMP2 XRB.XMN2} {
-        lassign [dict get $size $pname] kind w l nf
-        set xp [put RP$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
-        lassign [dict get $size $nname] kind w l nf
-        set xn [put RN$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
-        inverter RP$buffer$stage RN$buffer$stage
-        set nfP [lindex [dict get $size $pname] 3]
-        set nfN [lindex [dict get $size $nname] 3]
-        for {set k 0} {$k <= $nfP} {incr k 2} { torail RP$buffer$stage $k $railP }
-        for {set k 0} {$k <= $nfN} {incr k 2} { torail RN$buffer$stage $k $railN }
-        set x [expr {max($xp, $xn) + 0.7}]
-    }
-    set g2 [lindex [gatepin RP${buffer}2] 0]
-    rect m1 [cx RN${buffer}1 1] [expr {$yGap - 0.115}] $g2 [expr {$yGap + 0.115}]
-    mcon $g2 $yGap h
-}
-term [list [lindex [gatepin RPA1] 0] $tRbOut] $tRbOut out
-term [list [lindex [gatepin RPB1] 0] $tRbOutb] $tRbOutb outb
-rail $railP $xStart $xEnd
-rail $railN $xStart $xEnd
-via1 $xSpineVdda $railP v
-via1 $xArrayVdda $railP v
-via1 $xSpineVss $railN v
-railtap n 1.6 $railP
-railtap p 1.6 $railN
-rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$x + 0.2}] [expr {$top + 0.1}]
-set yDout  [list [cx RPA2 1] [expr {$pEdge + 0.145}]]
-set yDoutb [list [cx RPB2 1] [expr {$pEdge + 0.145}]]
-set rbBottom $bottom
-set yRbVdda $railP
-set yRbVss $railN
+set yLowVss $railN
 
 # ------------------------------------------------------------------------------
 # Risers and supply spines
@@ -1070,13 +1068,13 @@ set yRbVss $railN
 
 riser saeh 4.3 [list $tSaeh0 $tSaeh2 $tSaeh]
 riser outb 6.3 [list $tOutb $tOutb2 $tOutb3 $tRbOutb]
-riser out  7.0 [list $tOut $tOut2 $tOut3 $tRbOut]
+riser out  7.7 [list $tOut $tOut2 $tOut3 $tRbOut]
 riser ibl  10.3 [list $tIbl $tIbl3]
 riser iblb 11.0 [list $tIblb $tIblb3]
 finish_tracks
 
-rect m2 [expr {$xSpineVdda - 0.13}] $railP [expr {$xSpineVdda + 0.13}] $yPreVdda
-rect m2 [expr {$xSpineVss - 0.13}] $railN [expr {$xSpineVss + 0.13}] $yVssTop
+rect m2 [expr {$xSpineVdda - 0.13}] $yRbVdda [expr {$xSpineVdda + 0.13}] $yPreVdda
+rect m2 [expr {$xSpineVss - 0.13}] $yLowVss [expr {$xSpineVss + 0.13}] $yVssTop
 rect m2 [expr {$xSpineVdds - 0.13}] $yLsVdds [expr {$xSpineVdds + 0.13}] $railL3
 rect m2 [expr {$xArrayVdda - 0.13}] $railP [expr {$xArrayVdda + 0.13}] $yPreVdda
 
@@ -1108,7 +1106,7 @@ pin SAE   m3 [expr {$xStart + 0.1}] $ySae
 pin DOUT  m1 {*}$yDout
 pin DOUTB m1 {*}$yDoutb
 pin VDDA  m2 $xSpineVdda $yRbVdda
-pin VSS   m2 $xSpineVss $yRbVss
+pin VSS   m2 $xSpineVss $yLowVss
 pin VDDS  m2 $xSpineVdds [expr {$yLsVdds + 0.5}]
 pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 
