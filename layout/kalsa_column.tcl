@@ -498,7 +498,7 @@ proc finish_tracks {} {
 set tracks {}
 
 proc track {y x1 x2} {
-    rect m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.17}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.17}]
 }
 
 # Riser in met4 between channels, landing on the net's track in each.
@@ -831,8 +831,6 @@ rect m2 [expr {$xGateBLB - 0.13}] $yGateBLB [expr {$xGateBLB + 0.13}] $yJogBLB
 set tTail  [expr {$railL1 - 0.24 - 0.5}]
 set tIbl   [expr {$tTail - 0.7}]
 set tIblb  [expr {$tTail - 1.4}]
-set tOutb  [expr {$tTail - 2.1}]
-set tOut   [expr {$tTail - 2.8}]
 set tSaeh0 [expr {$yGateBL + 0.9}]
 term [gatepin XMT] $tSaeh0 saeh
 term [cend XMT 1 far] $tTail tail
@@ -844,113 +842,133 @@ foreach {key nodes} $inputs {
     }
 }
 
-# cross-coupled NMOS and dummies
-set railL2 [expr {$tOut - 0.5 - 0.24}]
+# cross-coupled pairs, resets and dummies
+# The NMOS row above and the PMOS row below face each other across one
+# channel that holds OUT and OUTB, so the regenerating nodes stay short.
+set railL2 [expr {$tIblb - 0.5 - 0.24}]
 lassign [dict get $size XSA.XMN1] kind w l nf
 set nUnits [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
 set nw [expr {$w / $nf / $nUnits}]
-set l2Edge [expr {$railL2 - 0.24 - 0.75 - $nw}]
+set nEdgeX [expr {$railL2 - 0.24 - 0.75 - $nw}]
 set x [expr {$xLatch - ($l + 0.58)}]
-put NDR $kind $nw $l 1 $x $l2Edge -1
+put NDR $kind $nw $l 1 $x $nEdgeX -1
 if {$nUnits == 2} {
     set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N1B $kind $nw $l 1 $x $l2Edge -1
+    put N1B $kind $nw $l 1 $x $nEdgeX -1
     set x [expr {$x - 0.65 - [lindex [geometry $nw $l 2] 1]}]
-    put N2 $kind $nw $l 2 $x $l2Edge -1
+    put N2 $kind $nw $l 2 $x $nEdgeX -1
     set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N1A $kind $nw $l 1 $x $l2Edge -1
+    put N1A $kind $nw $l 1 $x $nEdgeX -1
     set cross {N1A {outb ibl} N2 {iblb out iblb} N1B {ibl outb}}
     set crossGates {N1A out N2 outb N1B out}
 } else {
     set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N2 $kind $nw $l 1 $x $l2Edge -1
+    put N2 $kind $nw $l 1 $x $nEdgeX -1
     set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N1A $kind $nw $l 1 $x $l2Edge -1
+    put N1A $kind $nw $l 1 $x $nEdgeX -1
     set cross {N1A {outb ibl} N2 {iblb out}}
     set crossGates {N1A out N2 outb}
 }
 set x [expr {$x - 0.65 - ($l + 0.58)}]
-put NDL $kind $nw $l 1 $x $l2Edge -1
+put NDL $kind $nw $l 1 $x $nEdgeX -1
+set crossAxis [expr {($x + $xLatch) / 2}]
 rail $railL2 $xStart $xEnd
 via1 $xSpineVss $railL2 v
 railtap p 1.6 $railL2
 dummy NDL $railL2
 dummy NDR $railL2
+
+set tOutX  [expr {$nEdgeX - 0.9}]
+set tSaehX [expr {$nEdgeX - 1.6}]
+set tOutbX [expr {$nEdgeX - 2.3}]
+set pEdgeX [expr {$nEdgeX - 3.2}]
+set tOut  $tOutX
+set tOutb $tOutbX
 foreach {key list} $cross {
     set k 0
     foreach node $list {
-        term [cend $key $k far] [set t[string totitle $node]] $node
+        set side [expr {$node in {out outb} ? "near" : "far"}]
+        term [cend $key $k $side] [set t[string totitle $node]] $node
         incr k
     }
 }
 foreach {key node} $crossGates {
-    term [gatepin $key] [expr {$node eq "out" ? $l2Edge - 0.8 : $l2Edge - 1.5}] $node
+    term [gatepin $key] [set t[string totitle $node]] $node
 }
-set tOut2  [expr {$l2Edge - 0.8}]
-set tOutb2 [expr {$l2Edge - 1.5}]
-set tSaeh2 [expr {$l2Edge - 2.2}]
 
-# cross-coupled PMOS, resets and dummies
-set l3Edge [expr {$l2Edge - 2.9}]
+# PMOS row, cross-coupled arrays centred under the NMOS
 lassign [dict get $size XSA.XMP1] kind w l nf
 set pUnits [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
 set pw [expr {$w / $nf / $pUnits}]
 lassign [dict get $size XSA.XMR1] kindR wR lR nfR
 lassign [dict get $size XSA.XMR3] kindS wS lS nfS
 set wL3 [expr {max($pw, $wR, $wS)}]
-set railL3 [expr {$l3Edge - $wL3 - 0.75 - 0.24}]
-set x 1.9
-set x [expr {[put R12 $kindR $wR $lR 2 $x $l3Edge 1] + 0.65}]
-set leftArr $x
-set x [expr {[put PL $kind $pw $l 2 $x $l3Edge 1 fingers] + 0.65}]
+set railX [expr {$pEdgeX - $wL3 - 0.75 - 0.24}]
+set arrayWidth [lindex [geometry $pw $l 2] 1]
+set arrays [expr {$pUnits == 2 ? 3 : 2}]
+set x [expr {$crossAxis - ($arrays * $arrayWidth + ($arrays - 1) * 0.65) / 2}]
+set xPairLeft $x
+set x [expr {[put PL $kind $pw $l 2 $x $pEdgeX 1 fingers] + 0.65}]
 if {$pUnits == 2} {
-    set x [expr {[put PM $kind $pw $l 2 $x $l3Edge 1] + 0.65}]
+    set x [expr {[put PM $kind $pw $l 2 $x $pEdgeX 1] + 0.65}]
 }
-set x [expr {[put PR $kind $pw $l 2 $x $l3Edge 1 fingers h] + 0.65}]
-set x [expr {[put R34 $kindS $wS $lS 2 $x $l3Edge 1] + 0.65}]
-rail $railL3 $xStart $xEnd
-via1 $xSpineVdds $railL3 v
-railtap n 1.6 $railL3
-rect nwell 1.2 [expr {$railL3 - 0.5}] $xEnd [expr {$l3Edge + 0.75}]
+put PR $kind $pw $l 2 $x $pEdgeX 1 fingers h
+set x [expr {$xPairLeft - 0.65 - [lindex [geometry $wR $lR 2] 1]}]
+put R12 $kindR $wR $lR 2 $x $pEdgeX 1
+set x [expr {$x - 0.65 - [lindex [geometry $wS $lS 2] 1]}]
+put R34 $kindS $wS $lS 2 $x $pEdgeX 1
+rail $railX $xStart $xEnd
+via1 $xSpineVdds $railX v
+railtap n 1.6 $railX
+rect nwell 1.2 [expr {$railX - 0.5}] $xEnd [expr {$pEdgeX + 0.75}]
 foreach {key k} {R12 1 R34 1 PL 0 PL 1 PR 1 PR 2} {
-    torail $key $k $railL3
+    torail $key $k $railX
 }
 if {$pUnits == 2} {
-    torail PM 1 $railL3
+    torail PM 1 $railX
 }
 foreach {key finger} {PL 0 PR 1} {
     set x [lindex [dv $key gates] $finger]
-    set y [expr {$l3Edge - $pw - 0.32}]
+    set y [expr {$pEdgeX - $pw - 0.32}]
     mcon $x $y h
-    rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $railL3
+    rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $railX
 }
-set pcTop [expr {$l3Edge + 0.32}]
-term [list [lindex [dv PL gates] 1] $pcTop] $tOut2 out
+set pcTop [expr {$pEdgeX + 0.32}]
+term [list [lindex [dv PL gates] 1] $pcTop] $tOutX out
 if {$pUnits == 2} {
-    term [gatepin PM] $tOutb2 outb
-    term [list [lindex [dv PR gates] 0] $pcTop] $tOut2 out
-    set drains {R12 {outb - out} PL {- - outb} PM {out - out} PR {outb - -} R34 {ibl - iblb}}
+    term [gatepin PM] $tOutbX outb
+    term [list [lindex [dv PR gates] 0] $pcTop] $tOutX out
+    set drains {R12 {outb - out} PM {out - out}}
+    set lowDrains {PL 2 outb PR 0 outb}
 } else {
-    term [list [lindex [dv PR gates] 0] $pcTop] $tOutb2 outb
-    set drains {R12 {outb - out} PL {- - outb} PR {out - -} R34 {ibl - iblb}}
+    term [list [lindex [dv PR gates] 0] $pcTop] $tOutbX outb
+    set drains {R12 {outb - out}}
+    set lowDrains {PL 2 outb PR 0 out}
 }
-term [gatepin R12] $tSaeh2 saeh
-term [gatepin R34] $tSaeh2 saeh
-
-set tOutb3 [expr {$railL3 - 0.24 - 0.5}]
-set tOut3  [expr {$tOutb3 - 0.7}]
-set tIbl3  [expr {$tOutb3 - 1.4}]
-set tIblb3 [expr {$tOutb3 - 2.1}]
+term [gatepin R12] $tSaehX saeh
+term [gatepin R34] $tSaehX saeh
 foreach {key list} $drains {
     set k 0
     foreach node $list {
         if {$node ne "-"} {
-            term [cend $key $k far] [set t[string totitle $node]3] $node
+            term [cend $key $k near] [set t[string totitle $node]X] $node
         }
         incr k
     }
 }
-set latchBottom [expr {$tIblb3 - 0.2}]
+
+# The generator puts the pair's gate contacts 0.24 um from the drains, so
+# these drains leave from their far end, past the rail.
+set tOutbB [expr {$railX - 0.75}]
+set tOutB  [expr {$railX - 1.45}]
+foreach {key k node} $lowDrains {
+    term [cend $key $k far] [set t[string totitle $node]B] $node
+}
+
+# inner-node resets reach the first channel past the NMOS row
+term [cend R34 0 near] $tIbl ibl
+term [cend R34 2 near] $tIblb iblb
+set latchBottom [expr {$railX - 1.5}]
 
 # ------------------------------------------------------------------------------
 # Restore buffers
@@ -961,7 +979,7 @@ set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
 set tRbOut  [expr {$yGap + 0.7}]
 set tRbOutb [expr {$yGap - 0.7}]
 set x 2.3
-foreach buffer {A B} {
+foreach buffer {B A} {
     foreach {stage pname nname} {1 XRB.XMP1 XRB.XMN1 2 XRB.XMP2 XRB.XMN2} {
         lassign [dict get $size $pname] kind w l nf
         set xp [put RP$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
@@ -1066,16 +1084,22 @@ set yLowVss $railN
 # Risers and supply spines
 # ------------------------------------------------------------------------------
 
-riser saeh 4.3 [list $tSaeh0 $tSaeh2 $tSaeh]
-riser outb 6.3 [list $tOutb $tOutb2 $tOutb3 $tRbOutb]
-riser out  7.7 [list $tOut $tOut2 $tOut3 $tRbOut]
-riser ibl  10.3 [list $tIbl $tIbl3]
-riser iblb 11.0 [list $tIblb $tIblb3]
+riser saeh 2.9 [list $tSaeh0 $tSaehX $tSaeh]
+foreach {net x levels} [list outb 3.6 [list $tOutbX $tOutbB $tRbOutb] out 5.0 [list $tOutX $tOutB $tRbOut]] {
+    set used {}
+    foreach y $levels {
+        if {$y in [list $tOutbB $tOutB] && ![dict exists $tracks [list $net $y]]} {
+            continue
+        }
+        lappend used $y
+    }
+    riser $net $x $used
+}
 finish_tracks
 
 rect m2 [expr {$xSpineVdda - 0.13}] $yRbVdda [expr {$xSpineVdda + 0.13}] $yPreVdda
 rect m2 [expr {$xSpineVss - 0.13}] $yLowVss [expr {$xSpineVss + 0.13}] $yVssTop
-rect m2 [expr {$xSpineVdds - 0.13}] $yLsVdds [expr {$xSpineVdds + 0.13}] $railL3
+rect m2 [expr {$xSpineVdds - 0.13}] $yLsVdds [expr {$xSpineVdds + 0.13}] $railX
 rect m2 [expr {$xArrayVdda - 0.13}] $railP [expr {$xArrayVdda + 0.13}] $yPreVdda
 
 # ------------------------------------------------------------------------------
