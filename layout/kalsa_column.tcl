@@ -397,10 +397,10 @@ proc put {key kind wf l nf left edge near {mode bar} {orient 0}} {
         wf $wf contacts $contacts gates $gates kind $kind]
     if {$mode eq "bar"} {
         set x [expr {$left - 0.3}]
-        rect poly [expr {$x - 0.165}] [expr {$edge + $near * 0.075}] \
-            [expr {[lindex $gates end] + $l / 2}] [expr {$edge + $near * 0.23}]
-        polycontact $x [expr {$edge + $near * 0.21}] h
-        dict set ::dev $key gate [list $x [expr {$edge + $near * 0.21}]]
+        rect poly [expr {$x - 0.165}] [expr {$edge + $near * 0.085}] \
+            [expr {[lindex $gates end] + $l / 2}] [expr {$edge + $near * 0.24}]
+        polycontact $x [expr {$edge + $near * 0.22}] h
+        dict set ::dev $key gate [list $x [expr {$edge + $near * 0.22}]]
     }
     return [expr {$left + $width}]
 }
@@ -441,13 +441,19 @@ proc via3 {x y} {
     patch m4 $x $y 0.4 0.4
 }
 
+# A short stub is as wide as its via pads, to leave no notch between them.
+proc stub {x y track} {
+    set half [expr {abs($track - $y) < 0.6 ? 0.13 : 0.07}]
+    rect m2 [expr {$x - $half}] $y [expr {$x + $half}] $track
+}
+
 # A terminal on li (contact end or gate contact) up to a met3 track. Tracks
 # named by a net are drawn at the end over all the points they collect.
 proc term {point track {net {}}} {
     lassign $point x y
     mcon $x $y v
     via1 $x $y v
-    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $track
+    stub $x $y $track
     if {$net eq ""} {
         via2 $x $track
     }
@@ -457,7 +463,7 @@ proc term {point track {net {}}} {
 # A point on a met1 strip up to a met3 track.
 proc mterm {x y track {net {}}} {
     via1 $x $y v
-    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $track
+    stub $x $y $track
     if {$net eq ""} {
         via2 $x $track
     }
@@ -878,22 +884,27 @@ railtap p 1.6 $railL2
 dummy NDL $railL2
 dummy NDR $railL2
 
-set tOutX  [expr {$nEdgeX - 0.9}]
-set tSaehX [expr {$nEdgeX - 1.6}]
-set tOutbX [expr {$nEdgeX - 2.3}]
-set pEdgeX [expr {$nEdgeX - 3.2}]
-set tOut  $tOutX
-set tOutb $tOutbX
+# NMOS terminals land on the upper tracks and PMOS terminals on the lower
+# ones, joined by the risers, so that no stub from above meets one from below.
+set tOutN  [expr {$nEdgeX - 0.9}]
+set tOutbN [expr {$nEdgeX - 1.6}]
+set tSaehX [expr {$nEdgeX - 2.3}]
+set tOutX  [expr {$nEdgeX - 3.0}]
+set tOutbX [expr {$nEdgeX - 3.7}]
+set pEdgeX [expr {$nEdgeX - 4.6}]
 foreach {key list} $cross {
     set k 0
     foreach node $list {
-        set side [expr {$node in {out outb} ? "near" : "far"}]
-        term [cend $key $k $side] [set t[string totitle $node]] $node
+        if {$node in {out outb}} {
+            term [cend $key $k near] [set t[string totitle $node]N] $node
+        } else {
+            term [cend $key $k far] [set t[string totitle $node]] $node
+        }
         incr k
     }
 }
 foreach {key node} $crossGates {
-    term [gatepin $key] [set t[string totitle $node]] $node
+    term [gatepin $key] [set t[string totitle $node]N] $node
 }
 
 # PMOS row, cross-coupled arrays centred under the NMOS
@@ -1085,7 +1096,7 @@ set yLowVss $railN
 # ------------------------------------------------------------------------------
 
 riser saeh 2.9 [list $tSaeh0 $tSaehX $tSaeh]
-foreach {net x levels} [list outb 3.6 [list $tOutbX $tOutbB $tRbOutb] out 5.0 [list $tOutX $tOutB $tRbOut]] {
+foreach {net x levels} [list outb 3.6 [list $tOutbN $tOutbX $tOutbB $tRbOutb] out 5.0 [list $tOutN $tOutX $tOutB $tRbOut]] {
     set used {}
     foreach y $levels {
         if {$y in [list $tOutbB $tOutB] && ![dict exists $tracks [list $net $y]]} {
