@@ -78,3 +78,92 @@ L = 0.15 um. The array blocks already use L = 0.20 um for their off devices,
 which leaks far less in this kit at the hot fast corner. No fix has been tried
 yet, because a longer channel in the sense path costs delay at ss, and the
 row stands in signoff/pending with its figure.
+
+4. Layout
+=========
+
+The entries below come from Magic's full rules, the kit's KLayout deck and
+``signoff run signoff/kalsa_column.toml`` on the drawn column. Timings in this
+section are from the extracted column.
+
+4.1 Devices drawn on top of one another
+---------------------------------------
+
+The first test stack of four cells gave 1352 errors in Magic's full rules,
+with all six devices of a cell at one point. The kit's generator draws at the
+origin of the cell being edited, whatever the box, and after ``getcell``
+Magic's ``cellname list self`` names the placed cell rather than the edit
+cell, so the script also lost track of its own cell. Each device size is now
+drawn once in a cell of its own and placed by its centre, and the script keeps
+the cell being drawn in a variable.
+
+4.2 Pass-gate poly end beside the pull-down diffusion
+-----------------------------------------------------
+
+With the pass gate and pull-down sharing the storage-node contact, Magic's
+full rules flagged poly.4 at every pass gate. The 1.00 um pull-down diffusion
+starts at the edge of the 0.42 um pass gate's poly, so the poly end cap lies
+against it, and two contacts offset to make room would merge their cuts. Each
+pass gate now keeps its own storage-node contact 0.34 um from the pull-down's,
+joined in li, which sets the cell pitch at 2.84 um.
+
+4.3 Generator wells reach past the device
+-----------------------------------------
+
+Magic's full rules reported diff/tap.9 and nwell.2a between the array NMOS and
+the pull-up wells, and again between the word-line driver PMOS and NMOS. The
+generator's well covers the device's poly, gate contacts included, plus
+0.18 um. It reaches 0.52 um from a pull-up's centre and 2.415 um from the
+driver PMOS centre. The wells drawn by the script now cover the generator's,
+and spacings are taken from them.
+
+4.4 Gate contacts on one end move the device
+--------------------------------------------
+
+An input-pair array with the generator's gate contacts on its top end only
+gave li.1 at the BLB gate bridge in both DRC decks. The generator centres its
+bounding box on the origin, so contacts on one end alone drew the device
+0.155 um below where the script placed its wiring. The input pair is now drawn
+as single units with the script's own gate contacts (see 4.5), and the
+script stops with a message wherever the generator's contacts would sit on
+one end only.
+
+4.5 Minimum-size input pair shorted the bitlines
+------------------------------------------------
+
+With the latch input pair at 0.42/0.15 um, as the offset fault draws it, the
+first latch failed both DRC decks (met2 spacing) and LVS, where the equaliser
+was dropped as a shorted device. At l = 0.15 um the generator moves alternate
+gate contacts to the other end, so the BL and BLB landings met the wrong
+fingers and joined BL to BLB. The pair is now drawn as single units, each with
+its own gate contact, A B B A when half a device is 0.42 um wide or more and
+A B otherwise. The fault now passes DRC, and LVS differs only in the pair's
+size.
+
+4.6 Sense path slowed by its own wiring
+---------------------------------------
+
+On the first drawn column the read bench gave read.sense_ns = 1.32 ns at ss,
+1.32 V, against 0.54 ns on the schematic (``signoff sim signoff/kalsa.toml
+read --corner ss``). OUT and OUTB ran through three channels and two parallel
+met4 risers 0.3 um apart, and carried 12 fF of wiring each, 5 fF of it between
+them. Rerun without wiring capacitance, the extracted deck gave 0.57 ns, so the
+devices match and the wiring is the cause. The cross-coupled NMOS and PMOS
+rows now face each other across one channel, the restore buffers sit right
+below the latch, and the risers are 1.4 um apart. OUT and OUTB now carry
+6.6 and 9.0 fF, and sense_ns is 1.15 ns at ss.
+
+The rest of the excess is open. Removing the wiring on one group at a time
+in the extracted ss deck saves 184 ps for OUT and OUTB, 128 ps for the tail
+and inner nodes, 72 ps for SAEH, 53 ps for the restore-buffer nodes and
+43 ps for the level-shifter nodes. These are the nets to shorten when the
+latch gets shared-diffusion units.
+
+4.7 Via2 landings closer than their pitch
+-----------------------------------------
+
+Two stubs of one net that met a track 0.35 um apart gave via2 and met2
+spacing errors, and a via1 and via2 closer than 0.3 um on one stub left a
+met2 notch. Tracks are now drawn last over all their landings, stubs of one
+net closer than 0.45 um share a via2 and a met2 bar, and a stub shorter than
+0.6 um is as wide as its via pads.

@@ -130,7 +130,7 @@ proc tap {kind x y} {
 # One cell per device size, drawn by the kit's generator with its centre at
 # the cell origin. Guard rings are off, and taps are drawn apart and shared.
 proc devcell {kind wf l nf {options {}}} {
-    set name [string map {. p} [format "kalsa_%s_w%.2f_l%.2f_nf%d" $kind $wf $l $nf]]
+    set name [string map {. p} [format "kalsa_%s_w%.3f_l%.3f_nf%d" $kind $wf $l $nf]]
     foreach {key value} $options {
         append name _$key$value
     }
@@ -178,7 +178,6 @@ begin kalsa_cell
 
 set pgL [lparam XC.XMPGL l]
 set pdL [lparam XC.XMPDL l]
-set puL [lparam XC.XMPUL l]
 set pgHalf [expr {[lparam XC.XMPGL w] / 2 + 0.13}]
 set pdHalf [expr {[lparam XC.XMPDL w] / 2 + 0.13}]
 set puHalf [expr {[lparam XC.XMPUL w] / 2 + 0.13}]
@@ -273,8 +272,8 @@ foreach x [list $xBL $xBLB $xPtap $xNtap] {
 # ------------------------------------------------------------------------------
 # Turned like the cell devices. The kit's generator puts the gate contacts of
 # a short two-finger device at opposite ends, so a poly bar at one end joins
-# the fingers, and the PMOS lower-finger contact meets the NMOS upper-finger
-# contact between the devices.
+# the fingers, and a poly bridge between the devices joins the PMOS gate to
+# the NMOS gate.
 
 begin kalsa_wldrv
 
@@ -362,10 +361,9 @@ proc geometry {wf l nf} {
     list $dx [expr {0.29 + $nf * $dx}]
 }
 
-proc width_of {instance {units 1}} {
+proc width_of {instance} {
     lassign [dict get $::size $instance] kind w l nf
-    lassign [geometry [expr {$w / $nf / $units}] $l [expr {$nf * $units}]] dx width
-    return $width
+    lindex [geometry [expr {$w / $nf}] $l $nf] 1
 }
 
 # Places a device with its near diffusion edge at y = edge and its left
@@ -373,18 +371,15 @@ proc width_of {instance {units 1}} {
 # all fingers to one gate contact left of the device.
 proc put {key kind wf l nf left edge near {mode bar} {orient 0}} {
     lassign [geometry $wf $l $nf] dx width
-    set options [expr {$mode eq "bar" ? {} : ($near > 0 ? {topc 1} : {botc 1})}]
-    # The generator centres a device on its bounding box, so a gate contact on
-    # one side only moves the diffusion off the origin.
-    set shift 0
-    if {$mode ne "bar" && ($nf == 1 || $l >= 0.26)} {
-        if {$kind ne "nfet"} {
-            error "one-sided gate contacts are set up for nfet only"
-        }
-        set shift [expr {$near * 0.155}]
+    # Finger mode keeps the generator's own gate contacts, which alternate
+    # between the ends only below l = 0.26 um. Contacts on one end alone would
+    # move the device off the origin, since the generator centres its
+    # bounding box.
+    if {$mode ne "bar" && ($nf < 2 || $l >= 0.26)} {
+        error "$key: finger mode needs two or more fingers under 0.26 um"
     }
-    place [devcell $kind $wf $l $nf $options] [expr {$left + $width / 2}] \
-        [expr {$edge - $near * $wf / 2 + $shift}] $orient
+    place [devcell $kind $wf $l $nf] [expr {$left + $width / 2}] \
+        [expr {$edge - $near * $wf / 2}] $orient
     set contacts {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend contacts [expr {$left + 0.145 + $k * $dx}]
