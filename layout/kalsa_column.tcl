@@ -23,8 +23,8 @@ set sizes {
     XPRE.XMEQ                 pfet  0.42  0.15  1
     XWR.XMPI                  pfet  2.00  0.25  1
     XWR.XMNI                  nfet  0.42  0.15  1
-    XWR.XMPW1                 pfet  0.42  0.15  1
-    XWR.XMNW1                 nfet  0.84  0.15  1
+    XWR.XMPW1                 pfet  2.00  0.15  2
+    XWR.XMNW1                 nfet  2.00  0.18  2
     XWR.XMPW2                 pfet  4.00  0.25  2
     XWR.XMNW2                 nfet  0.84  0.15  1
     XWR.XMNWL                 nfet  2.00  0.15  2
