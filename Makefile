@@ -16,15 +16,16 @@ export PDK_ROOT ?= /opt/pdk
 # Build
 # ------------------------------------------------------------------------------
 
-# ngspice, signoff and the kit come with the machine and cannot be fetched.
+# The simulator, the layout tools, signoff and the kit come with the machine and
+# cannot be fetched.
 setup:
-	@for tool in ngspice $(SIGNOFF); do \
+	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "no sky130A under PDK_ROOT" >&2; exit 1; }
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check pytest numpy matplotlib
 
-all: decks
+all: decks layout
 
 # The committed decks in bench/column are compared with these by sign-off.
 decks:
@@ -54,7 +55,9 @@ READ_RUN := build/signoff/kalsa.sim.read/spec/read/tt_vdd_1.32/read.dat
 plots: setup all
 	$(SIGNOFF) sim signoff/kalsa.toml read --corner tt
 	$(PYTHON) -m kalsa.plots $(READ_RUN) doc/read_tt.png \
-	    "Read of a stored 0 at tt, VDDA 1.32 V, VDDS 1.80 V (schematic)"
+	    "Read of a stored 0 at tt, VDDA 1.32 V, VDDS 1.80 V (extracted)"
+	klayout -zz -rd gds=build/layout/kalsa_column.gds -rd png=doc/layout.png \
+	    -r layout/picture.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

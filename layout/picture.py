@@ -1,0 +1,21 @@
+# ==============================================================================
+# picture.py  Picture of the drawn column for the datasheet
+# ==============================================================================
+# Run by KLayout: klayout -zz -rd gds=GDS -rd png=PNG -r layout/picture.py
+
+import os
+
+import pya
+
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout",
+                      "tech", "sky130A.lyp")
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+if os.path.isfile(LAYERS):
+    view.load_layer_props(LAYERS)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, 440, 1640)
