@@ -154,6 +154,11 @@ TITLES = {
     "leakage": "KALSA column standby leakage",
 }
 
+# The print step is also ngspice's largest time step. The timing benches need
+# 10 ps; the function bench only samples settled levels, and 50 ps keeps its
+# 400 ns run within its CPU budget.
+STEP_PS = {"function": 50, "read": 10, "write": 10, "energy": 10, "leakage": 10}
+
 # Each deck saves exactly the vectors that its figure script reads.
 SAVED = {name: needed for name, (_compute, needed) in figures.BENCHES.items()}
 
@@ -174,7 +179,7 @@ def deck(name):
     lines += initial_state_lines(initial)
     lines.append("")
     lines += rule("Run")
-    lines.append(f".tran 10p {stop:g}n")
+    lines.append(f".tran {STEP_PS[name]}p {stop:g}n")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")

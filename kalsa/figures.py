@@ -45,10 +45,24 @@ def load(path, needed):
     if not np.all(np.diff(table[:, 0]) > 0):
         raise FigureError(f"{path}: time does not increase")
     data = {name.lower(): table[:, column] for column, name in enumerate(names)}
+    for name in needed:
+        if name not in data and extracted_name(name) in data:
+            data[name] = data[extracted_name(name)]
     missing = [name for name in needed if name not in data]
     if missing:
         raise FigureError(f"{path}: no column for {', '.join(missing)}")
     return data
+
+
+def extracted_name(name):
+    """A probe's name in the flat extracted column: v(xcol.xc15.q) is v(xcol.xc15_q)."""
+    if "(" not in name or not name.endswith(")"):
+        return name
+    kind, path = name[:-1].split("(", 1)
+    parts = path.split(".")
+    if len(parts) < 3:
+        return name
+    return f"{kind}({parts[0]}.{'_'.join(parts[1:])})"
 
 
 def covers(data, until_s):

@@ -171,9 +171,8 @@ def test_read_wrong_output_is_no_figure(tmp_path):
 # Write bench
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("flips", [(0.4, 0.9), (0.9, 0.4)])
-def test_write_takes_slowest_flip(tmp_path, flips):
-    operations, _initial = seq.write_programme()
+def write_waves(operations, flips):
+    """Word line and cell nodes of the probe cell, flipping flips[k] ns after WL of write k."""
     time = grid(seq.stop_ns(operations))
     word_line = np.zeros_like(time)
     q = np.zeros_like(time)
@@ -184,10 +183,32 @@ def test_write_takes_slowest_flip(tmp_path, flips):
         centre = rise + flip * NS
         after = time >= centre - 50e-12
         q[after] = ramp(time[after], centre - 50e-12, VDDA - target, target, 100e-12)
-    columns = {"time": time, "v(vdda)": np.full_like(time, VDDA), f"v(wl{seq.PROBE_ADDRESS})": word_line,
-               f"v(xcol.xc{seq.PROBE_ADDRESS}.q)": q, f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)": VDDA - q}
+    return {"time": time, "v(vdda)": np.full_like(time, VDDA), f"v(wl{seq.PROBE_ADDRESS})": word_line,
+            f"v(xcol.xc{seq.PROBE_ADDRESS}.q)": q, f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)": VDDA - q}
+
+
+@pytest.mark.parametrize("flips", [(0.4, 0.9), (0.9, 0.4)])
+def test_write_takes_slowest_flip(tmp_path, flips):
+    operations, _initial = seq.write_programme()
+    columns = write_waves(operations, flips)
     values = figures.figures("write", write_table(tmp_path / "w.dat", columns))
     assert values["write_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_write_reads_extracted_probe_names(tmp_path):
+    operations, _initial = seq.write_programme()
+    columns = write_waves(operations, (0.4, 0.9))
+    cell = f"xcol.xc{seq.PROBE_ADDRESS}"
+    columns[f"v({cell}_q)"] = columns.pop(f"v({cell}.q)")
+    columns[f"v({cell}_qb)"] = columns.pop(f"v({cell}.qb)")
+    values = figures.figures("write", write_table(tmp_path / "w.dat", columns))
+    assert values["write_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_extracted_name_keeps_the_bench_level():
+    assert figures.extracted_name("v(xcol.xc15.q)") == "v(xcol.xc15_q)"
+    assert figures.extracted_name("v(xcol.bl)") == "v(xcol.bl)"
+    assert figures.extracted_name("i(vdda)") == "i(vdda)"
 
 
 def test_write_that_never_flips_fails(tmp_path):
