@@ -1,0 +1,145 @@
+sense: sense path energy per sense and delay, shifter to restored outputs
+* ==============================================================================
+* sense.sp  Sense path energy and delay over a full sense cycle
+* ==============================================================================
+* Two sense cycles of 6 ns (S high for 2 ns, then P and A) with the opposite
+* decision first, so the measured sense starts from a real reset. side = 1
+* puts BL higher in the measured cycle, so DOUTB must fall, and side = -1 the
+* reverse. The kit buffer sits on VDDA, so the charge into the shifter input is
+* counted with the rest.
+
+.param side = 1
+.param drop = 0.1
+.param period = 6n
+.param swap = 4.4n
+
+* ---- supplies ----------------------------------------------------------------
+Vvdda  vdda 0 {vdd}
+Vvdds  vdds 0 {vdds}
+
+* ---- block ammeters, counted in the rail sources too -------------------------
+Venable  vdda vdda_enable 0
+Vshift_a vdda vdda_shift  0
+Vshift_s vdds vdds_shift  0
+
+* ---- sense enable from a kit buffer on VDDA ----------------------------------
+Vsrc   src  0 pulse(0 {vdd} 0.4n 50p 50p 1.95n {period})
+Xbuf   src  0 0 vdda_enable vdda_enable sae sky130_fd_sc_hd__buf_2
+
+* ---- sense path ----------------------------------------------------------------
+Xshift sae saeh vdda_shift vdds_shift 0 kalsa_lshift
+Xlatch bl blb saeh out outb vdds 0 kalsa_latch
+Xrbuf  outb doutb vdda 0 kalsa_rbuf
+Xrbufb out  dout  vdda 0 kalsa_rbuf
+Cdout  dout  0 20f
+Cdoutb doutb 0 20f
+
+* ---- bitlines, opposite split in the first cycle -----------------------------
+Vbl    bl_src  0 pwl(0 {side > 0 ? vdd - drop : vdd} {swap} {side > 0 ? vdd - drop : vdd}
++                    {swap + 50p} {side > 0 ? vdd : vdd - drop})
+Vblb   blb_src 0 pwl(0 {side > 0 ? vdd : vdd - drop} {swap} {side > 0 ? vdd : vdd - drop}
++                    {swap + 50p} {side > 0 ? vdd - drop : vdd})
+Rbl    bl_src  bl  10k
+Rblb   blb_src blb 10k
+Cbl    bl  0 18f
+Cblb   blb 0 18f
+
+.control
+* Vectors made before the first tran live in the const plot and survive
+* every later run.
+save v(sae) v(saeh) v(out) v(outb) v(dout) v(doutb) v(vdda) v(vdds)
++    i(vvdda) i(vvdds) i(venable) i(vshift_a) i(vshift_s)
+compose polarities values 1 (-1)
+let index = 0
+let errors = 0
+let side_now = 0
+let delays = vector(2)
+let energies = vector(2)
+let enable_energies = vector(2)
+let vdda_energies = vector(2)
+let vdds_energies = vector(2)
+let shift_energies = vector(2)
+let latch_energies = vector(2)
+let rbuf_energies = vector(2)
+
+repeat 2
+  let const.side_now = polarities[index]
+  alterparam side = $&side_now
+  reset
+  tran 2p 12.6n
+  let rail_a = v(vdda)[0]
+  let rail_s = v(vdds)[0]
+  let half_a = rail_a/2
+
+  * ---- charge over the measured cycle, 6.3 to 12.3 ns ----------------------
+  meas tran charge_a integ i(vvdda) from=6.3n to=12.3n
+  meas tran charge_s integ i(vvdds) from=6.3n to=12.3n
+  meas tran charge_enable integ i(venable) from=6.3n to=12.3n
+  meas tran charge_shift_a integ i(vshift_a) from=6.3n to=12.3n
+  meas tran charge_shift_s integ i(vshift_s) from=6.3n to=12.3n
+  let const.vdda_energies[index] = -charge_a*rail_a*1e15
+  let const.vdds_energies[index] = -charge_s*rail_s*1e15
+  let const.energies[index] = -(charge_a*rail_a + charge_s*rail_s)*1e15
+  let const.enable_energies[index] = charge_enable*rail_a*1e15
+  let const.shift_energies[index] = (charge_shift_a*rail_a + charge_shift_s*rail_s)*1e15
+  let const.latch_energies[index] = -(charge_s + charge_shift_s)*rail_s*1e15
+  let const.rbuf_energies[index] = -(charge_a + charge_enable + charge_shift_a)*rail_a*1e15
+
+  * ---- decision at the end of S, reset before the next S --------------------
+  meas tran dout_sensed find v(dout) at=8.3n
+  meas tran doutb_sensed find v(doutb) at=8.3n
+  meas tran dout_reset find v(dout) at=12.3n
+  meas tran doutb_reset find v(doutb) at=12.3n
+  meas tran out_reset find v(out) at=12.3n
+  meas tran outb_reset find v(outb) at=12.3n
+  meas tran saeh_reset find v(saeh) at=12.3n
+  if side_now gt 0
+    let falling = doutb_sensed
+    let holding = dout_sensed
+  else
+    let falling = dout_sensed
+    let holding = doutb_sensed
+  end
+  if falling gt 0.2*rail_a or holding lt 0.8*rail_a
+    let const.errors = errors + 1
+    echo "side $&side_now: outputs $&dout_sensed, $&doutb_sensed at the end of S"
+  end
+  if min(dout_reset, doutb_reset) lt 0.9*rail_a or min(out_reset, outb_reset) lt 0.9*rail_s or saeh_reset gt 0.1*rail_s
+    let const.errors = errors + 1
+    echo "side $&side_now: reset incomplete before the next S"
+  end
+
+  * ---- delay of the output that fell ----------------------------------------
+  meas tran t_enable when v(sae)=$&half_a rise=1 td=6.3n
+  if side_now gt 0
+    meas tran t_output when v(doutb)=$&half_a fall=1 td=6.3n
+  else
+    meas tran t_output when v(dout)=$&half_a fall=1 td=6.3n
+  end
+  let const.delays[index] = (t_output - t_enable)*1e12
+  let const.index = index + 1
+end
+
+* ---- figures -----------------------------------------------------------------
+echo "errors = $&errors"
+if errors eq 0
+  let energy_fj = vecmax(energies)
+  let vdda_fj = vecmax(vdda_energies)
+  let vdds_fj = vecmax(vdds_energies)
+  let enable_fj = vecmax(enable_energies)
+  let shift_fj = vecmax(shift_energies)
+  let latch_fj = vecmax(latch_energies)
+  let rbuf_fj = vecmax(rbuf_energies)
+  let delay_ps = vecmax(delays)
+  echo "energy_fj = $&energy_fj"
+  echo "vdda_fj = $&vdda_fj"
+  echo "vdds_fj = $&vdds_fj"
+  echo "enable_fj = $&enable_fj"
+  echo "shift_fj = $&shift_fj"
+  echo "latch_fj = $&latch_fj"
+  echo "rbuf_fj = $&rbuf_fj"
+  echo "delay_ps = $&delay_ps"
+end
+.endc
+
+.end
