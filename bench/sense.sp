@@ -2,16 +2,18 @@ sense: sense path energy per sense and delay, shifter to restored outputs
 * ==============================================================================
 * sense.sp  Sense path energy and delay over a full sense cycle
 * ==============================================================================
-* Two sense cycles of 6 ns (S high for 2 ns, then P and A) with the opposite
-* decision first, so the measured sense starts from a real reset. side = 1
-* puts BL higher in the measured cycle, so DOUTB must fall, and side = -1 the
-* reverse. The kit buffer sits on VDDA, so the charge into the shifter input is
+* Two sense cycles of 6 ns (S high for 2 ns, then P and A). The first reads
+* the opposite value with a full split, so the measured sense starts from a
+* real reset and shows any memory of the last read. side = 1 puts BL higher
+* in the measured cycle, so DOUTB must fall, and side = -1 the reverse. Energy
+* and delay come from the 100 mV split. The 10 mV runs only check the
+* decision, which a latch that remembers the last read by more than that gets
+* wrong. The kit buffer sits on VDDA, so the charge into the shifter input is
 * counted with the rest.
 
 .param side = 1
 .param drop = 0.1
 .param period = 6n
-.param swap = 4.4n
 
 * ---- supplies ----------------------------------------------------------------
 Vvdda  vdda 0 {vdd}
@@ -34,11 +36,13 @@ Xrbufb out  dout  vdda 0 kalsa_rbuf
 Cdout  dout  0 20f
 Cdoutb doutb 0 20f
 
-* ---- bitlines, opposite split in the first cycle -----------------------------
-Vbl    bl_src  0 pwl(0 {side > 0 ? vdd - drop : vdd} {swap} {side > 0 ? vdd - drop : vdd}
-+                    {swap + 50p} {side > 0 ? vdd : vdd - drop})
-Vblb   blb_src 0 pwl(0 {side > 0 ? vdd : vdd - drop} {swap} {side > 0 ? vdd : vdd - drop}
-+                    {swap + 50p} {side > 0 ? vdd - drop : vdd})
+* ---- bitlines -----------------------------------------------------------------
+* The first cycle reads the opposite value with the full split of a column
+* read, then both bitlines are precharged in P and split by drop in A.
+Vbl    bl_src  0 pwl(0 {side > 0 ? 0 : vdd} 2.4n {side > 0 ? 0 : vdd} 2.45n {vdd}
++                    4.4n {vdd} 4.45n {side > 0 ? vdd : vdd - drop})
+Vblb   blb_src 0 pwl(0 {side > 0 ? vdd : 0} 2.4n {side > 0 ? vdd : 0} 2.45n {vdd}
++                    4.4n {vdd} 4.45n {side > 0 ? vdd - drop : vdd})
 Rbl    bl_src  bl  10k
 Rblb   blb_src blb 10k
 Cbl    bl  0 18f
@@ -49,10 +53,12 @@ Cblb   blb 0 18f
 * every later run.
 save v(sae) v(saeh) v(out) v(outb) v(dout) v(doutb) v(vdda) v(vdds)
 +    i(vvdda) i(vvdds) i(venable) i(vshift_a) i(vshift_s)
-compose polarities values 1 (-1)
+compose polarities values 1 (-1) 1 (-1)
+compose drops values 0.1 0.1 0.01 0.01
 let index = 0
 let errors = 0
 let side_now = 0
+let drop_now = 0
 let delays = vector(2)
 let energies = vector(2)
 let enable_energies = vector(2)
@@ -62,28 +68,16 @@ let shift_energies = vector(2)
 let latch_energies = vector(2)
 let rbuf_energies = vector(2)
 
-repeat 2
+repeat 4
   let const.side_now = polarities[index]
+  let const.drop_now = drops[index]
   alterparam side = $&side_now
+  alterparam drop = $&drop_now
   reset
   tran 2p 12.6n
   let rail_a = v(vdda)[0]
   let rail_s = v(vdds)[0]
   let half_a = rail_a/2
-
-  * ---- charge over the measured cycle, 6.3 to 12.3 ns ----------------------
-  meas tran charge_a integ i(vvdda) from=6.3n to=12.3n
-  meas tran charge_s integ i(vvdds) from=6.3n to=12.3n
-  meas tran charge_enable integ i(venable) from=6.3n to=12.3n
-  meas tran charge_shift_a integ i(vshift_a) from=6.3n to=12.3n
-  meas tran charge_shift_s integ i(vshift_s) from=6.3n to=12.3n
-  let const.vdda_energies[index] = -charge_a*rail_a*1e15
-  let const.vdds_energies[index] = -charge_s*rail_s*1e15
-  let const.energies[index] = -(charge_a*rail_a + charge_s*rail_s)*1e15
-  let const.enable_energies[index] = charge_enable*rail_a*1e15
-  let const.shift_energies[index] = (charge_shift_a*rail_a + charge_shift_s*rail_s)*1e15
-  let const.latch_energies[index] = -(charge_s + charge_shift_s)*rail_s*1e15
-  let const.rbuf_energies[index] = -(charge_a + charge_enable + charge_shift_a)*rail_a*1e15
 
   * ---- decision at the end of S, reset before the next S --------------------
   meas tran dout_sensed find v(dout) at=8.3n
@@ -100,23 +94,42 @@ repeat 2
     let falling = dout_sensed
     let holding = doutb_sensed
   end
-  if falling gt 0.2*rail_a or holding lt 0.8*rail_a
+  let decided = falling lt 0.2*rail_a and holding gt 0.8*rail_a
+  if not decided
     let const.errors = errors + 1
-    echo "side $&side_now: outputs $&dout_sensed, $&doutb_sensed at the end of S"
+    echo "side $&side_now, split $&drop_now V: outputs $&dout_sensed, $&doutb_sensed at the end of S"
   end
   if min(dout_reset, doutb_reset) lt 0.9*rail_a or min(out_reset, outb_reset) lt 0.9*rail_s or saeh_reset gt 0.1*rail_s
     let const.errors = errors + 1
-    echo "side $&side_now: reset incomplete before the next S"
+    echo "side $&side_now, split $&drop_now V: reset incomplete before the next S"
   end
 
-  * ---- delay of the output that fell ----------------------------------------
-  meas tran t_enable when v(sae)=$&half_a rise=1 td=6.3n
-  if side_now gt 0
-    meas tran t_output when v(doutb)=$&half_a fall=1 td=6.3n
-  else
-    meas tran t_output when v(dout)=$&half_a fall=1 td=6.3n
+  * ---- energy and delay at the 100 mV split -------------------------------
+  if index lt 2
+    meas tran charge_a integ i(vvdda) from=6.3n to=12.3n
+    meas tran charge_s integ i(vvdds) from=6.3n to=12.3n
+    meas tran charge_enable integ i(venable) from=6.3n to=12.3n
+    meas tran charge_shift_a integ i(vshift_a) from=6.3n to=12.3n
+    meas tran charge_shift_s integ i(vshift_s) from=6.3n to=12.3n
+    let const.vdda_energies[index] = -charge_a*rail_a*1e15
+    let const.vdds_energies[index] = -charge_s*rail_s*1e15
+    let const.energies[index] = -(charge_a*rail_a + charge_s*rail_s)*1e15
+    let const.enable_energies[index] = charge_enable*rail_a*1e15
+    let const.shift_energies[index] = (charge_shift_a*rail_a + charge_shift_s*rail_s)*1e15
+    let const.latch_energies[index] = -(charge_s + charge_shift_s)*rail_s*1e15
+    let const.rbuf_energies[index] = -(charge_a + charge_enable + charge_shift_a)*rail_a*1e15
+
+    if decided
+      meas tran t_enable when v(sae)=$&half_a rise=1 td=6.3n
+      if side_now gt 0
+        meas tran t_output when v(doutb)=$&half_a fall=1 td=6.3n
+      else
+        meas tran t_output when v(dout)=$&half_a fall=1 td=6.3n
+      end
+      let const.delays[index] = (t_output - t_enable)*1e12
+    end
   end
-  let const.delays[index] = (t_output - t_enable)*1e12
+
   let const.index = index + 1
 end
 
