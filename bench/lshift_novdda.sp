@@ -46,7 +46,7 @@ let vdda_held_mv = 1000*vdda_held
 * ---- VDDA ramp and after ------------------------------------------------------
 meas tran ivdds_ramp min i(vvdds) from=1u to=1.1u
 meas tran saeh_ramp max v(saeh) from=1u to=1.3u
-meas tran saeh_final find v(saeh) at=1.3u
+meas tran saeh_final find v(saeh) at=1.29u
 let ivdds_ramp_ua = -ivdds_ramp*1e6
 let saeh_ramp_pct = 100*saeh_ramp/vdds_held
 let saeh_final_pct = 100*saeh_final/vdds_held
