@@ -26,6 +26,6 @@ XMH   upb  VDDA VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1
 
 * ---- output inverter on VDDS -----------------------------------------------
 XMNO  OUT  upb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets SAEH within P
-XMPO  OUT  upb  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.6  l=0.18 ad=0.174  as=0.174  pd=1.78 ps=1.78 $ raises SAEH; off in standby, where L = 0.15 um leaked 40 times more at ff, 85 C
+XMPO  OUT  upb  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.6  l=0.18 ad=0.174  as=0.174  pd=1.78 ps=1.78 $ raises SAEH; off in standby, where L = 0.15 um leaked ten times more at ff, 85 C
 
 .ends kalsa_lshift
