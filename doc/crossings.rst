@@ -57,3 +57,70 @@ signoff/kalsa.toml.
 The shortest bench of every other block has not been run at the crossings yet
 (slow and cold, fast and hot at low supply). This comes with the closure of
 the corners.
+
+4. Sense path
+=============
+
+The level shifter, sense latch and restore buffer were run with their final
+sizes at the two crossings that no locked corner holds, each with its own
+bench and with the sense bench that chains all three. The ss crossing (0 C,
+VDDA 1.32 V, VDDS 1.89 V) was run with ``--corner ss --at vdds=1.89``, and the
+ff crossing (85 C, VDDA 1.32 V, VDDS 1.71 V) with
+``--corner ff --at vdd=1.32 --at vdds=1.71``, both as
+``signoff sim signoff/kalsa.toml BENCH`` on the schematic. The table below
+gives the figures beside those of the locked ss and ff corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14 14 14
+
+   * - Bench
+     - Figure
+     - ss crossing
+     - ss
+     - ff crossing
+     - ff
+   * - lshift
+     - SAE to SAEH, rise / fall
+     - 146 / 392 ps
+     - 149 / 432 ps
+     - 85 / 239 ps
+     - 66 / 191 ps
+   * - latch
+     - errors; SAEH to output, 100 mV / full split
+     - 0; 129 / 119 ps
+     - 0; 148 / 136 ps
+     - 0; 126 / 115 ps
+     - 0; 106 / 93 ps
+   * - rbuf
+     - fall / rise; input capacitance
+     - 167 / 963 ps; 1.94 fF
+     - 166 / 972 ps; 1.96 fF
+     - 112 / 412 ps; 2.21 fF
+     - 93 / 332 ps; 2.28 fF
+   * - sense
+     - errors; energy per sense; SAE to restored output
+     - 0; 170 fJ; 477 ps
+     - 0; 149 fJ; 496 ps
+     - 0; 155 fJ; 337 ps
+     - 0; 198 fJ; 273 ps
+   * - lshift_powerup
+     - errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every block decides and resets at both crossings. At the ss crossing every
+delay is within 1% of the ss corner or shorter, because the higher sense rail
+helps. The ff crossing, hot with both rails low, is slower than the ff corner
+but well inside the ss corner. The sense bench's reset check (both restored
+outputs above 90% of VDDA and SAEH below 10% of VDDS before the next S) holds
+at both.
+
+The level shifter was also run at its contention crossing (fs, 0 C, VDDA
+1.32 V, VDDS 1.89 V) with ``--corner fs --at temp=0 --at vdds=1.89``. SAEH
+rises in 115 ps and falls in 286 ps. With VDDA lowered to 1.2 V and 1.1 V at
+that crossing (``--at vdd=1.2`` and ``--at vdd=1.1``) it switches in 176 / 369 ps
+and 366 / 609 ps. At 1.0 V SAEH still rises, in 1.37 ns, and the falling edge
+does not finish within the bench's window.

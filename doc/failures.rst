@@ -51,7 +51,7 @@ contention crossing (fs, 0 C, 1.32 V, 1.89 V) switches in 178 ps.
 The first latch measured 13.1 mV offset sigma at tt over 40 samples (offset
 bench), of which the cross-coupled NMOS at 1.0/0.20 gave about 8 mV. Widening
 that pair to 2.0/0.30 brought the sigma to 10.3 mV, and an input pair of
-2.5/0.30 to 8.9 mV. The current offset bench gives 9.1 mV
+2.5/0.30 to 8.9 mV. The first cut then gave 9.1 mV
 (``signoff sim offset --corner tt --samples 40``).
 
 2.3 Control-language traps in the offset search
@@ -62,6 +62,155 @@ is read as a redirection (``lt`` is used), vectors made after a ``tran`` vanish
 with that run's plot (the search state is made before the first run and set
 with ``let const.name``), ``compose`` reads ``1 -1`` as a subtraction, and
 ``$&a[$&i]`` does not nest.
+
+2.4 Sense path energy too close to the read-energy limit
+-------------------------------------------------------
+
+The column read at tt took 0.350 pJ against the 0.4 pJ limit, which left too
+little room for extracted wire, and the sense rail carried 54% of it. On the
+sense bench (18 fF bitlines through 10 kohm, 100 mV split, VDDA 1.32 V) the
+first cut took 281 fJ per sense. Most of the shifter's share was contention.
+XMN1 (4.0 um) pulled upb down against XMP1 (2.0/0.30) for the first 300 ps of
+every SAE rise, and XMP1 was that strong only to speed the falling SAEH edge,
+which has the whole of P and A (4 ns). The rest went into large nodes: a
+3.0 um input PMOS on SAE, a 2 um latch tail and four reset PMOS on SAEH, the
+inner-node reset, and 2.0/0.30 cross-coupled NMOS on the latch outputs.
+
+The fix makes both cross-coupled PMOS of the shifter weak (0.42/0.30), so its
+pull-downs shrink to 0.84 um and its input inverter to 0.42 um. The latch tail
+is 0.84 um, the cross-coupled NMOS 1.2/0.30, the cross-coupled and reset PMOS
+0.42 um, and the inner-node reset is gone (see 2.5). The restore buffer's
+second stage is 0.42/1.5. Sizes were searched over a small grid against energy
+at tt and delay at tt and ss, with the offset rerun for every accepted step.
+The cross-coupled NMOS stops at 1.2 um because 1.0 um gives 9.7 mV of offset
+sigma.
+
+The table below compares the two designs on the sense bench
+(``signoff sim signoff/kalsa.toml sense --corner tt --at vdd=1.32`` and
+``--corner ss``), the offset bench and the column benches, all schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Figure
+     - First cut
+     - Now
+   * - Energy per sense, tt, VDDA 1.32 V
+     - 280.7 fJ
+     - 160.7 fJ
+   * - of which VDDA / VDDS
+     - 86.8 / 193.8 fJ
+     - 64.1 / 96.6 fJ
+   * - of which SAE input / shifter / latch / restore buffers
+     - 29.0 / 122.7 / 80.1 / 48.8 fJ
+     - 14.8 / 46.3 / 54.0 / 45.6 fJ
+   * - SAE 50% to restored output 50%, tt, VDDA 1.32 V
+     - 404.8 ps
+     - 390.9 ps
+   * - SAE 50% to restored output 50%, ss
+     - 519.2 ps
+     - 496.5 ps
+   * - Latch offset sigma, tt, 40 samples
+     - 9.1 mV
+     - 9.16 mV
+   * - Column read energy, tt (``energy --corner tt``)
+     - 0.350 pJ
+     - 0.234 pJ
+   * - Column sense path at ss (``read --corner ss``, sense_ns)
+     - 0.58 ns
+     - 0.50 ns
+
+The energy per sense falls by 43%, short of the aim of one half. The restore
+buffers are near their floor, because the two 20 fF loads alone take 35 fJ,
+and a smaller latch or tail than above costs either delay beyond the first
+cut's or offset sigma above 9.5 mV. The falling SAEH edge now takes 286 ps at
+fs, 0 C, 1.32 V and 1.89 V (178 ps before), well inside P.
+
+2.5 Latch memory without the inner-node reset
+---------------------------------------------
+
+With the inner-node reset removed, the inner nodes charge through the
+cross-coupled NMOS to about a threshold below VDDS, and how far each gets
+depends on the bitlines during the reset. A copy of the offset bench with one
+read before each decision, run by hand in ngspice with signoff's start-up file,
+held the earlier read's split on the bitlines through the reset. Over 10
+samples at tt the offset after a read of one value differed from that after
+the other by 32 mV for a 0.3 V split and by 8.3 mV for 0.1 V. The first cut,
+with the reset, stayed within 0.1 mV, the search's step.
+
+In the column the reset always spans P, in which both bitlines are precharged
+to VDDA. With a full split and then a precharge before the decision, the same
+copy stayed within 0.1 mV at tt, ss, sf and fs. The inner-node reset was
+therefore left out, which saves 11 fJ and 40 ps per sense, and the latch now
+depends on the precharge to clear its last decision. The sense bench checks
+this at every run. Its first cycle reads the opposite value with a full split,
+the bitlines are precharged in P and split in A, and a 10 mV decision must come
+out right. Holding the full split through P in that bench makes both 10 mV
+decisions fail at tt. Putting the inner-node reset back on the present sizes
+gives 172 fJ, 431 ps at tt and 554 ps at ss, so it would also need a larger
+tail.
+
+2.6 Sense rail up before the array rail
+---------------------------------------
+
+With VDDS up and VDDA at 0 the shifter's pull-downs had no gate drive, upb
+floated between the rails and the output inverter conducted, while SAEH sat
+high enough to turn on the latch tail. The shifter now has a PMOS (XMH,
+0.42/2.0) from VDDS to upb with its gate on VDDA. It holds upb at VDDS, and
+so SAEH low, while VDDA is off. With VDDA up its gate is at most 0.57 V below
+its source, and at fs, 0 C, 1.89 V it passes about 50 pA against the 140 uA of
+XMN1. The weak cross-coupled PMOS alone still left 8 uA at ff, 85 C.
+
+The table below gives the figures of the shifter bench with VDDS up and VDDA
+held at 0 V for 1 us, then ramped
+(``signoff sim signoff/kalsa.toml lshift_novdda --corner ff``, and ss and tt),
+schematic. SAEH is given as a share of VDDS, and the ramp figure is the peak
+I(VDDS) while VDDA ramps with SAE low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - SAEH, first cut / now
+     - I(VDDS), first cut / now
+     - Ramp peak, first cut / now
+   * - ff, 85 C
+     - 76.3% / 0.0001%
+     - 49.4 uA / 1.7 nA
+     - 92.2 / 1.2 uA
+   * - ss, 0 C
+     - 51.9% / 0.0000%
+     - 5.22 uA / 0.17 nA
+     - 21.3 / 2.1 uA
+   * - tt, 27 C
+     - 38.8% / 0.0000%
+     - 22.9 uA / 0.19 nA
+     - 50.5 / 2.9 uA
+
+The power-up bench settles to its input with either rail first at all five
+corners and at the two crossings of KALSA corner crossings, section 4
+(``lshift_powerup``, errors = 0).
+
+2.7 Standby leakage, attempt 1
+------------------------------
+
+The column leaked 67.2 nA at ff, 85 C against the 50 nA stretch row, 62.3 nA
+of it from VDDS. A standby deck of the sense path alone at ff, 85 C (run by
+hand in ngspice with signoff's start-up file and corner header) put 62.0 nA of
+the VDDS current in the shifter's output PMOS XMPO (1.5/0.15), which is off
+in standby with the whole sense rail across it. The off pull-down XMN1 drew
+0.19 nA and the latch tail 0.06 nA. At ff, 85 C and 1.89 V this kit's
+pfet_01v8 leaks ten to forty times more at L = 0.15 um than at 0.18 um.
+
+The attempt gives XMPO a channel of 0.18 um, at the 0.6 um width that 2.4
+allows. The sense path then draws 1.28 nA from VDDS in standby. The column
+(``signoff sim signoff/kalsa.toml leakage --corner ff``, schematic) gives
+6.17 nA, of which 1.28 nA is from VDDS, 3.43 nA from VDDA and 1.46 nA from the
+word-line drivers' VDDW. With XMPO at 0.6/0.15 the column gives 17.8 nA. The
+longer channel costs 21 ps at ss on the sense bench (475.6 ps against
+496.5 ps) and 15 ps at tt, inside the first cut's 519.2 ps, so it is kept.
 
 3. Column
 =========

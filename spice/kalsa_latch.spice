@@ -3,11 +3,12 @@
 * ==============================================================================
 * OUT sits on the BLB side, so the output on the side of the higher bitline
 * falls. BL and BLB reach gates only and the latch draws no bitline current.
-* The inner nodes have no reset device, which saves 12 fJ and 36 ps per sense.
+* The inner nodes have no reset device, which saves 11 fJ and 40 ps per sense.
 * In reset they charge through the cross-coupled NMOS to about a threshold
 * below VDDS. They only come out equal because both bitlines are precharged to
 * VDDA during the reset. A split held on the bitlines through the reset leaves
-* a memory of the last read (30 mV of offset at 0.3 V).
+* a memory of the last read, 32 mV of offset between the two values at a
+* 0.3 V split.
 
 .subckt kalsa_latch BL BLB SAEH OUT OUTB VDDS VSS
 
