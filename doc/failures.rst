@@ -66,10 +66,10 @@ with ``let const.name``), ``compose`` reads ``1 -1`` as a subtraction, and
 2.4 Sense path energy too close to the read-energy limit
 -------------------------------------------------------
 
-The column read at tt took 0.350 pJ against the 0.4 pJ limit, which left too
-little room for extracted wire, and the sense rail carried 54% of it. On the
-sense bench (18 fF bitlines through 10 kohm, 100 mV split, VDDA 1.32 V) the
-first cut took 281 fJ per sense. Most of the shifter's share was contention.
+The column read at tt took 0.341 pJ against the 0.4 pJ limit, with 35 to
+60 fJ of extracted wire still to come, and the sense rail carried 55% of it.
+On the sense bench (18 fF bitlines through 10 kohm, 100 mV split, VDDA
+1.32 V) the first cut took 281 fJ per sense. Most of the shifter's share was contention.
 XMN1 (4.0 um) pulled upb down against XMP1 (2.0/0.30) for the first 300 ps of
 every SAE rise, and XMP1 was that strong only to speed the falling SAEH edge,
 which has the whole of P and A (4 ns). The rest went into large nodes: a
@@ -115,11 +115,14 @@ The table below compares the two designs on the sense bench
      - 9.1 mV
      - 9.16 mV
    * - Column read energy, tt (``energy --corner tt``)
-     - 0.350 pJ
+     - 0.341 pJ
      - 0.234 pJ
-   * - Column sense path at ss (``read --corner ss``, sense_ns)
-     - 0.58 ns
-     - 0.50 ns
+   * - of which VDDS
+     - 187.6 fJ
+     - 94.4 fJ
+   * - Column read access / sense path, ss (``read --corner ss``)
+     - 2.25 / 0.54 ns
+     - 2.13 / 0.50 ns
 
 The energy per sense falls by 43%, short of the aim of one half. The restore
 buffers are near their floor, because the two 20 fF loads alone take 35 fJ,
@@ -181,11 +184,11 @@ I(VDDS) while VDDA ramps with SAE low.
      - 49.4 uA / 1.7 nA
      - 92.2 / 1.2 uA
    * - ss, 0 C
-     - 51.9% / 0.0000%
+     - 51.9% / under 0.0001%
      - 5.22 uA / 0.17 nA
      - 21.3 / 2.1 uA
    * - tt, 27 C
-     - 38.8% / 0.0000%
+     - 38.8% / under 0.0001%
      - 22.9 uA / 0.19 nA
      - 50.5 / 2.9 uA
 
