@@ -298,12 +298,11 @@ longer channel costs 21 ps at ss on the sense bench (475.6 ps against
 The leakage bench at ff, 85 C measured 67.2 nA against the 50 nA stretch row
 (``signoff sim leakage --corner ff``, schematic). Of this, 62.3 nA flows from
 VDDS, 3.4 nA from VDDA and 1.5 nA from the word-line drivers' VDDW. In standby
-SAE is low, so the level shifter's 4 um firing pull-down and the latch's 2 um
-tail are off with nearly the full sense rail across them, both at
-L = 0.15 um. The array blocks already use L = 0.20 um for their off devices,
-which leaks far less in this kit at the hot fast corner. No fix has been tried
-yet, because a longer channel in the sense path costs delay at ss, and the
-row stands in signoff/pending with its figure.
+SAE is low, and the level shifter's 4 um firing pull-down and the latch's
+2 um tail, both off at L = 0.15 um with nearly the full sense rail across
+them, were first taken to be the cause. That was wrong. A standby deck of the
+sense path put the current in the shifter's output PMOS, and the fix of 2.7
+(attempt 1) brought the column to 6.17 nA on the schematic, inside the row.
 
 4. Layout
 =========
