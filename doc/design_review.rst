@@ -140,3 +140,76 @@ signoff/pending.
      - A row of the project's own, read_snm_sf_hot, holds the cell to 60 mV at
        sf, 85 C, 1.32 V.
      - read_snm_sf_hot (run)
+
+2. Review of the first cut
+==========================
+
+The first cut of the column was reviewed by reading its netlists and
+waveforms and by single-bench runs on the schematic, with a Magic extraction
+of bare test tracks for the wire estimates. The table below gives each case
+with its repair and the run that covers it. Figures marked extracted come
+from the drawn column, those marked schematic from the netlists alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Read energy was 0.350 pJ at tt on the schematic against 0.4 pJ, with
+       the sense rail at 54% of it (level-shifter contention 117 fJ, latch
+       71 fJ), and the charge into the word-line driver input WLB was not
+       counted. Extracted wire would take it past the limit.
+     - serious
+     - The energy bench counts the inflow into WLB through a 0 V source and
+       prints each rail's charge (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc).
+       The shifter's cross-coupled PMOS are weak, since the falling SAEH edge
+       has all of P and A, and the shifter, latch and restore buffers are
+       smaller, with no latch inner-node reset (KALSA design failures 2.4 and
+       2.5). The drawn sense path keeps its switching nets short and the
+       bitlines apart (KALSA design failures, section 4).
+     - read_energy on the extracted column (run); sense bench, energy per
+       sense (run)
+   * - V2
+     - With VDDS up and VDDA at 0 the shifter's inner nodes floated, SAEH sat
+       between mid-rail and VDDS and VDDS drew 5 to 60 uA.
+     - serious
+     - A 0.42/2.0 PMOS from VDDS to upb, gated by VDDA, holds SAEH low while
+       VDDA is off (KALSA design failures 2.6).
+     - sense_rail_first_enable and sense_rail_first_current at ff, 85 C
+       (run); lshift_powerup at five corners (run)
+   * - V3
+     - After a write the stack held BL near 0.1 V for 0.85 ns into P at ss
+       and sf, 0 C, and the precharge bench started from a released bitline.
+     - minor
+     - The first WE inverter of the write driver is wider, and the precharge
+       bench starts with the driver letting go on the precharge edge
+       (KALSA design failures 1.3).
+     - precharge bench, restore_ps at five corners (run)
+   * - V4
+     - When the latch fires, the high bitline drops 230 to 350 mV and the low
+       one goes 66 to 100 mV below ground. Harmless at full split, but it
+       sets the error at small splits.
+     - minor
+     - None in the circuit. The error model must hold to the kicked
+       bitlines.
+     - model_split (planned)
+   * - V5
+     - The column decks set DIN from the precharge cycle, but the sequencer
+       changes DIN on the same edge as WE, in A.
+     - minor
+     - kalsa/decks.py presents DIN with WE on the edge that opens A and holds
+       it through P.
+     - tests/test_decks.py; function, write (run)
+   * - V6
+     - Without the inner-node reset the latch remembers its last decision
+       (32 mV of offset at a 0.3 V split held through the reset).
+     - serious
+     - The latch relies on the precharge of both bitlines in P, which clears
+       the memory to under 0.1 mV (KALSA design failures 2.5).
+     - sense bench, whose 10 mV decision after an opposite full-split read
+       fails if the precharge is removed (run)
