@@ -68,7 +68,8 @@ signoff/pending.
      - serious
      - signoff/pending carries the layout and these four rows under keys of
        the project's own until the column is drawn.
-     - the column's analog configuration (planned)
+     - the column's analog configuration, signoff/kalsa_column.toml, and the
+       layout keys of signoff/kalsa.toml (run)
    * - R7
      - A SPICE-only patch that ties the equaliser gate low does not reach the
        extracted netlist, and the split it leaves is caught only by the model.
@@ -82,7 +83,7 @@ signoff/pending.
      - serious
      - The offset search spans -0.2 to +0.2 V and fails the run when its ends
        do not decide.
-     - latch_offset (run), and its fault entry (planned)
+     - latch_offset (run), and its fault entry fault_latch_minimum_pair (run)
    * - R9
      - At fs, 0 C, VDDA 1.32 V and VDDS 1.89 V the level shifter's weakest
        pull-down faces its strongest pull-up (ratio near 3.5) and can stick.
@@ -94,8 +95,9 @@ signoff/pending.
        ff, 85 C against the 50 nA stretch row.
      - minor, stretch
      - A 300 ps edge budget and a longer PMOS channel.
-     - standby_leakage (run). The drivers now leak 1.5 nA, but the row is
-       missed at 67.2 nA from the sense rail and stands in signoff/pending.
+     - standby_leakage (run). The drivers leak 1.5 nA. The row, first missed
+       at 67.2 nA through the level shifter's output PMOS on the sense rail,
+       is met since that device has a 0.18 um channel.
    * - R11
      - With the kit's mismatch factor a 0.42/0.15 nfet has 55 mV threshold
        sigma, so read SNM less 3 sigma falls about 70 mV below its mean.
@@ -112,7 +114,8 @@ signoff/pending.
      - A 3 um cell pitch does not fit the device generators' guard rings.
      - minor
      - Guard rings off and shared taps in the layout script.
-     - DRC in the column's analog configuration (planned)
+     - DRC in the column's analog configuration (run); the cell pitch is
+       2.84 um
    * - S1
      - A drawn column holds only its own two pass gates per word line, so an
        extracted bench would see a fast word line and most of the word-line
