@@ -31,24 +31,24 @@ set sizes {
     XWR.XMNDL                 nfet  2.00  0.15  2
     XWR.XMNWB                 nfet  2.00  0.15  2
     XWR.XMNDB                 nfet  2.00  0.15  2
-    XLS.XMNI                  nfet  0.60  0.15  1
-    XLS.XMPI                  pfet  3.00  0.15  2
-    XLS.XMN1                  nfet  4.00  0.15  2
-    XLS.XMN2                  nfet  2.00  0.15  1
-    XLS.XMP1                  pfet  2.00  0.30  1
+    XLS.XMNI                  nfet  0.42  0.15  1
+    XLS.XMPI                  pfet  0.42  0.15  1
+    XLS.XMN1                  nfet  0.84  0.15  1
+    XLS.XMN2                  nfet  0.84  0.15  1
+    XLS.XMP1                  pfet  0.42  0.30  1
     XLS.XMP2                  pfet  0.42  0.30  1
-    XLS.XMNO                  nfet  1.00  0.15  1
-    XLS.XMPO                  pfet  1.50  0.15  1
-    XSA.XMT                   nfet  2.00  0.15  1
+    XLS.XMH                   pfet  0.42  2.00  1
+    XLS.XMNO                  nfet  0.42  0.15  1
+    XLS.XMPO                  pfet  0.84  0.18  1
+    XSA.XMT                   nfet  0.84  0.15  1
     XSA.XMI1,XSA.XMI2         nfet  2.50  0.30  1
-    XSA.XMN1,XSA.XMN2         nfet  2.00  0.30  1
-    XSA.XMP1,XSA.XMP2         pfet  1.00  0.15  1
-    XSA.XMR1,XSA.XMR2         pfet  0.60  0.15  1
-    XSA.XMR3,XSA.XMR4         pfet  0.42  0.15  1
+    XSA.XMN1,XSA.XMN2         nfet  1.50  0.30  1
+    XSA.XMP1,XSA.XMP2         pfet  0.42  0.15  1
+    XSA.XMR1,XSA.XMR2         pfet  0.42  0.15  1
     XRB.XMP1                  pfet  1.50  0.15  1
     XRB.XMN1                  nfet  0.42  0.15  1
-    XRB.XMP2                  pfet  0.84  0.15  1
-    XRB.XMN2                  nfet  2.00  0.15  2
+    XRB.XMP2                  pfet  0.42  0.15  1
+    XRB.XMN2                  nfet  1.50  0.15  1
 }
 
 foreach {names kind w l nf} $sizes {
@@ -498,8 +498,10 @@ proc finish_tracks {} {
 }
 set tracks {}
 
+# A track is at least 0.72 um long, for the met3 minimum area.
 proc track {y x1 x2} {
-    rect m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.17}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.17}]
+    set extra [expr {max(0.2, (0.72 - abs($x2 - $x1)) / 2)}]
+    rect m3 [expr {min($x1, $x2) - $extra}] [expr {$y - 0.17}] [expr {max($x1, $x2) + $extra}] [expr {$y + 0.17}]
 }
 
 # Riser in met4 between channels, landing on the net's track in each.
@@ -907,8 +909,7 @@ lassign [dict get $size XSA.XMP1] kind w l nf
 set pUnits [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
 set pw [expr {$w / $nf / $pUnits}]
 lassign [dict get $size XSA.XMR1] kindR wR lR nfR
-lassign [dict get $size XSA.XMR3] kindS wS lS nfS
-set wL3 [expr {max($pw, $wR, $wS)}]
+set wL3 [expr {max($pw, $wR)}]
 set railX [expr {$pEdgeX - $wL3 - 0.75 - 0.24}]
 set arrayWidth [lindex [geometry $pw $l 2] 1]
 set arrays [expr {$pUnits == 2 ? 3 : 2}]
@@ -921,13 +922,11 @@ if {$pUnits == 2} {
 put PR $kind $pw $l 2 $x $pEdgeX 1 fingers h
 set x [expr {$xPairLeft - 0.65 - [lindex [geometry $wR $lR 2] 1]}]
 put R12 $kindR $wR $lR 2 $x $pEdgeX 1
-set x [expr {$x - 0.65 - [lindex [geometry $wS $lS 2] 1]}]
-put R34 $kindS $wS $lS 2 $x $pEdgeX 1
 rail $railX $xStart $xEnd
 via1 $xSpineVdds $railX v
 railtap n 1.6 $railX
 rect nwell 1.2 [expr {$railX - 0.5}] $xEnd [expr {$pEdgeX + 0.75}]
-foreach {key k} {R12 1 R34 1 PL 0 PL 1 PR 1 PR 2} {
+foreach {key k} {R12 1 PL 0 PL 1 PR 1 PR 2} {
     torail $key $k $railX
 }
 if {$pUnits == 2} {
@@ -952,7 +951,6 @@ if {$pUnits == 2} {
     set lowDrains {PL 2 outb PR 0 out}
 }
 term [gatepin R12] $tSaehX saeh
-term [gatepin R34] $tSaehX saeh
 foreach {key list} $drains {
     set k 0
     foreach node $list {
@@ -971,9 +969,6 @@ foreach {key k node} $lowDrains {
     term [cend $key $k far] [set t[string totitle $node]B] $node
 }
 
-# inner-node resets reach the first channel past the NMOS row
-term [cend R34 0 near] $tIbl ibl
-term [cend R34 2 near] $tIblb iblb
 set latchBottom [expr {$railX - 1.5}]
 
 # ------------------------------------------------------------------------------
@@ -1004,6 +999,22 @@ foreach buffer {B A} {
 }
 term [list [lindex [gatepin RPA1] 0] $tRbOut] $tRbOut out
 term [list [lindex [gatepin RPB1] 0] $tRbOutb] $tRbOutb outb
+
+# level-shifter input inverter, on VDDA
+set x [expr {$x + 0.7}]
+lassign [dict get $size XLS.XMPI] kind w l nf
+set xp [put LPI $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
+lassign [dict get $size XLS.XMNI] kind w l nf
+set xn [put LNI $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
+set x [expr {max($xp, $xn) + 0.7}]
+inverter LPI LNI
+torail LPI 0 $railP
+torail LNI 0 $railN
+set tSaeR $tRbOut
+set tInbR $tRbOutb
+term [list [lindex [gatepin LPI] 0] $tSaeR] $tSaeR sae
+mterm [cx LNI 1] $tInbR $tInbR inb
+
 rail $railP $xStart $xEnd
 rail $railN $xStart $xEnd
 via1 $xSpineVdda $railP v
@@ -1024,12 +1035,13 @@ set yRbVdda $railP
 # from the VDDS well of the rest.
 
 set top [expr {$rbBottom - 0.3}]
-set bottom [pair $top [maxw XLS.XMP1 XLS.XMP2 XLS.XMPO XLS.XMPI] [maxw XLS.XMN1 XLS.XMN2 XLS.XMNO XLS.XMNI] 4.0]
+set bottom [pair $top [maxw XLS.XMP1 XLS.XMP2 XLS.XMPO XLS.XMPI XLS.XMH] [maxw XLS.XMN1 XLS.XMN2 XLS.XMNO XLS.XMNI] 4.7]
 set tSae  [expr {$nEdge + 0.7}]
 set tInb  [expr {$nEdge + 1.4}]
 set tUp   [expr {$nEdge + 2.1}]
 set tUpb  [expr {$nEdge + 2.8}]
 set tSaeh [expr {$nEdge + 3.5}]
+set tHold [expr {$nEdge + 4.2}]
 set x 2.3
 foreach {stage pname nname} {1 XLS.XMP1 XLS.XMN1 2 XLS.XMP2 XLS.XMN2 O XLS.XMPO XLS.XMNO} {
     lassign [dict get $size $pname] kind w l nf
@@ -1038,18 +1050,12 @@ foreach {stage pname nname} {1 XLS.XMP1 XLS.XMN1 2 XLS.XMP2 XLS.XMN2 O XLS.XMPO 
     set xn [put LN$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
     set x [expr {max($xp, $xn) + 0.7}]
 }
-set vddsEnd [expr {$x - 0.2}]
-set x [expr {$x + 2.2}]
-lassign [dict get $size XLS.XMPI] kind w l nf
-set xp [put LPI $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
-lassign [dict get $size XLS.XMNI] kind w l nf
-set xn [put LNI $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
-set vddaStart [expr {$x - 0.5}]
+lassign [dict get $size XLS.XMH] kind w l nf
+set x [expr {[put LH $kind [expr {$w / $nf}] $l $nf $x $pEdge -1] + 0.7}]
 
 lassign [outstrip LP1 LN1] xn1 xp1
 lassign [outstrip LP2 LN2] xn2 xp2
 inverter LPO LNO
-inverter LPI LNI
 term [gatepin LN1] $tSae sae
 term [gatepin LP1] $tUp up
 term [gatepin LN2] $tInb inb
@@ -1058,31 +1064,26 @@ mterm $xp1 $tUpb $tUpb upb
 mterm $xp2 $tUp $tUp up
 term [list [lindex [gatepin LPO] 0] $tUpb] $tUpb upb
 mterm [cx LPO 1] $tSaeh $tSaeh saeh
-term [list [lindex [gatepin LPI] 0] $tSae] $tSae sae
-mterm [cx LNI 1] $tInb $tInb inb
 collect sae $tSae $xStart end
 set ySae $tSae
 
 foreach {key nf} [list LP1 1 LP2 1 LPO 1] {
     torail $key 0 $railP
 }
-torail LPI 0 $railP
-torail LPI 2 $railP
-foreach key {LN1 LN2 LNO LNI} {
+torail LH 0 $railP
+term [cend LH 1 near] $tUpb upb
+term [gatepin LH] $tHold vdda
+collect vdda $tHold $xArrayVdda stub
+foreach key {LN1 LN2 LNO} {
     torail $key 0 $railN
 }
-torail LN1 2 $railN
-rail $railP $xStart $vddsEnd
-rail $railP $vddaStart $xEnd
+rail $railP $xStart $xEnd
 rail $railN $xStart $xEnd
 via1 $xSpineVdds $railP v
-via1 $xArrayVdda $railP v
 via1 $xSpineVss $railN v
 railtap n 1.6 $railP
-railtap n [expr {$xEnd - 0.2}] $railP
 railtap p 1.6 $railN
-rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$vddsEnd + 0.2}] [expr {$top + 0.1}]
-rect nwell [expr {$vddaStart - 0.2}] [expr {$pEdge - 0.75}] [expr {$xEnd + 0.2}] [expr {$top + 0.1}]
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$x + 0.2}] [expr {$top + 0.1}]
 set yLsVdds $railP
 set yLowVss $railN
 
@@ -1091,6 +1092,8 @@ set yLowVss $railN
 # ------------------------------------------------------------------------------
 
 riser saeh 2.9 [list $tSaeh0 $tSaehX $tSaeh]
+riser sae 10.6 [list $tSaeR $tSae]
+riser inb 11.3 [list $tInbR $tInb]
 foreach {net x levels} [list outb 3.6 [list $tOutbN $tOutbX $tOutbB $tRbOutb] out 5.0 [list $tOutN $tOutX $tOutB $tRbOut]] {
     set used {}
     foreach y $levels {
@@ -1106,7 +1109,7 @@ finish_tracks
 rect m2 [expr {$xSpineVdda - 0.13}] $yRbVdda [expr {$xSpineVdda + 0.13}] $yPreVdda
 rect m2 [expr {$xSpineVss - 0.13}] $yLowVss [expr {$xSpineVss + 0.13}] $yVssTop
 rect m2 [expr {$xSpineVdds - 0.13}] $yLsVdds [expr {$xSpineVdds + 0.13}] $railX
-rect m2 [expr {$xArrayVdda - 0.13}] $railP [expr {$xArrayVdda + 0.13}] $yPreVdda
+rect m2 [expr {$xArrayVdda - 0.13}] $tHold [expr {$xArrayVdda + 0.13}] $yPreVdda
 
 # ------------------------------------------------------------------------------
 # Ports
