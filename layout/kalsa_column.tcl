@@ -375,8 +375,11 @@ proc put {key kind wf l nf left edge near {mode bar} {orient 0}} {
     # between the ends only below l = 0.26 um. Contacts on one end alone would
     # move the device off the origin, since the generator centres its
     # bounding box.
-    if {$mode ne "bar" && ($nf < 2 || $l >= 0.26)} {
+    if {$mode eq "fingers" && ($nf < 2 || $l >= 0.26)} {
         error "$key: finger mode needs two or more fingers under 0.26 um"
+    }
+    if {$mode ne "fingers" && $mode ne "bar" && $nf > 1 && $l < 0.26} {
+        error "$key: the generator adds gate contacts to this device"
     }
     place [devcell $kind $wf $l $nf] [expr {$left + $width / 2}] \
         [expr {$edge - $near * $wf / 2}] $orient
@@ -389,11 +392,17 @@ proc put {key kind wf l nf left edge near {mode bar} {orient 0}} {
         lappend gates [expr {$left + 0.145 + ($i + 0.5) * $dx}]
     }
     dict set ::dev $key [dict create left $left width $width edge $edge near $near \
-        wf $wf contacts $contacts gates $gates kind $kind]
+        wf $wf l $l contacts $contacts gates $gates kind $kind]
     if {$mode eq "bar"} {
         set x [expr {$left - 0.3}]
         rect poly [expr {$x - 0.165}] [expr {$edge + $near * 0.085}] \
             [expr {[lindex $gates end] + $l / 2}] [expr {$edge + $near * 0.24}]
+    } elseif {$mode eq "barright"} {
+        set x [expr {$left + $width + 0.3}]
+        rect poly [expr {[lindex $gates 0] - $l / 2}] [expr {$edge + $near * 0.085}] \
+            [expr {$x + 0.165}] [expr {$edge + $near * 0.24}]
+    }
+    if {$mode in {bar barright}} {
         polycontact $x [expr {$edge + $near * 0.22}] h
         dict set ::dev $key gate [list $x [expr {$edge + $near * 0.22}]]
     }
@@ -542,9 +551,12 @@ proc inverter {pkey nkey} {
     outstrip $pkey $nkey
 }
 
-proc outstrip {pkey nkey {k 1}} {
+proc outstrip {pkey nkey {k 1} {kn {}}} {
+    if {$kn eq ""} {
+        set kn $k
+    }
     lassign [cend $pkey $k near] xp yp
-    lassign [cend $nkey $k near] xn yn
+    lassign [cend $nkey $kn near] xn yn
     mcon $xp $yp v
     mcon $xn $yn v
     rect m1 [expr {$xn - 0.115}] $yn [expr {$xn + 0.115}] $::yGap
@@ -749,367 +761,570 @@ term [list $gI $tDin] $tDin
 term [gatepin DB] $tDin
 track $tDin $xStart [lindex [gatepin DB] 0]
 set wdBottom $bottom
+set yWdVdda $railP
 
 # ------------------------------------------------------------------------------
-# Sense latch
+# Sense path helpers
 # ------------------------------------------------------------------------------
-# Three rows. The input pair and the cross-coupled NMOS and PMOS are each laid
-# out A B B A between dummies, and split into single units where a half
-# width would fall under the kit's 0.42 um.
+# The sense path is wired a level lower than the write path: met1 rows across
+# its channels, reached by gates in li and by drains in met2, so that the
+# nets that switch in every read stay thin and short.
 
-set xLatch [expr {$xEnd - 0.1}]
-set l1Edge [expr {$wdBottom - 2.9}]
-
-# input pair, tail and dummies
-lassign [dict get $size XSA.XMI1] kind w l nf
-set units [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
-set iw [expr {$w / $nf / $units}]
-set unitWidth [expr {$l + 0.58}]
-set x [expr {$xLatch - $unitWidth}]
-put IDR $kind $iw $l 1 $x $l1Edge 1
-if {$units == 2} {
-    set inputs {A2 {tail ibl} B2 {iblb tail} B1 {tail iblb} A1 {ibl tail}}
-} else {
-    set inputs {B1 {tail iblb} A1 {ibl tail}}
-}
-foreach {key nodes} $inputs {
-    set x [expr {$x - 0.65 - $unitWidth}]
-    put $key $kind $iw $l 1 $x $l1Edge 1
-}
-set x [expr {$x - 0.65 - $unitWidth}]
-put IDL $kind $iw $l 1 $x $l1Edge 1
-lassign [dict get $size XSA.XMT] kind w l nf
-put XMT $kind [expr {$w / $nf}] $l $nf [expr {$x - 0.65 - [width_of XSA.XMT]}] $l1Edge 1
-set railL1 [expr {$l1Edge - max($iw, [maxw XSA.XMT]) - 0.75 - 0.24}]
-rail $railL1 $xStart $xEnd
-via1 $xSpineVss $railL1 v
-railtap p 1.6 $railL1
-dummy IDL $railL1
-dummy IDR $railL1
-torail XMT 0 $railL1
-
-# input gates, BL on the A units and BLB on the B units
-set yGateBL  [expr {$l1Edge + 1.0}]
-set yGateBLB [expr {$l1Edge + 0.5}]
-set gatesBL {}
-set gatesBLB {}
-foreach {key nodes} $inputs {
-    set x [lindex [gatepin $key] 0]
-    if {[string index $key 0] eq "A"} {
-        rect li [expr {$x - 0.085}] [expr {$l1Edge + 0.21}] [expr {$x + 0.085}] [expr {$yGateBL + 0.085}]
-        mcon $x $yGateBL h
-        lappend gatesBL $x
-    } else {
-        rect li [expr {$x - 0.085}] [expr {$l1Edge + 0.21}] [expr {$x + 0.085}] [expr {$yGateBLB + 0.085}]
-        lappend gatesBLB $x
+proc sideedge {key side} {
+    if {$side eq "near"} {
+        return [dv $key edge]
     }
+    expr {[dv $key edge] - [dv $key near] * [dv $key wf]}
 }
-set gatesBL [lsort -real $gatesBL]
-set gatesBLB [lsort -real $gatesBLB]
-rect m1 [expr {[lindex $gatesBL 0] - 0.145}] [expr {$yGateBL - 0.115}] [expr {[lindex $gatesBL end] + 0.145}] [expr {$yGateBL + 0.115}]
-rect li [expr {[lindex $gatesBLB 0] - 0.085}] [expr {$yGateBLB - 0.085}] [expr {[lindex $gatesBLB end] + 0.085}] [expr {$yGateBLB + 0.085}]
-set xGateBL [lindex $gatesBL 0]
-via1 $xGateBL $yGateBL h
-set xGateBLB [expr {([lindex $gatesBLB 0] + [lindex $gatesBLB end]) / 2}]
+
+# Gate contact straight out from finger i, past the near or the far end.
+proc gatecap {key i {side near}} {
+    set x [lindex [dv $key gates] $i]
+    set l [dv $key l]
+    set base [sideedge $key $side]
+    set dir [expr {$side eq "near" ? [dv $key near] : -[dv $key near]}]
+    set y [expr {$base + $dir * 0.32}]
+    rect poly [expr {$x - $l / 2}] $base [expr {$x + $l / 2}] $y
+    polycontact $x $y v
+    list $x $y
+}
+
+proc land {net y x kind} {
+    dict lappend ::rows [list $net $y] [list $x $kind]
+}
+
+proc lline {x y1 y2} {
+    rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# li from a point straight to a row.
+proc lto {point row net} {
+    lassign $point x y
+    lline $x $y $row
+    land $net $row $x li
+}
+
+# Contact k continued in li from its end on one side to a row.
+proc lside {key k side row net} {
+    lto [list [cx $key $k] [sideedge $key $side]] $row $net
+}
+
+# Contact k from inside its near end to a row in met2.
+proc mto {key k row net} {
+    lassign [cend $key $k near] x y
+    mline $x $y $row
+    land $net $row $x via
+}
+
+proc mline {x y row {cut stack}} {
+    if {$cut eq "stack"} {
+        stack $x $y
+    } else {
+        via1 $x $y h
+    }
+    set half [expr {abs($row - $y) < 0.6 ? 0.13 : 0.07}]
+    rect m2 [expr {$x - $half}] $y [expr {$x + $half}] $row
+}
 
 proc stack {x y} {
     mcon $x $y v
     via1 $x $y v
 }
 
-# BLB to latch input gate
-stack $xGateBLB $yGateBLB
-
-# bitlines down from the array
-set yJogBLB [expr {$yGateBL + 0.6}]
-set yJogBL  [expr {$yGateBL + 1.2}]
-rect m2 [expr {$xColBL - 0.13}] $yJogBL [expr {$xColBL + 0.13}] 0
-rect m2 [expr {$xColBLB - 0.13}] $yJogBLB [expr {$xColBLB + 0.13}] 0
-rect m2 [expr {$xGateBL - 0.13}] [expr {$yJogBL - 0.13}] [expr {$xColBL + 0.13}] [expr {$yJogBL + 0.13}]
-rect m2 [expr {$xGateBL - 0.13}] $yGateBL [expr {$xGateBL + 0.13}] $yJogBL
-rect m2 [expr {$xGateBLB - 0.13}] [expr {$yJogBLB - 0.13}] [expr {$xColBLB + 0.13}] [expr {$yJogBLB + 0.13}]
-rect m2 [expr {$xGateBLB - 0.13}] $yGateBLB [expr {$xGateBLB + 0.13}] $yJogBLB
-
-# channel below the first row
-set tTail  [expr {$railL1 - 0.24 - 0.5}]
-set tIbl   [expr {$tTail - 0.7}]
-set tIblb  [expr {$tTail - 1.4}]
-set tSaeh0 [expr {$yGateBL + 0.9}]
-term [gatepin XMT] $tSaeh0 saeh
-term [cend XMT 1 far] $tTail tail
-foreach {key nodes} $inputs {
-    set k 0
-    foreach node $nodes {
-        term [cend $key $k far] [set t[string totitle $node]] $node
-        incr k
-    }
-}
-
-# cross-coupled pairs, resets and dummies
-# The NMOS row above and the PMOS row below face each other across one
-# channel that holds OUT and OUTB, so the regenerating nodes stay short.
-set railL2 [expr {$tIblb - 0.5 - 0.24}]
-lassign [dict get $size XSA.XMN1] kind w l nf
-set nUnits [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
-set nw [expr {$w / $nf / $nUnits}]
-set nEdgeX [expr {$railL2 - 0.24 - 0.75 - $nw}]
-set x [expr {$xLatch - ($l + 0.58)}]
-put NDR $kind $nw $l 1 $x $nEdgeX -1
-if {$nUnits == 2} {
-    set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N1B $kind $nw $l 1 $x $nEdgeX -1
-    set x [expr {$x - 0.65 - [lindex [geometry $nw $l 2] 1]}]
-    put N2 $kind $nw $l 2 $x $nEdgeX -1
-    set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N1A $kind $nw $l 1 $x $nEdgeX -1
-    set cross {N1A {outb ibl} N2 {iblb out iblb} N1B {ibl outb}}
-    set crossGates {N1A out N2 outb N1B out}
-} else {
-    set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N2 $kind $nw $l 1 $x $nEdgeX -1
-    set x [expr {$x - 0.65 - ($l + 0.58)}]
-    put N1A $kind $nw $l 1 $x $nEdgeX -1
-    set cross {N1A {outb ibl} N2 {iblb out}}
-    set crossGates {N1A out N2 outb}
-}
-set x [expr {$x - 0.65 - ($l + 0.58)}]
-put NDL $kind $nw $l 1 $x $nEdgeX -1
-set crossAxis [expr {($x + $xLatch) / 2}]
-rail $railL2 $xStart $xEnd
-via1 $xSpineVss $railL2 v
-railtap p 1.6 $railL2
-dummy NDL $railL2
-dummy NDR $railL2
-
-# NMOS terminals land on the upper tracks and PMOS terminals on the lower
-# ones, joined by the risers, so that no stub from above meets one from below.
-set tOutN  [expr {$nEdgeX - 0.9}]
-set tOutbN [expr {$nEdgeX - 1.6}]
-set tSaehX [expr {$nEdgeX - 2.3}]
-set tOutX  [expr {$nEdgeX - 3.0}]
-set tOutbX [expr {$nEdgeX - 3.7}]
-set pEdgeX [expr {$nEdgeX - 4.6}]
-foreach {key list} $cross {
-    set k 0
-    foreach node $list {
-        if {$node in {out outb}} {
-            term [cend $key $k near] [set t[string totitle $node]N] $node
-        } else {
-            term [cend $key $k far] [set t[string totitle $node]] $node
+# Rows are drawn last over their landings. Landings of one row closer than
+# their cut spacing share one cut, joined in li or met2. The ground rail is
+# drawn apart and only takes the cuts.
+proc finish_rows {} {
+    dict for {key points} $::rows {
+        lassign $key net y
+        set xs {}
+        foreach point $points {
+            lappend xs [lindex $point 0]
         }
-        incr k
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        if {$x2 - $x1 < 0.5} {
+            set mid [expr {($x1 + $x2) / 2}]
+            set x1 [expr {$mid - 0.25}]
+            set x2 [expr {$mid + 0.25}]
+        }
+        if {$net ne "vss"} {
+            rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+        }
+        foreach {kind gap} {li 0.36 via 0.45} {
+            set picked {}
+            foreach point $points {
+                if {[lindex $point 1] eq $kind} {
+                    lappend picked [lindex $point 0]
+                }
+            }
+            set last -100
+            foreach x [lsort -real -unique $picked] {
+                if {$x - $last < $gap} {
+                    if {$kind eq "li"} {
+                        rect li $last [expr {$y - 0.085}] $x [expr {$y + 0.085}]
+                    } else {
+                        rect m2 [expr {$last - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                    }
+                    continue
+                }
+                if {$kind eq "li"} {
+                    mcon $x $y h
+                } else {
+                    via1 $x $y h
+                }
+                set last $x
+            }
+        }
     }
 }
-foreach {key node} $crossGates {
-    term [gatepin $key] [set t[string totitle $node]N] $node
+set rows {}
+
+# Dummy: gate contact past the far end, joined in li to both contacts and
+# taken to the ground rail.
+proc tiedummy {key rail {k {}}} {
+    lassign [gatecap $key 0 far] x y
+    set base [sideedge $key far]
+    rect li [expr {[cx $key 0] - 0.085}] $base [expr {[cx $key 1] + 0.085}] \
+        [expr {$y - 0.085 * [dv $key near]}]
+    if {$k ne ""} {
+        set x [cx $key $k]
+    }
+    lto [list $x $y] $rail vss
 }
 
-# PMOS row, cross-coupled arrays centred under the NMOS
-lassign [dict get $size XSA.XMP1] kind w l nf
-set pUnits [expr {$w / $nf / 2 >= 0.42 ? 2 : 1}]
-set pw [expr {$w / $nf / $pUnits}]
-lassign [dict get $size XSA.XMR1] kindR wR lR nfR
-set wL3 [expr {max($pw, $wR)}]
-set railX [expr {$pEdgeX - $wL3 - 0.75 - 0.24}]
-set arrayWidth [lindex [geometry $pw $l 2] 1]
-set arrays [expr {$pUnits == 2 ? 3 : 2}]
-set x [expr {$crossAxis - ($arrays * $arrayWidth + ($arrays - 1) * 0.65) / 2}]
-set xPairLeft $x
-set x [expr {[put PL $kind $pw $l 2 $x $pEdgeX 1 fingers] + 0.65}]
-if {$pUnits == 2} {
-    set x [expr {[put PM $kind $pw $l 2 $x $pEdgeX 1] + 0.65}]
+proc mid {a b} {
+    snapped [expr {($a + $b) / 2}]
 }
-put PR $kind $pw $l 2 $x $pEdgeX 1 fingers h
-set x [expr {$xPairLeft - 0.65 - [lindex [geometry $wR $lR 2] 1]}]
-put R12 $kindR $wR $lR 2 $x $pEdgeX 1
-rail $railX $xStart $xEnd
-via1 $xSpineVdds $railX v
-railtap n 1.6 $railX
-rect nwell 1.2 [expr {$railX - 0.5}] $xEnd [expr {$pEdgeX + 0.75}]
-foreach {key k} {R12 1 PL 0 PL 1 PR 1 PR 2} {
-    torail $key $k $railX
+
+proc keyed {instance} {
+    lassign [dict get $::size $instance] kind w l nf
+    list $kind [expr {$w / $nf}] $l $nf
 }
-if {$pUnits == 2} {
-    torail PM 1 $railX
+
+proc netof {key} {
+    expr {[string index $key 1] eq "1" ? "ibl" : "iblb"}
+}
+
+# Inverter stage with its gate on the left (bar) or on the right (barright)
+# and its drain strip on the other side. Returns its right edge and the x of
+# its drain strip.
+proc stage {key pname nname left mode} {
+    set right 0
+    foreach {side name edge near rail} [list P $pname $::pEdge -1 $::railP N $nname $::nEdge 1 $::railN] {
+        lassign [keyed $name] kind w l nf
+        set right [expr {max($right, [put $side$key $kind $w $l $nf $left $edge $near $mode])}]
+        set mirrored [expr {$nf % 2 == 1 && $mode ne "bar"}]
+        set drain($side) [expr {$mirrored ? 0 : 1}]
+        for {set k $mirrored} {$k <= $nf} {incr k 2} {
+            torail $side$key $k $rail
+        }
+    }
+    lassign [gatepin P$key] x yp
+    lassign [gatepin N$key] x yn
+    lline $x $yn $yp
+    lassign [outstrip P$key N$key $drain(P) $drain(N)] xn xp
+    list $right $xn
+}
+
+# ------------------------------------------------------------------------------
+# Sense path floorplan
+# ------------------------------------------------------------------------------
+# Row 1 holds the input pair and tail under the bitlines, row 2 the
+# cross-coupled NMOS, row 3 the cross-coupled and reset PMOS. The inner-node
+# contacts of rows 1 and 2 stand one above the other, and rows 2 and 3 face
+# each other across the output channel, rows 0 to 3. The level shifter takes
+# the left end of rows 2 and 3, so that SAEH stays in the output channel.
+# The restore buffers sit below row 3, each first gate under its output's
+# column. Pairs are laid out A B B A between dummies, or A B where half a
+# device would fall under 0.42 um.
+
+set rightEdge 12.1
+set unitGap   0.3
+
+lassign [keyed XSA.XMI1] kindI wI lI nfI
+set iUnits [expr {$wI / 2 >= 0.42 ? 2 : 1}]
+set wI [expr {$wI / $iUnits}]
+if {$iUnits == 2 && $lI < 0.26} {
+    error "XSA.XMI1: a split input pair needs l of 0.26 um or more"
+}
+lassign [keyed XSA.XMN1] kindN wN lN nfN
+set nUnits [expr {$wN / 2 >= 0.42 ? 2 : 1}]
+set wN [expr {$wN / $nUnits}]
+lassign [keyed XSA.XMP1] kindP wP lP nfP
+if {$wP / 2 >= 0.42 || $lP >= 0.26} {
+    error "XSA.XMP1: the PMOS pair is drawn as one unit a side under 0.26 um"
+}
+lassign [keyed XSA.XMT] kindT wT lT nfT
+lassign [keyed XSA.XMR1] kindR wR lR nfR
+lassign [keyed XLS.XMN1] kindL1 wL1 lL1 nfL1
+lassign [keyed XLS.XMN2] kindL2 wL2 lL2 nfL2
+lassign [keyed XLS.XMNO] kindLO wLO lLO nfLO
+lassign [keyed XLS.XMP1] kindQ wQ lQ nfQ
+lassign [keyed XLS.XMPO] kindQO wQO lQO nfQO
+lassign [keyed XLS.XMH] kindH wH lH nfH
+if {[lparam XLS.XMP2 w] != $wQ || [lparam XLS.XMP2 l] != $lQ || $lQ < 0.26} {
+    error "XLS.XMP1 and XLS.XMP2 share one diffusion and need one size with l of 0.26 um or more"
+}
+
+set e1     [expr {$wdBottom - 1.15}]
+set f1     [expr {$e1 - max($wI, $wT)}]
+set tTail  [expr {$f1 - 0.4}]
+set tInner [expr {$f1 - 0.85}]
+set railL  [expr {$f1 - 1.4}]
+set e2     [expr {$f1 - 1.6 - max($wN, $wL1, $wL2, $wLO)}]
+set row0   [expr {$e2 - 0.32}]
+set row1   [expr {$e2 - 0.77}]
+set row2   [expr {$e2 - 1.22}]
+set row3   [expr {$e2 - 1.67}]
+set e3     [expr {$e2 - 2.27}]
+set railX  [expr {$e3 - max($wP, $wR, $wQ, $wQO) - 0.5}]
+
+# ------------------------------------------------------------------------------
+# Row 2: cross-coupled NMOS
+# ------------------------------------------------------------------------------
+# Units left of the centre have their inner-node contact on the right, the
+# others on the left, so that the pair is mirrored about its centre.
+
+if {$nUnits == 2} {
+    set crossKeys {NDR N2B N1B N1A N2A NDL}
+} else {
+    set crossKeys {NDR N2B N1A NDL}
+}
+set unitN [lindex [geometry $wN $lN 1] 1]
+set x [expr {$rightEdge - $unitN}]
+foreach key $crossKeys {
+    put $key $kindN $wN $lN 1 $x $e2 -1 bare
+    set x [expr {$x - $unitGap - $unitN}]
+}
+set crossUnits [lrange $crossKeys 1 end-1]
+set crossLeft [dv NDL left]
+set crossAxis [expr {($crossLeft + $rightEdge) / 2}]
+set innerN {}
+foreach key $crossUnits {
+    set k [expr {[cx $key 0] < $crossAxis ? 1 : 0}]
+    dict set inner $key $k
+    lappend innerN [list [cx $key $k] [netof $key]]
+}
+
+# ------------------------------------------------------------------------------
+# Row 1: input pair, tail and dummies
+# ------------------------------------------------------------------------------
+# With two units a side the pair is two strips, A B and B A, that share the
+# tail contact, so each inner node keeps two end contacts.
+
+set firstIblb [lindex [lsort -real -index 0 [lsearch -all -inline -index 1 $innerN iblb]] 0 0]
+set unitI [lindex [geometry $wI $lI 1] 1]
+set x [expr {$firstIblb - 0.145}]
+if {$iUnits == 2} {
+    set stripI [lindex [geometry $wI $lI 2] 1]
+    put S1 $kindI $wI $lI 2 $x $e1 1 bare
+    put S2 $kindI $wI $lI 2 [expr {$x + $stripI + $unitGap}] $e1 1 bare
+    set pairContacts {S1 0 iblb S1 1 tail S1 2 ibl S2 0 ibl S2 1 tail S2 2 iblb}
+    set gatesBLB [list [gatecap S1 0] [gatecap S2 1]]
+    set gatesBL  [list [gatecap S1 1] [gatecap S2 0]]
+    set pairRight [expr {[dv S2 left] + $stripI}]
+} else {
+    put IA $kindI $wI $lI 1 $x $e1 1 bare
+    put IB $kindI $wI $lI 1 [expr {$x + $unitI + $unitGap}] $e1 1 bare
+    set pairContacts {IA 0 iblb IA 1 tail IB 0 tail IB 1 ibl}
+    set gatesBLB [list [gatecap IA 0]]
+    set gatesBL  [list [gatecap IB 0]]
+    set pairRight [expr {[dv IB left] + $unitI}]
+}
+put IDL $kindI $wI $lI 1 [expr {$x - $unitGap - $unitI}] $e1 1 bare
+put IDR $kindI $wI $lI 1 [expr {$pairRight + $unitGap}] $e1 1 bare
+set tailWidth [lindex [geometry $wT $lT $nfT] 1]
+put XMT $kindT $wT $lT $nfT [expr {[dv IDL left] - $unitGap - $tailWidth}] $e1 1 bare
+set saehTop [gatecap XMT 0]
+
+# Inner nodes run straight down in li where a row-2 contact of the same net
+# lies below, and otherwise to the inner row. ibl lies between the iblb
+# contacts, so it is joined in li under the iblb row.
+set ibl {}
+set joined {}
+foreach {key k net} $pairContacts {
+    set x [cx $key $k]
+    if {$net eq "tail"} {
+        lside $key $k far $tTail tail
+        continue
+    }
+    set y [sideedge $key far]
+    foreach point $innerN {
+        lassign $point xn netn
+        if {abs($xn - $x) < 0.01 && $netn eq $net} {
+            set y [expr {$e2 + $wN}]
+            lappend joined $xn
+        }
+    }
+    lline $x [sideedge $key far] [expr {min($y, $tInner)}]
+    if {$net eq "ibl"} {
+        lappend ibl $x
+    } else {
+        land iblb $tInner $x li
+    }
+}
+foreach key $crossUnits {
+    set x [cx $key [dict get $inner $key]]
+    if {[lsearch -real $joined $x] >= 0} {
+        continue
+    }
+    lline $x [sideedge $key far] $tInner
+    if {[netof $key] eq "ibl"} {
+        lappend ibl $x
+    } else {
+        land iblb $tInner $x li
+    }
+}
+set ibl [lsort -real $ibl]
+rect li [expr {[lindex $ibl 0] - 0.085}] [expr {$tInner - 0.085}] \
+    [expr {[lindex $ibl end] + 0.085}] [expr {$tInner + 0.085}]
+lside XMT 1 far $tTail tail
+lside XMT 0 far $railL vss
+# The row-1 dummies reach the rail over a contact of the row-2 dummies.
+tiedummy IDL $railL 0
+tiedummy IDR $railL 1
+
+# input gates, BL on the inner units and BLB on the outer ones
+set yGateBL  [expr {$e1 + 0.32}]
+set yGateBLB [expr {$e1 + 0.8}]
+set xs [list $xColBL]
+foreach point $gatesBL {
+    lappend xs [lindex $point 0]
+}
+rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$yGateBL - 0.085}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$yGateBL + 0.085}]
+set xs [list $xColBLB]
+foreach point $gatesBLB {
+    lassign $point x y
+    lline $x $y $yGateBLB
+    lappend xs $x
+}
+rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$yGateBLB - 0.085}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] [expr {$yGateBLB + 0.085}]
+stack $xColBL $yGateBL
+
+# BLB to latch input gate
+stack $xColBLB $yGateBLB
+
+rect m2 [expr {$xColBL - 0.13}] $yGateBL [expr {$xColBL + 0.13}] 0
+rect m2 [expr {$xColBLB - 0.13}] $yGateBLB [expr {$xColBLB + 0.13}] 0
+
+# ------------------------------------------------------------------------------
+# Rows 2 and 3: level shifter
+# ------------------------------------------------------------------------------
+# XMP1 and XMP2 share their VDDS contact, and the drains of the pairs that
+# share a net stand one above the other. XMH is turned to span the output
+# channel, with its drain on the upb row and its gate on the VDDA spine. SAE
+# and inb arrive from below in met2 and reach their gates along row 0.
+
+set xSae 1.5
+put LN1 $kindL1 $wL1 $lL1 1 [expr {$xSae + 0.25}] $e2 -1 bare
+put LN2 $kindL2 $wL2 $lL2 1 [expr {[dv LN1 left] + [dv LN1 width] + $unitGap}] $e2 -1 bare
+put LNO $kindLO $wLO $lLO 1 [expr {[dv LN2 left] + [dv LN2 width] + $unitGap}] $e2 -1 bare
+if {[dv LNO left] + [dv LNO width] + 0.27 > $crossLeft} {
+    error "level-shifter NMOS overlaps the cross-coupled NMOS"
+}
+set dxQ [lindex [geometry $wQ $lQ 2] 0]
+put LQ $kindQ $wQ $lQ 2 [expr {[cx LN2 1] - 0.145 - 2 * $dxQ}] $e3 1 bare
+set dxQO [lindex [geometry $wQO $lQO 1] 0]
+put LQO $kindQO $wQO $lQO 1 [expr {[cx LNO 1] - 0.145 - $dxQO}] $e3 1 bare
+if {[dv LQ left] + [dv LQ width] + 0.27 > [dv LQO left]} {
+    error "level-shifter PMOS overlap"
+}
+set xInb [cx LQ 1]
+
+land sae $row0 $xSae via
+land sae $row0 [lindex [gatecap LN1 0] 0] li
+land inb $row0 $xInb via
+land inb $row0 [lindex [gatecap LN2 0] 0] li
+lto [gatecap LNO 0] $row1 upb
+mto LN1 0 $row1 upb
+mto LN2 1 $row2 up
+mto LNO 1 $row3 saeh
+lside LN1 1 far $railL vss
+lside LN2 0 far $railL vss
+lside LNO 0 far $railL vss
+
+mto LQ 0 $row1 upb
+mto LQ 2 $row2 up
+lto [gatecap LQ 0] $row2 up
+lto [gatecap LQ 1] $row1 upb
+torail LQ 1 $railX
+mto LQO 1 $row3 saeh
+lto [gatecap LQO 0] $row1 upb
+torail LQO 0 $railX
+
+set holdLength [lindex [geometry $wH $lH 1] 1]
+set xHold [expr {[dv LQ left] - $unitGap - $wH / 2}]
+set yHoldTop [expr {$row1 + 0.145}]
+set yHold [expr {$yHoldTop - $holdLength / 2}]
+place [devcell $kindH $wH $lH 1] $xHold $yHold 90
+land upb $row1 $xHold li
+set xHoldGate [expr {$xHold - $wH / 2 - 0.38}]
+rect poly $xHoldGate [expr {$yHold - 0.135}] [expr {$xHold - $wH / 2}] [expr {$yHold + 0.135}]
+polycontact $xHoldGate $yHold h
+mcon $xHoldGate $yHold h
+rect m1 $xSpineVdda [expr {$yHold - 0.115}] $xHoldGate [expr {$yHold + 0.115}]
+via1 $xSpineVdda $yHold v
+set y [expr {$yHoldTop - $holdLength + 0.145}]
+mcon $xHold $y v
+rect m1 [expr {$xHold - 0.115}] $y [expr {$xHold + 0.115}] $railX
+
+# SAEH riser to the tail gate
+lassign $saehTop x y
+mline $x $y $row3
+land saeh $row3 $x via
+
+# ------------------------------------------------------------------------------
+# Row 2: latch terminals
+# ------------------------------------------------------------------------------
+
+foreach key $crossUnits {
+    set drain [expr {1 - [dict get $inner $key]}]
+    if {[netof $key] eq "ibl"} {
+        mto $key $drain $row1 outb
+    } else {
+        mto $key $drain $row2 out
+    }
+}
+tiedummy NDL $railL
+tiedummy NDR $railL
+
+# ------------------------------------------------------------------------------
+# Row 3: latch PMOS
+# ------------------------------------------------------------------------------
+# Each cross-coupled PMOS has its gate straight below that of an NMOS of the
+# same net, joined in one li column. The generator puts the contacts of
+# these two-finger arrays at alternate ends, so the dummy gates land on the
+# rail side, and PR is flipped to put its live gate on the left.
+
+set nA [expr {$nUnits == 2 ? "N1B" : "N1A"}]
+set nB N2B
+lassign [geometry $wP $lP 2] dxP arrayP
+set gA [lindex [dv $nA gates] 0]
+set gB [lindex [dv $nB gates] 0]
+put PL $kindP $wP $lP 2 [expr {$gA - 0.145 - 1.5 * $dxP}] $e3 1 fingers
+put PR $kindP $wP $lP 2 [expr {$gB - 0.145 - 0.5 * $dxP}] $e3 1 fingers h
+if {[dv PL left] + $arrayP + 0.27 > [dv PR left]} {
+    error "cross-coupled PMOS arrays overlap"
+}
+set pcTop [expr {$e3 + 0.32}]
+set pcBottom [expr {$e3 - $wP - 0.32}]
+foreach {pkey finger nkey net row} [list PL 1 $nA out $row2 PR 0 $nB outb $row1] {
+    set x [lindex [dv $pkey gates] $finger]
+    lassign [gatecap $nkey 0] xn yn
+    lline $x $pcTop $yn
+    land $net $row $x li
 }
 foreach {key finger} {PL 0 PR 1} {
     set x [lindex [dv $key gates] $finger]
-    set y [expr {$pEdgeX - $pw - 0.32}]
-    mcon $x $y h
-    rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $railX
+    mcon $x $pcBottom h
+    rect m1 [expr {$x - 0.145}] $pcBottom [expr {$x + 0.145}] $railX
 }
-set pcTop [expr {$pEdgeX + 0.32}]
-term [list [lindex [dv PL gates] 1] $pcTop] $tOutX out
-if {$pUnits == 2} {
-    term [gatepin PM] $tOutbX outb
-    term [list [lindex [dv PR gates] 0] $pcTop] $tOutX out
-    set drains {R12 {outb - out} PM {out - out}}
-    set lowDrains {PL 2 outb PR 0 outb}
-} else {
-    term [list [lindex [dv PR gates] 0] $pcTop] $tOutbX outb
-    set drains {R12 {outb - out}}
-    set lowDrains {PL 2 outb PR 0 out}
+mto PL 2 $row1 outb
+mto PR 0 $row2 out
+foreach {key k} {PL 0 PL 1 PR 1 PR 2} {
+    torail $key $k $railX
 }
-term [gatepin R12] $tSaehX saeh
-foreach {key list} $drains {
-    set k 0
-    foreach node $list {
-        if {$node ne "-"} {
-            term [cend $key $k near] [set t[string totitle $node]X] $node
+foreach key $crossUnits {
+    if {$key ni [list $nA $nB]} {
+        if {[netof $key] eq "ibl"} {
+            lto [gatecap $key 0] $row2 out
+        } else {
+            lto [gatecap $key 0] $row1 outb
         }
-        incr k
     }
 }
 
-# The generator puts the pair's gate contacts 0.24 um from the drains, so
-# these drains leave from their far end, past the rail.
-set tOutbB [expr {$railX - 0.75}]
-set tOutB  [expr {$railX - 1.45}]
-foreach {key k node} $lowDrains {
-    term [cend $key $k far] [set t[string totitle $node]B] $node
+# resets
+set resetWidth [lindex [geometry $wR $lR 1] 1]
+put R1 $kindR $wR $lR 1 [expr {[dv PL left] - $unitGap - $resetWidth}] $e3 1 bare
+put R2 $kindR $wR $lR 1 [expr {[dv R1 left] - $unitGap - $resetWidth}] $e3 1 bare
+if {[dv LQO left] + [dv LQO width] + 0.27 > [dv R2 left]} {
+    error "level-shifter PMOS overlaps the latch resets"
 }
+lto [gatecap R1 0] $row3 saeh
+lto [gatecap R2 0] $row3 saeh
+mto R1 1 $row1 outb
+mto R2 0 $row2 out
+torail R1 0 $railX
+torail R2 1 $railX
 
-set latchBottom [expr {$railX - 1.5}]
+rail $railL $xStart $xEnd
+via1 $xSpineVss $railL v
+railtap p 1.0 $railL
+rail $railX $xStart $xEnd
+via1 $xSpineVdds $railX v
+railtap n [mid [expr {[dv LQO left] + [dv LQO width]}] [dv R2 left]] $railX
+set wellBottom [expr {$railX - 0.35}]
+rect nwell 1.3 $wellBottom [expr {[dv LQO left] + [dv LQO width] + 0.2}] [expr {$yHoldTop + 0.18}]
+rect nwell 1.3 $wellBottom [expr {[dv PR left] + $arrayP + 0.2}] [expr {$e3 + 0.7}]
 
 # ------------------------------------------------------------------------------
-# Restore buffers
+# Restore buffers and level-shifter input
 # ------------------------------------------------------------------------------
+# OUTB runs down over XMR1's VDDS contact and OUT over the left one of PL,
+# each to the first gate of its buffer. XRBB is mirrored, so that the two
+# first stages face each other between the columns.
 
-set top [expr {$latchBottom - 0.4}]
-set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
-set tRbOut  [expr {$yGap + 0.7}]
-set tRbOutb [expr {$yGap - 0.7}]
-set x 2.3
-foreach buffer {B A} {
-    foreach {stage pname nname} {1 XRB.XMP1 XRB.XMN1 2 XRB.XMP2 XRB.XMN2} {
-        lassign [dict get $size $pname] kind w l nf
-        set xp [put RP$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
-        lassign [dict get $size $nname] kind w l nf
-        set xn [put RN$buffer$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
-        inverter RP$buffer$stage RN$buffer$stage
-        set nfP [lindex [dict get $size $pname] 3]
-        set nfN [lindex [dict get $size $nname] 3]
-        for {set k 0} {$k <= $nfP} {incr k 2} { torail RP$buffer$stage $k $railP }
-        for {set k 0} {$k <= $nfN} {incr k 2} { torail RN$buffer$stage $k $railN }
-        set x [expr {max($xp, $xn) + 0.7}]
-    }
-    set g2 [lindex [gatepin RP${buffer}2] 0]
-    rect m1 [cx RN${buffer}1 1] [expr {$yGap - 0.115}] $g2 [expr {$yGap + 0.115}]
+set xOutb [cx R1 0]
+set xOut  [cx PL 0]
+land outb $row1 $xOutb via
+land out  $row2 $xOut via
+
+set top [expr {$wellBottom - 1.28 - 0.1}]
+set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2 XLS.XMPI] [maxw XRB.XMN1 XRB.XMN2 XLS.XMNI] 2.1]
+set width1 [expr {max([width_of XRB.XMP1], [width_of XRB.XMN1])}]
+set width2 [expr {max([width_of XRB.XMP2], [width_of XRB.XMN2])}]
+lassign [stage B1 XRB.XMP1 XRB.XMN1 [expr {$xOutb - 0.3 - $width1}] barright] right stageDrain(B1)
+lassign [stage B2 XRB.XMP2 XRB.XMN2 [expr {$xOutb - 1.0 - $width1 - $width2}] barright] right stageDrain(B2)
+lassign [stage A1 XRB.XMP1 XRB.XMN1 [expr {$xOut + 0.3}] bar] right stageDrain(A1)
+lassign [stage A2 XRB.XMP2 XRB.XMN2 [expr {$xOut + 1.0 + $width1}] bar] rbRight stageDrain(A2)
+if {$rbRight > $rightEdge} {
+    error "restore buffers run past the column"
+}
+foreach {first second} {B1 B2 A1 A2} {
+    set g2 [lindex [gatepin P$second] 0]
+    rect m1 [expr {min($stageDrain($first), $g2) - 0.115}] [expr {$yGap - 0.115}] \
+        [expr {max($stageDrain($first), $g2) + 0.115}] [expr {$yGap + 0.115}]
     mcon $g2 $yGap h
 }
-term [list [lindex [gatepin RPA1] 0] $tRbOut] $tRbOut out
-term [list [lindex [gatepin RPB1] 0] $tRbOutb] $tRbOutb outb
+foreach {key row} [list B1 $row1 A1 $row2] {
+    mline {*}[gatepin P$key] $row
+}
 
-# level-shifter input inverter, on VDDA
-set x [expr {$x + 0.7}]
-lassign [dict get $size XLS.XMPI] kind w l nf
-set xp [put LPI $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
-lassign [dict get $size XLS.XMNI] kind w l nf
-set xn [put LNI $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
-set x [expr {max($xp, $xn) + 0.7}]
-inverter LPI LNI
-torail LPI 0 $railP
-torail LNI 0 $railN
-set tSaeR $tRbOut
-set tInbR $tRbOutb
-term [list [lindex [gatepin LPI] 0] $tSaeR] $tSaeR sae
-mterm [cx LNI 1] $tInbR $tInbR inb
+lassign [stage I XLS.XMPI XLS.XMNI [expr {$xSae + 0.3}] bar] right stageDrain(I)
+rect m1 [expr {$stageDrain(I) - 0.115}] [expr {$yGap - 0.13}] [expr {$xInb + 0.16}] [expr {$yGap + 0.13}]
+mline $xInb $yGap $row0 via
+lassign [gatepin PI] x y
+mline $x $y $row0
+set ySae [expr {$y + 0.6}]
+
+finish_rows
 
 rail $railP $xStart $xEnd
 rail $railN $xStart $xEnd
 via1 $xSpineVdda $railP v
-via1 $xArrayVdda $railP v
 via1 $xSpineVss $railN v
-railtap n 1.6 $railP
-railtap p 1.6 $railN
-rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$x + 0.2}] [expr {$top + 0.1}]
-set yDout  [list [cx RPA2 1] [expr {$pEdge + 0.145}]]
-set yDoutb [list [cx RPB2 1] [expr {$pEdge + 0.145}]]
-set rbBottom $bottom
+set xTap [mid [expr {[dv PI left] + [dv PI width]}] [dv PB2 left]]
+railtap n $xTap $railP
+railtap p $xTap $railN
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$rbRight + 0.2}] [expr {$top + 0.1}]
+set yDout  [list $stageDrain(A2) [expr {$pEdge + 0.145}]]
+set yDoutb [list $stageDrain(B2) [expr {$pEdge + 0.145}]]
 set yRbVdda $railP
-
-# ------------------------------------------------------------------------------
-# Level shifter
-# ------------------------------------------------------------------------------
-# The input inverter sits on its own VDDA well at the right, 1.27 um or more
-# from the VDDS well of the rest.
-
-set top [expr {$rbBottom - 0.3}]
-set bottom [pair $top [maxw XLS.XMP1 XLS.XMP2 XLS.XMPO XLS.XMPI XLS.XMH] [maxw XLS.XMN1 XLS.XMN2 XLS.XMNO XLS.XMNI] 4.7]
-set tSae  [expr {$nEdge + 0.7}]
-set tInb  [expr {$nEdge + 1.4}]
-set tUp   [expr {$nEdge + 2.1}]
-set tUpb  [expr {$nEdge + 2.8}]
-set tSaeh [expr {$nEdge + 3.5}]
-set tHold [expr {$nEdge + 4.2}]
-set x 2.3
-foreach {stage pname nname} {1 XLS.XMP1 XLS.XMN1 2 XLS.XMP2 XLS.XMN2 O XLS.XMPO XLS.XMNO} {
-    lassign [dict get $size $pname] kind w l nf
-    set xp [put LP$stage $kind [expr {$w / $nf}] $l $nf $x $pEdge -1]
-    lassign [dict get $size $nname] kind w l nf
-    set xn [put LN$stage $kind [expr {$w / $nf}] $l $nf $x $nEdge 1]
-    set x [expr {max($xp, $xn) + 0.7}]
-}
-lassign [dict get $size XLS.XMH] kind w l nf
-set x [expr {[put LH $kind [expr {$w / $nf}] $l $nf $x $pEdge -1] + 0.7}]
-
-lassign [outstrip LP1 LN1] xn1 xp1
-lassign [outstrip LP2 LN2] xn2 xp2
-inverter LPO LNO
-term [gatepin LN1] $tSae sae
-term [gatepin LP1] $tUp up
-term [gatepin LN2] $tInb inb
-term [gatepin LP2] $tUpb upb
-mterm $xp1 $tUpb $tUpb upb
-mterm $xp2 $tUp $tUp up
-term [list [lindex [gatepin LPO] 0] $tUpb] $tUpb upb
-mterm [cx LPO 1] $tSaeh $tSaeh saeh
-collect sae $tSae $xStart end
-set ySae $tSae
-
-foreach {key nf} [list LP1 1 LP2 1 LPO 1] {
-    torail $key 0 $railP
-}
-torail LH 0 $railP
-term [cend LH 1 near] $tUpb upb
-term [gatepin LH] $tHold vdda
-collect vdda $tHold $xArrayVdda stub
-foreach key {LN1 LN2 LNO} {
-    torail $key 0 $railN
-}
-rail $railP $xStart $xEnd
-rail $railN $xStart $xEnd
-via1 $xSpineVdds $railP v
-via1 $xSpineVss $railN v
-railtap n 1.6 $railP
-railtap p 1.6 $railN
-rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$x + 0.2}] [expr {$top + 0.1}]
-set yLsVdds $railP
 set yLowVss $railN
 
 # ------------------------------------------------------------------------------
-# Risers and supply spines
+# Supply spines
 # ------------------------------------------------------------------------------
-
-riser saeh 2.9 [list $tSaeh0 $tSaehX $tSaeh]
-riser sae 10.6 [list $tSaeR $tSae]
-riser inb 11.3 [list $tInbR $tInb]
-foreach {net x levels} [list outb 3.6 [list $tOutbN $tOutbX $tOutbB $tRbOutb] out 5.0 [list $tOutN $tOutX $tOutB $tRbOut]] {
-    set used {}
-    foreach y $levels {
-        if {$y in [list $tOutbB $tOutB] && ![dict exists $tracks [list $net $y]]} {
-            continue
-        }
-        lappend used $y
-    }
-    riser $net $x $used
-}
-finish_tracks
 
 rect m2 [expr {$xSpineVdda - 0.13}] $yRbVdda [expr {$xSpineVdda + 0.13}] $yPreVdda
 rect m2 [expr {$xSpineVss - 0.13}] $yLowVss [expr {$xSpineVss + 0.13}] $yVssTop
-rect m2 [expr {$xSpineVdds - 0.13}] $yLsVdds [expr {$xSpineVdds + 0.13}] $railX
-rect m2 [expr {$xArrayVdda - 0.13}] $tHold [expr {$xArrayVdda + 0.13}] $yPreVdda
+rect m2 [expr {$xSpineVdds - 0.13}] [expr {$railX - 0.2}] [expr {$xSpineVdds + 0.13}] [expr {$railX + 0.8}]
+rect m2 [expr {$xArrayVdda - 0.13}] $yWdVdda [expr {$xArrayVdda + 0.13}] $yPreVdda
+via1 $xArrayVdda $yWdVdda v
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -1135,12 +1350,12 @@ for {set row 0} {$row < 16} {incr row} {
 pin PCHB  m1 [expr {$xStart + 0.1}] $yPchb
 pin WE    m1 [expr {$xStart + 0.1}] $yWE
 pin DIN   m3 [expr {$xStart + 0.1}] $tDin
-pin SAE   m3 [expr {$xStart + 0.1}] $ySae
+pin SAE   m2 $xSae $ySae
 pin DOUT  m1 {*}$yDout
 pin DOUTB m1 {*}$yDoutb
 pin VDDA  m2 $xSpineVdda $yRbVdda
 pin VSS   m2 $xSpineVss $yLowVss
-pin VDDS  m2 $xSpineVdds [expr {$yLsVdds + 0.5}]
+pin VDDS  m2 $xSpineVdds [expr {$railX + 0.5}]
 pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 
 # ------------------------------------------------------------------------------
