@@ -816,6 +816,20 @@ proc mto {key k row net} {
     land $net $row $x via
 }
 
+# Near ends of two contacts that stand one above the other, joined in met2
+# and landed on a row between them.
+proc mjoin {keyA kA keyB kB row net} {
+    lassign [cend $keyA $kA near] x yA
+    lassign [cend $keyB $kB near] xB yB
+    if {abs($xB - $x) > 0.001} {
+        error "$keyA and $keyB contacts do not line up"
+    }
+    stack $x $yA
+    stack $x $yB
+    rect m2 [expr {$x - 0.07}] $yA [expr {$x + 0.07}] $yB
+    land $net $row $x via
+}
+
 proc mline {x y row {cut stack}} {
     if {$cut eq "stack"} {
         stack $x $y
@@ -832,8 +846,8 @@ proc stack {x y} {
 }
 
 # Rows are drawn last over their landings. Landings of one row closer than
-# their cut spacing share one cut, joined in li or met2. The ground rail is
-# drawn apart and only takes the cuts.
+# their cut spacing share one cut, joined in li or met2. A span landing only
+# stretches its row. The ground rail is drawn apart and only takes the cuts.
 proc finish_rows {} {
     dict for {key points} $::rows {
         lassign $key net y
@@ -928,16 +942,19 @@ proc stage {key pname nname left mode} {
 }
 
 # ------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # Sense path floorplan
 # ------------------------------------------------------------------------------
 # Row 1 holds the input pair and tail under the bitlines, row 2 the
 # cross-coupled NMOS, row 3 the cross-coupled and reset PMOS. The inner-node
 # contacts of rows 1 and 2 stand one above the other, and rows 2 and 3 face
 # each other across the output channel, rows 0 to 3. The level shifter takes
-# the left end of rows 2 and 3, so that SAEH stays in the output channel.
-# The restore buffers sit below row 3, each first gate under its output's
-# column. Pairs are laid out A B B A between dummies, or A B where half a
-# device would fall under 0.42 um.
+# the left end of rows 2 and 3, with its input inverter at the left end of
+# row 1, so that SAEH stays in the output channel and SAE and inb reach the
+# shifter from above without crossing upb or up. The restore buffers sit
+# below row 3, each first gate under its output's column. Pairs are laid out
+# A B B A between dummies, or A B where half a device would fall under
+# 0.42 um.
 
 set rightEdge 12.1
 set unitGap   0.3
@@ -963,16 +980,19 @@ lassign [keyed XLS.XMNO] kindLO wLO lLO nfLO
 lassign [keyed XLS.XMP1] kindQ wQ lQ nfQ
 lassign [keyed XLS.XMPO] kindQO wQO lQO nfQO
 lassign [keyed XLS.XMH] kindH wH lH nfH
+lassign [keyed XLS.XMPI] kindIP wIP lIP nfIP
+lassign [keyed XLS.XMNI] kindIN wIN lIN nfIN
 if {[lparam XLS.XMP2 w] != $wQ || [lparam XLS.XMP2 l] != $lQ || $lQ < 0.26} {
     error "XLS.XMP1 and XLS.XMP2 share one diffusion and need one size with l of 0.26 um or more"
 }
 
 set e1     [expr {$wdBottom - 1.15}]
-set f1     [expr {$e1 - max($wI, $wT)}]
-set tTail  [expr {$f1 - 0.4}]
-set tInner [expr {$f1 - 0.85}]
-set railL  [expr {$f1 - 1.4}]
-set e2     [expr {$f1 - 1.6 - max($wN, $wL1, $wL2, $wLO)}]
+set f1     [expr {$e1 - max($wI, $wT, $wIP, $wIN)}]
+set tIblb  [expr {$f1 - 0.4}]
+set tTail  [expr {$f1 - 0.85}]
+set tIbl   [expr {$f1 - 1.3}]
+set railL  [expr {$f1 - 1.85}]
+set e2     [expr {$f1 - 2.05 - max($wN, $wL1, $wL2, $wLO)}]
 set row0   [expr {$e2 - 0.32}]
 set row1   [expr {$e2 - 0.77}]
 set row2   [expr {$e2 - 1.22}]
@@ -1039,17 +1059,19 @@ put XMT $kindT $wT $lT $nfT [expr {[dv IDL left] - $unitGap - $tailWidth}] $e1 1
 set saehTop [gatecap XMT 0]
 
 # Inner nodes run straight down in li where a row-2 contact of the same net
-# lies below, and otherwise to the inner row. ibl lies between the iblb
-# contacts, so it is joined in li under the iblb row.
-set ibl {}
+# lies below, and otherwise to their row. The ibl and iblb rows span the
+# same width on either side of the tail row, so that the inner nodes carry
+# equal wiring.
 set joined {}
+set innerX {}
 foreach {key k net} $pairContacts {
     set x [cx $key $k]
     if {$net eq "tail"} {
         lside $key $k far $tTail tail
         continue
     }
-    set y [sideedge $key far]
+    set row [expr {$net eq "ibl" ? $tIbl : $tIblb}]
+    set y $row
     foreach point $innerN {
         lassign $point xn netn
         if {abs($xn - $x) < 0.01 && $netn eq $net} {
@@ -1057,28 +1079,24 @@ foreach {key k net} $pairContacts {
             lappend joined $xn
         }
     }
-    lline $x [sideedge $key far] [expr {min($y, $tInner)}]
-    if {$net eq "ibl"} {
-        lappend ibl $x
-    } else {
-        land iblb $tInner $x li
-    }
+    lline $x [sideedge $key far] $y
+    land $net $row $x li
+    lappend innerX $x
 }
 foreach key $crossUnits {
     set x [cx $key [dict get $inner $key]]
+    lappend innerX $x
     if {[lsearch -real $joined $x] >= 0} {
         continue
     }
-    lline $x [sideedge $key far] $tInner
-    if {[netof $key] eq "ibl"} {
-        lappend ibl $x
-    } else {
-        land iblb $tInner $x li
-    }
+    set row [expr {[netof $key] eq "ibl" ? $tIbl : $tIblb}]
+    lline $x [sideedge $key far] $row
+    land [netof $key] $row $x li
 }
-set ibl [lsort -real $ibl]
-rect li [expr {[lindex $ibl 0] - 0.085}] [expr {$tInner - 0.085}] \
-    [expr {[lindex $ibl end] + 0.085}] [expr {$tInner + 0.085}]
+foreach row [list $tIbl $tIblb] net {ibl iblb} {
+    land $net $row [tcl::mathfunc::min {*}$innerX] span
+    land $net $row [tcl::mathfunc::max {*}$innerX] span
+}
 lside XMT 1 far $tTail tail
 lside XMT 0 far $railL vss
 # The row-1 dummies reach the rail over a contact of the row-2 dummies.
@@ -1111,48 +1129,46 @@ rect m2 [expr {$xColBL - 0.13}] $yGateBL [expr {$xColBL + 0.13}] 0
 rect m2 [expr {$xColBLB - 0.13}] $yGateBLB [expr {$xColBLB + 0.13}] 0
 
 # ------------------------------------------------------------------------------
-# Rows 2 and 3: level shifter
+# Rows 1 to 3: level shifter
 # ------------------------------------------------------------------------------
-# XMP1 and XMP2 share their VDDS contact, and the drains of the pairs that
-# share a net stand one above the other. XMH is turned to span the output
-# channel, with its drain on the upb row and its gate on the VDDA spine. SAE
-# and inb arrive from below in met2 and reach their gates along row 0.
+# The pull-downs in row 2 stand with their drains over those of the PMOS in
+# row 3, joined straight through the channel: upb lands on row 1 and up on
+# row 3, apart. XMP1 and XMP2 share their VDDS contact. XMH is turned to span
+# the channel, with its drain on the upb row and its gate on the VDDA spine.
 
-set xSae 1.5
-put LN1 $kindL1 $wL1 $lL1 1 [expr {$xSae + 0.25}] $e2 -1 bare
-put LN2 $kindL2 $wL2 $lL2 1 [expr {[dv LN1 left] + [dv LN1 width] + $unitGap}] $e2 -1 bare
-put LNO $kindLO $wLO $lLO 1 [expr {[dv LN2 left] + [dv LN2 width] + $unitGap}] $e2 -1 bare
-if {[dv LNO left] + [dv LNO width] + 0.27 > $crossLeft} {
-    error "level-shifter NMOS overlaps the cross-coupled NMOS"
-}
+set xLevel 1.75
+put LN1 $kindL1 $wL1 $lL1 1 $xLevel $e2 -1 bare
 set dxQ [lindex [geometry $wQ $lQ 2] 0]
-put LQ $kindQ $wQ $lQ 2 [expr {[cx LN2 1] - 0.145 - 2 * $dxQ}] $e3 1 bare
+put LN2 $kindL2 $wL2 $lL2 1 [expr {[cx LN1 0] + 2 * $dxQ - 0.145}] $e2 -1 bare
+put LNO $kindLO $wLO $lLO 1 [expr {[dv LN2 left] + [dv LN2 width] + $unitGap}] $e2 -1 bare
+if {[dv LN1 left] + [dv LN1 width] + 0.27 > [dv LN2 left] || [dv LNO left] + [dv LNO width] + 0.27 > $crossLeft} {
+    error "level-shifter NMOS overlap"
+}
+put LQ $kindQ $wQ $lQ 2 [expr {[cx LN1 0] - 0.145}] $e3 1 bare
 set dxQO [lindex [geometry $wQO $lQO 1] 0]
 put LQO $kindQO $wQO $lQO 1 [expr {[cx LNO 1] - 0.145 - $dxQO}] $e3 1 bare
 if {[dv LQ left] + [dv LQ width] + 0.27 > [dv LQO left]} {
     error "level-shifter PMOS overlap"
 }
-set xInb [cx LQ 1]
 
-land sae $row0 $xSae via
-land sae $row0 [lindex [gatecap LN1 0] 0] li
-land inb $row0 $xInb via
-land inb $row0 [lindex [gatecap LN2 0] 0] li
-lto [gatecap LNO 0] $row1 upb
-mto LN1 0 $row1 upb
-mto LN2 1 $row2 up
-mto LNO 1 $row3 saeh
-lside LN1 1 far $railL vss
-lside LN2 0 far $railL vss
-lside LNO 0 far $railL vss
-
-mto LQ 0 $row1 upb
-mto LQ 2 $row2 up
-lto [gatecap LQ 0] $row2 up
+mjoin LN1 0 LQ 0 $row1 upb
+mjoin LN2 0 LQ 2 $row3 up
+mjoin LNO 1 LQO 1 $row3 saeh
+lassign [gatecap LNO 0] xg yg
+lassign [gatecap LQO 0] xq yq
+if {abs($xg - $xq) < 0.03} {
+    rect li [expr {min($xg, $xq) - 0.085}] $yq [expr {max($xg, $xq) + 0.085}] $yg
+    land upb $row1 $xg li
+} else {
+    lto [list $xg $yg] $row1 upb
+    lto [list $xq $yq] $row1 upb
+}
+lto [gatecap LQ 0] $row3 up
 lto [gatecap LQ 1] $row1 upb
+lside LN1 1 far $railL vss
+lside LN2 1 far $railL vss
+lside LNO 0 far $railL vss
 torail LQ 1 $railX
-mto LQO 1 $row3 saeh
-lto [gatecap LQO 0] $row1 upb
 torail LQO 0 $railX
 
 set holdLength [lindex [geometry $wH $lH 1] 1]
@@ -1170,6 +1186,46 @@ via1 $xSpineVdda $yHold v
 set y [expr {$yHoldTop - $holdLength + 0.145}]
 mcon $xHold $y v
 rect m1 [expr {$xHold - 0.115}] $y [expr {$xHold + 0.115}] $railX
+
+# Input inverter on its own VDDA well at the left end of row 1. SAE comes
+# down from its gates left of the pull-downs, inb from its drains between
+# them, both to row 0.
+set xSae [expr {[dv LN1 left] - 0.25}]
+set xInb [expr {[dv LN1 left] + [dv LN1 width] + ([dv LN2 left] - [dv LN1 left] - [dv LN1 width]) / 2}]
+put LPI $kindIP $wIP $lIP $nfIP [expr {$xSae + 0.05}] $e1 1 bare
+set wellIn [expr {[dv LPI left] + [dv LPI width] + 0.22}]
+# XMNI takes VSS down the line of XMN2's source contact.
+put LNI $kindIN $wIN $lIN $nfIN [expr {max($wellIn + 0.35, [cx LN2 1] - [lindex [geometry $wIN $lIN 1] 0] - 0.145)}] $e1 1 bare
+if {[dv LNI left] + [dv LNI width] + 0.27 > [dv XMT left]} {
+    error "level-shifter input overlaps the tail"
+}
+set xs [list $xSae]
+foreach key {LPI LNI} {
+    lappend xs [lindex [gatecap $key 0] 0]
+}
+rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$yGateBL - 0.085}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$yGateBL + 0.085}]
+mline $xSae $yGateBL $row0
+set ySae [expr {$yGateBL - 0.6}]
+set yInb [expr {[sideedge LPI far] - 0.3}]
+lline [cx LPI 1] [sideedge LPI far] $yInb
+lline [cx LNI 0] [sideedge LNI far] $yInb
+set xs [list [cx LPI 1] [cx LNI 0] $xInb]
+rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$yInb - 0.085}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] [expr {$yInb + 0.085}]
+mline $xInb $yInb $row0
+set yTapIn [expr {$yInb - 0.5}]
+lline [cx LPI 0] [sideedge LPI far] $yTapIn
+tap n [cx LPI 0] $yTapIn
+mcon [cx LPI 0] $yTapIn h
+rect m1 $xSpineVdda [expr {$yTapIn - 0.115}] [cx LPI 0] [expr {$yTapIn + 0.115}]
+via1 $xSpineVdda $yTapIn v
+lside LNI 1 far $railL vss
+rect nwell 1.2 [expr {$yTapIn - 0.35}] $wellIn [expr {$e1 + 0.5}]
+land sae $row0 $xSae via
+land sae $row0 [lindex [gatecap LN1 0] 0] li
+land inb $row0 $xInb via
+land inb $row0 [lindex [gatecap LN2 0] 0] li
 
 # SAEH riser to the tail gate
 lassign $saehTop x y
@@ -1262,7 +1318,7 @@ rect nwell 1.3 $wellBottom [expr {[dv LQO left] + [dv LQO width] + 0.2}] [expr {
 rect nwell 1.3 $wellBottom [expr {[dv PR left] + $arrayP + 0.2}] [expr {$e3 + 0.7}]
 
 # ------------------------------------------------------------------------------
-# Restore buffers and level-shifter input
+# Restore buffers
 # ------------------------------------------------------------------------------
 # OUTB runs down over XMR1's VDDS contact and OUT over the left one of PL,
 # each to the first gate of its buffer. XRBB is mirrored, so that the two
@@ -1274,7 +1330,7 @@ land outb $row1 $xOutb via
 land out  $row2 $xOut via
 
 set top [expr {$wellBottom - 1.28 - 0.1}]
-set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2 XLS.XMPI] [maxw XRB.XMN1 XRB.XMN2 XLS.XMNI] 2.1]
+set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
 set width1 [expr {max([width_of XRB.XMP1], [width_of XRB.XMN1])}]
 set width2 [expr {max([width_of XRB.XMP2], [width_of XRB.XMN2])}]
 lassign [stage B1 XRB.XMP1 XRB.XMN1 [expr {$xOutb - 0.3 - $width1}] barright] right stageDrain(B1)
@@ -1294,20 +1350,13 @@ foreach {key row} [list B1 $row1 A1 $row2] {
     mline {*}[gatepin P$key] $row
 }
 
-lassign [stage I XLS.XMPI XLS.XMNI [expr {$xSae + 0.3}] bar] right stageDrain(I)
-rect m1 [expr {$stageDrain(I) - 0.115}] [expr {$yGap - 0.13}] [expr {$xInb + 0.16}] [expr {$yGap + 0.13}]
-mline $xInb $yGap $row0 via
-lassign [gatepin PI] x y
-mline $x $y $row0
-set ySae [expr {$y + 0.6}]
-
 finish_rows
 
 rail $railP $xStart $xEnd
 rail $railN $xStart $xEnd
 via1 $xSpineVdda $railP v
 via1 $xSpineVss $railN v
-set xTap [mid [expr {[dv PI left] + [dv PI width]}] [dv PB2 left]]
+set xTap [mid $xStart [dv PB2 left]]
 railtap n $xTap $railP
 railtap p $xTap $railN
 rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$rbRight + 0.2}] [expr {$top + 0.1}]
