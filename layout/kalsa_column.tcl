@@ -197,8 +197,10 @@ set xPtap    [expr {$xW - 0.5}]
 set xP       [expr {$xN + 1.36}]
 set xR       [expr {$xP + 0.53}]
 set xNtap    [expr {$xR + 0.5}]
-set xBL      [expr {$xN - 0.42}]
-set xBLB     [expr {$xN + 0.42}]
+set bitOffset 0.6
+set bitWidth  0.14
+set xBL      [expr {$xN - $bitOffset}]
+set xBLB     [expr {$xN + $bitOffset}]
 set cellWidth [expr {$xNtap + 0.205 + 0.18 + 0.185}]
 
 # devices
@@ -263,8 +265,11 @@ via1 $xBL $pitch h
 via1 $xBLB 0 h
 
 # met2 columns
-foreach x [list $xBL $xBLB $xPtap $xNtap] {
+foreach x [list $xPtap $xNtap] {
     rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pitch
+}
+foreach x [list $xBL $xBLB] {
+    rect m2 [expr {$x - $bitWidth / 2}] 0 [expr {$x + $bitWidth / 2}] $pitch
 }
 
 # ------------------------------------------------------------------------------
@@ -608,8 +613,8 @@ for {set row 0} {$row < 16} {incr row} {
 }
 set arrayTop   [expr {16 * $pitch}]
 set right      [expr {$driverWidth + $cellWidth}]
-set xColBL     [expr {$driverWidth + $xBL}]
-set xColBLB    [expr {$driverWidth + $xBLB}]
+set xColBL     [expr {$driverWidth + $xN - 0.42}]
+set xColBLB    [expr {$driverWidth + $xN + 0.42}]
 set xArrayVss  [expr {$driverWidth + $xPtap}]
 set xArrayVdda [expr {$driverWidth + $xNtap}]
 set xDrvVss    $xVss
@@ -998,6 +1003,7 @@ set row1   [expr {$e2 - 0.77}]
 set row2   [expr {$e2 - 1.22}]
 set row3   [expr {$e2 - 1.67}]
 set e3     [expr {$e2 - 2.27}]
+set e3Level [expr {$e2 - 1.82}]
 set railX  [expr {$e3 - max($wP, $wR, $wQ, $wQO) - 0.5}]
 
 # ------------------------------------------------------------------------------
@@ -1125,8 +1131,14 @@ stack $xColBL $yGateBL
 # BLB to latch input gate
 stack $xColBLB $yGateBLB
 
-rect m2 [expr {$xColBL - 0.13}] $yGateBL [expr {$xColBL + 0.13}] 0
-rect m2 [expr {$xColBLB - 0.13}] $yGateBLB [expr {$xColBLB + 0.13}] 0
+# The bitlines stand further apart in the array than in the periphery, and
+# step over just below the first cell.
+set yBitJog -0.5
+foreach {xPeriphery xArray yGate} [list $xColBL [expr {$driverWidth + $xBL}] $yGateBL $xColBLB [expr {$driverWidth + $xBLB}] $yGateBLB] {
+    rect m2 [expr {$xPeriphery - $bitWidth / 2}] $yGate [expr {$xPeriphery + $bitWidth / 2}] [expr {$yBitJog + 0.07}]
+    rect m2 [expr {min($xPeriphery, $xArray) - 0.07}] [expr {$yBitJog - 0.07}] [expr {max($xPeriphery, $xArray) + 0.07}] [expr {$yBitJog + 0.07}]
+    rect m2 [expr {$xArray - $bitWidth / 2}] [expr {$yBitJog - 0.07}] [expr {$xArray + $bitWidth / 2}] 0
+}
 
 # ------------------------------------------------------------------------------
 # Rows 1 to 3: level shifter
@@ -1144,16 +1156,17 @@ put LNO $kindLO $wLO $lLO 1 [expr {[dv LN2 left] + [dv LN2 width] + $unitGap}] $
 if {[dv LN1 left] + [dv LN1 width] + 0.27 > [dv LN2 left] || [dv LNO left] + [dv LNO width] + 0.27 > $crossLeft} {
     error "level-shifter NMOS overlap"
 }
-put LQ $kindQ $wQ $lQ 2 [expr {[cx LN1 0] - 0.145}] $e3 1 bare
+put LQ $kindQ $wQ $lQ 2 [expr {[cx LN1 0] - 0.145}] $e3Level 1 bare
 set dxQO [lindex [geometry $wQO $lQO 1] 0]
-put LQO $kindQO $wQO $lQO 1 [expr {[cx LNO 1] - 0.145 - $dxQO}] $e3 1 bare
+put LQO $kindQO $wQO $lQO 1 [expr {[cx LNO 1] - 0.145 - $dxQO}] $e3Level 1 bare
 if {[dv LQ left] + [dv LQ width] + 0.27 > [dv LQO left]} {
     error "level-shifter PMOS overlap"
 }
 
+set rowUp [expr {$e3Level + 0.32}]
 mjoin LN1 0 LQ 0 $row1 upb
-mjoin LN2 0 LQ 2 $row3 up
-mjoin LNO 1 LQO 1 $row3 saeh
+mjoin LN2 0 LQ 2 $rowUp up
+mjoin LNO 1 LQO 1 $row2 saeh
 lassign [gatecap LNO 0] xg yg
 lassign [gatecap LQO 0] xq yq
 if {abs($xg - $xq) < 0.03} {
@@ -1163,7 +1176,7 @@ if {abs($xg - $xq) < 0.03} {
     lto [list $xg $yg] $row1 upb
     lto [list $xq $yq] $row1 upb
 }
-lto [gatecap LQ 0] $row3 up
+land up $rowUp [lindex [gatecap LQ 0] 0] li
 lto [gatecap LQ 1] $row1 upb
 lside LN1 1 far $railL vss
 lside LN2 1 far $railL vss
@@ -1229,8 +1242,8 @@ land inb $row0 [lindex [gatecap LN2 0] 0] li
 
 # SAEH riser to the tail gate
 lassign $saehTop x y
-mline $x $y $row3
-land saeh $row3 $x via
+mline $x $y $row2
+land saeh $row2 $x via
 
 # ------------------------------------------------------------------------------
 # Row 2: latch terminals
@@ -1241,7 +1254,7 @@ foreach key $crossUnits {
     if {[netof $key] eq "ibl"} {
         mto $key $drain $row1 outb
     } else {
-        mto $key $drain $row2 out
+        mto $key $drain $row3 out
     }
 }
 tiedummy NDL $railL
@@ -1267,7 +1280,7 @@ if {[dv PL left] + $arrayP + 0.27 > [dv PR left]} {
 }
 set pcTop [expr {$e3 + 0.32}]
 set pcBottom [expr {$e3 - $wP - 0.32}]
-foreach {pkey finger nkey net row} [list PL 1 $nA out $row2 PR 0 $nB outb $row1] {
+foreach {pkey finger nkey net row} [list PL 1 $nA out $row3 PR 0 $nB outb $row1] {
     set x [lindex [dv $pkey gates] $finger]
     lassign [gatecap $nkey 0] xn yn
     lline $x $pcTop $yn
@@ -1279,14 +1292,14 @@ foreach {key finger} {PL 0 PR 1} {
     rect m1 [expr {$x - 0.145}] $pcBottom [expr {$x + 0.145}] $railX
 }
 mto PL 2 $row1 outb
-mto PR 0 $row2 out
+mto PR 0 $row3 out
 foreach {key k} {PL 0 PL 1 PR 1 PR 2} {
     torail $key $k $railX
 }
 foreach key $crossUnits {
     if {$key ni [list $nA $nB]} {
         if {[netof $key] eq "ibl"} {
-            lto [gatecap $key 0] $row2 out
+            lto [gatecap $key 0] $row3 out
         } else {
             lto [gatecap $key 0] $row1 outb
         }
@@ -1295,15 +1308,17 @@ foreach key $crossUnits {
 
 # resets
 set resetWidth [lindex [geometry $wR $lR 1] 1]
-put R1 $kindR $wR $lR 1 [expr {[dv PL left] - $unitGap - $resetWidth}] $e3 1 bare
+# XMR1 stands 0.1 um further out, to clear the li of the XMN1 gate that
+# passes its gate contact.
+put R1 $kindR $wR $lR 1 [expr {[dv PL left] - $unitGap - 0.1 - $resetWidth}] $e3 1 bare
 put R2 $kindR $wR $lR 1 [expr {[dv R1 left] - $unitGap - $resetWidth}] $e3 1 bare
 if {[dv LQO left] + [dv LQO width] + 0.27 > [dv R2 left]} {
     error "level-shifter PMOS overlaps the latch resets"
 }
-lto [gatecap R1 0] $row3 saeh
-lto [gatecap R2 0] $row3 saeh
+lto [gatecap R1 0] $row2 saeh
+lto [gatecap R2 0] $row2 saeh
 mto R1 1 $row1 outb
-mto R2 0 $row2 out
+mto R2 0 $row3 out
 torail R1 0 $railX
 torail R2 1 $railX
 
@@ -1327,7 +1342,7 @@ rect nwell 1.3 $wellBottom [expr {[dv PR left] + $arrayP + 0.2}] [expr {$e3 + 0.
 set xOutb [cx R1 0]
 set xOut  [cx PL 0]
 land outb $row1 $xOutb via
-land out  $row2 $xOut via
+land out  $row3 $xOut via
 
 set top [expr {$wellBottom - 1.28 - 0.1}]
 set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
@@ -1346,7 +1361,7 @@ foreach {first second} {B1 B2 A1 A2} {
         [expr {max($stageDrain($first), $g2) + 0.115}] [expr {$yGap + 0.115}]
     mcon $g2 $yGap h
 }
-foreach {key row} [list B1 $row1 A1 $row2] {
+foreach {key row} [list B1 $row1 A1 $row3] {
     mline {*}[gatepin P$key] $row
 }
 
