@@ -1144,28 +1144,29 @@ foreach {xPeriphery xArray yGate} [list $xColBL [expr {$driverWidth + $xBL}] $yG
 # Rows 1 to 3: level shifter
 # ------------------------------------------------------------------------------
 # The pull-downs in row 2 stand with their drains over those of the PMOS in
-# row 3, joined straight through the channel: upb lands on row 1 and up on
-# row 3, apart. XMP1 and XMP2 share their VDDS contact. XMH is turned to span
-# the channel, with its drain on the upb row and its gate on the VDDA spine.
+# row 3, joined straight through the channel. XMP1 and XMP2 share their VDDS
+# contact, with up on the left and upb on the right, next to XMH and the
+# output inverter, so that upb stays short. up is joined at the gate-contact
+# level of row 3, away from the upb row. XMH is turned to span the channel,
+# with its drain on the upb row.
 
 set xLevel 1.75
-put LN1 $kindL1 $wL1 $lL1 1 $xLevel $e2 -1 bare
 set dxQ [lindex [geometry $wQ $lQ 2] 0]
-put LN2 $kindL2 $wL2 $lL2 1 [expr {[cx LN1 0] + 2 * $dxQ - 0.145}] $e2 -1 bare
-put LNO $kindLO $wLO $lLO 1 [expr {[dv LN2 left] + [dv LN2 width] + $unitGap}] $e2 -1 bare
-if {[dv LN1 left] + [dv LN1 width] + 0.27 > [dv LN2 left] || [dv LNO left] + [dv LNO width] + 0.27 > $crossLeft} {
+put LN2 $kindL2 $wL2 $lL2 1 $xLevel $e2 -1 bare
+put LN1 $kindL1 $wL1 $lL1 1 [expr {[cx LN2 0] + 2 * $dxQ - 0.145}] $e2 -1 bare
+put LQ $kindQ $wQ $lQ 2 [expr {[cx LN2 0] - 0.145}] $e3Level 1 bare
+set holdLength [lindex [geometry $wH $lH 1] 1]
+set xHold [expr {[dv LQ left] + [dv LQ width] + $unitGap + $wH / 2}]
+put LQO $kindQO $wQO $lQO 1 [expr {$xHold + $wH / 2 + $unitGap}] $e3Level 1 bare
+put LNO $kindLO $wLO $lLO 1 [expr {[cx LQO 1] - 0.145 - [lindex [geometry $wLO $lLO 1] 0]}] $e2 -1 bare
+if {[dv LN2 left] + [dv LN2 width] + 0.27 > [dv LN1 left] || [dv LN1 left] + [dv LN1 width] + 0.27 > [dv LNO left]
+        || [dv LNO left] + [dv LNO width] + 0.27 > $crossLeft} {
     error "level-shifter NMOS overlap"
-}
-put LQ $kindQ $wQ $lQ 2 [expr {[cx LN1 0] - 0.145}] $e3Level 1 bare
-set dxQO [lindex [geometry $wQO $lQO 1] 0]
-put LQO $kindQO $wQO $lQO 1 [expr {[cx LNO 1] - 0.145 - $dxQO}] $e3Level 1 bare
-if {[dv LQ left] + [dv LQ width] + 0.27 > [dv LQO left]} {
-    error "level-shifter PMOS overlap"
 }
 
 set rowUp [expr {$e3Level + 0.32}]
-mjoin LN1 0 LQ 0 $row1 upb
-mjoin LN2 0 LQ 2 $rowUp up
+mjoin LN1 0 LQ 2 $row1 upb
+mjoin LN2 0 LQ 0 $rowUp up
 mjoin LNO 1 LQO 1 $row2 saeh
 lassign [gatecap LNO 0] xg yg
 lassign [gatecap LQO 0] xq yq
@@ -1176,56 +1177,59 @@ if {abs($xg - $xq) < 0.03} {
     lto [list $xg $yg] $row1 upb
     lto [list $xq $yq] $row1 upb
 }
-land up $rowUp [lindex [gatecap LQ 0] 0] li
-lto [gatecap LQ 1] $row1 upb
+lto [gatecap LQ 0] $row1 upb
+land up $rowUp [lindex [gatecap LQ 1] 0] li
 lside LN1 1 far $railL vss
 lside LN2 1 far $railL vss
 lside LNO 0 far $railL vss
 torail LQ 1 $railX
 torail LQO 0 $railX
 
-set holdLength [lindex [geometry $wH $lH 1] 1]
-set xHold [expr {[dv LQ left] - $unitGap - $wH / 2}]
+# XMH, its gate taken under XMP1 and XMP2 in li to the VDDA spine
 set yHoldTop [expr {$row1 + 0.145}]
 set yHold [expr {$yHoldTop - $holdLength / 2}]
 place [devcell $kindH $wH $lH 1] $xHold $yHold 90
 land upb $row1 $xHold li
-set xHoldGate [expr {$xHold - $wH / 2 - 0.38}]
-rect poly $xHoldGate [expr {$yHold - 0.135}] [expr {$xHold - $wH / 2}] [expr {$yHold + 0.135}]
-polycontact $xHoldGate $yHold h
-mcon $xHoldGate $yHold h
-rect m1 $xSpineVdda [expr {$yHold - 0.115}] $xHoldGate [expr {$yHold + 0.115}]
-via1 $xSpineVdda $yHold v
 set y [expr {$yHoldTop - $holdLength + 0.145}]
 mcon $xHold $y v
 rect m1 [expr {$xHold - 0.115}] $y [expr {$xHold + 0.115}] $railX
+set yHoldGate [expr {$e3Level - $wQ - 0.48}]
+if {$yHoldGate + 0.135 > $yHoldTop - 0.29 || $yHoldGate - 0.135 < $yHoldTop - 0.29 - $lH} {
+    error "XMH gate contact falls outside its gate"
+}
+set xHoldGate [expr {$xHold - $wH / 2 - 0.38}]
+set xHoldTap [expr {[dv LQ left] - 0.25}]
+rect poly $xHoldGate [expr {$yHoldGate - 0.135}] [expr {$xHold - $wH / 2}] [expr {$yHoldGate + 0.135}]
+polycontact $xHoldGate $yHoldGate h
+rect li $xHoldTap [expr {$yHoldGate - 0.085}] $xHoldGate [expr {$yHoldGate + 0.085}]
+mcon $xHoldTap $yHoldGate h
+rect m1 $xSpineVdda [expr {$yHoldGate - 0.115}] $xHoldTap [expr {$yHoldGate + 0.115}]
+via1 $xSpineVdda $yHoldGate v
 
-# Input inverter on its own VDDA well at the left end of row 1. SAE comes
-# down from its gates left of the pull-downs, inb from its drains between
-# them, both to row 0.
-set xSae [expr {[dv LN1 left] - 0.25}]
-set xInb [expr {[dv LN1 left] + [dv LN1 width] + ([dv LN2 left] - [dv LN1 left] - [dv LN1 width]) / 2}]
-put LPI $kindIP $wIP $lIP $nfIP [expr {$xSae + 0.05}] $e1 1 bare
-set wellIn [expr {[dv LPI left] + [dv LPI width] + 0.22}]
-# XMNI takes VSS down the line of XMN2's source contact.
-put LNI $kindIN $wIN $lIN $nfIN [expr {max($wellIn + 0.35, [cx LN2 1] - [lindex [geometry $wIN $lIN 1] 0] - 0.145)}] $e1 1 bare
-if {[dv LNI left] + [dv LNI width] + 0.27 > [dv XMT left]} {
-    error "level-shifter input overlaps the tail"
+# Input inverter at the left end of row 1, its PMOS on its own VDDA well.
+# inb comes down between the pull-downs, SAE right of them, both to row 0.
+# XMNI takes VSS down the line of XMN1's source contact.
+set xInb [mid [expr {[dv LN2 left] + [dv LN2 width]}] [dv LN1 left]]
+set xSae [expr {[cx LN1 0] + 0.625}]
+put LNI $kindIN $wIN $lIN $nfIN [expr {[cx LN1 1] - [lindex [geometry $wIN $lIN 1] 0] - 0.145}] $e1 1 bare
+set widthIP [lindex [geometry $wIP $lIP $nfIP] 1]
+put LPI $kindIP $wIP $lIP $nfIP [expr {min($xInb - $widthIP + 0.145, [dv LNI left] - 0.52 - $widthIP)}] $e1 1 bare
+set wellIn [expr {[dv LPI left] + $widthIP + 0.18}]
+if {$wellIn + 0.34 > [dv LNI left] || [cx LNI 0] < $xInb || [cx LPI 1] > $xInb} {
+    error "level-shifter input does not fit its pull-downs"
 }
 set xs [list $xSae]
 foreach key {LPI LNI} {
     lappend xs [lindex [gatecap $key 0] 0]
 }
-rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$yGateBL - 0.085}] \
-    [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$yGateBL + 0.085}]
+rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$yGateBL - 0.085}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] [expr {$yGateBL + 0.085}]
 mline $xSae $yGateBL $row0
 set ySae [expr {$yGateBL - 0.6}]
 set yInb [expr {[sideedge LPI far] - 0.3}]
 lline [cx LPI 1] [sideedge LPI far] $yInb
 lline [cx LNI 0] [sideedge LNI far] $yInb
-set xs [list [cx LPI 1] [cx LNI 0] $xInb]
-rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$yInb - 0.085}] \
-    [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] [expr {$yInb + 0.085}]
+rect li [expr {[cx LPI 1] - 0.085}] [expr {$yInb - 0.085}] [expr {[cx LNI 0] + 0.085}] [expr {$yInb + 0.085}]
 mline $xInb $yInb $row0
 set yTapIn [expr {$yInb - 0.5}]
 lline [cx LPI 0] [sideedge LPI far] $yTapIn
@@ -1234,7 +1238,7 @@ mcon [cx LPI 0] $yTapIn h
 rect m1 $xSpineVdda [expr {$yTapIn - 0.115}] [cx LPI 0] [expr {$yTapIn + 0.115}]
 via1 $xSpineVdda $yTapIn v
 lside LNI 1 far $railL vss
-rect nwell 1.2 [expr {$yTapIn - 0.35}] $wellIn [expr {$e1 + 0.5}]
+rect nwell [expr {min([dv LPI left] - 0.18, [cx LPI 0] - 0.385)}] [expr {$yTapIn - 0.35}] $wellIn [expr {$e1 + 0.5}]
 land sae $row0 $xSae via
 land sae $row0 [lindex [gatecap LN1 0] 0] li
 land inb $row0 $xInb via
