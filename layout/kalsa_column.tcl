@@ -699,8 +699,8 @@ foreach key {DL DB} {
 }
 
 set tNbl [expr {$stackEdge + 0.6}]
-set tBL  [expr {$stackEdge + 1.3}]
-set tBLB [expr {$stackEdge + 2.0}]
+set tBL  [expr {$stackEdge + 1.45}]
+set tBLB [expr {$stackEdge + 2.3}]
 foreach {w d} {WL DL WB DB} {
     foreach point [list [cend $w 0 near] [cend $w 2 near] [cend $d 1 near]] {
         term $point $tNbl
