@@ -877,14 +877,18 @@ proc finish_rows {} {
                     lappend picked [lindex $point 0]
                 }
             }
+            set previous -100
             set last -100
             foreach x [lsort -real -unique $picked] {
-                if {$x - $last < $gap} {
+                if {$x - $previous < $gap} {
                     if {$kind eq "li"} {
-                        rect li $last [expr {$y - 0.085}] $x [expr {$y + 0.085}]
+                        rect li [expr {$previous - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
                     } else {
-                        rect m2 [expr {$last - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                        rect m2 [expr {$previous - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
                     }
+                }
+                set previous $x
+                if {$x - $last < $gap} {
                     continue
                 }
                 if {$kind eq "li"} {
@@ -1004,7 +1008,7 @@ set row2   [expr {$e2 - 1.22}]
 set row3   [expr {$e2 - 1.67}]
 set e3     [expr {$e2 - 2.27}]
 set e3Level [expr {$e2 - 1.82}]
-set railX  [expr {$e3 - max($wP, $wR, $wQ, $wQO) - 0.5}]
+set railX  [expr {min($e3 - max($wP, $wR, $wQ, $wQO) - 0.5, $e2 - 1.82 - $wQ - 1.03)}]
 
 # ------------------------------------------------------------------------------
 # Row 2: cross-coupled NMOS
@@ -1027,8 +1031,13 @@ set crossUnits [lrange $crossKeys 1 end-1]
 set crossLeft [dv NDL left]
 set crossAxis [expr {($crossLeft + $rightEdge) / 2}]
 set innerN {}
+# With one unit a side the inner-node contacts go to the outer ends, the
+# spacing of the row-1 contacts that they then fall under.
 foreach key $crossUnits {
     set k [expr {[cx $key 0] < $crossAxis ? 1 : 0}]
+    if {$nUnits == 1} {
+        set k [expr {1 - $k}]
+    }
     dict set inner $key $k
     lappend innerN [list [cx $key $k] [netof $key]]
 }
@@ -1040,10 +1049,42 @@ foreach key $crossUnits {
 # tail contact, so each inner node keeps two end contacts.
 
 set firstIblb [lindex [lsort -real -index 0 [lsearch -all -inline -index 1 $innerN iblb]] 0 0]
+# The pair takes the offset that puts the most of its inner-node contacts
+# over those of row 2, and fits.
 set unitI [lindex [geometry $wI $lI 1] 1]
-set x [expr {$firstIblb - 0.145}]
 if {$iUnits == 2} {
     set stripI [lindex [geometry $wI $lI 2] 1]
+    set pairWidth [expr {2 * $stripI + $unitGap}]
+    set offsets [list 0.145 iblb [expr {$stripI - 0.145}] ibl [expr {$stripI + $unitGap + 0.145}] ibl [expr {$pairWidth - 0.145}] iblb]
+} else {
+    set pairWidth [expr {2 * $unitI + $unitGap}]
+    set offsets [list 0.145 iblb [expr {$pairWidth - 0.145}] ibl]
+}
+set xMax [expr {$rightEdge - $pairWidth - $unitGap - $unitI}]
+set x [expr {min($firstIblb - 0.145, $xMax)}]
+set best 0
+foreach {offset net} $offsets {
+    foreach point $innerN {
+        lassign $point xn netn
+        set candidate [snapped [expr {$xn - $offset}]]
+        if {$netn ne $net || $candidate > $xMax + 0.001} {
+            continue
+        }
+        set count 0
+        foreach {o n} $offsets {
+            foreach other $innerN {
+                if {abs([lindex $other 0] - $candidate - $o) < 0.01 && [lindex $other 1] eq $n} {
+                    incr count
+                }
+            }
+        }
+        if {$count > $best} {
+            set best $count
+            set x $candidate
+        }
+    }
+}
+if {$iUnits == 2} {
     put S1 $kindI $wI $lI 2 $x $e1 1 bare
     put S2 $kindI $wI $lI 2 [expr {$x + $stripI + $unitGap}] $e1 1 bare
     set pairContacts {S1 0 iblb S1 1 tail S1 2 ibl S2 0 ibl S2 1 tail S2 2 iblb}
@@ -1058,8 +1099,10 @@ if {$iUnits == 2} {
     set gatesBL  [list [gatecap IB 0]]
     set pairRight [expr {[dv IB left] + $unitI}]
 }
-put IDL $kindI $wI $lI 1 [expr {$x - $unitGap - $unitI}] $e1 1 bare
-put IDR $kindI $wI $lI 1 [expr {$pairRight + $unitGap}] $e1 1 bare
+# The dummies stand with a contact over one of the row-2 dummies, so that
+# both reach the rail in one li column.
+put IDL $kindI $wI $lI 1 [expr {min($x - $unitGap - $unitI, [cx NDL 1] - 0.145)}] $e1 1 bare
+put IDR $kindI $wI $lI 1 [expr {max($pairRight + $unitGap, [cx NDR 0] + 0.145 - $unitI)}] $e1 1 bare
 set tailWidth [lindex [geometry $wT $lT $nfT] 1]
 put XMT $kindT $wT $lT $nfT [expr {[dv IDL left] - $unitGap - $tailWidth}] $e1 1 bare
 set saehTop [gatecap XMT 0]
@@ -1158,7 +1201,10 @@ put LQ $kindQ $wQ $lQ 2 [expr {[cx LN2 0] - 0.145}] $e3Level 1 bare
 set holdLength [lindex [geometry $wH $lH 1] 1]
 set xHold [expr {[dv LQ left] + [dv LQ width] + $unitGap + $wH / 2}]
 put LQO $kindQO $wQO $lQO 1 [expr {$xHold + $wH / 2 + $unitGap}] $e3Level 1 bare
-put LNO $kindLO $wLO $lLO 1 [expr {[cx LQO 1] - 0.145 - [lindex [geometry $wLO $lLO 1] 0]}] $e2 -1 bare
+# XMNO stands under XMPO where the cross-coupled NMOS leaves room, and
+# otherwise just clear of them with its own landing.
+set widthLO [lindex [geometry $wLO $lLO 1] 1]
+put LNO $kindLO $wLO $lLO 1 [expr {min([cx LQO 1] - 0.145 - [lindex [geometry $wLO $lLO 1] 0], $crossLeft - 0.27 - $widthLO)}] $e2 -1 bare
 if {[dv LN2 left] + [dv LN2 width] + 0.27 > [dv LN1 left] || [dv LN1 left] + [dv LN1 width] + 0.27 > [dv LNO left]
         || [dv LNO left] + [dv LNO width] + 0.27 > $crossLeft} {
     error "level-shifter NMOS overlap"
@@ -1167,7 +1213,12 @@ if {[dv LN2 left] + [dv LN2 width] + 0.27 > [dv LN1 left] || [dv LN1 left] + [dv
 set rowUp [expr {$e3Level + 0.32}]
 mjoin LN1 0 LQ 2 $row1 upb
 mjoin LN2 0 LQ 0 $rowUp up
-mjoin LNO 1 LQO 1 $row2 saeh
+if {abs([cx LNO 1] - [cx LQO 1]) < 0.001} {
+    mjoin LNO 1 LQO 1 $row2 saeh
+} else {
+    mto LNO 1 $row2 saeh
+    mto LQO 1 $row2 saeh
+}
 lassign [gatecap LNO 0] xg yg
 lassign [gatecap LQO 0] xq yq
 if {abs($xg - $xq) < 0.03} {
@@ -1185,15 +1236,18 @@ lside LNO 0 far $railL vss
 torail LQ 1 $railX
 torail LQO 0 $railX
 
-# XMH, its gate taken under XMP1 and XMP2 in li to the VDDA spine
-set yHoldTop [expr {$row1 + 0.145}]
+# XMH, its gate taken under XMP1 and XMP2 in li to the VDDA spine. Its
+# drain sits on the upb row, or lower with an li riser where wider PMOS
+# would leave its gate contact no room.
+set yHoldGate [expr {$e3Level - $wQ - 0.48}]
+set yHoldTop [expr {min($row1 + 0.145, $yHoldGate + 0.145 + $lH + 0.005)}]
 set yHold [expr {$yHoldTop - $holdLength / 2}]
 place [devcell $kindH $wH $lH 1] $xHold $yHold 90
+lline $xHold [expr {$yHoldTop - 0.145}] $row1
 land upb $row1 $xHold li
 set y [expr {$yHoldTop - $holdLength + 0.145}]
 mcon $xHold $y v
 rect m1 [expr {$xHold - 0.115}] $y [expr {$xHold + 0.115}] $railX
-set yHoldGate [expr {$e3Level - $wQ - 0.48}]
 if {$yHoldGate + 0.135 > $yHoldTop - 0.29 || $yHoldGate - 0.135 < $yHoldTop - 0.29 - $lH} {
     error "XMH gate contact falls outside its gate"
 }
