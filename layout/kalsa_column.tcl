@@ -357,8 +357,8 @@ rect nwell [expr {$xMP - $mpWell}] 0 [expr {$xMP + $mpWell}] $pitch
 # ------------------------------------------------------------------------------
 # Periphery devices stand upright (gates along y) in rows. A device's near
 # side holds its gate contact and faces its row's channel, and its far side
-# faces the row's rail. Signals run as met2 stubs from a terminal to met3
-# tracks in the channels, and as met4 risers between channels.
+# faces the row's rail. In the write path signals run as met2 stubs from a
+# terminal to met3 tracks in the channels.
 
 proc geometry {wf l nf} {
     set half [expr {$nf > 1 ? [snapped [expr {max($l, 0.185) / 2}]] : $l / 2}]
@@ -444,87 +444,32 @@ proc via2 {x y} {
     patch m3 $x $y 0.33 0.33
 }
 
-proc via3 {x y} {
-    patch v3 $x $y 0.32 0.32
-    patch m3 $x $y 0.4 0.4
-    patch m4 $x $y 0.4 0.4
-}
-
 # A short stub is as wide as its via pads, to leave no notch between them.
 proc stub {x y track} {
     set half [expr {abs($track - $y) < 0.6 ? 0.13 : 0.07}]
     rect m2 [expr {$x - $half}] $y [expr {$x + $half}] $track
 }
 
-# A terminal on li (contact end or gate contact) up to a met3 track. Tracks
-# named by a net are drawn at the end over all the points they collect.
-proc term {point track {net {}}} {
+# A terminal on li (contact end or gate contact) up to a met3 track.
+proc term {point track} {
     lassign $point x y
     mcon $x $y v
     via1 $x $y v
     stub $x $y $track
-    if {$net eq ""} {
-        via2 $x $track
-    }
-    collect $net $track $x stub
+    via2 $x $track
 }
 
 # A point on a met1 strip up to a met3 track.
-proc mterm {x y track {net {}}} {
+proc mterm {x y track} {
     via1 $x $y v
     stub $x $y $track
-    if {$net eq ""} {
-        via2 $x $track
-    }
-    collect $net $track $x stub
+    via2 $x $track
 }
-
-proc collect {net track x kind} {
-    if {$net ne ""} {
-        dict lappend ::tracks [list $net $track] [list $x $kind]
-    }
-}
-
-# Stubs of one net closer than a via2 pitch share one via2 and a met2 bar.
-proc finish_tracks {} {
-    dict for {key points} $::tracks {
-        set y [lindex $key 1]
-        set xs {}
-        set stubs {}
-        foreach point $points {
-            lassign $point x kind
-            lappend xs $x
-            if {$kind eq "stub"} {
-                lappend stubs $x
-            }
-        }
-        track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        set last -100
-        foreach x [lsort -real -unique $stubs] {
-            if {$x - $last < 0.45} {
-                rect m2 [expr {$last - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-            } else {
-                via2 $x $y
-                set last $x
-            }
-        }
-    }
-}
-set tracks {}
 
 # A track is at least 0.72 um long, for the met3 minimum area.
 proc track {y x1 x2} {
     set extra [expr {max(0.2, (0.72 - abs($x2 - $x1)) / 2)}]
     rect m3 [expr {min($x1, $x2) - $extra}] [expr {$y - 0.17}] [expr {max($x1, $x2) + $extra}] [expr {$y + 0.17}]
-}
-
-# Riser in met4 between channels, landing on the net's track in each.
-proc riser {net x ys} {
-    rect m4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
-    foreach y $ys {
-        via3 $x $y
-        collect $net $y $x riser
-    }
 }
 
 proc rail {y x1 x2} {
@@ -535,16 +480,6 @@ proc torail {key k rail} {
     lassign [cend $key $k far] x y
     mcon $x $y v
     rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $rail
-}
-
-# Dummy with gate, source and drain on the rail.
-proc dummy {key rail} {
-    lassign [gatepin $key] x y
-    set near [dv $key near]
-    set edge [dv $key edge]
-    rect li [expr {$x - 0.085}] [expr {$edge - $near * 0.15}] [expr {[cx $key 0] + 0.085}] [expr {$edge + $near * 0.375}]
-    torail $key 0 $rail
-    torail $key 1 $rail
 }
 
 # Inverter from a PMOS and an NMOS of equal left edge: gate link in li
@@ -951,7 +886,6 @@ proc stage {key pname nname left mode} {
 }
 
 # ------------------------------------------------------------------------------
-# ------------------------------------------------------------------------------
 # Sense path floorplan
 # ------------------------------------------------------------------------------
 # Row 1 holds the input pair and tail under the bitlines, row 2 the
@@ -1099,6 +1033,7 @@ if {$iUnits == 2} {
     set gatesBL  [list [gatecap IB 0]]
     set pairRight [expr {[dv IB left] + $unitI}]
 }
+
 # The dummies stand with a contact over one of the row-2 dummies, so that
 # both reach the rail in one li column.
 put IDL $kindI $wI $lI 1 [expr {min($x - $unitGap - $unitI, [cx NDL 1] - 0.145)}] $e1 1 bare
@@ -1148,7 +1083,6 @@ foreach row [list $tIbl $tIblb] net {ibl iblb} {
 }
 lside XMT 1 far $tTail tail
 lside XMT 0 far $railL vss
-# The row-1 dummies reach the rail over a contact of the row-2 dummies.
 tiedummy IDL $railL 0
 tiedummy IDR $railL 1
 
