@@ -241,3 +241,140 @@ spacing errors, and a via1 and via2 closer than 0.3 um on one stub left a
 met2 notch. Tracks are now drawn last over all their landings, stubs of one
 net closer than 0.45 um share a via2 and a met2 bar, and a stub shorter than
 0.6 um is as wide as its via pads.
+
+4.8 Hold device did not fit the level-shifter rows
+--------------------------------------------------
+
+The resized level shifter gained XMH, a 0.42/2.0 um PMOS that is 2.58 um long
+when stood upright. The old shifter row held the VDDS devices, the 1.27 um
+well gap and the VDDA input inverter side by side, and with XMH added it ran
+1.2 um past the column. Both DRC decks flagged nwell.1, met1.2 and
+diff/tap.10 at the right edge. For the first build the input inverter moved
+beside the restore buffers. In the floorplan of 4.9 XMH is turned so that it
+spans the output channel, with its drain on the upb row and its gate taken in
+li to the VDDA spine.
+
+4.9 Read energy over the aim on the extracted column
+----------------------------------------------------
+
+With the resized sense path in the old floorplan the energy bench gave
+0.419 pJ at tt (``signoff sim signoff/kalsa.toml energy --corner tt`` after
+``make layout``), against 0.251 pJ on the schematic and an aim of 0.37 pJ.
+The sense rail drew 112.5 fC against 55.7 fC on the schematic. SAEH ran 30 um
+up a met4 riser to the tail, OUT and OUTB ran 10 um down parallel risers, and
+every terminal climbed to a met3 track.
+
+The sense path is now three rows. The input pair and tail stand under the
+bitlines, the cross-coupled NMOS below them with their inner-node contacts
+straight under those of the pair, and the PMOS row faces the NMOS across one
+output channel. The level shifter takes the left end of the NMOS and PMOS
+rows, so SAEH stays in that channel, and its input inverter sits at the left
+end of the first row on its own VDDA well. The restore buffers stand below the
+PMOS row, each first gate under its output's column. Nets are met1 rows
+reached by gates in li and by drains in met2, and no net of the sense path
+uses met3 or met4. The periphery is 18.6 um shorter.
+
+The table below gives the extracted figures before and after, at tt for
+energy and at ss, 1.32 V for the read bench (``read --corner ss``).
+
+=========================  ============  ========
+Figure                     Before        After
+=========================  ============  ========
+read_pj                    0.419         0.374
+vdda_fc                    61.2          68.1
+vddw_fc                    74.2          74.2
+vdds_fc                    112.5         81.8
+wlb_fc                     19.3          19.3
+access_ns                  2.75          2.39
+sense_ns                   1.15          0.82
+=========================  ============  ========
+
+The wiring on the switching nets of the sense path fell as listed below, in
+fF, from the extracted netlist.
+
+=========================  ============  ========
+Net                        Before        After
+=========================  ============  ========
+OUT                        6.62          4.50
+OUTB                       8.13          4.03
+SAEH                       6.88          2.34
+upb                        3.92          1.91
+up                         2.09          1.02
+inb                        4.31          1.23
+SAE                        4.76          1.46
+tail                       3.47          1.85
+inner_bl                   3.34          1.55
+inner_blb                  2.26          1.70
+=========================  ============  ========
+
+The column still misses the aim by 4 fJ. Deleting the wiring capacitors of
+one group from the extracted energy deck and rerunning it gives 0.337 pJ
+without the level-shifter nets and SAEH, 0.349 pJ without the bitlines and
+0.357 pJ without OUT and OUTB. With no column wiring at all it gives
+0.292 pJ. What is left is spread over many short nets, and none of the
+remaining layout moves tried was worth more than 2 fJ.
+
+4.10 Most of the sense-rail charge flows in reset
+-------------------------------------------------
+
+In the energy bench at tt, 31.6 fC of the sense-rail charge of a read flows
+while the latch fires and 51 fC in the following precharge cycle. When SAE
+falls, upb rises through the weak XMP1 of the level shifter, so SAEH falls
+slowly. While it falls, XMR1 or XMR2 and the tail are both on, and with both
+bitlines precharged the input pair is fully on. Current then flows from VDDS
+through the reset device, the cross-coupled NMOS and the input pair to ground,
+and the shifter's output inverter also conducts. Each fF of wiring on upb
+costs about 5 fC of sense-rail charge, and each fF on up about 6 fC, several
+times what the node's own charge would be. This is why the level-shifter nets
+were shortened before any other. A faster upb rise or a reset that turns the
+tail off first would remove most of this charge, and that is a schematic
+change.
+
+4.11 Inner-node wiring out of balance
+-------------------------------------
+
+In the first cut of the new floorplan inner_bl carried 0.80 fF of wiring and
+inner_blb 1.73 fF. In the A B B A input pair one net joins the outer units and
+the other the inner ones, and the inner net was joined by a short li bridge.
+A 0.9 fF difference on the inner nodes offsets the latch whatever the device
+matching. The ibl and iblb rows now span the same width on either side of the
+tail row, so both couple alike to the tail. The nodes carry 1.55 and 1.70 fF,
+and the tail couples 0.52 and 0.56 fF to them.
+
+4.12 Bitlines at minimum width
+------------------------------
+
+The bitlines were 0.26 um wide and 0.84 um apart over the cell's NMOS column,
+and carried 13.8 fF (BL) and 12.4 fF (BLB) of wiring. At 0.14 um wide they
+carry 12.9 and 11.4 fF. The pitch was then varied with the cell height kept at
+2.84 um. At 1.0, 1.2 and 1.6 um apart BL carried 12.9, 12.9 and 13.2 fF, since
+BL moves towards the ground column and rail as it leaves BLB. The bitlines are
+1.2 um apart in the array and step over to the periphery's 0.84 um just below
+the first cell. With thinner periphery columns and the write driver's bitline
+tracks spread, BL carries 12.6 fF and BLB 11.2 fF. The array alone accounts
+for 7.9 and 6.9 fF of this (a 16-cell stack extracted on its own).
+
+4.13 Word-line load checked against the array
+---------------------------------------------
+
+The drawn word-line load adds 31.5 fC of VDDW charge per read. Its slices tie
+the pass gates to rails that the cell does not have, so it was checked against
+the array. A row of fifteen cells between mirrored neighbours, extracted on
+its own, carries 25.6 fF of word-line wiring, against 22.0 fF in the load.
+The load therefore understates the array, and it stays as drawn.
+
+4.14 Row landings and the placement of the pair
+-----------------------------------------------
+
+Landings of one net on a met1 row with pads taller than the row left met1 and
+met2 notches, a tap centred off the 5 nm grid lost 5 nm of li width, and two
+li landings of one net from opposite sides left li slivers (Magic li.1, li.3).
+Rows are now as tall as their pads, taps sit on the grid, and landings closer
+than a cut pitch are joined over their full width. With one cross-coupled
+unit a side (periphery widths at 0.4 times), the search that places the input
+pair over the cross-coupled NMOS rejected the only aligned offset by a
+rounding error at the column edge. An inner node then climbed into a dummy
+and LVS found inner_blb joined to VSS. The search now allows 1 nm. Periphery
+widths from 0.4 to 1.6 times now give no DRC error, and LVS differs only in
+sizes. At 0.4 and 0.6 times the precharge devices alone give nwell and met1
+errors, as they did before this floorplan.
