@@ -272,7 +272,7 @@ rows, so SAEH stays in that channel, and its input inverter sits at the left
 end of the first row on its own VDDA well. The restore buffers stand below the
 PMOS row, each first gate under its output's column. Nets are met1 rows
 reached by gates in li and by drains in met2, and no net of the sense path
-uses met3 or met4. The periphery is 18.6 um shorter.
+uses met3 or met4. The periphery is 18.5 um shorter.
 
 The table below gives the extracted figures before and after, at tt for
 energy and at ss, 1.32 V for the read bench (``read --corner ss``).
@@ -345,10 +345,10 @@ and the tail couples 0.52 and 0.56 fF to them.
 ------------------------------
 
 The bitlines were 0.26 um wide and 0.84 um apart over the cell's NMOS column,
-and carried 13.8 fF (BL) and 12.4 fF (BLB) of wiring. At 0.14 um wide they
-carry 12.9 and 11.4 fF. The pitch was then varied with the cell height kept at
-2.84 um. At 1.0, 1.2 and 1.6 um apart BL carried 12.9, 12.9 and 13.2 fF, since
-BL moves towards the ground column and rail as it leaves BLB. The bitlines are
+and carried 13.8 fF (BL) and 12.4 fF (BLB) of wiring. At 0.14 um wide and
+1.2 um apart in the array they carry 12.9 and 11.4 fF. At 1.0 and 1.6 um apart
+BL carried 12.9 and 13.2 fF, since BL moves towards the ground column and rail
+as it leaves BLB, and the cell height stayed 2.84 um in every case. The bitlines are
 1.2 um apart in the array and step over to the periphery's 0.84 um just below
 the first cell. With thinner periphery columns and the write driver's bitline
 tracks spread, BL carries 12.6 fF and BLB 11.2 fF. The array alone accounts
