@@ -16,7 +16,10 @@ command options, and gives the figure printed.
 
 The level shifter's weakest pull-down faces its strongest pull-up at fs, 0 C,
 VDDA 1.32 V and VDDS 1.89 V. The shifter bench and the column read and write
-benches were run there with ``--corner fs --at temp=0 --at vdds=1.89``.
+benches were run there with ``--corner fs --at temp=0 --at vdds=1.89``, and
+the column benches again at the locked fs corner for comparison. The shifter
+figures are schematic. The column figures come from the extracted column with
+its final sense path and write driver.
 
 .. list-table::
    :header-rows: 1
@@ -28,19 +31,20 @@ benches were run there with ``--corner fs --at temp=0 --at vdds=1.89``.
      - Locked fs corner
    * - lshift
      - SAE to SAEH delay, rise / fall
-     - 112 / 178 ps
+     - 115 / 286 ps
      - not run
    * - read
      - access_ns, split_mv, sense_ns
-     - 2.31 ns, 1306 mV, 0.47 ns
-     - 2.33 ns, 1311 mV, 0.46 ns
+     - 2.47 ns, 1174 mV, 0.71 ns
+     - 2.50 ns, 1179 mV, 0.70 ns
    * - write
      - write_ns
-     - 0.24 ns
-     - 0.29 ns
+     - 0.37 ns
+     - 0.41 ns
 
 The shifter switches at the crossing, and the read completes with the same
-access time as at the locked corner.
+access time as at the locked corner. The falling SAEH edge resets the latch
+and has the P and A phases to finish.
 
 2. Read stability hot
 =====================
