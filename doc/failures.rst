@@ -481,6 +481,15 @@ were shortened before any other. A faster upb rise or a reset that turns the
 tail off first would remove most of this charge, and that is a schematic
 change.
 
+One such change was tried on a copy: both cross-coupled PMOS of the shifter
+at 0.84/0.30 um instead of 0.42/0.30 um, in the schematic and the layout
+table (the drawn pair shares one diffusion, so both must change). The
+extracted read energy rose from 0.369 to 0.397 pJ at tt, VDDS from 78.4 to
+93.8 fC, and the falling SAEH edge at fs, 0 C, 1.32 V and 1.89 V slowed from
+286 to 343 ps, because XMN2 then fights a stronger XMP2. It was not kept. The
+row is met with the weak pair, and the reset-cycle charge stays open as the
+next saving in the sense path.
+
 4.11 Inner-node wiring out of balance
 -------------------------------------
 
