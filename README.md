@@ -9,7 +9,9 @@ inverter buffers, each driving 20 fF. The latch takes its speed and offset
 margin from its own rail rather than from a precharge level below VDDA.
 
 Every device is `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`. The
-first cut is schematic only. Corners, mismatch closure, layout, the error
+column is drawn by one Magic script (`layout/kalsa_column.tcl`) from the kit's
+device generators, together with the word-line load of the fifteen other
+columns, and every column bench simulates the extracted layout. The error
 model and the sequencer follow.
 
 ## 1. Block diagram
@@ -59,42 +61,74 @@ The pins of `kalsa_column` are listed below in netlist order.
 
 ## 3. Results
 
-The figures below are schematic, from `signoff sim signoff/kalsa.toml BENCH
---corner CORNER` runs of the bench named, at the five locked corners unless
-the row names fewer. The layout is not drawn yet, so no figure is extracted.
-Read access, split and write are taken with the array at 1.32 V.
+The figures below come from the `signoff run` of both configurations in
+`make test` (CI, fresh clone). Rows marked extracted simulate the drawn column
+and word-line load as Magic extracts them, with the kit's phase buffers from
+the kit's layout. Rows marked schematic are specified on the schematic and
+simulate a block alone. Read access, split mismatch and write are taken with
+the array at 1.32 V.
 
-| Row | Bench | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|---|
-| function | function | 32 bits | 32 | 32 | 32 | 32 | 32 |
-| read_access | read | at most 4.0 ns | 2.27 | 2.31 | 2.25 | 2.21 | 2.33 |
-| bitline_split | read | at least 100 mV | 1377 | 1295 | 1469 | 1282 | 1311 |
-| write_time | write | at most 1.5 ns | 0.18 | 0.22 | 0.17 | 0.17 | 0.29 |
-| read_snm, 30 samples, mean less 3 sigma | rsnm | at least 60 mV | 293 | 290 | 290 | 251 | 323 |
-| latch_offset, 40 samples, sigma | offset | at most 15 mV | 9.1 | | | | |
-| read_energy | energy | at most 0.4 pJ | 0.350 | | | | |
-| standby_leakage (stretch) | leakage | at most 50 nA | | | 67.2, missed | | |
+| Row | Bench | Netlist | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| function | function | extracted | 32 bits | 32 | 32 | 32 | 32 | 32 |
+| read_access (ns) | read | extracted | at most 4.0 | 2.34 | 2.35 | 2.32 | 2.16 | 2.49 |
+| bitline_split (mV) | read | extracted | at least 100 | 1236 | 1161 | 1324 | 1149 | 1178 |
+| write_time (ns) | write | extracted | at most 1.5 | 0.31 | 0.38 | 0.27 | 0.28 | 0.41 |
+| read_snm, 30 samples, mean less 3 sigma (mV) | rsnm | schematic | at least 60 | 293 | 290 | 290 | 251 | 323 |
+| latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 9.16 | | | | |
+| read_energy (pJ) | energy | extracted | at most 0.4 | 0.367 | | | | |
+| standby_leakage, stretch (nA) | leakage | extracted | at most 50 | | | 7.08 | | |
 
-The read energy counts both rails of the column and the whole word-line
-driver. The drivers' own supply charge in a read is 46.8 fC at tt
-(energy.wldrv_fc). The project's own row read_snm_sf_hot gives 259 mV at sf,
-85 C, 1.32 V. The sense path from SAE to the restored output (read.sense_ns)
-takes 0.58 ns at ss. The model, the sequencer and the layout are not built
-yet, and their rows stand in signoff/pending.
+The rows of the project's own are given in the next table, from the same run.
 
-The waveform below is a read of a stored 0 at tt (`make plots`, schematic).
-The word line opens in A, BL falls, and in S the latch enable SAEH swings to
-VDDS while DOUT falls from VDDA.
+| Row | Bench | Netlist | Limit | Figure |
+|---|---|---|---|---|
+| read_snm_sf_hot, sf, 85 C, 1.32 V, 30 samples | rsnm | schematic | at least 60 mV | 259 mV |
+| read_access_mismatch, fs, 10 samples, every sample | read | extracted | at most 4.0 ns | 2.52 ns |
+| bitline_split_mismatch, fs, 10 samples, every sample | read | extracted | at least 100 mV | 1175 mV |
+| write_time_mismatch, fs, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.45 ns |
+| sense_rail_first_enable, ff, VDDA at 0 | lshift_novdda | schematic | SAEH at most 10% of VDDS | 0.0001% |
+| sense_rail_first_current, ff, VDDA at 0 | lshift_novdda | schematic | at most 1 uA | 1.6 nA |
+
+The drawn column's own configuration gives zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match for the column and the
+word-line load, and read_access of 2.34, 2.35 and 2.32 ns at tt, ss and ff on
+the extracted column. The column is 956 um2 with 193 fF of extracted wiring,
+and the cell pitch along the bitline is 2.84 um.
+
+The read energy counts both rails of the column, the whole word-line driver
+and the charge into its input WLB. At tt the read draws 67.9 fC from VDDA,
+74.1 fC from the word-line drivers' VDDW, 78.3 fC from VDDS and 19.3 fC into
+WLB (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc, extracted). The sense path from
+SAE to the restored output (read.sense_ns) takes 0.86 ns at ss on the
+extracted column, against 0.50 ns on the schematic. The standby_leakage row is
+printed by signoff and gates nothing. The model and the sequencer are not
+built yet, and their rows stand in signoff/pending.
+
+The waveform below is a read of a stored 0 at tt on the extracted column
+(`make plots`). The word line opens in A, BL falls, and in S the latch enable
+SAEH swings to VDDS while DOUT falls from VDDA. The high bitline BLB drops as
+BL falls and again when the latch fires (kickback).
 
 ![Read at tt](doc/read_tt.png)
+
+The drawn column is shown below (`make plots`, from the GDS that
+`make layout` writes). The word-line drivers stand at the left of the sixteen
+cells, and the precharge, write driver, sense latch, level shifter and restore
+buffers below them.
+
+![Layout of the column](doc/layout.png)
 
 ## 4. Sign-off and tests
 
 The project needs the `signoff` command, which judges every row of the
 specification at every locked corner and prints a verdict as its last line.
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item
-stands in `signoff/pending` with its reason. The project also needs ngspice
-and the SKY130 kit under `PDK_ROOT`.
+stands in `signoff/pending` with its reason. The project also needs ngspice,
+Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. There are two
+configurations: `signoff/kalsa.toml` (kind models) holds every row of the
+specification and the project's own rows, and `signoff/kalsa_column.toml`
+(kind analog) checks the drawn column's DRC and LVS and its headline row.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -103,16 +137,18 @@ make typical    # runs the column at the typical corner (checkerboard write and 
 make test       # unit tests, then signoff run -v on each configuration in signoff/
 ```
 
-`.ci/run` installs what it uses and calls `make test`.
+`make test` draws the layout from its script before sign-off. `.ci/run`
+installs what it uses and calls `make test`.
 
 ## 5. Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the column |
+| layout/ | the Magic script that draws the column and its word-line load, and the script of its picture |
 | bench/ | plain ngspice decks of the blocks |
 | bench/column/ | column benches and their harness, typed out by `kalsa/decks.py` |
 | kalsa/ | bench sequence, deck generator, figure and read-SNM scripts |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests, with their inputs in tests/cases |
-| doc/ | review table, design failures, corner crossings |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | review table, design failures, corner crossings, plots |
