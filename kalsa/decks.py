@@ -46,11 +46,11 @@ def harness():
     for phase in PHASES:
         pin = COLUMN_PINS[phase]
         lines.append(f"R{phase}  {phase}_src {phase}_in {SOURCE_OHMS}")
-        if phase.startswith("wl"):
-            lines.append(f"XB{phase}  {phase}_in 0 0 vbuf vbuf {pin}_drive sky130_fd_sc_hd__buf_2")
-            lines.append(f"V{pin}  {pin}_drive {pin} 0")
-        else:
-            lines.append(f"XB{phase}  {phase}_in 0 0 vbuf vbuf {pin} sky130_fd_sc_hd__buf_2")
+        probed = phase.startswith("wl")
+        drive = f"{pin}_drive" if probed else pin
+        lines.append(f"XB{phase}  {phase}_in 0 0 vbuf vbuf {drive} sky130_fd_sc_hd__buf_2")
+        if probed:
+            lines.append(f"V{pin}  {drive} {pin} 0")
     lines.append("")
     lines += rule("Column")
     pins = (["pchb"] + [f"wlb{a}" for a in range(seq.CELLS)] + [f"wl{a}" for a in range(seq.CELLS)]

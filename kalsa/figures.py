@@ -168,22 +168,26 @@ def write_figures(data):
     return {"write_ns": max(times)}
 
 
-def charge(data, name, start_s, stop_s):
-    """Charge delivered by a supply source over a window, in coulombs."""
+def window(data, name, start_s, stop_s):
+    """Time and the named vector over [start, stop], which the run must cover."""
     covers(data, stop_s)
     time = data["time"]
     inside = (time >= start_s) & (time <= stop_s)
+    return time[inside], data[name][inside]
+
+
+def charge(data, name, start_s, stop_s):
+    """Charge delivered by a supply source over a window, in coulombs."""
+    time, current = window(data, name, start_s, stop_s)
     # ngspice counts source current into the positive node, so a supply
     # delivering charge reads negative.
-    return -float(np.trapezoid(data[name][inside], time[inside]))
+    return -float(np.trapezoid(current, time))
 
 
 def inflow(data, name, start_s, stop_s):
     """Charge carried into an input pin over a window, counting inflow only."""
-    covers(data, stop_s)
-    time = data["time"]
-    inside = (time >= start_s) & (time <= stop_s)
-    return float(np.trapezoid(np.clip(data[name][inside], 0.0, None), time[inside]))
+    time, current = window(data, name, start_s, stop_s)
+    return float(np.trapezoid(np.clip(current, 0.0, None), time))
 
 
 RAILS = {"vdda": ("v(vdda)", "i(vdda)"), "vddw": ("v(vddw)", "i(vddw)"), "vdds": ("v(vdds)", "i(vdds)")}
