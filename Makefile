@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks layout typical plots unit signoff test clean
+.PHONY: setup all decks layout typical plots dualrail unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -58,6 +58,11 @@ plots: setup all
 	    "Read of a stored 0 at tt, VDDA 1.32 V, VDDS 1.80 V (extracted)"
 	klayout -zz -rd gds=build/layout/kalsa_column.gds -rd png=doc/layout.png \
 	    -r layout/picture.py
+
+# The dual-rail comparison of the datasheet, section 5, on the schematic at tt.
+# It takes about ten minutes of CPU on two cores and is not part of CI.
+dualrail: setup
+	$(PYTHON) -m kalsa.dualrail --out build/dualrail --png doc/dual_rail.png
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
