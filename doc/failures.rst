@@ -538,3 +538,53 @@ and LVS found inner_blb joined to VSS. The search now allows 1 nm. Periphery
 widths from 0.4 to 1.6 times now give no DRC error, and LVS differs only in
 sizes. At 0.4 and 0.6 times the precharge devices alone give nwell and met1
 errors, as they did before this floorplan.
+
+7. Dual-rail comparison
+=======================
+
+The entries below come from the benches of the dual-rail comparison
+(``bench/dualrail``), run on the schematic by ``make dualrail``.
+
+7.1 Decisions counted before the latch had decided
+--------------------------------------------------
+
+The first latch decks of the comparison took the lower output at the end of
+each run as the decision, as the offset bench does. At a bitline common mode
+of 0.6 V the delay runs then found neither output below half the rail at the
+end of the 2 ns window with a 100 mV split, on either rail
+(``signoff sim signoff/kalsa.toml dualrail_latch_vdds --corner tt --samples 2
+--at cm=0.6,0.8,1.05``). The offset search had still returned a figure, since
+it only compares the two outputs. The decks now count a decision only when the
+outputs have parted by half the rail before SAE falls, at the ends of the
+search (200 mV either way) and at the 100 mV split, and print
+``ends_decided`` and ``decided_100mv``. An offset is printed only when both
+ends decide, and a delay only when both 100 mV splits decide. At 0.6 V the
+ends decide on both rails but no 100 mV split does, so the offset there rests
+on outputs that are still parting, and the plot shows it hollow.
+
+7.2 Hand rerun at the wrong common mode
+---------------------------------------
+
+To look into 7.1 a copied ``run.sp`` was rerun by hand with its control block
+replaced from ``.control`` to the end of the file. That also dropped the
+parameter lines that signoff writes after ``.endc``, so ``cm`` fell back to
+the deck's own 1.4 V, and the rerun decided within 130 ps of SAEH what the bench
+could not decide at 0.6 V. The difference was first taken for a history effect of the
+earlier runs in the same deck. Edits to a copied run now keep every line after
+``.endc``. In the same decks a half-rail level made in the first run's plot
+was not seen by the second run (``RHS invalid``), as in 2.3, and is now made
+before the first ``tran`` and set with ``let const.name``.
+
+7.3 Latch on the array rail remembers the last read
+---------------------------------------------------
+
+The single-rail sense bench (``dualrail_sense_vdda``) is the sense bench with
+the latch on VDDA, no level shifter and the bitlines precharged to 0.75 VDDA.
+At tt both 10 mV decisions that follow a full-split read of the opposite value
+came out wrong (``small_split_errors = 2``), while both 100 mV decisions were
+right. The dual-rail sense bench passes the same check. The latch has no
+inner-node reset (2.5), and its inner nodes are equalised in P only through
+the input pair, here with 1.05 V on the gates against a 1.4 V rail. The cause
+was not isolated further. The comparison keeps the latch as it is, and a
+three-quarter-rail design would need the inner-node reset back, which on the
+dual-rail latch costs 11 fJ and 40 ps per sense (2.5).

@@ -16,11 +16,15 @@ import sys
 from pathlib import Path
 
 CONFIG = "signoff/kalsa.toml"
-CORNER = "tt"
+CORNERS = ("tt", "ss")
 SAMPLES = 20
 POINTS = (0.6, 0.8, 1.05, 1.2, 1.4)
 LEVELS = (1.0, 0.75)
 CORES = 2
+
+# At ss only the working point of each scheme runs: the bitlines at VDDA
+# (1.32 V) for the dual-rail latch, and at 0.75 VDDA for the latch on VDDA.
+SLOW_POINTS = {"vdds": 1.32, "vdda": 0.99}
 
 LATCH_BENCHES = {
     "vdds": "dualrail_latch_vdds",
@@ -43,8 +47,8 @@ SENSE_FIGURES = {
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-SAMPLE_FOLDER = re.compile(r"^tt_cm_([0-9.]+)_sample_([0-9]+)$")
-LEVEL_FOLDER = re.compile(r"^tt_level_([0-9.]+)$")
+SAMPLE_FOLDER = re.compile(r"^([a-z]+)_cm_([0-9.]+)_sample_([0-9]+)$")
+LEVEL_FOLDER = re.compile(r"^([a-z]+)_level_([0-9.]+)$")
 
 
 class DualRailError(Exception):
@@ -134,7 +138,7 @@ def reduce_point(samples):
     return point
 
 
-def collect_latch(spec_dir, points, samples):
+def collect_latch(spec_dir, points, samples, corner="tt"):
     """Every sample of one latch bench, by common mode; a missing run is an error."""
     spec_dir = Path(spec_dir)
     if not spec_dir.is_dir():
@@ -142,8 +146,8 @@ def collect_latch(spec_dir, points, samples):
     found = {}
     for folder in sorted(spec_dir.iterdir()):
         match = SAMPLE_FOLDER.match(folder.name)
-        if match:
-            found.setdefault(float(match.group(1)), {})[int(match.group(2))] = folder
+        if match and match.group(1) == corner:
+            found.setdefault(float(match.group(2)), {})[int(match.group(3))] = folder
     result = {}
     for point in points:
         runs = found.get(float(point), {})
@@ -155,14 +159,14 @@ def collect_latch(spec_dir, points, samples):
     return result
 
 
-def collect_bitline(spec_dir, levels):
+def collect_bitline(spec_dir, levels, corner="tt"):
     spec_dir = Path(spec_dir)
     found = {}
     if spec_dir.is_dir():
         for folder in spec_dir.iterdir():
             match = LEVEL_FOLDER.match(folder.name)
-            if match:
-                found[float(match.group(1))] = folder
+            if match and match.group(1) == corner:
+                found[float(match.group(2))] = folder
     result = {}
     for level in levels:
         if float(level) not in found:
@@ -171,8 +175,8 @@ def collect_bitline(spec_dir, levels):
     return result
 
 
-def collect_sense(spec_dir, names):
-    folder = Path(spec_dir) / CORNER
+def collect_sense(spec_dir, names, corner="tt"):
+    folder = Path(spec_dir) / corner
     figures = parse_log(folder / "run.log", names)
     if figures["errors"]:
         raise DualRailError(f"{folder}: {figures['errors']:.0f} wrong 100 mV decisions")
@@ -183,8 +187,8 @@ def collect_sense(spec_dir, names):
 # Runs
 # ------------------------------------------------------------------------------
 
-def signoff_sim(bench, out, extra):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "-j", str(CORES),
+def signoff_sim(bench, out, corner, extra):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(CORES),
                "--out", str(out)] + extra
     print("$ " + " ".join(command), flush=True)
     completed = subprocess.run(command)
@@ -192,22 +196,31 @@ def signoff_sim(bench, out, extra):
         raise DualRailError(f"signoff sim {bench} exited with {completed.returncode}")
 
 
+def sweep_points(corner, rail, points):
+    return list(points) if corner == "tt" else [SLOW_POINTS[rail]]
+
+
 def run_all(out, points, samples):
-    at_points = ",".join(str(point) for point in points)
-    for bench in LATCH_BENCHES.values():
-        signoff_sim(bench, out / bench, ["--samples", str(samples), "--at", f"cm={at_points}"])
     at_levels = ",".join(str(level) for level in LEVELS)
-    signoff_sim(BITLINE_BENCH, out / BITLINE_BENCH,
-                ["--schematic", "--at", f"level={at_levels}"])
-    for bench in SENSE_BENCHES.values():
-        signoff_sim(bench, out / bench, [])
+    for corner in CORNERS:
+        folder = out / corner
+        for rail, bench in LATCH_BENCHES.items():
+            at_points = ",".join(str(point) for point in sweep_points(corner, rail, points))
+            signoff_sim(bench, folder / bench, corner,
+                        ["--samples", str(samples), "--at", f"cm={at_points}"])
+        signoff_sim(BITLINE_BENCH, folder / BITLINE_BENCH, corner,
+                    ["--schematic", "--at", f"level={at_levels}"])
+        for bench in SENSE_BENCHES.values():
+            signoff_sim(bench, folder / bench, corner, [])
 
 
-def reduce_all(out, points, samples):
-    latch = {rail: collect_latch(out / bench / "spec" / bench, points, samples)
+def reduce_corner(out, corner, points, samples):
+    folder = out / corner
+    latch = {rail: collect_latch(folder / bench / "spec" / bench,
+                                 sweep_points(corner, rail, points), samples, corner)
              for rail, bench in LATCH_BENCHES.items()}
-    bitline = collect_bitline(out / BITLINE_BENCH / "spec" / BITLINE_BENCH, LEVELS)
-    sense = {rail: collect_sense(out / bench / "spec" / bench, SENSE_FIGURES[rail])
+    bitline = collect_bitline(folder / BITLINE_BENCH / "spec" / BITLINE_BENCH, LEVELS, corner)
+    sense = {rail: collect_sense(folder / bench / "spec" / bench, SENSE_FIGURES[rail], corner)
              for rail, bench in SENSE_BENCHES.items()}
     return latch, bitline, sense
 
@@ -220,20 +233,21 @@ def text(value, digits=1):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def write_latch_csv(path, latch):
-    columns = ["rail", "cm_v", "samples", "offset_samples", "decided", "offset_mean_mv",
-               "offset_sigma_mv", "delay_mean_ps", "delay_worst_ps", "latch_mean_ps",
-               "latch_worst_ps"]
+def write_latch_csv(path, results):
+    columns = ["corner", "rail", "cm_v", "samples", "offset_samples", "decided",
+               "offset_mean_mv", "offset_sigma_mv", "delay_mean_ps", "delay_worst_ps",
+               "latch_mean_ps", "latch_worst_ps"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)
-        for rail, points in latch.items():
-            for cm, point in points.items():
-                writer.writerow([rail, cm] + [point[name] for name in columns[2:]])
+        for corner, (latch, _bitline, _sense) in results.items():
+            for rail, points in latch.items():
+                for cm, point in points.items():
+                    writer.writerow([corner, rail, cm] + [point[name] for name in columns[3:]])
 
 
-def report(latch, bitline, sense):
-    lines = ["latch, tt, by input common mode"]
+def report(corner, latch, bitline, sense):
+    lines = [f"latch, {corner}, schematic, by input common mode"]
     lines.append(f"{'rail':6}{'cm (V)':>8}{'n':>4}{'decided':>9}{'sigma (mV)':>12}"
                  f"{'mean (mV)':>11}{'delay (ps)':>12}{'worst':>8}{'latch (ps)':>12}")
     for rail, points in latch.items():
@@ -244,11 +258,11 @@ def report(latch, bitline, sense):
                          f"{text(point['delay_mean_ps']):>12}"
                          f"{text(point['delay_worst_ps']):>8}"
                          f"{text(point['latch_mean_ps']):>12}")
-    lines.append("bitline, tt, schematic, per read")
+    lines.append(f"bitline, {corner}, schematic, per read")
     for level, figures in bitline.items():
         lines.append(f"  level {level:4.2f}: " + ", ".join(
             f"{name} = {figures[name]:.2f}" for name in BITLINE_FIGURES))
-    lines.append("sense path, tt, schematic, per sense")
+    lines.append(f"sense path, {corner}, schematic, per sense")
     for rail, figures in sense.items():
         lines.append(f"  latch on {rail}: " + ", ".join(
             f"{name} = {figures[name]:.2f}" for name in SENSE_FIGURES[rail]))
@@ -261,29 +275,34 @@ def plot(latch, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    labels = {"vdds": "latch on VDDS (1.8 V)", "vdda": "latch on VDDA (1.4 V)"}
+    labels = {"vdds": "latch on VDDS, 1.8 V", "vdda": "latch on VDDA, 1.4 V"}
     colours = {"vdds": "tab:red", "vdda": "tab:blue"}
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 2.9), dpi=100)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.0), dpi=100)
     for rail, points in latch.items():
+        colour = colours[rail]
         cms = [cm for cm, point in points.items() if point["offset_sigma_mv"] is not None]
-        left.plot(cms, [points[cm]["offset_sigma_mv"] for cm in cms], "o-",
-                  color=colours[rail], label=labels[rail], linewidth=1.2, markersize=4)
+        left.plot(cms, [points[cm]["offset_sigma_mv"] for cm in cms], "-",
+                  color=colour, linewidth=1.2, label=labels[rail])
+        for cm in cms:
+            # Hollow where no sample decided a 100 mV split within S.
+            hollow = points[cm]["delay_mean_ps"] is None
+            left.plot([cm], [points[cm]["offset_sigma_mv"]], "o", color=colour, markersize=4,
+                      markerfacecolor="white" if hollow else colour)
         cms = [cm for cm, point in points.items() if point["delay_mean_ps"] is not None]
-        right.plot(cms, [points[cm]["delay_mean_ps"] for cm in cms], "o-",
-                   color=colours[rail], label=labels[rail], linewidth=1.2, markersize=4)
-        stuck = [cm for cm, point in points.items() if point["delay_mean_ps"] is None]
-        if stuck:
-            right.plot(stuck, [0] * len(stuck), "x", color=colours[rail], markersize=7)
+        right.plot(cms, [points[cm]["delay_mean_ps"] for cm in cms], "o-", color=colour,
+                   linewidth=1.2, markersize=4, label=labels[rail])
     for axis in (left, right):
         axis.axvline(1.05, color="tab:gray", linewidth=0.8, linestyle="--")
         axis.axvline(1.4, color="tab:gray", linewidth=0.8, linestyle=":")
-        axis.set_xlabel("input common mode (V)")
+        axis.set_xlabel("bitline common mode (V)")
         axis.grid(True, linewidth=0.3)
-    left.set_ylabel("offset sigma (mV)")
+    left.text(1.04, 0.97, "0.75 VDDA", transform=left.get_xaxis_transform(),
+              fontsize=7, ha="right", va="top")
+    left.set_ylabel("offset sigma, 20 seeds (mV)")
     right.set_ylabel("SAE to restored output (ps)")
     right.set_ylim(bottom=0)
-    left.legend(fontsize=7)
-    figure.suptitle("Sense latch at tt, schematic; x: no decision within S at 100 mV",
+    left.legend(fontsize=7, loc="upper center")
+    figure.suptitle("Sense latch at tt, schematic (hollow: no 100 mV decision within S)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
@@ -312,17 +331,18 @@ def main(argv):
     try:
         if not options.reduce_only:
             run_all(out, points, options.samples)
-        latch, bitline, sense = reduce_all(out, points, options.samples)
+        results = {corner: reduce_corner(out, corner, points, options.samples)
+                   for corner in CORNERS}
     except DualRailError as error:
         print(f"dualrail: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    write_latch_csv(out / "latch.csv", latch)
-    summary = report(latch, bitline, sense)
+    write_latch_csv(out / "latch.csv", results)
+    summary = "\n".join(report(corner, *figures) for corner, figures in results.items())
     (out / "summary.txt").write_text(summary + "\n")
     print(summary)
     if options.png:
-        plot(latch, options.png)
+        plot(results["tt"][0], options.png)
     return 0
 
 

@@ -4,7 +4,6 @@
 
 import math
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
@@ -143,3 +142,16 @@ def test_reduce_only_on_missing_runs_exits_nonzero(tmp_path, capsys):
     status = dualrail.main(["dualrail", "--out", str(tmp_path), "--reduce-only"])
     assert status != 0
     assert "dualrail:" in capsys.readouterr().err
+
+
+def test_collect_keeps_corners_apart(tmp_path):
+    spec = latch_tree(tmp_path, "dualrail_latch_vdds", {
+        ("1.4", 1): "dualrail_decided", ("1.4", 2): "dualrail_decided"})
+    for number in (1, 2):
+        folder = spec / f"ss_cm_1.4_sample_{number}"
+        folder.mkdir()
+        shutil.copy(CASES / "dualrail_undecided", folder / "run.log")
+    assert dualrail.collect_latch(spec, [1.4], 2, "tt")[1.4]["decided"] == 2
+    assert dualrail.collect_latch(spec, [1.4], 2, "ss")[1.4]["decided"] == 0
+    with pytest.raises(dualrail.DualRailError):
+        dualrail.collect_latch(spec, [1.4], 2, "ff")
