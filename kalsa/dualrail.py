@@ -37,8 +37,8 @@ SENSE_BENCHES = {
 }
 
 LATCH_FIGURES = ("ends_decided", "decided_100mv")
-BITLINE_FIGURES = ("precharge_mv", "split_mv", "bl_end_mv", "pre_fc", "pre_fj",
-                   "pre_linear_fj", "restore_ps")
+BITLINE_FIGURES = ("precharge_mv", "bl_start_mv", "split_mv", "bl_end_mv", "pre_fc",
+                   "pre_fj", "pre_linear_fj", "short_mv", "restored")
 SENSE_FIGURES = {
     "vdds": ("errors", "energy_fj", "vdda_fj", "vdds_fj", "enable_fj", "shift_fj",
              "latch_fj", "rbuf_fj", "delay_ps"),
@@ -171,8 +171,17 @@ def collect_bitline(spec_dir, levels, corner="tt"):
     for level in levels:
         if float(level) not in found:
             raise DualRailError(f"{spec_dir}: no run at level = {level}")
-        result[level] = parse_log(found[float(level)] / "run.log", BITLINE_FIGURES)
+        result[level] = bitline_run(found[float(level)] / "run.log")
     return result
+
+
+def bitline_run(path):
+    """Bitline figures, with the restore time where BL came back to its level."""
+    figures = parse_log(path, BITLINE_FIGURES)
+    figures["restore_ps"] = None
+    if figures["restored"]:
+        figures.update(parse_log(path, ("restore_ps",)))
+    return figures
 
 
 def collect_sense(spec_dir, names, corner="tt"):
@@ -261,7 +270,7 @@ def report(corner, latch, bitline, sense):
     lines.append(f"bitline, {corner}, schematic, per read")
     for level, figures in bitline.items():
         lines.append(f"  level {level:4.2f}: " + ", ".join(
-            f"{name} = {figures[name]:.2f}" for name in BITLINE_FIGURES))
+            f"{name} = {text(figures[name], 2)}" for name in BITLINE_FIGURES + ("restore_ps",)))
     lines.append(f"sense path, {corner}, schematic, per sense")
     for rail, figures in sense.items():
         lines.append(f"  latch on {rail}: " + ", ".join(

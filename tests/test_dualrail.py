@@ -155,3 +155,14 @@ def test_collect_keeps_corners_apart(tmp_path):
     assert dualrail.collect_latch(spec, [1.4], 2, "ss")[1.4]["decided"] == 0
     with pytest.raises(dualrail.DualRailError):
         dualrail.collect_latch(spec, [1.4], 2, "ff")
+
+
+def test_bitline_short_of_its_level_has_no_restore_time(tmp_path):
+    figures = dualrail.bitline_run(CASES / "dualrail_bitline_slow")
+    assert figures["short_mv"] == pytest.approx(345.36)
+    assert figures["restore_ps"] is None
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "dualrail_bitline_slow").read_text()
+                   .replace("restored = 0", "restored = 1"))
+    with pytest.raises(dualrail.DualRailError):
+        dualrail.bitline_run(log)

@@ -5,7 +5,9 @@ dualrail bitline: bitline restore charge per read against precharge level
 * The column's blocks on the schematic, with the precharge on its own rail at
 * level times VDDA. Two reads of a stored 0 in cell 0 run at 2 ns a phase
 * (P A S P A S P), and the precharge rail's charge is taken over the second
-* P A S cycle, which restores the first read. Wiring is the extracted figure
+* P A S cycle, which restores the first read. bl_start_mv is BL as the second
+* read begins, and short_mv how far BL is from the level at the end of the
+* last P. Wiring is the extracted figure
 * of the drawn bitlines, 12.6 fF on BL and 11.2 fF on BLB.
 
 .param level = 1
@@ -57,7 +59,7 @@ Xc15   bl blb 0  vdda 0 kalsa_bitcell
 
 .control
 save v(bl) v(blb) v(pchb) v(vpre) v(vdda) i(vpre)
-tran 5p 14n
+tran 5p 18n
 let level_v = v(vpre)[0]
 let rail_a = v(vdda)[0]
 
@@ -76,19 +78,32 @@ let pre_fj = pre_fc*level_v
 let pre_linear_fj = pre_fc*rail_a
 
 * ---- restore after the second read -------------------------------------------
+* P ends at 14 ns. The run goes on to 18 ns with PCHB low, so that a restore
+* slower than P is still timed.
 let settled = level_v - 0.01
 let half_a = rail_a/2
+meas tran bl_start find v(bl) at=7.95n
+meas tran bl_p_end find v(bl) at=13.95n
+let bl_start_mv = bl_start*1000
+let short_mv = (level_v - bl_p_end)*1000
 meas tran t_pch when v(pchb)=$&half_a fall=1 td=11.5n
-meas tran t_restored when v(bl)=$&settled rise=1 td=11.5n
-let restore_ps = (t_restored - t_pch)*1e12
+meas tran bl_last find v(bl) at=17.95n
+let restored = bl_last ge settled
 
 echo "precharge_mv = $&precharge_mv"
+echo "bl_start_mv = $&bl_start_mv"
 echo "split_mv = $&split_mv"
 echo "bl_end_mv = $&bl_end_mv"
 echo "pre_fc = $&pre_fc"
 echo "pre_fj = $&pre_fj"
 echo "pre_linear_fj = $&pre_linear_fj"
-echo "restore_ps = $&restore_ps"
+echo "short_mv = $&short_mv"
+echo "restored = $&restored"
+if restored
+  meas tran t_restored when v(bl)=$&settled rise=1 td=11.5n
+  let restore_ps = (t_restored - t_pch)*1e12
+  echo "restore_ps = $&restore_ps"
+end
 .endc
 
 .end
