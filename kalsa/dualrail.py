@@ -304,9 +304,10 @@ def plot(latch, png):
         axis.axvline(1.05, color="tab:gray", linewidth=0.8, linestyle="--")
         axis.axvline(1.4, color="tab:gray", linewidth=0.8, linestyle=":")
         axis.set_xlabel("bitline common mode (V)")
+        axis.set_xlim(0.55, 1.45)
         axis.grid(True, linewidth=0.3)
-    left.text(1.04, 0.97, "0.75 VDDA", transform=left.get_xaxis_transform(),
-              fontsize=7, ha="right", va="top")
+        axis.text(1.04, 0.03, "0.75 VDDA", transform=axis.get_xaxis_transform(),
+                  fontsize=7, ha="right", va="bottom")
     left.set_ylabel("offset sigma, 20 seeds (mV)")
     right.set_ylabel("SAE to restored output (ps)")
     right.set_ylim(bottom=0)

@@ -1,0 +1,763 @@
+.. ==============================================================================
+.. datasheet.rst  KALSA dual-rail SRAM column datasheet
+.. ==============================================================================
+
+==================================
+KALSA dual-rail SRAM column
+==================================
+
+1. Design
+=========
+
+KALSA is one column of a low-power SRAM for the packet buffer of a 2.4 GHz
+radio SoC on SKY130. Sixteen 6T cells sit on a scaled array rail VDDA (1.32 to
+1.5 V). The bitlines precharge to the full array rail, and a cross-coupled
+sense latch on its own higher rail VDDS (1.71 to 1.89 V) reads them through
+the gates of its input pair, so it draws no bitline current. A level shifter
+lifts the sense enable from VDDA to VDDS, and two inverter buffers restore the
+latch outputs to the array level, each driving 20 fF. Section 5 sets this
+sense rail against the usual precharge to three quarters of VDDA.
+
+Every device is ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``.
+The column is hand-written SPICE, drawn by one Magic script from the kit's
+device generators together with the word-line load of the fifteen other
+columns, and extracted for every column bench. The blocks and their
+connection are shown below.
+
+::
+
+          VDDA                                                        VDDS
+   PCHB ---[kalsa_precharge: precharge + equalise]
+                |  BL    BLB
+   WLB0 -[kalsa_wldrv]-WL0--[kalsa_bitcell 0]--> WL0 pin (15 other columns)
+    ...                        ...
+   WLB15-[kalsa_wldrv]-WL15-[kalsa_bitcell 15]-> WL15 pin
+   WE, DIN --[kalsa_wdrv] on BL, BLB
+   SAE --[kalsa_lshift VDDA->VDDS]-- SAEH --[kalsa_latch, BL/BLB on gates]
+                                            OUTB (BL side)   OUT (BLB side)
+                                                |                 |
+                        DOUTB <-[kalsa_rbuf]----+                 +----[kalsa_rbuf]-> DOUT
+
+The word-line drivers run from their own pin VDDW, which is tied to VDDA in
+use, so that their supply charge can be measured apart.
+
+2. Pins
+=======
+
+The pins of ``kalsa_column`` are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 56
+
+   * - Pin
+     - Direction
+     - Rail
+     - Function
+   * - PCHB
+     - in
+     - VDDA
+     - precharge and equalise, active low
+   * - WLB0 to WLB15
+     - in
+     - VDDA
+     - word-line driver inputs, active low
+   * - WL0 to WL15
+     - inout
+     - VDDA
+     - word lines, carrying the load of the other columns
+   * - WE
+     - in
+     - VDDA
+     - write enable, active high
+   * - DIN
+     - in
+     - VDDA
+     - write data
+   * - SAE
+     - in
+     - VDDA
+     - sense enable, active high
+   * - DOUT, DOUTB
+     - out
+     - VDDA
+     - restored read data, idle high, one falls in a read
+   * - VDDA
+     - supply
+     -
+     - array rail, 1.32 to 1.5 V
+   * - VDDW
+     - supply
+     -
+     - word-line driver rail, tied to VDDA
+   * - VDDS
+     - supply
+     -
+     - sense rail, 1.71 to 1.89 V
+   * - VSS
+     - ground
+     -
+     -
+
+3. Operation and timing
+=======================
+
+A 500 MHz clock (2 ns cycle) gives three phases to every operation, each one
+cycle long: P (precharge), A (access) and S (sense). All phases change on the
+rising clock edge, and the column idles in P. The phases are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Signal
+     - Active
+     - P
+     - A
+     - S
+   * - PCHB (precharge and equalise)
+     - low
+     - on
+     - off
+     - off
+   * - WLB[n] (word-line driver input)
+     - low
+     - off
+     - on
+     - off
+   * - WE with DIN (write)
+     - high
+     - off
+     - write
+     - write
+   * - SAE (sense enable)
+     - high
+     - off
+     - off
+     - read
+   * - DOUT, DOUTB captured
+     -
+     -
+     -
+     - end of S
+
+In A one word line opens and the selected cell discharges one bitline. The
+word line closes as SAE rises, so the bitlines stop moving once the latch
+fires. The latch output on the side of the higher bitline falls, so a stored
+0 (cell node ``q`` low) discharges BL and DOUT falls, and a stored 1 makes
+DOUTB fall. Both outputs idle high while the latch is reset in P and A.
+
+In a write, DIN is presented with WE on the edge that opens A and held through
+the following P. Data launched on the edge that ends a write reaches the
+write driver before its stack gates fall and pulls the other bitline at the
+start of precharge (KALSA design failures, section 1.4).
+
+The latch has no reset device on its inner nodes and relies on the precharge
+of both bitlines in P to clear its last decision. The sense bench reads the
+opposite value with a full split first, and a 10 mV decision must then come
+out right (KALSA design failures, section 2.5).
+
+4. Electrical characteristics
+=============================
+
+The locked corners are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Process
+     - VDDA (V)
+     - VDDS (V)
+     - Temp (C)
+     - R and C
+   * - tt
+     - tt
+     - 1.40
+     - 1.80
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.32
+     - 1.71
+     - 0
+     - high
+   * - ff
+     - ff
+     - 1.50
+     - 1.89
+     - 85
+     - low
+   * - sf
+     - sf
+     - 1.32
+     - 1.71
+     - 0
+     - typical
+   * - fs
+     - fs
+     - 1.32
+     - 1.71
+     - 85
+     - typical
+
+In the kit's model library sf holds fast NMOS with slow PMOS and fs the
+reverse. The rows of the specification are given below from the ``signoff run`` of
+both configurations in ``make test``, as recorded in the project's README,
+section 3. Rows marked extracted simulate the drawn column and word-line load
+as Magic extracts them, with the kit's phase buffers from the kit's layout.
+Rows marked schematic simulate one block alone. Read access, write and read
+SNM are taken with the array at 1.32 V, and the other rows at the supplies of
+each corner. The function_typical row is the tt entry of the function row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 11 12 7 7 7 7 7
+
+   * - Row (bench)
+     - Netlist
+     - Unit
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - function (function)
+     - extracted
+     - bits
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - read_access (read)
+     - extracted
+     - ns
+     - at most 4.0
+     - 2.34
+     - 2.35
+     - 2.32
+     - 2.16
+     - 2.49
+   * - bitline_split (read)
+     - extracted
+     - mV
+     - at least 100
+     - 1236
+     - 1161
+     - 1324
+     - 1149
+     - 1178
+   * - write_time (write)
+     - extracted
+     - ns
+     - at most 1.5
+     - 0.31
+     - 0.38
+     - 0.27
+     - 0.28
+     - 0.41
+   * - read_snm, 30 samples, mean less 3 sigma (rsnm)
+     - schematic
+     - mV
+     - at least 60
+     - 293
+     - 290
+     - 290
+     - 251
+     - 323
+   * - latch_offset, 40 samples, sigma (offset)
+     - schematic
+     - mV
+     - at most 15
+     - 9.16
+     -
+     -
+     -
+     -
+   * - read_energy (energy)
+     - extracted
+     - pJ
+     - at most 0.4
+     - 0.367
+     -
+     -
+     -
+     -
+   * - standby_leakage, stretch (leakage)
+     - extracted
+     - nA
+     - at most 50
+     -
+     -
+     - 7.08
+     -
+     -
+
+The rows of the project's own come from the same run and are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 18 14
+
+   * - Row, conditions (bench)
+     - Netlist
+     - Corner
+     - Limit
+     - Figure
+   * - read_snm_sf_hot, 85 C, 1.32 V, 30 samples (rsnm)
+     - schematic
+     - sf
+     - at least 60 mV
+     - 259 mV
+   * - read_access_mismatch, 10 samples, every sample (read)
+     - extracted
+     - fs
+     - at most 4.0 ns
+     - 2.52 ns
+   * - bitline_split_mismatch, 10 samples, every sample (read)
+     - extracted
+     - fs
+     - at least 100 mV
+     - 1175 mV
+   * - write_time_mismatch, 10 samples, every sample (write)
+     - extracted
+     - fs
+     - at most 1.5 ns
+     - 0.45 ns
+   * - sense_rail_first_enable, VDDA at 0 (lshift_novdda)
+     - schematic
+     - ff
+     - SAEH at most 10% of VDDS
+     - 0.0001%
+   * - sense_rail_first_current, VDDA at 0 (lshift_novdda)
+     - schematic
+     - ff
+     - at most 1 uA
+     - 1.6 nA
+
+The read energy counts both rails of the column, the whole word-line driver
+and the charge into its input WLB. Its parts at tt from the same run are given
+below (energy bench, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Supply
+     - Figure
+     - Charge per read
+   * - VDDA, array
+     - energy.vdda_fc
+     - 67.9 fC
+   * - VDDW, word-line drivers
+     - energy.vddw_fc
+     - 74.1 fC
+   * - VDDS, sense rail
+     - energy.vdds_fc
+     - 78.3 fC
+   * - WLB, driver input
+     - energy.wlb_fc
+     - 19.3 fC
+
+The sense path from SAE to the restored output (read.sense_ns) takes 0.86 ns
+at ss on the extracted column and 0.50 ns on the schematic. The standby
+leakage row is a stretch row, printed by sign-off, and gates nothing.
+
+5. Dual-rail sensing against three-quarter-rail precharge
+=========================================================
+
+The column precharges its bitlines to the full array rail and runs the sense
+latch on VDDS, so the input pair sees the bitlines near VDDA with a large
+overdrive. The usual alternative precharges the bitlines to three quarters of
+the rail (0.75 VDDA) and runs the latch on VDDA, with no level shifter. The
+two schemes were set against each other with the project's own blocks on the
+schematic. The three-quarter-rail scheme reuses ``kalsa_latch``,
+``kalsa_rbuf`` and ``kalsa_precharge`` unchanged, with the latch and its
+enable on VDDA and the precharge devices fed from a 0.75 VDDA rail, so it is
+not a design sized for that scheme.
+
+Every figure in this section comes from one run of ``make dualrail``
+(``python3 -m kalsa.dualrail``), schematic, which took 587 s of CPU (568 s
+user, 19 s system) and 312 s on two cores. It runs the benches below through
+``signoff sim signoff/kalsa.toml BENCH -j 2`` at tt and at ss, with
+``--samples 20`` for the latch benches, ``--schematic`` for the bitline bench,
+and writes ``build/dualrail/summary.txt``, ``build/dualrail/latch.csv`` and
+the plot below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Contents
+   * - dualrail_latch_vdds
+     - Latch on VDDS behind the level shifter, SAE from a kit buffer on VDDA,
+       18 fF bitlines through 10 kohm, restore buffers into 20 fF
+   * - dualrail_latch_vdda
+     - The same latch on VDDA, its enable taken straight from the kit buffer
+   * - dualrail_bitline
+     - Precharge on a rail of 1.0 or 0.75 VDDA, sixteen cells, word-line
+       driver and load, idle write driver, latch gates, and the extracted
+       bitline wiring (12.6 and 11.2 fF)
+   * - sense
+     - The project's sense bench, dual-rail sense path
+   * - dualrail_sense_vdda
+     - The sense bench with the latch on VDDA, no level shifter and the
+       bitlines precharged to 0.75 VDDA
+
+5.1 Offset and delay against common mode
+----------------------------------------
+
+The latch offset is found by bisection on a split held symmetric about the
+bitline common mode, over plus and minus 200 mV in ten steps (0.4 mV). The
+delay runs split the pair by 100 mV about the common mode, in both polarities,
+and time SAE at 50% of VDDA to the restored output at 50% of VDDA. A decision
+counts only when the latch outputs have parted by half their rail before SAE
+falls, within the 2 ns of S. Each point holds the same 20 fixed seeds
+(samples 1 to 20 of signoff's draw) at tt. The offset sigma, the mean and
+slowest delay over the 20 seeds and the mean delay of the latch alone (SAEH
+to latch output at half its rail) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 17 17 16
+
+   * - Latch rail
+     - Bitlines (V)
+     - Offset sigma (mV)
+     - SAE to output, mean (ps)
+     - SAE to output, slowest (ps)
+     - Latch alone, mean (ps)
+   * - VDDS 1.8 V
+     - 0.60
+     - 8.05
+     - no decision
+     - no decision
+     - no decision
+   * - VDDS 1.8 V
+     - 0.80
+     - 7.82
+     - 779.7
+     - 833.0
+     - 389.2
+   * - VDDS 1.8 V
+     - 1.05
+     - 8.13
+     - 429.6
+     - 451.0
+     - 161.3
+   * - VDDS 1.8 V
+     - 1.20
+     - 8.65
+     - 387.1
+     - 404.9
+     - 131.2
+   * - VDDS 1.8 V
+     - 1.40
+     - 10.01
+     - 373.9
+     - 389.6
+     - 120.6
+   * - VDDA 1.4 V
+     - 0.60
+     - 24.09
+     - no decision
+     - no decision
+     - no decision
+   * - VDDA 1.4 V
+     - 0.80
+     - 5.08
+     - 619.2
+     - 647.2
+     - 413.7
+   * - VDDA 1.4 V
+     - 1.05
+     - 5.25
+     - 364.0
+     - 375.5
+     - 202.8
+   * - VDDA 1.4 V
+     - 1.20
+     - 6.88
+     - 349.2
+     - 359.8
+     - 188.7
+   * - VDDA 1.4 V
+     - 1.40
+     - 16.87
+     - 377.3
+     - 399.5
+     - 203.0
+
+The same figures are plotted below. At 0.6 V no seed decides a 100 mV split
+within S on either rail. The search ends (200 mV) still decide there, so the
+offset at 0.6 V rests on outputs that are still parting and is drawn hollow.
+
+.. image:: dual_rail.png
+   :alt: Latch offset sigma and delay against bitline common mode, tt
+
+On VDDS the offset sigma stays between 7.8 and 10.0 mV from 0.6 to 1.4 V, and
+the delay falls as the common mode rises. The latch alone is faster on VDDS
+(120.6 ps at 1.4 V against 202.8 ps on VDDA at 1.05 V), but the level shifter
+takes about 100 ps of that back, and at each scheme's working point the path
+from SAE to the restored output takes 373.9 ps (dual rail) against 364.0 ps
+(three-quarter rail). At its working point the latch on VDDA has the lower
+offset sigma, 5.25 mV against 10.01 mV. With full-rail bitlines on a latch on
+VDDA, the third combination, the sigma rises to 16.87 mV.
+
+At ss (VDDA 1.32 V, VDDS 1.71 V, 0 C) only the working point of each scheme
+was run, with the same 20 seeds. The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 17 17 16
+
+   * - Latch rail
+     - Bitlines (V)
+     - Offset sigma (mV)
+     - SAE to output, mean (ps)
+     - SAE to output, slowest (ps)
+     - Latch alone, mean (ps)
+   * - VDDS 1.71 V
+     - 1.32
+     - 9.31
+     - 531.4
+     - 561.9
+     - 147.1
+   * - VDDA 1.32 V
+     - 0.99
+     - 5.08
+     - 555.0
+     - 580.1
+     - 296.3
+
+5.2 Bitline energy and restore
+------------------------------
+
+The bitline bench reads a stored 0 twice at 2 ns a phase and takes the charge
+drawn from the precharge rail over the P, A and S cycles that restore the
+first read. The bitline discharges to ground in A in both schemes, so the
+charge scales with the precharge level. The energy from an ideal 0.75 VDDA
+supply is the charge times 0.75 VDDA. A linear regulator from VDDA draws the
+same charge from VDDA, so the energy is the charge times VDDA, and its own
+bias current and area come on top and are not counted. No such regulator is
+part of the project. The restore is timed from PCHB at 50% to BL within 10 mV
+of its level, and the bench runs on with PCHB low past the end of P to time a
+slow restore. The figures per read are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 15 15 14
+
+   * - Corner
+     - Precharge level (V)
+     - Charge (fC)
+     - Energy, ideal (fJ)
+     - Energy, linear (fJ)
+     - Restore (ps)
+     - BL at the next read (V)
+   * - tt
+     - 1.40
+     - 32.76
+     - 45.86
+     - 45.86
+     - 545
+     - 1.400
+   * - tt
+     - 1.05
+     - 24.99
+     - 26.24
+     - 34.98
+     - 1227
+     - 1.049
+   * - ss
+     - 1.32
+     - 31.55
+     - 41.64
+     - 41.64
+     - 841
+     - 1.320
+   * - ss
+     - 0.99
+     - 17.84
+     - 17.66
+     - 23.54
+     - 3419
+     - 0.651
+
+The column's PMOS precharge restores the bitline much more slowly from a
+0.75 VDDA rail, because its gate drive falls with the rail. At ss it takes
+3.4 ns against the 2 ns of P, and BL starts the next read at 0.65 V, 345 mV
+short of its level. The charge at ss and 0.99 V is lower for the same reason,
+since the bitline is not restored in full.
+
+5.3 Sense-path energy
+---------------------
+
+The sense benches take the energy of one sense at a 100 mV split from all
+rails over a full cycle, with the bitlines driven from sources, so the
+bitline charge of 5.2 is not in them. The figures per sense are given below,
+with the delay from SAE to the restored output at 50% of VDDA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 16 16 16 16
+
+   * - Sense path (bench)
+     - Corner
+     - Energy (fJ)
+     - of which VDDS (fJ)
+     - Level shifter (fJ)
+     - Delay (ps)
+   * - dual rail (sense)
+     - tt
+     - 174.82
+     - 97.90
+     - 45.55
+     - 357.5
+   * - latch on VDDA (dualrail_sense_vdda)
+     - tt
+     - 101.59
+     -
+     -
+     - 354.0
+   * - dual rail (sense)
+     - ss
+     - 153.72
+     - 85.74
+     - 40.77
+     - 508.6
+   * - latch on VDDA (dualrail_sense_vdda)
+     - ss
+     - 87.32
+     -
+     -
+     - 510.4
+
+The dual-rail sense path draws 73.2 fJ more per sense at tt than the latch on
+VDDA. Of the dual-rail figure, the level shifter takes 45.55 fJ and the latch
+56.46 fJ, against 29.71 fJ for the latch on VDDA. With the bitline energy of
+5.2, one read at tt costs 220.7 fJ in the dual-rail scheme against 127.8 fJ
+(ideal 0.75 VDDA supply) or 136.6 fJ (linear regulator) in the
+three-quarter-rail scheme, on the schematic and without the word line.
+
+The sense bench also checks that a 10 mV split after a full-split read of the
+opposite value decides right. The dual-rail path passes at tt and ss. The
+latch on VDDA with 0.75 VDDA bitlines fails both polarities at tt and passes
+at ss (KALSA design failures, section 7.3).
+
+5.4 The choice
+--------------
+
+On these runs the three-quarter-rail scheme reads with less energy at tt
+(127.8 to 136.6 fJ against 220.7 fJ), half the offset sigma (5.25 against
+10.01 mV) and the same delay, so the dual-rail latch does not take a smaller
+offset from its higher rail. The dual-rail scheme keeps the column's
+precharge within P at both corners run (841 ps at ss against 3.4 ns), needs
+no 0.75 VDDA supply, and its latch clears its last decision in P, which the
+latch on VDDA does not at tt. A three-quarter-rail column would need a
+stronger precharge or an NMOS precharge to close P at ss, a 0.75 VDDA supply,
+and the latch's inner-node reset back, and none of these was designed or run
+here. The dual-rail design also needs the VDDS rail and its level shifter.
+
+6. Layout
+=========
+
+The column is drawn by ``layout/kalsa_column.tcl`` in Magic from the kit's
+device generators, and ``make layout`` writes it with the word-line load of
+the fifteen other columns as GDS. The word-line drivers stand at
+the left of the sixteen cells, and the precharge, write driver, sense latch,
+level shifter and restore buffers below them. The picture below is made by
+``make plots`` from that GDS.
+
+.. image:: layout.png
+   :alt: Layout of the KALSA column
+
+The figures of the drawn column are given below, from the column's analog
+configuration (``signoff run signoff/kalsa_column.toml``) as recorded in the
+README, section 3, and from KALSA design failures, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Area of the column
+     - 956 um2
+   * - Cell pitch along the bitline
+     - 2.84 um
+   * - Extracted wiring capacitance, whole column
+     - 193 fF
+   * - Bitline wiring, BL and BLB
+     - 12.6 and 11.2 fF
+   * - Bitline width and spacing in the array
+     - 0.14 um wide, 1.2 um apart
+   * - DRC, kit's KLayout deck and Magic's full rules
+     - zero errors
+   * - LVS, column and word-line load
+     - match
+
+The cells are stacked in mirrored pairs, with guard rings off and shared taps.
+Each pass gate keeps its own storage-node contact 0.34 um from the
+pull-down's, which sets the 2.84 um pitch. Bitlines run on met2 and word lines
+on met1. The sense path is three rows: the input pair and tail under the
+bitlines, the cross-coupled NMOS below them with their inner-node contacts
+straight under those of the pair, and the PMOS row facing the NMOS across one
+output channel. The level shifter takes the left end of the NMOS and PMOS
+rows, and the restore buffers stand below the PMOS row. No net of the sense
+path uses met3 or met4. The input pair is drawn as single units, A B B A, and
+both inner nodes carry the same wiring (1.55 and 1.70 fF), because a
+difference there offsets the latch whatever the device matching. Extraction is
+capacitance only.
+
+The word-line load adds 31.5 fC of VDDW charge per read. A row of fifteen
+cells extracted on its own carries 25.6 fF of word-line wiring against 22.0 fF
+in the load, so the load understates the array slightly.
+
+7. Unmet and pending rows
+=========================
+
+The rows and parts below stand in the project's pending list and are still
+run and printed where they exist. The reasons are those of the list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - Reason
+   * - model_split, layout of model_split
+     - The error model and its bench (model.split_error_pct) are not built
+       yet. The specification requires the model against the extracted
+       column, which is drawn and extracted.
+   * - model_vmin (stretch)
+     - The error model is not built yet.
+   * - sequencer_bench, sequencer_checks
+     - The sequencer and its self-checking bench against the reference model
+       are not built yet.
+   * - sequencer_reset
+     - The sequencer and its Icarus reset test are not built yet.
+   * - sequencer_setup, sequencer_hold, sequencer_routing
+     - The sequencer and its flow script are not built yet.
+   * - capture path of the sequencer
+     - Not built yet. The flow must constrain SAE, DOUT and DOUTB with
+       external delays from the extracted column at ss, and S becomes two
+       cycles if slack is negative. The column's own part, SAE to restored
+       output, is 0.86 ns at ss on the extracted column.
+   * - fault_equaliser_tied
+     - Not built yet. It ties the equaliser gate to VSS and must fail
+       model_split, so it needs the model, and its patch must change the
+       layout script too.
+   * - fault_sense_enable_early
+     - Not built yet. It issues sense enable in A instead of S and must fail
+       the sequencer bench, so it needs the sequencer.
+   * - datasheet
+     - This draft has no sections on the error model and the sequencer, which
+       are not built yet.
