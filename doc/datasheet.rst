@@ -509,7 +509,9 @@ takes about 100 ps of that back, and at each scheme's working point the path
 from SAE to the restored output takes 373.9 ps (dual rail) against 364.0 ps
 (three-quarter rail). At its working point the latch on VDDA has the lower
 offset sigma, 5.25 mV against 10.01 mV. With full-rail bitlines on a latch on
-VDDA, the third combination, the sigma rises to 16.87 mV.
+VDDA, the third combination, the sigma rises to 16.87 mV. The latch_offset row
+of section 4 holds the higher bitline at VDDA and the lower one below it and
+takes 40 seeds, so its 9.16 mV differs from the 10.01 mV here.
 
 At ss (VDDA 1.32 V, VDDS 1.71 V, 0 C) only the working point of each scheme
 was run, with the same 20 seeds. The figures are given below.

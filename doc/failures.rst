@@ -582,7 +582,8 @@ The single-rail sense bench (``dualrail_sense_vdda``) is the sense bench with
 the latch on VDDA, no level shifter and the bitlines precharged to 0.75 VDDA.
 At tt both 10 mV decisions that follow a full-split read of the opposite value
 came out wrong (``small_split_errors = 2``), while both 100 mV decisions were
-right. The dual-rail sense bench passes the same check. The latch has no
+right. At ss both 10 mV decisions came out right. The dual-rail sense bench
+passes the check at tt and ss. The latch has no
 inner-node reset (2.5), and its inner nodes are equalised in P only through
 the input pair, here with 1.05 V on the gates against a 1.4 V rail. The cause
 was not isolated further. The comparison keeps the latch as it is, and a
