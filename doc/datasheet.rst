@@ -544,7 +544,8 @@ was run, with the same 20 seeds. The figures are given below.
 
 The bitline bench reads a stored 0 twice at 2 ns a phase and takes the charge
 drawn from the precharge rail over the P, A and S cycles that restore the
-first read. The bitline discharges to ground in A in both schemes, so the
+first read. This is the charge of both precharge devices and the equaliser,
+so it covers the discharged bitline and the dip of the other one. The bitline discharges to ground in A in both schemes, so the
 charge scales with the precharge level. The energy from an ideal 0.75 VDDA
 supply is the charge times 0.75 VDDA. A linear regulator from VDDA draws the
 same charge from VDDA, so the energy is the charge times VDDA, and its own
