@@ -384,11 +384,12 @@ not a design sized for that scheme.
 
 Every figure in this section comes from one run of ``make dualrail``
 (``python3 -m kalsa.dualrail``), schematic, which took 587 s of CPU (568 s
-user, 19 s system) and 312 s on two cores. It runs the benches below through
-``signoff sim signoff/kalsa.toml BENCH -j 2`` at tt and at ss, with
-``--samples 20`` for the latch benches, ``--schematic`` for the bitline bench,
-and writes ``build/dualrail/summary.txt``, ``build/dualrail/latch.csv`` and
-the plot below.
+user, 19 s system) and 312 s of wall time on two cores. It runs the benches
+below through ``signoff sim signoff/kalsa.toml BENCH -j 2`` at tt and at ss,
+with ``--samples 20`` for the latch benches and ``--schematic`` for the
+bitline bench, and writes ``build/dualrail/summary.txt``,
+``build/dualrail/latch.csv`` and the plot below. The committed plot was
+redrawn from the same runs with ``--reduce-only`` after its labels moved.
 
 .. list-table::
    :header-rows: 1
