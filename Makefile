@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks layout typical plots unit signoff test clean
+.PHONY: setup all decks cosim layout typical plots unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -19,13 +19,13 @@ export PDK_ROOT ?= /opt/pdk
 # The simulator, the layout tools, signoff and the kit come with the machine and
 # cannot be fetched.
 setup:
-	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \
+	@for tool in ngspice iverilog magic netgen klayout $(SIGNOFF); do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "no sky130A under PDK_ROOT" >&2; exit 1; }
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check pytest numpy matplotlib
 
-all: decks layout
+all: decks layout cosim
 
 # The committed decks in bench/column are compared with these by sign-off.
 decks:
@@ -34,6 +34,11 @@ decks:
 # Rewrites the committed decks after a change to the sequence or harness.
 bench/column: decks
 	cp build/decks/* bench/column/
+
+# The sequencer as the column benches run it in Icarus through d_cosim.
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/kalsa_seq.vvp bench/cosim/kalsa_seq_cosim.sv rtl/kalsa_seq.sv
 
 # The column and its word-line load, drawn by one Magic script into
 # build/layout.

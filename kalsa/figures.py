@@ -109,16 +109,28 @@ def falling_output(bit):
     return ("v(dout)", "v(doutb)") if bit == 0 else ("v(doutb)", "v(dout)")
 
 
+# The sequencer's registered read data is sampled this long after the edge
+# that ends S, once its clock-to-output and bridge edge are over.
+REGISTERED_AFTER_NS = 1.0
+
+
 def function_figures(data):
     operations, initial = seq.function_programme()
     vdda = supply(data, "v(vdda)")
-    correct = 0
+    vdds = supply(data, "v(vdds)")
+    correct, registered = 0, 0
     for index, _address, bit in seq.expected_reads(operations, initial):
         when = (seq.end_ns(index) - SAMPLE_BEFORE_NS) * NS
         low, high = falling_output(bit)
         if value_at(data, low, when) < LOW_SHARE * vdda and value_at(data, high, when) > HIGH_SHARE * vdda:
             correct += 1
-    return {"bits_read_correctly": correct}
+
+        after = (seq.end_ns(index) + REGISTERED_AFTER_NS) * NS
+        rdata = value_at(data, "v(rdata_seq)", after) > vdds / 2
+        rerr = value_at(data, "v(rerr_seq)", after) > vdds / 2
+        if rdata == bool(bit) and not rerr:
+            registered += 1
+    return {"bits_read_correctly": correct, "rdata_correct": registered}
 
 
 def word_line_rise(data, index, vdda):
@@ -223,7 +235,8 @@ def leakage_figures(data):
 
 
 BENCHES = {
-    "function": (function_figures, ["v(vdda)", "v(dout)", "v(doutb)"]),
+    "function": (function_figures, ["v(vdda)", "v(vdds)", "v(dout)", "v(doutb)", "v(rdata_seq)",
+                                    "v(rerr_seq)"]),
     "read": (read_figures, ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(sae)", "v(dout)",
                             "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)"]),
     "write": (write_figures, ["v(vdda)", f"v(wl{seq.PROBE_ADDRESS})",

@@ -5,7 +5,9 @@
 from dataclasses import dataclass
 
 PERIOD_NS = 2.0
-CYCLES_PER_OPERATION = 3
+# The sense phase S takes two cycles, so that the restored outputs return
+# through the shifters before the sequencer registers them.
+CYCLES_PER_OPERATION = 4
 OPERATION_NS = PERIOD_NS * CYCLES_PER_OPERATION
 EDGE_NS = 0.05
 CELLS = 16
@@ -42,7 +44,8 @@ def read(address):
 # ------------------------------------------------------------------------------
 # Phase times
 # ------------------------------------------------------------------------------
-# Operation k holds P, A and S, each one clock period, from its start time.
+# Operation k holds P and A, one clock period each, then S for two, from its
+# start time.
 
 def start_ns(index):
     return LEAD_NS + index * OPERATION_NS

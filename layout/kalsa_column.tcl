@@ -1415,6 +1415,99 @@ pin VDDS  m2 $xSpineVdds [expr {$railX + 0.5}]
 pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 
 # ------------------------------------------------------------------------------
+# Return level shifter
+# ------------------------------------------------------------------------------
+# kalsa_lshift on its own, for the sequencer's side of DOUT and DOUTB, with
+# the column's device sizes. One row pair: PMOS under the rails on top, NMOS
+# over VSS below. Each internal net has its own met3 track in the channel,
+# reached by met2 stubs. XMPI sits on its own VDDA well at the left.
+
+begin kalsa_lshift
+set shiftP  [maxw XLS.XMPI XLS.XMP1 XLS.XMP2 XLS.XMH XLS.XMPO]
+set shiftN  [maxw XLS.XMNI XLS.XMN1 XLS.XMN2 XLS.XMNO]
+set shiftBottom [pair 0 $shiftP $shiftN 3.9]
+set tVdda [expr {$pEdge - 0.65}]
+set tUp   [expr {$pEdge - 1.3}]
+set tUpb  [expr {$pEdge - 1.95}]
+set tInb  [expr {$pEdge - 2.6}]
+set tIn   [expr {$pEdge - 3.25}]
+
+proc shiftput {key instance left} {
+    lassign [dict get $::size $instance] kind w l nf
+    set edge [expr {$kind eq "pfet" ? $::pEdge : $::nEdge}]
+    set near [expr {$kind eq "pfet" ? -1 : 1}]
+    put $key $kind [expr {$w / $nf}] $l $nf $left $edge $near
+}
+
+# columns: input inverter, pull-down with XMP1, pull-down with XMP2, XMH,
+# output inverter
+set xShift 1.5
+set right [shiftput SPI XLS.XMPI $xShift]
+shiftput SNI XLS.XMNI $xShift
+set wellVdda [expr {$right + 0.4}]
+set xB [expr {$right + 2.6}]
+set right [expr {max([shiftput SP1 XLS.XMP1 $xB], [shiftput SN1 XLS.XMN1 $xB])}]
+set xC [expr {$right + 1.0}]
+set right [expr {max([shiftput SP2 XLS.XMP2 $xC], [shiftput SN2 XLS.XMN2 $xC])}]
+set right [shiftput SH XLS.XMH [expr {$right + 1.0}]]
+set xE [expr {$right + 1.0}]
+set right [expr {max([shiftput SPO XLS.XMPO $xE], [shiftput SNO XLS.XMNO $xE])}]
+set shiftRight [expr {$right + 0.8}]
+
+# inverters
+inverter SPI SNI
+inverter SPO SNO
+
+# sources to the rails
+foreach key {SPI SP1 SP2 SH SPO} {
+    torail $key 0 $railP
+}
+foreach key {SNI SN1 SN2 SNO} {
+    torail $key 0 $railN
+}
+
+# internal nets on their tracks
+term [gatepin SNI] $tIn
+term [gatepin SN1] $tIn
+mterm [cx SNI 1] [expr {$tInb + 0.5}] $tInb
+term [gatepin SN2] $tInb
+foreach point [list [cend SN1 1 near] [cend SP1 1 near] [cend SH 1 near] [gatepin SP2] [gatepin SNO]] {
+    term $point $tUpb
+}
+foreach point [list [cend SN2 1 near] [cend SP2 1 near] [gatepin SP1]] {
+    term $point $tUp
+}
+set xVddaRiser [expr {$xShift - 0.9}]
+term [gatepin SH] $tVdda
+mterm $xVddaRiser $railP $tVdda
+track $tIn   0.3 [lindex [gatepin SN1] 0]
+track $tInb  [cx SNI 1] [lindex [gatepin SN2] 0]
+track $tUpb  [cx SN1 1] [lindex [gatepin SNO] 0]
+track $tUp   [lindex [gatepin SP1] 0] [cx SP2 1]
+track $tVdda $xVddaRiser [lindex [gatepin SH] 0]
+
+# rails, wells and taps
+rect m1 0.1 [expr {$railP - 0.24}] [expr {$wellVdda - 0.2}] [expr {$railP + 0.24}]
+rail $railP [expr {$wellVdda + 0.2}] $shiftRight
+rail $railN 0.1 $shiftRight
+railtap n [expr {$xShift - 0.4}] $railP
+railtap n [expr {$xB + 0.2}] $railP
+railtap n [expr {$shiftRight - 0.5}] $railP
+foreach x [list 0.6 [expr {$xB - 0.5}] [expr {$xE - 0.5}] [expr {$shiftRight - 0.5}]] {
+    railtap p $x $railN
+}
+rect nwell 0.0 [expr {$pEdge - 0.75}] $wellVdda 0.1
+rect nwell [expr {$xB - 0.6}] [expr {$pEdge - 0.75}] [expr {$shiftRight + 0.1}] 0.1
+
+# ports
+set xOut [cx SNO 1]
+pin IN   m3 0.5 $tIn
+pin OUT  m1 $xOut $yGap
+pin VDDA m1 0.4 $railP
+pin VDDS m1 [expr {$shiftRight - 0.3}] $railP
+pin VSS  m1 0.4 $railN
+
+# ------------------------------------------------------------------------------
 # Word-line load
 # ------------------------------------------------------------------------------
 # One column slice holds the two pass gates of one cell on the word line,
@@ -1455,7 +1548,7 @@ pin VDDA m1 0.1 $yHigh
 # Output
 # ------------------------------------------------------------------------------
 
-foreach cell {kalsa_column kalsa_wlload} {
+foreach cell {kalsa_column kalsa_wlload kalsa_lshift} {
     load $cell
     select top cell
     gds write [file join $out $cell.gds]

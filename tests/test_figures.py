@@ -62,11 +62,19 @@ def test_crossing_outside_window_is_an_error():
 # Function bench
 # ------------------------------------------------------------------------------
 
-def function_waves(flip=None):
+def function_waves(flip=None, registered_flip=None, error_at=None):
+    """Restored outputs and registered read data of a clean checkerboard run.
+
+    flip inverts the restored outputs of one read, registered_flip inverts
+    only the read data that the sequencer registers, and error_at raises rerr
+    after one read.
+    """
     operations, initial = seq.function_programme()
     time = grid(seq.stop_ns(operations))
     dout = np.full_like(time, VDDA)
     doutb = np.full_like(time, VDDA)
+    rdata = np.zeros_like(time)
+    rerr = np.zeros_like(time)
     for index, _address, bit in seq.expected_reads(operations, initial):
         if index == flip:
             bit ^= 1
@@ -74,36 +82,66 @@ def function_waves(flip=None):
         rise = seq.end_ns(index) * NS + 0.2 * NS
         inside = (time >= fall) & (time < rise)
         (dout if bit == 0 else doutb)[inside] = 0.0
-    return time, dout, doutb
+        # Registered 0.7 ns after the edge that ends S, held to the next read.
+        registered = bit ^ int(index == registered_flip)
+        after = time >= seq.end_ns(index) * NS + 0.7 * NS
+        rdata[after] = VDDS * registered
+        rerr[after] = VDDS * int(index == error_at)
+    return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
+            "v(dout)": dout, "v(doutb)": doutb, "v(rdata_seq)": rdata, "v(rerr_seq)": rerr}
+
+
+def function_reads():
+    return [index for index, _a, _b in seq.expected_reads(*seq.function_programme())]
 
 
 def test_function_counts_every_correct_read(tmp_path):
-    time, dout, doutb = function_waves()
-    path = write_table(tmp_path / "f.dat", {"time": time, "v(vdda)": np.full_like(time, VDDA),
-                                            "v(dout)": dout, "v(doutb)": doutb})
-    assert figures.figures("function", path) == {"bits_read_correctly": 32}
+    path = write_table(tmp_path / "f.dat", function_waves())
+    assert figures.figures("function", path) == {"bits_read_correctly": 32, "rdata_correct": 32}
 
 
 def test_function_swapped_outputs_read_nothing(tmp_path):
-    time, dout, doutb = function_waves()
-    path = write_table(tmp_path / "f.dat", {"time": time, "v(vdda)": np.full_like(time, VDDA),
-                                            "v(dout)": doutb, "v(doutb)": dout})
-    assert figures.figures("function", path) == {"bits_read_correctly": 0}
+    waves = function_waves()
+    waves["v(dout)"], waves["v(doutb)"] = waves["v(doutb)"], waves["v(dout)"]
+    path = write_table(tmp_path / "f.dat", waves)
+    assert figures.figures("function", path)["bits_read_correctly"] == 0
 
 
 def test_function_one_wrong_read_is_counted_out(tmp_path):
-    reads = [index for index, _a, _b in seq.expected_reads(*seq.function_programme())]
-    time, dout, doutb = function_waves(flip=reads[7])
-    path = write_table(tmp_path / "f.dat", {"time": time, "v(vdda)": np.full_like(time, VDDA),
-                                            "v(dout)": dout, "v(doutb)": doutb})
-    assert figures.figures("function", path) == {"bits_read_correctly": 31}
+    path = write_table(tmp_path / "f.dat", function_waves(flip=function_reads()[7]))
+    assert figures.figures("function", path)["bits_read_correctly"] == 31
+
+
+def test_function_registered_data_is_counted_apart(tmp_path):
+    path = write_table(tmp_path / "f.dat", function_waves(registered_flip=function_reads()[3]))
+    assert figures.figures("function", path) == {"bits_read_correctly": 32, "rdata_correct": 31}
+
+
+def test_function_read_error_flag_counts_the_read_out(tmp_path):
+    path = write_table(tmp_path / "f.dat", function_waves(error_at=function_reads()[0]))
+    assert figures.figures("function", path)["rdata_correct"] == 31
+
+
+def test_function_inverted_registered_data_reads_nothing(tmp_path):
+    waves = function_waves()
+    waves["v(rdata_seq)"] = np.where(waves["time"] >= seq.end_ns(function_reads()[0]) * NS + 0.7 * NS,
+                                     VDDS - waves["v(rdata_seq)"], 0.0)
+    path = write_table(tmp_path / "f.dat", waves)
+    assert figures.figures("function", path)["rdata_correct"] == 0
 
 
 def test_function_truncated_run_fails(tmp_path):
-    time, dout, doutb = function_waves()
-    keep = time < 200 * NS
-    path = write_table(tmp_path / "f.dat", {"time": time[keep], "v(vdda)": np.full(keep.sum(), VDDA),
-                                            "v(dout)": dout[keep], "v(doutb)": doutb[keep]})
+    waves = function_waves()
+    keep = waves["time"] < 200 * NS
+    path = write_table(tmp_path / "f.dat", {name: wave[keep] for name, wave in waves.items()})
+    with pytest.raises(figures.FigureError):
+        figures.figures("function", path)
+
+
+def test_function_without_registered_data_fails(tmp_path):
+    waves = function_waves()
+    del waves["v(rdata_seq)"]
+    path = write_table(tmp_path / "f.dat", waves)
     with pytest.raises(figures.FigureError):
         figures.figures("function", path)
 
@@ -250,11 +288,13 @@ def energy_waves(first_ua, second_ua):
 @pytest.mark.parametrize("currents", [(10, 30), (30, 10)])
 def test_energy_takes_costlier_read(tmp_path, currents):
     values = figures.figures("energy", write_table(tmp_path / "e.dat", energy_waves(*currents)))
-    # 6 ns at (30 uA + 2 uA) x 1.4 V + 5 uA x 1.8 V, and 10 fC into WLB at 1.4 V
-    assert values["read_pj"] == pytest.approx(6e-9 * (32e-6 * 1.4 + 5e-6 * 1.8) * 1e12 + 0.014, rel=0.01)
-    assert values["vdda_fc"] == pytest.approx(180.0, rel=0.01)
-    assert values["vddw_fc"] == pytest.approx(12.0, rel=0.01)
-    assert values["vdds_fc"] == pytest.approx(30.0, rel=0.01)
+    # One 8 ns operation at (30 uA + 2 uA) x 1.4 V + 5 uA x 1.8 V, and 10 fC
+    # into WLB at 1.4 V
+    assert seq.OPERATION_NS == 8.0
+    assert values["read_pj"] == pytest.approx(8e-9 * (32e-6 * 1.4 + 5e-6 * 1.8) * 1e12 + 0.014, rel=0.01)
+    assert values["vdda_fc"] == pytest.approx(240.0, rel=0.01)
+    assert values["vddw_fc"] == pytest.approx(16.0, rel=0.01)
+    assert values["vdds_fc"] == pytest.approx(40.0, rel=0.01)
     assert values["wlb_fc"] == pytest.approx(10.0, rel=0.02)
 
 
