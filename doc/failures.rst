@@ -538,3 +538,23 @@ and LVS found inner_blb joined to VSS. The search now allows 1 nm. Periphery
 widths from 0.4 to 1.6 times now give no DRC error, and LVS differs only in
 sizes. At 0.4 and 0.6 times the precharge devices alone give nwell and met1
 errors, as they did before this floorplan.
+
+6. Sequencer
+============
+
+6.1 Read capture does not close in a one-cycle S
+------------------------------------------------
+
+With S one cycle long, the sense enable leaves its register on the edge that
+opens S, and the restored output must be back in the capture register by the
+edge that ends it. The external part of this path was measured at ss on the
+extracted column with the kit buffer on VDDA and the return shifters
+(schematic) into 5 fF (``signoff sim signoff/kalsa.toml capture --corner
+ss``). It takes 1.54 ns, of which 0.18 ns is the buffer, 0.86 ns the column
+from SAE to DOUT and 0.49 ns the falling edge of the return shifter. This
+leaves 0.46 ns of the 2 ns cycle for the register on each end. In a first
+OpenSTA run with ss_n40C_1v60 (no derate, ideal clock), even a dfxtp_4
+launching SAE takes 0.69 ns from clock to output, and a dfxtp_1 capturing a
+falling DOUT needs 0.43 ns of setup. The path is therefore 0.66 ns short
+before the 5% derate and clock skew are counted. S must become two cycles,
+which gives the same path 2 ns more.

@@ -1,0 +1,92 @@
+// ==============================================================================
+// kalsa_seq_ref.sv  Cycle model of the column sequencer
+// ==============================================================================
+// Behavioural only. It counts the cycles of an operation instead of holding a
+// phase state, and computes every output afresh on each edge.
+
+`timescale 1ns/1ps
+
+module kalsa_seq_ref (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        req,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic        wdata,
+    input  logic        dout,
+    input  logic        doutb,
+    output logic        pch_b,
+    output logic [15:0] wl_b,
+    output logic        we_col,
+    output logic        din,
+    output logic        sae,
+    output logic        rdata,
+    output logic        rerr,
+    output logic        ready
+);
+
+    // ---- operation in flight -------------------------------------------------
+    // step is 0 when idle, 1 in A and 2 in S.
+    int   step;
+    logic writing;
+    logic [3:0] target;
+
+    task automatic idle_outputs();
+        pch_b  = 1'b0;
+        wl_b   = 16'hffff;
+        we_col = 1'b0;
+        sae    = 1'b0;
+        ready  = 1'b1;
+    endtask
+
+    always @(negedge rst_n) begin
+        step    = 0;
+        writing = 1'b0;
+        target  = 4'd0;
+        din     = 1'b0;
+        rdata   = 1'b0;
+        rerr    = 1'b0;
+        idle_outputs();
+    end
+
+    always @(posedge clk) begin
+        if (rst_n) begin
+            if (step == 2 && !writing) begin
+                rdata = dout;
+                rerr  = ~(dout ^ doutb);
+            end
+
+            if (step == 0 && req) begin
+                step    = 1;
+                writing = we;
+                target  = addr;
+                if (we)
+                    din = wdata;
+            end else if (step == 1) begin
+                step = 2;
+            end else begin
+                step = 0;
+            end
+
+            case (step)
+                1: begin
+                    pch_b  = 1'b1;
+                    wl_b   = 16'hffff;
+                    wl_b[target] = 1'b0;
+                    we_col = writing;
+                    sae    = 1'b0;
+                    ready  = 1'b0;
+                end
+                2: begin
+                    pch_b  = 1'b1;
+                    wl_b   = 16'hffff;
+                    we_col = writing;
+                    sae    = !writing;
+                    ready  = 1'b0;
+                end
+                default: idle_outputs();
+            endcase
+        end
+    end
+
+endmodule
