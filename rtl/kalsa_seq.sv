@@ -28,9 +28,10 @@ module kalsa_seq (
 
     // ---- phase state ---------------------------------------------------------
     typedef enum logic [1:0] {
-        PHASE_P = 2'b00,
-        PHASE_A = 2'b01,
-        PHASE_S = 2'b10
+        PHASE_P  = 2'b00,
+        PHASE_A  = 2'b01,
+        PHASE_S1 = 2'b10,
+        PHASE_S2 = 2'b11
     } phase_t;
 
     phase_t phase;
@@ -43,9 +44,10 @@ module kalsa_seq (
             phase <= PHASE_P;
         end else begin
             case (phase)
-                PHASE_P: if (req) phase <= PHASE_A;
-                PHASE_A: phase <= PHASE_S;
-                default: phase <= PHASE_P;
+                PHASE_P:  if (req) phase <= PHASE_A;
+                PHASE_A:  phase <= PHASE_S1;
+                PHASE_S1: phase <= PHASE_S2;
+                default:  phase <= PHASE_P;
             endcase
         end
     end
@@ -70,6 +72,7 @@ module kalsa_seq (
                     pch_b  <= 1'b1;
                     sae    <= !we_col;
                 end
+                PHASE_S1: ;
                 default: begin
                     ready  <= 1'b1;
                     pch_b  <= 1'b0;
@@ -98,14 +101,15 @@ module kalsa_seq (
             din <= wdata;
     end
 
-    // ---- read capture at the end of S ----------------------------------------
+    // ---- read capture at the end of S2 ---------------------------------------
     // A stored 0 pulls dout low, so rdata takes dout directly. Exactly one of
-    // the pair must fall, and equal levels flag rerr.
+    // the pair must fall, and equal levels flag rerr. The path from sae through
+    // the column back to dout has two cycles (multicycle in the flow's SDC).
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rdata <= 1'b0;
             rerr  <= 1'b0;
-        end else if (phase == PHASE_S && sae) begin
+        end else if (phase == PHASE_S2 && sae) begin
             rdata <= dout;
             rerr  <= (dout == doutb);
         end

@@ -26,7 +26,7 @@ module kalsa_seq_ref (
 );
 
     // ---- operation in flight -------------------------------------------------
-    // step is 0 when idle, 1 in A and 2 in S.
+    // step is 0 when idle, 1 in A, 2 in S1 and 3 in S2.
     int   step;
     logic writing;
     logic [3:0] target;
@@ -51,7 +51,7 @@ module kalsa_seq_ref (
 
     always @(posedge clk) begin
         if (rst_n) begin
-            if (step == 2 && !writing) begin
+            if (step == 3 && !writing) begin
                 rdata = dout;
                 rerr  = ~(dout ^ doutb);
             end
@@ -62,8 +62,8 @@ module kalsa_seq_ref (
                 target  = addr;
                 if (we)
                     din = wdata;
-            end else if (step == 1) begin
-                step = 2;
+            end else if (step == 1 || step == 2) begin
+                step = step + 1;
             end else begin
                 step = 0;
             end
@@ -77,7 +77,7 @@ module kalsa_seq_ref (
                     sae    = 1'b0;
                     ready  = 1'b0;
                 end
-                2: begin
+                2, 3: begin
                     pch_b  = 1'b1;
                     wl_b   = 16'hffff;
                     we_col = writing;

@@ -73,8 +73,8 @@ module kalsa_seq_tb;
     // Behavioural column
     // ==========================================================================
     // Sixteen cells written while their word line is low with we_col high. A
-    // read answers a random 1.0 to 1.6 ns after sae rises, and one read in
-    // eight lets both outputs fall or neither.
+    // read answers a random 1.0 to 3.4 ns after sae rises, so that some answers
+    // land in S2, and one read in eight lets both outputs fall or neither.
     logic      cells [16];
     int        open_row = 0;
     int        read_fault = 0;
@@ -105,7 +105,7 @@ module kalsa_seq_tb;
         int pick;
         pick = column_below(16);
         read_fault = (pick == 0) ? 1 : (pick == 1) ? 2 : 0;
-        answer_ns  = 1.0 + column_below(601) / 1000.0;
+        answer_ns  = 1.0 + column_below(2401) / 1000.0;
         fork
             begin
                 #(answer_ns);
@@ -202,7 +202,7 @@ module kalsa_seq_tb;
             end
         end
 
-        if (op_age == 2) begin
+        if (op_age == 3) begin
             if (!op_write) begin
                 if (read_fault != 0) begin
                     flagged_reads++;
