@@ -197,8 +197,10 @@ def collect_sense(spec_dir, names, corner="tt"):
 # ------------------------------------------------------------------------------
 
 def signoff_sim(bench, out, corner, extra):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(CORES),
-               "--out", str(out)] + extra
+    # The level shifter and the kit buffers have layouts of their own, and the
+    # comparison holds every block to its schematic.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
+               "-j", str(CORES), "--out", str(out)] + extra
     print("$ " + " ".join(command), flush=True)
     completed = subprocess.run(command)
     if completed.returncode != 0:
@@ -218,7 +220,7 @@ def run_all(out, points, samples):
             signoff_sim(bench, folder / bench, corner,
                         ["--samples", str(samples), "--at", f"cm={at_points}"])
         signoff_sim(BITLINE_BENCH, folder / BITLINE_BENCH, corner,
-                    ["--schematic", "--at", f"level={at_levels}"])
+                    ["--at", f"level={at_levels}"])
         for bench in SENSE_BENCHES.values():
             signoff_sim(bench, folder / bench, corner, [])
 
