@@ -102,23 +102,26 @@ The pins of ``kalsa_column`` are listed below in netlist order.
 3. Operation and timing
 =======================
 
-A 500 MHz clock (2 ns cycle) gives three phases to every operation, each one
-cycle long: P (precharge), A (access) and S (sense). All phases change on the
-rising clock edge, and the column idles in P. The phases are given in the
+A 500 MHz clock (2 ns cycle) gives every operation three phases: P
+(precharge) and A (access) of one cycle each, and S (sense) of two cycles, S1
+and S2. An operation therefore takes four cycles (8 ns). All phases change on
+the rising clock edge, and the column idles in P. The phases are given in the
 table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 16 16 16
+   :widths: 36 12 13 13 13 13
 
    * - Signal
      - Active
      - P
      - A
-     - S
+     - S1
+     - S2
    * - PCHB (precharge and equalise)
      - low
      - on
+     - off
      - off
      - off
    * - WLB[n] (word-line driver input)
@@ -126,9 +129,11 @@ table below.
      - off
      - on
      - off
+     - off
    * - WE with DIN (write)
      - high
      - off
+     - write
      - write
      - write
    * - SAE (sense enable)
@@ -136,11 +141,17 @@ table below.
      - off
      - off
      - read
+     - read
    * - DOUT, DOUTB captured
      -
      -
      -
-     - end of S
+     -
+     - end of S2
+
+S takes two cycles because the restored outputs must return through level
+shifters to the registers that capture them, which one cycle does not allow
+at ss (KALSA design failures, section 6.1).
 
 In A one word line opens and the selected cell discharges one bitline. The
 word line closes as SAE rises, so the bitlines stop moving once the latch
@@ -205,8 +216,8 @@ The locked corners are given below.
      - typical
 
 In the kit's model library sf holds fast NMOS with slow PMOS and fs the
-reverse. The rows of the specification are given below from the ``signoff run`` of
-both configurations in ``make test``, as recorded in the project's README,
+reverse. The rows of the specification are given below from the
+``signoff run`` of both configurations in ``make test``, as recorded in the project's README,
 section 3. Rows marked extracted simulate the drawn column and word-line load
 as Magic extracts them, with the kit's phase buffers from the kit's layout.
 Rows marked schematic simulate one block alone. Read access, write and read
@@ -383,11 +394,11 @@ enable on VDDA and the precharge devices fed from a 0.75 VDDA rail, so it is
 not a design sized for that scheme.
 
 Every figure in this section comes from one run of ``make dualrail``
-(``python3 -m kalsa.dualrail``), schematic, which took 587 s of CPU (568 s
-user, 19 s system) and 312 s of wall time on two cores. It runs the benches
+(``python3 -m kalsa.dualrail``), schematic, which took 628 s of CPU (608 s
+user, 19 s system) and 331 s of wall time on two cores. It runs the benches
 below through ``signoff sim signoff/kalsa.toml BENCH -j 2`` at tt and at ss,
-with ``--samples 20`` for the latch benches and ``--schematic`` for the
-bitline bench, and writes ``build/dualrail/summary.txt``,
+with ``--schematic`` for every bench and ``--samples 20`` for the latch
+benches, and writes ``build/dualrail/summary.txt``,
 ``build/dualrail/latch.csv`` and the plot below. The committed plot was
 redrawn from the same runs with ``--reduce-only`` after its labels moved.
 
@@ -420,7 +431,7 @@ bitline common mode, over plus and minus 200 mV in ten steps (0.4 mV). The
 delay runs split the pair by 100 mV about the common mode, in both polarities,
 and time SAE at 50% of VDDA to the restored output at 50% of VDDA. A decision
 counts only when the latch outputs have parted by half their rail before SAE
-falls, within the 2 ns of S. Each point holds the same 20 fixed seeds
+falls, within 2 ns (one clock cycle). Each point holds the same 20 fixed seeds
 (samples 1 to 20 of signoff's draw) at tt. The offset sigma, the mean and
 slowest delay over the 20 seeds and the mean delay of the latch alone (SAEH
 to latch output at half its rail) are given below.
@@ -437,80 +448,80 @@ to latch output at half its rail) are given below.
      - Latch alone, mean (ps)
    * - VDDS 1.8 V
      - 0.60
-     - 8.05
+     - 7.64
      - no decision
      - no decision
      - no decision
    * - VDDS 1.8 V
      - 0.80
      - 7.82
-     - 779.7
-     - 833.0
+     - 773.8
+     - 826.6
      - 389.2
    * - VDDS 1.8 V
      - 1.05
      - 8.13
-     - 429.6
-     - 451.0
+     - 423.7
+     - 444.6
      - 161.3
    * - VDDS 1.8 V
      - 1.20
      - 8.65
-     - 387.1
-     - 404.9
+     - 381.2
+     - 398.5
      - 131.2
    * - VDDS 1.8 V
      - 1.40
      - 10.01
-     - 373.9
-     - 389.6
-     - 120.6
+     - 368.0
+     - 383.2
+     - 120.5
    * - VDDA 1.4 V
      - 0.60
-     - 24.09
+     - 20.17
      - no decision
      - no decision
      - no decision
    * - VDDA 1.4 V
      - 0.80
      - 5.08
-     - 619.2
-     - 647.2
-     - 413.7
+     - 613.6
+     - 639.9
+     - 408.0
    * - VDDA 1.4 V
      - 1.05
-     - 5.25
-     - 364.0
-     - 375.5
-     - 202.8
+     - 5.28
+     - 357.7
+     - 368.1
+     - 196.6
    * - VDDA 1.4 V
      - 1.20
-     - 6.88
-     - 349.2
-     - 359.8
-     - 188.7
+     - 6.83
+     - 342.8
+     - 352.6
+     - 182.5
    * - VDDA 1.4 V
      - 1.40
-     - 16.87
-     - 377.3
-     - 399.5
-     - 203.0
+     - 16.90
+     - 370.9
+     - 393.3
+     - 196.6
 
 The same figures are plotted below. At 0.6 V no seed decides a 100 mV split
-within S on either rail. The search ends (200 mV) still decide there, so the
+within 2 ns on either rail. The search ends (200 mV) still decide there, so the
 offset at 0.6 V rests on outputs that are still parting and is drawn hollow.
 
 .. image:: dual_rail.png
    :alt: Latch offset sigma and delay against bitline common mode, tt
 
-On VDDS the offset sigma stays between 7.8 and 10.0 mV from 0.6 to 1.4 V, and
+On VDDS the offset sigma stays between 7.6 and 10.0 mV from 0.6 to 1.4 V, and
 the delay falls as the common mode rises. The latch alone is faster on VDDS
-(120.6 ps at 1.4 V against 202.8 ps on VDDA at 1.05 V), but the level shifter
+(120.5 ps at 1.4 V against 196.6 ps on VDDA at 1.05 V), but the level shifter
 takes about 100 ps of that back, and at each scheme's working point the path
-from SAE to the restored output takes 373.9 ps (dual rail) against 364.0 ps
+from SAE to the restored output takes 368.0 ps (dual rail) against 357.7 ps
 (three-quarter rail). At its working point the latch on VDDA has the lower
-offset sigma, 5.25 mV against 10.01 mV. With full-rail bitlines on a latch on
-VDDA, the third combination, the sigma rises to 16.87 mV. The latch_offset row
+offset sigma, 5.28 mV against 10.01 mV. With full-rail bitlines on a latch on
+VDDA, the third combination, the sigma rises to 16.90 mV. The latch_offset row
 of section 4 holds the higher bitline at VDDA and the lower one below it and
 takes 40 seeds, so its 9.16 mV differs from the 10.01 mV here.
 
@@ -530,30 +541,31 @@ was run, with the same 20 seeds. The figures are given below.
    * - VDDS 1.71 V
      - 1.32
      - 9.31
-     - 531.4
-     - 561.9
+     - 517.2
+     - 547.0
      - 147.1
    * - VDDA 1.32 V
      - 0.99
-     - 5.08
-     - 555.0
-     - 580.1
-     - 296.3
+     - 5.10
+     - 540.6
+     - 559.4
+     - 282.2
 
 5.2 Bitline energy and restore
 ------------------------------
 
 The bitline bench reads a stored 0 twice at 2 ns a phase and takes the charge
 drawn from the precharge rail over the P, A and S cycles that restore the
-first read. This is the charge of both precharge devices and the equaliser,
-so it covers the discharged bitline and the dip of the other one. The bitline discharges to ground in A in both schemes, so the
-charge scales with the precharge level. The energy from an ideal 0.75 VDDA
-supply is the charge times 0.75 VDDA. A linear regulator from VDDA draws the
-same charge from VDDA, so the energy is the charge times VDDA, and its own
-bias current and area come on top and are not counted. No such regulator is
-part of the project. The restore is timed from PCHB at 50% to BL within 10 mV
-of its level, and the bench runs on with PCHB low past the end of P to time a
-slow restore. The figures per read are given below.
+first read. This is the charge of both precharge devices and the equaliser, so
+it covers the discharged bitline and the dip of the other one. The bitline
+discharges to ground in A in both schemes, so the charge scales with the
+precharge level. The energy from an ideal 0.75 VDDA supply is the charge times
+0.75 VDDA. A linear regulator from VDDA draws the same charge from VDDA, so
+the energy is the charge times VDDA, and its own bias current and area come on
+top and are not counted. No such regulator is part of the project. The restore
+is timed from PCHB at 50% to BL within 10 mV of its level, and the bench runs
+on with PCHB low past the end of P to time a slow restore. The figures per
+read are given below.
 
 .. list-table::
    :header-rows: 1
@@ -595,11 +607,11 @@ slow restore. The figures per read are given below.
      - 3419
      - 0.651
 
-The column's PMOS precharge restores the bitline much more slowly from a
-0.75 VDDA rail, because its gate drive falls with the rail. At ss it takes
-3.4 ns against the 2 ns of P, and BL starts the next read at 0.65 V, 345 mV
-short of its level. The charge at ss and 0.99 V is lower for the same reason,
-since the bitline is not restored in full.
+The column's PMOS precharge restores the bitline much more slowly from a 0.75
+VDDA rail, because its gate drive falls with the rail. At ss it takes 3.4 ns
+against the 2 ns of P. BL is still 345 mV short of its level at the end of P,
+and it starts the next read at 0.65 V. The charge at ss and 0.99 V is lower
+for the same reason, since the bitline is not restored in full.
 
 5.3 Sense-path energy
 ---------------------
@@ -621,34 +633,34 @@ with the delay from SAE to the restored output at 50% of VDDA.
      - Delay (ps)
    * - dual rail (sense)
      - tt
-     - 174.82
-     - 97.90
-     - 45.55
-     - 357.5
+     - 170.07
+     - 97.94
+     - 45.62
+     - 352.1
    * - latch on VDDA (dualrail_sense_vdda)
      - tt
-     - 101.59
+     - 97.24
      -
      -
-     - 354.0
+     - 380.5
    * - dual rail (sense)
      - ss
-     - 153.72
-     - 85.74
-     - 40.77
-     - 508.6
+     - 149.28
+     - 85.72
+     - 40.76
+     - 496.5
    * - latch on VDDA (dualrail_sense_vdda)
      - ss
-     - 87.32
+     - 83.00
      -
      -
-     - 510.4
+     - 500.0
 
-The dual-rail sense path draws 73.2 fJ more per sense at tt than the latch on
-VDDA. Of the dual-rail figure, the level shifter takes 45.55 fJ and the latch
-56.46 fJ, against 29.71 fJ for the latch on VDDA. With the bitline energy of
-5.2, one read at tt costs 220.7 fJ in the dual-rail scheme against 127.8 fJ
-(ideal 0.75 VDDA supply) or 136.6 fJ (linear regulator) in the
+The dual-rail sense path draws 72.8 fJ more per sense at tt than the latch on
+VDDA. Of the dual-rail figure, the level shifter takes 45.62 fJ and the latch
+56.47 fJ, against 30.20 fJ for the latch on VDDA. With the bitline energy of
+5.2, one read at tt costs 215.9 fJ in the dual-rail scheme against 123.5 fJ
+(ideal 0.75 VDDA supply) or 132.2 fJ (linear regulator) in the
 three-quarter-rail scheme, on the schematic and without the word line.
 
 The sense bench also checks that a 10 mV split after a full-split read of the
@@ -660,15 +672,16 @@ at ss (KALSA design failures, section 7.3).
 --------------
 
 On these runs the three-quarter-rail scheme reads with less energy at tt
-(127.8 to 136.6 fJ against 220.7 fJ), half the offset sigma (5.25 against
-10.01 mV) and the same delay, so the dual-rail latch does not take a smaller
-offset from its higher rail. The dual-rail scheme keeps the column's
-precharge within P at both corners run (841 ps at ss against 3.4 ns), needs
-no 0.75 VDDA supply, and its latch clears its last decision in P, which the
-latch on VDDA does not at tt. A three-quarter-rail column would need a
-stronger precharge or an NMOS precharge to close P at ss, a 0.75 VDDA supply,
-and the latch's inner-node reset back, and none of these was designed or run
-here. The dual-rail design also needs the VDDS rail and its level shifter.
+(123.5 to 132.2 fJ against 215.9 fJ), half the offset sigma (5.28 against
+10.01 mV) and a delay within 30 ps of the dual-rail path, so the dual-rail
+latch does not take a smaller offset from its higher rail. The dual-rail
+scheme keeps the column's precharge within P at both corners run (841 ps at ss
+against 3.4 ns), needs no 0.75 VDDA supply, and its latch clears its last
+decision in P, which the latch on VDDA does not at tt. A three-quarter-rail
+column would need a stronger precharge or an NMOS precharge to close P at ss,
+a 0.75 VDDA supply, and the latch's inner-node reset back, and none of these
+was designed or run here. The dual-rail design also needs the VDDS rail and
+its level shifter.
 
 6. Layout
 =========

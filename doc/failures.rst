@@ -588,12 +588,12 @@ on outputs that are still parting, and the plot shows it hollow.
 To look into 7.1 a copied ``run.sp`` was rerun by hand with its control block
 replaced from ``.control`` to the end of the file. That also dropped the
 parameter lines that signoff writes after ``.endc``, so ``cm`` fell back to
-the deck's own 1.4 V, and the rerun decided within 130 ps of SAEH what the bench
-could not decide at 0.6 V. The difference was first taken for a history effect of the
-earlier runs in the same deck. Edits to a copied run now keep every line after
-``.endc``. In the same decks a half-rail level made in the first run's plot
-was not seen by the second run (``RHS invalid``), as in 2.3, and is now made
-before the first ``tran`` and set with ``let const.name``.
+the deck's own 1.4 V, and the rerun decided within 130 ps of SAEH what the
+bench could not decide at 0.6 V. The difference was first taken for a history
+effect of the earlier runs in the same deck. Edits to a copied run now keep
+every line after ``.endc``. In the same decks a half-rail level made in the
+first run's plot was not seen by the second run (``RHS invalid``), as in 2.3,
+and is now made before the first ``tran`` and set with ``let const.name``.
 
 7.3 Latch on the array rail remembers the last read
 ---------------------------------------------------
@@ -603,9 +603,9 @@ the latch on VDDA, no level shifter and the bitlines precharged to 0.75 VDDA.
 At tt both 10 mV decisions that follow a full-split read of the opposite value
 came out wrong (``small_split_errors = 2``), while both 100 mV decisions were
 right. At ss both 10 mV decisions came out right. The dual-rail sense bench
-passes the check at tt and ss. The latch has no
-inner-node reset (2.5), and its inner nodes are equalised in P only through
-the input pair, here with 1.05 V on the gates against a 1.4 V rail. The cause
-was not isolated further. The comparison keeps the latch as it is, and a
-three-quarter-rail design would need the inner-node reset back, which on the
-dual-rail latch costs 11 fJ and 40 ps per sense (2.5).
+passes the check at tt and ss. The latch has no inner-node reset (2.5), and
+its inner nodes are equalised in P only through the input pair, here with
+1.05 V on the gates against a 1.4 V rail. The cause was not isolated further. The
+comparison keeps the latch as it is, and a three-quarter-rail design would
+need the inner-node reset back, which on the dual-rail latch costs 11 fJ and
+40 ps per sense (2.5).

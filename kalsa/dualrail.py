@@ -295,7 +295,7 @@ def plot(latch, png):
         left.plot(cms, [points[cm]["offset_sigma_mv"] for cm in cms], "-",
                   color=colour, linewidth=1.2, label=labels[rail])
         for cm in cms:
-            # Hollow where no sample decided a 100 mV split within S.
+            # Hollow where no sample decided a 100 mV split within 2 ns.
             hollow = points[cm]["delay_mean_ps"] is None
             left.plot([cm], [points[cm]["offset_sigma_mv"]], "o", color=colour, markersize=4,
                       markerfacecolor="white" if hollow else colour)
@@ -314,7 +314,7 @@ def plot(latch, png):
     right.set_ylabel("SAE to restored output (ps)")
     right.set_ylim(bottom=0)
     left.legend(fontsize=7, loc="upper center")
-    figure.suptitle("Sense latch at tt, schematic (hollow: no 100 mV decision within S)",
+    figure.suptitle("Sense latch at tt, schematic (hollow: no 100 mV decision within 2 ns)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(png)

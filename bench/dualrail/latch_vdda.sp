@@ -56,7 +56,7 @@ compose splits values 0.1 (-0.1)
 
 * ---- ends of the search ------------------------------------------------------
 * A decision counts only when the outputs have parted by half the rail before
-* SAE falls, within the 2 ns S phase.
+* SAE falls, within 2 ns (one clock cycle).
 alterparam dv = -0.2
 reset
 tran 5p 2.4n
