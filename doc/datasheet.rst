@@ -216,13 +216,14 @@ The locked corners are given below.
      - typical
 
 In the kit's model library sf holds fast NMOS with slow PMOS and fs the
-reverse. The rows of the specification are given below from the
-``signoff run`` of both configurations in ``make test``, as recorded in the project's README,
-section 3. Rows marked extracted simulate the drawn column and word-line load
-as Magic extracts them, with the kit's phase buffers from the kit's layout.
-Rows marked schematic simulate one block alone. Read access, write and read
-SNM are taken with the array at 1.32 V, and the other rows at the supplies of
-each corner. The function_typical row is the tt entry of the function row.
+reverse. The rows of the specification are given below from the ``signoff
+run`` of both configurations in ``make test``, as recorded in the project's
+README, section 3. Rows marked extracted simulate the drawn column and word-
+line load as Magic extracts them, with the kit's phase buffers from the kit's
+layout. Rows marked schematic simulate one block alone. Read access, write and
+read SNM are taken with the array at 1.32 V, and the other rows at the
+supplies of each corner. The function_typical row is the tt entry of the
+function row.
 
 .. list-table::
    :header-rows: 1
