@@ -772,17 +772,22 @@ def read_deck(setting, extracted):
 # Block results
 # ------------------------------------------------------------------------------
 
+SWEEP_NAMES = {"low": ("v(bl)", "i(vbl)"), "high": ("v(blb)", "i(vblb)")}
+
+
+def read_cell_sweep(path, side):
+    """(bit, word, drawn current, q, qb) of one side's sweep file."""
+    bit, current = SWEEP_NAMES[side]
+    data = read_columns(path, [bit, "v(wl)", current, "v(xcell.q)", "v(xcell.qb)"])
+    # The sources deliver the cell current, so ngspice reads it negative.
+    return data[bit], data["v(wl)"], -data[current], data["v(xcell.q)"], data["v(xcell.qb)"]
+
+
 def cell_tables(setting):
     tables = {}
     for index, rail in enumerate(rails_for(setting)):
-        low = read_columns(setting.folder / f"cell_low_{index}.dat",
-                           ["v(bl)", "v(wl)", "i(vbl)", "v(xcell.q)", "v(xcell.qb)"])
-        high = read_columns(setting.folder / f"cell_high_{index}.dat",
-                            ["v(blb)", "v(wl)", "i(vblb)", "v(xcell.q)", "v(xcell.qb)"])
-        # The sources deliver the cell current, so ngspice reads it negative.
-        tables[rail] = table_from_sweeps(
-            (low["v(bl)"], low["v(wl)"], -low["i(vbl)"], low["v(xcell.q)"], low["v(xcell.qb)"]),
-            (high["v(blb)"], high["v(wl)"], -high["i(vblb)"], high["v(xcell.q)"], high["v(xcell.qb)"]))
+        tables[rail] = table_from_sweeps(read_cell_sweep(setting.folder / f"cell_low_{index}.dat", "low"),
+                                         read_cell_sweep(setting.folder / f"cell_high_{index}.dat", "high"))
     return tables
 
 
