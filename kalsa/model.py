@@ -183,6 +183,8 @@ class Bitlines:
     release_high: Curve = field(default_factory=lambda: constant(0.0))   # BLB after PCHB rises alone
     kick_low: Curve = field(default_factory=lambda: constant(0.0))
     kick_high: Curve = field(default_factory=lambda: constant(0.0))
+    push_low: Curve = None         # word-line current into BL beyond the DC table, replaces C_WL
+    push_high: Curve = None        # the same into BLB
 
 
 # ------------------------------------------------------------------------------
@@ -214,13 +216,20 @@ def integrate(lines, stop_s, scale=1.0, step_s=MODEL_STEP_S):
     def release_high(t):
         return np.interp(t, lines.release_high.x, high_slope, left=0.0, right=0.0)
 
+    def pushes(t):
+        if lines.push_low is None:
+            push = lines.word_coupling * word_slope(t)
+            return push, push
+        return (np.interp(t, lines.push_low.x, lines.push_low.y, left=0.0, right=0.0),
+                np.interp(t, lines.push_high.x, lines.push_high.y, left=0.0, right=0.0))
+
     def rates(t, v_low, v_high):
         word = lines.word_line(t)
-        push = lines.word_coupling * word_slope(t)
+        push_low, push_high = pushes(t)
         draw_low = scale * lines.cell.draw_low(v_low, word) + lines.kick_low(t)
         draw_high = lines.cell.draw_high(v_high, word) + lines.kick_high(t)
         c_low, c_high, c_c = lines.cap_low(v_low), lines.cap_high(v_high), lines.coupling(v_low)
-        drive_low, drive_high = push - draw_low, push - draw_high
+        drive_low, drive_high = push_low - draw_low, push_high - draw_high
         # 2x2 solve of the coupled bitline charges
         a, b, d = c_low + c_c, -c_c, c_high + c_c
         det = a * d - b * b
@@ -668,11 +677,14 @@ def noise_deck(setting):
     return "\n".join(lines) + "\n"
 
 
-def harness_lines(setting, column, probe_lines, word_line, sense):
+def harness_lines(setting, column, probe_lines, word_line, sense, release=True):
     """Supplies, phase buffers, the column and the other columns' word-line load."""
     start = PRECHARGE_NS
-    lines = ["VDDA vdda 0 {vdd}", "VDDW vddw 0 {vdd}", "VDDS vdds 0 {vdds}", "VBUF vbuf 0 {vdd}",
-             f"Vpch pch_src 0 PWL(0 0 {start}n 0 {start + EDGE_NS}n {{vdd}})"]
+    lines = ["VDDA vdda 0 {vdd}", "VDDW vddw 0 {vdd}", "VDDS vdds 0 {vdds}", "VBUF vbuf 0 {vdd}"]
+    if release:
+        lines.append(f"Vpch pch_src 0 PWL(0 0 {start}n 0 {start + EDGE_NS}n {{vdd}})")
+    else:
+        lines.append("Vpch pch_src 0 0")
     if word_line:
         stop = start + PERIOD_NS
         lines.append(f"Vwl wl_src 0 PWL(0 {{vdd}} {start}n {{vdd}} {start + EDGE_NS}n 0 "
@@ -732,7 +744,9 @@ def word_line_deck(setting, probed, extracted):
     """The word line of the probe address into its drawn load, bitlines held at VDDA."""
     probes = ["Vhbl bl 0 {vdd}", "Vhblb blb 0 {vdd}"]
     lines = head(setting, "KALSA model word line into its drawn load") + [f".include {probed}"]
-    lines += harness_lines(setting, "bl blb kalsa_column_bitlines", probes, word_line=True, sense=False)
+    # The precharge stays on, so the held lines carry no release current.
+    lines += harness_lines(setting, "bl blb kalsa_column_bitlines", probes, word_line=True, sense=False,
+                           release=False)
     lines += stored_state(extracted)
     stop = PRECHARGE_NS + PERIOD_NS + 0.6
     return "\n".join(column_run(lines, stop, [f"v(wl{PROBE_ADDRESS})", "i(vhbl)", "i(vhblb)"], "wordline.dat")) + "\n"
@@ -855,17 +869,37 @@ def bitline_results(setting):
     return release_low, release_high, cap_low, cap_high
 
 
-def word_line_results(setting):
-    data = read_columns(setting.folder / "wordline.dat", ["time", f"v(wl{PROBE_ADDRESS})", "i(vhblb)"])
+def word_line_results(setting, table):
+    """Word line into its drawn load, its coupling to BLB, and the lines' currents beyond the DC table.
+
+    Both bitlines are held at VDDA. What each draws beyond the cell table at
+    VDDA is the word line's own push (overlap, channel charge and the drawn
+    cell's inner nodes), and the model adds it to each line.
+    """
+    data = read_columns(setting.folder / "wordline.dat", ["time", f"v(wl{PROBE_ADDRESS})", "i(vhbl)", "i(vhblb)"])
     time = data["time"] - PRECHARGE_NS * NS
     word = data[f"v(wl{PROBE_ADDRESS})"]
     rise = (time > 0) & (time < PERIOD_NS * NS)
     settled = float(np.max(word[rise]))
     if settled < 0.9 * setting.vdd:
         raise ModelError(f"word line reaches only {settled:.3f} V")
-    # Charge that the rising word line pushes into the held BLB.
-    charge = float(np.trapezoid(data["i(vhblb)"][rise], time[rise]))
-    return Curve(time, word), charge / (word[rise][-1] - word[rise][0])
+
+    # Charge that the rising edge pushes into the held BLB, less the steady
+    # current that the opened pass gate carries once the edge is over.
+    first = crossing(time, word, 0.05 * settled, "rise", 0, PERIOD_NS * NS)
+    last = crossing(time, word, 0.95 * settled, "rise", 0, PERIOD_NS * NS)
+    edge = (time >= first) & (time <= last)
+    steady = (time >= last + 0.2 * NS) & (time <= last + 0.5 * NS)
+    if np.count_nonzero(edge) < 3 or np.count_nonzero(steady) < 3:
+        raise ModelError("word line: too few samples on its edge or after it")
+    charge = float(np.trapezoid(data["i(vhblb)"][edge], time[edge])) - float(np.mean(data["i(vhblb)"][steady])) * (last - first)
+    coupling = charge / (float(np.interp(last, time, word)) - float(np.interp(first, time, word)))
+
+    held = np.full_like(word, setting.vdd)
+    # The holding sources deliver the drawn current, read negative.
+    push_low = Curve(time, table.draw_low(held, word) + data["i(vhbl)"])
+    push_high = Curve(time, table.draw_high(held, word) + data["i(vhblb)"])
+    return Curve(time, word), coupling, push_low, push_high
 
 
 def word_rail_curves(setting):
@@ -899,14 +933,10 @@ def instants(word, sense):
 DRAWS = np.linspace(-7.0, 7.0, 57)
 
 
-def split_at_close(lines, rail, sigma, step_s=1 * PS):
-    """Split once the word line has closed, for each cell-current draw."""
-    closing = lines.word_line.x[(lines.word_line.x > PERIOD_NS * NS)
-                                & (lines.word_line.y < 0.05 * rail)]
-    if len(closing) == 0:
-        raise ModelError(f"the word line does not close within the run at {rail:.2f} V")
+def split_at(lines, when_s, sigma, step_s=1 * PS):
+    """Split at one instant for each cell-current draw."""
     scales = np.exp(sigma * DRAWS)
-    time, low, high = integrate(lines, closing[0], scales, step_s)
+    _time, low, high = integrate(lines, when_s, scales, step_s)
     return high[-1] - low[-1]
 
 
@@ -949,12 +979,14 @@ def corner_lines(setting, column):
     tables = cell_tables(setting)
     sense, latch_coupling, kick_low, kick_high = latch_results(setting)
     release_low, release_high, cap_low, cap_high = bitline_results(setting)
-    word_line, word_coupling = word_line_results(setting)
+    table = tables[round(setting.vdd, 3)]
+    word_line, word_coupling, push_low, push_high = word_line_results(setting, table)
     wire = wire_coupling(column, "bl", "blb")
     coupling = Curve(latch_coupling.x, latch_coupling.y + wire)
-    lines = Bitlines(tables[round(setting.vdd, 3)], word_line, cap_low, cap_high, coupling, 0.0,
+    lines = Bitlines(table, word_line, cap_low, cap_high, coupling, 0.0,
                      float(release_low.y[0]), float(release_high.y[0]), word_coupling,
-                     release_low=release_low, release_high=release_high, kick_low=kick_low, kick_high=kick_high)
+                     release_low=release_low, release_high=release_high, kick_low=kick_low, kick_high=kick_high,
+                     push_low=push_low, push_high=push_high)
     return lines, tables, sense, wire
 
 
@@ -1006,7 +1038,8 @@ def evaluate(setting, column, extracted):
         rails, probabilities = [], []
         for rail in RAILS:
             moved = rail_lines(lines, tables[rail], words[rail], rail, setting.vdd)
-            splits = split_at_close(moved, rail, float(spread(rail)))
+            # Sense enable is taken at the corner's own time at every rail.
+            splits = split_at(moved, sense, float(spread(rail)))
             rails.append(rail)
             probabilities.append(failure_probability(splits, DRAWS, latch_sigma))
         vmin, exact = lowest_rail(rails, probabilities)
