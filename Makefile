@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks layout typical plots unit signoff test clean
+.PHONY: setup all decks layout typical plots model-plots unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -58,6 +58,14 @@ plots: setup all
 	    "Read of a stored 0 at tt, VDDA 1.32 V, VDDS 1.80 V (extracted)"
 	klayout -zz -rd gds=build/layout/kalsa_column.gds -rd png=doc/layout.png \
 	    -r layout/picture.py
+
+# The error model's split and read-failure curves at ss, committed as
+# doc/model_split_ss.png and doc/read_failure_ss.png.
+MODEL_RUN := build/signoff/kalsa.sim.model/spec/model/ss
+
+model-plots: setup all
+	$(SIGNOFF) sim signoff/kalsa.toml model --corner ss
+	$(PYTHON) -m kalsa.model_plots $(MODEL_RUN) doc
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
