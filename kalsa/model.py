@@ -1028,8 +1028,13 @@ def evaluate(setting, column, extracted):
                     "sense_ns": (sense - model_word) / NS, "extracted_sense_ns": (read_sense - read_word) / NS})
     report.append(f"largest split error {worst:.2f}% at {where} after WL 50% "
                   f"(model {model_at[where] * 1e3:.1f} mV, extracted {read_at[where] * 1e3:.1f} mV)")
-    report.append(f"latch offset sigma {offset:.2f} mV from {LATCH_SAMPLES} draws; latch noise {noise * 1e3:.2f} mV rms "
-                  "is an estimate from .noise at the start of the decision")
+    report.append(f"latch offset sigma {offset:.2f} mV from {LATCH_SAMPLES} mismatch instances searched by bisection; "
+                  f"latch noise {noise * 1e3:.2f} mV rms is an estimate from .noise at the start of the decision")
+    report.append("cell current: DC tables of kalsa_bitcell at each rail; spread from "
+                  f"{CELL_SAMPLES} mismatch instances at the run's seed")
+    report.append("bitline capacitance: common-mode current step on the column's bitlines, "
+                  "plus the column's BL-BLB capacitors and the latch's coupling from its own run")
+    report.append("word line: the column's driver into its drawn load with both bitlines held at VDDA")
 
     if setting.corner == "ss":
         spread = spread_of_current(setting)
