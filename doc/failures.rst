@@ -538,3 +538,159 @@ and LVS found inner_blb joined to VSS. The search now allows 1 nm. Periphery
 widths from 0.4 to 1.6 times now give no DRC error, and LVS differs only in
 sizes. At 0.4 and 0.6 times the precharge devices alone give nwell and met1
 errors, as they did before this floorplan.
+
+5. Error model
+==============
+
+The error model (``kalsa/model.py``) integrates both bitlines of a read of a
+stored 0 at address 15 from its own block runs at the corner, and compares the
+split with a read of the extracted column in the same bench
+(``signoff sim signoff/kalsa.toml model --corner CORNER``). The sources of its
+parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block run
+   * - Cell current against V_BL and V_WL
+     - DC sweeps of ``kalsa_bitcell`` (schematic), BL swept with BLB at the
+       rail and BLB swept with BL at the rail, at the corner rail and every
+       rail from 0.70 to 1.50 V
+   * - Cell current spread
+     - 24 mismatch instances of ``kalsa_bitcell`` in one run at the run's
+       fixed seed, read current at each rail
+   * - Bitline capacitance against voltage
+     - Common-mode current step on both bitlines of the extracted column, its
+       word lines low and its precharge released
+   * - BL to BLB coupling
+     - The extracted column's capacitors between the bitlines, plus the
+       latch's own coupling from a ramp on BL with BLB held
+   * - Precharge release
+     - The same extracted run, before the current step
+   * - Word line, and its push into each bitline
+     - The extracted column's driver into its drawn load and the other
+       columns' ``kalsa_wlload``, both bitlines held at VDDA and the precharge
+       on. Each line's current beyond the cell table is added to that line.
+   * - Kickback and sense enable
+     - ``kalsa_latch`` with ``kalsa_lshift`` and a kit buffer, inputs held
+   * - Latch offset sigma
+     - Eight mismatch instances of the offset bench's circuit, searched by
+       bisection side by side
+   * - Latch noise
+     - ``.noise`` with the tail on and the outputs held at VDDS, inner-node
+       noise to 100 GHz over the low-frequency gain. This is an estimate.
+
+The read-failure sweep (ss only) uses the cell tables and spread at each rail,
+a small word-line run at each rail (driver, kit buffer, one cell,
+``kalsa_wlload`` and the column's extracted word-line wire), and the corner's
+capacitance, coupling, offset, noise and sense-enable time. Rails below
+1.32 V are extrapolations from block runs at those rails.
+
+The figures of the finished model on the extracted column are given below
+(model bench, one run a corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 100 ps (mV)
+     - 200 ps (mV)
+     - 400 ps (mV)
+     - Sense (mV)
+     - Error (%)
+     - CPU (s)
+   * - tt
+     - 68.7 / 67.9
+     - 266.3 / 262.3
+     - 724.1 / 713.0
+     - 1238 / 1236
+     - 1.56
+     - 43.3
+   * - ss
+     - 11.0 / 11.0
+     - 95.2 / 93.9
+     - 391.2 / 385.2
+     - 1165 / 1161
+     - 1.56
+     - 61.8
+
+Each split is given as model / extracted. At ss the bench also prints
+model.vmin_v = 1.12 V. The CPU time is user plus system of the whole
+``signoff sim`` call.
+
+5.1 Cell table sweep wrote the cell
+-----------------------------------
+
+The first cell table swept BL and BLB together from one source. With the word
+line high and both lines below about 0.9 V, the low BLB wrote the cell, and
+the sweep check found q above qb at 62 to 250 points a rail (tt). BL is now
+swept with BLB at the rail, and BLB alone from 0.4 V below the rail upward
+with BL at the rail, which covers the high line in a read.
+
+5.2 BL to BLB coupling missed
+-----------------------------
+
+The first model on the extracted column missed model_split at tt by far
+(33.4%, at sense enable 1488 mV against 1236 mV extracted). BLB stayed at
+1.49 V while the extracted BLB fell to 1.23 V as BL discharged. The coupling
+had been taken from the latch alone (0.12 fF through the floating tail), but
+the bitlines run 1.2 um apart along the array and the extracted column holds
+3.13 fF between them. The model now adds the extracted capacitors between
+the nets bl and blb. The same run then gave 17.4% at tt, with the largest
+error at 100 ps (79.7 mV against 67.9 mV).
+
+5.3 Word-line coupling taken from the whole rise
+------------------------------------------------
+
+At ss the split at 100 ps after WL 50% is only 11.0 mV on the extracted
+column, so 15% is 1.65 mV there. The first word-line coupling integrated the
+current into the held BLB over the whole rise and read 0.94 fF, because the
+opened pass gate carries a steady current once the word line is up. The
+model's lines rose 25 mV over the word-line edge against 5 mV extracted, and
+the error at 100 ps was 69.8% (18.7 mV against 11.0 mV). Taking the charge on
+the edge alone, less the steady current, gave 0.17 fF and 53.7% (16.9 mV).
+
+5.4 Drawn cell behind the cell table on the word-line edge
+----------------------------------------------------------
+
+With both bitlines held at VDDA on the extracted column, the current drawn
+from BL on the word-line edge lies 1.0 to 1.3 uA below the schematic cell's
+DC table up to 100 ps after WL 50% at ss, and BL takes about twice the
+word-line charge of BLB. The model now adds each line's measured current
+beyond the table to that line. A first trial left the precharge released in
+that run, so the release current was counted twice and both lines sat 65 mV
+high before the word line rose (28.2% at ss, 7.9 mV against 11.0 mV at
+100 ps). With the precharge on during the word-line run the error is 1.56% at
+ss and at tt.
+
+5.5 Read-failure sweep set by the phase buffer
+----------------------------------------------
+
+The sweep first took the split once the word line had closed, and at 1.15 V
+the word line did not close within the run. The kit buffer that drives WLB
+sits on VDDA, and at ss, 0 C its output takes about 1.3 ns to fall at 1.15 V
+and does not fall at 0.70 V, so the word line opens late or not at all. The
+split is now taken at the corner's sense-enable time at every rail. Below
+1.15 V the split at sense enable is near zero and the probability is above
+0.5, and from 1.15 V upward it is at the model's floor (1.3e-12, where cell
+draws beyond 7 sigma count as failures). The lowest rail, 1.12 V, is
+interpolated between 1.10 and 1.15 V, so it is set by the word-line timing
+and not by the cell's spread or the latch offset.
+
+5.6 Equaliser fault in the drawn column
+---------------------------------------
+
+A first patch left the precharge schematic without a VSS pin and tied the
+equaliser gate to the global node 0. LVS then failed, and the extracted nets
+lost their names, so the bench found no bl net. In the layout, the first tie
+(an li strip to a substrate tap below the precharge well) met a write-stack
+data gate and joined the gate to DIN, and the next (a met2 strap over the
+gate) met the BL jog below the first cell. The patch now adds a VSS pin to
+the precharge block, runs the strap left of the jog to the VSS strip, steps
+PCHB over the gate on met3, and LVS of the column matches. Applied to a copy
+of the project (``make layout``, then ``signoff sim signoff/kalsa.toml model
+--corner tt``), the model's error is 78.9% (at 400 ps 717.7 mV against
+401.3 mV extracted) against 1.56% on the clean column.
