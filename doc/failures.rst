@@ -624,9 +624,10 @@ model.vmin_v = 1.12 V. The CPU time is user plus system of the whole
 5.1 Cell table sweep wrote the cell
 -----------------------------------
 
-The first cell table swept BL and BLB together from one source. With the word
-line high and both lines below about 0.9 V, the low BLB wrote the cell, and
-the sweep check found q above qb at 62 to 250 points a rail (tt). BL is now
+The first cell table swept BL and BLB together from one source. With both
+lines at -0.10 to -0.15 V and the word line above 0.45 V (0.70 V rail) to
+0.95 V (1.50 V rail), the low BLB wrote the cell, and the sweep check found q
+above qb at 62 to 250 points a rail (tt). BL is now
 swept with BLB at the rail, and BLB alone from 0.4 V below the rail upward
 with BL at the rail, which covers the high line in a read.
 
