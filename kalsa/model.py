@@ -568,8 +568,8 @@ def cell_deck(setting):
         top_bit = min(TABLE_BIT[1], rail + 0.15)
         top_word = min(TABLE_WORD[1], rail + 0.05)
         word = f"vwl {TABLE_WORD[0]} {top_word:.3f} {TABLE_WORD[2]}"
-        # Below about rail - 0.4 V a swept BLB would write the cell.
-        high_floor = rail - HIGH_SWING
+        # A BLB swept lower would write the cell (at sf, 0.70 V, from 0.33 V).
+        high_floor = rail - min(HIGH_SWING, 0.35 * rail)
         lines += [f"alter vcell dc = {rail}", f"alter vblb dc = {rail}",
                   f"dc vbl {TABLE_BIT[0]} {top_bit:.3f} {TABLE_BIT[2]} {word}",
                   f"wrdata cell_low_{index}.dat v(bl) v(wl) i(vbl) v(xcell.q) v(xcell.qb)",
