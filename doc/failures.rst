@@ -628,8 +628,11 @@ The first cell table swept BL and BLB together from one source. With both
 lines at -0.10 to -0.15 V and the word line above 0.45 V (0.70 V rail) to
 0.95 V (1.50 V rail), the low BLB wrote the cell, and the sweep check found q
 above qb at 62 to 250 points a rail (tt). BL is now
-swept with BLB at the rail, and BLB alone from 0.4 V below the rail upward
-with BL at the rail, which covers the high line in a read.
+swept with BLB at the rail, and BLB alone with BL at the rail, which covers
+the high line in a read. The BLB sweep first started 0.4 V below every rail,
+and at sf it still wrote the cell at 0.70 to 0.80 V (from 0.30 V at the
+0.70 V rail). It now starts 0.4 V or 35% of the rail below the rail, whichever
+is less.
 
 5.2 BL to BLB coupling missed
 -----------------------------

@@ -241,3 +241,19 @@ def test_bench_without_its_environment_exits_non_zero():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_offset_sigma_from_the_search_log():
+    draws = [-15.8, -6.4, -9.6, -1.8, -5.7, 3.0, 8.1, 0.4]
+    log = "\n".join(f"ends{k} = 1 1\noffset{k} = {value}" for k, value in enumerate(draws, start=1))
+    sigma, offsets = model.offset_sigma(log)
+    assert offsets == draws
+    assert sigma == pytest.approx(np.std(draws, ddof=1))
+
+
+def test_offset_search_that_did_not_decide_fails():
+    log = "\n".join(f"ends{k} = 1 {0 if k == 3 else 1}\noffset{k} = 1.0" for k in range(1, model.LATCH_SAMPLES + 1))
+    with pytest.raises(model.ModelError):
+        model.offset_sigma(log)
+    with pytest.raises(model.ModelError):
+        model.offset_sigma("ends1 = 1 1\noffset1 = nan")
