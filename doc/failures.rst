@@ -616,10 +616,36 @@ The figures of the finished model on the extracted column are given below
      - 1165 / 1161
      - 1.56
      - 61.8
+   * - ff
+     - 163.1 / 161.0
+     - 467.7 / 460.5
+     - 1021 / 1006
+     - 1327 / 1325
+     - 1.57
+     - 42.6
+   * - sf
+     - 38.1 / 37.6
+     - 168.1 / 165.2
+     - 601.3 / 590.8
+     - 1154 / 1149
+     - 1.78
+     - 42.3
+   * - fs
+     - 39.7 / 39.3
+     - 166.8 / 164.6
+     - 462.9 / 456.3
+     - 1182 / 1178
+     - 1.43
+     - 38.6
 
 Each split is given as model / extracted. At ss the bench also prints
-model.vmin_v = 1.12 V. The CPU time is user plus system of the whole
-``signoff sim`` call.
+model.vmin_v = 1.12 V (model, stretch row model_vmin). The CPU time is user
+plus system of the whole ``signoff sim`` call, which at ss includes the
+read-failure sweep. The model's split at ss and its read-failure sweep are
+plotted in ``doc/model_split_ss.png`` and ``doc/read_failure_ss.png``
+(``make model-plots``). Each side is compared at its own WL 50% and its own
+sense enable. The model's latch fires about 120 ps before the extracted one at
+ss, so its kickback shows earlier in the plot.
 
 5.1 Cell table sweep wrote the cell
 -----------------------------------
