@@ -708,7 +708,9 @@ split is now taken at the corner's sense-enable time at every rail. Below
 0.5, and from 1.15 V upward it is at the model's floor (1.3e-12, where cell
 draws beyond 7 sigma count as failures). The lowest rail, 1.12 V, is
 interpolated between 1.10 and 1.15 V, so it is set by the word-line timing
-and not by the cell's spread or the latch offset.
+and not by the cell's spread or the latch offset. Sense enable also comes
+through a kit buffer on VDDA and would come later at a low rail, so this
+figure is pessimistic.
 
 5.6 Equaliser fault in the drawn column
 ---------------------------------------
