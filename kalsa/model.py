@@ -5,15 +5,17 @@
 
 Usage: python3 -m kalsa.model
 
-Every parameter comes from block runs made here at the corner in
-$SIGNOFF_ENV. The model integrates the two bitlines of a read of a stored 0,
+Every parameter comes from block runs made here at the corner that signoff
+sets in the environment. The model integrates the two bitlines of a read of a
+stored 0,
 
-    (C_BL + C_c) dV_BL/dt  - C_c dV_BLB/dt  = -I_low(V_BL, V_WL(t))   + C_WL dV_WL/dt - I_kick,BL(t)
-    (C_BLB + C_c) dV_BLB/dt - C_c dV_BL/dt  = -I_high(V_BLB, V_WL(t)) + C_WL dV_WL/dt - I_kick,BLB(t)
+    (C_BL + C_c) dV_BL/dt - C_c dV_BLB/dt = -I_low(V_BL, V_WL(t)) + I_push,BL(t) - I_kick,BL(t)
+    (C_BLB + C_c) dV_BLB/dt - C_c dV_BL/dt = -I_high(V_BLB, V_WL(t)) + I_push,BLB(t) - I_kick,BLB(t)
 
-and compares the split V_BLB - V_BL with a read of the extracted column. A
-read fails when the split at sense enable, with the cell's current spread, is
-below the latch offset plus noise.
+with each line's own motion at the precharge release added, and compares the
+split V_BLB - V_BL with a read of the extracted column. A read fails when the
+split at sense enable, with the cell's current spread, is below the latch
+offset plus noise.
 """
 
 import math
@@ -44,44 +46,39 @@ class ModelError(Exception):
 # One P-A-S read. Model time zero is the start of A, where PCHB rises and WLB
 # falls at their sources.
 
-PRECHARGE_NS = 1.0
-PERIOD_NS = 2.0
-EDGE_NS = 0.05
+PRECHARGE_NS  = 1.0
+PERIOD_NS     = 2.0
+EDGE_NS       = 0.05
 SENSE_TAIL_NS = 1.0
-STEP_PS = 10
+STEP_PS       = 10
 PROBE_ADDRESS = 15
-CELLS = 16
-SOURCE_OHMS = 100
-DOUT_LOAD_FF = 20
-
-# The bitline levels are taken once the precharge release has settled and
-# before the word line moves.
-RELEASE_NS = 0.5
+CELLS         = 16
+SOURCE_OHMS   = 100
+DOUT_LOAD_FF  = 20
 
 # Split comparison instants after WL 50%, and the sense-enable instant.
 INSTANTS_PS = (100, 200, 400)
-SPLIT_LIMIT_PCT = 15.0
 
 # Read-failure sweep of the array rail, and its target.
-RAILS = tuple(round(0.70 + 0.05 * step, 2) for step in range(17))
-SUPPLY_LOW = 1.32
+RAILS          = tuple(round(0.70 + 0.05 * step, 2) for step in range(17))
+SUPPLY_LOW     = 1.32
 FAILURE_TARGET = 1e-6
 
 # Bitline current step and its voltage window for C(V).
-STEP_UA = 30.0
+STEP_UA       = 30.0
 STEP_START_NS = 0.7
-STEP_STOP_NS = 2.2
+STEP_STOP_NS  = 2.2
 
 # Cell table grid, volts.
-TABLE_BIT = (-0.15, 1.65, 0.025)
+TABLE_BIT  = (-0.15, 1.65, 0.025)
 TABLE_WORD = (0.0, 1.65, 0.025)
 HIGH_SWING = 0.4
 
 # Mismatch draws of the cell and of the latch, each its own instance.
-CELL_SAMPLES = 24
+CELL_SAMPLES  = 24
 LATCH_SAMPLES = 8
-SEARCH_STEPS = 10
-SEARCH_SPAN = 0.2
+SEARCH_STEPS  = 10
+SEARCH_SPAN   = 0.2
 
 # Latch noise band.
 NOISE_BAND = (1e6, 1e11)
