@@ -733,7 +733,7 @@ def bitline_deck(setting, probed, extracted):
     lines = head(setting, "KALSA model bitline capacitance step") + [f".include {probed}"]
     lines += harness_lines(setting, "bl blb kalsa_column_bitlines", probes, word_line=False, sense=False)
     lines += stored_state(extracted) + [".ic v(bl)={vdd} v(blb)={vdd}"]
-    return "\n".join(column_run(lines, stop + 0.1 + PRECHARGE_NS * 0, ["v(bl)", "v(blb)", "i(vmbl)", "i(vmblb)"],
+    return "\n".join(column_run(lines, stop + 0.1, ["v(bl)", "v(blb)", "i(vmbl)", "i(vmblb)"],
                                 "bitline.dat")) + "\n"
 
 
