@@ -724,5 +724,8 @@ gate) met the BL jog below the first cell. The patch now adds a VSS pin to
 the precharge block, runs the strap left of the jog to the VSS strip, steps
 PCHB over the gate on met3, and LVS of the column matches. Applied to a copy
 of the project (``make layout``, then ``signoff sim signoff/kalsa.toml model
---corner tt``), the model's error is 78.9% (at 400 ps 717.7 mV against
-401.3 mV extracted) against 1.56% on the clean column.
+--corner tt``, and the same at ss), the model's error is 78.9% at tt (at
+400 ps 717.7 mV against 401.3 mV extracted) and 56.0% at ss (386.7 mV against
+247.9 mV), against 1.56% at both on the clean column. The extracted split at
+200 ps is 33% below the clean column's at tt and 21% below at ss, so the miss
+is largest at 400 ps and at sense enable.
