@@ -606,37 +606,37 @@ The figures of the finished model on the extracted column are given below
      - 68.7 / 67.9
      - 266.3 / 262.3
      - 724.1 / 713.0
-     - 1238 / 1236
+     - 1239 / 1236
      - 1.56
-     - 43.3
+     - 45.1
    * - ss
      - 11.0 / 11.0
      - 95.2 / 93.9
      - 391.2 / 385.2
-     - 1165 / 1161
+     - 1168 / 1161
      - 1.56
-     - 61.8
+     - 75.3
    * - ff
      - 163.1 / 161.0
      - 467.7 / 460.5
      - 1021 / 1006
      - 1327 / 1325
      - 1.57
-     - 42.6
+     - 41.0
    * - sf
      - 38.1 / 37.6
      - 168.1 / 165.2
      - 601.3 / 590.8
-     - 1154 / 1149
+     - 1155 / 1149
      - 1.78
-     - 42.3
+     - 49.1
    * - fs
      - 39.7 / 39.3
      - 166.8 / 164.6
      - 462.9 / 456.3
      - 1182 / 1178
      - 1.43
-     - 38.6
+     - 41.3
 
 Each split is given as model / extracted. At ss the bench also prints
 model.vmin_v = 1.12 V (model, stretch row model_vmin). The CPU time is user
@@ -644,8 +644,9 @@ plus system of the whole ``signoff sim`` call, which at ss includes the
 read-failure sweep. The model's split at ss and its read-failure sweep are
 plotted in ``doc/model_split_ss.png`` and ``doc/read_failure_ss.png``
 (``make model-plots``). Each side is compared at its own WL 50% and its own
-sense enable. The model's latch fires about 120 ps before the extracted one at
-ss, so its kickback shows earlier in the plot.
+sense enable. After sense enable the model's kickback goes about 110 mV deeper
+than the extracted column's at ss, because the latch's kick currents are taken
+into held inputs. This lies after the last comparison instant.
 
 5.1 Cell table sweep wrote the cell
 -----------------------------------
