@@ -574,7 +574,8 @@ parameters are listed below.
        columns' ``kalsa_wlload``, both bitlines held at VDDA and the precharge
        on. Each line's current beyond the cell table is added to that line.
    * - Kickback and sense enable
-     - ``kalsa_latch`` with ``kalsa_lshift`` and a kit buffer, inputs held
+     - ``kalsa_latch`` with the drawn ``kalsa_lshift`` and a kit buffer, inputs
+       held
    * - Latch offset sigma
      - Eight mismatch instances of the offset bench's circuit, searched by
        bisection side by side
