@@ -216,3 +216,55 @@ from the drawn column, those marked schematic from the netlists alone.
        the memory to under 0.1 mV (KALSA design failures 2.5).
      - sense bench, whose 10 mV decision after an opposite full-split read
        fails if the precharge is removed (run)
+
+3. Review of the two-cycle sense phase
+======================================
+
+The capture path of S2 did not close in one cycle, so S was lengthened to two
+cycles (S1 and S2) and every operation now takes four cycles. The change was
+reviewed in the same way as the plan, by working each case through the new
+timing with the figures of the runs named. The table below gives the cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - At ss the path from the SAE register to the DOUT capture register
+       needs about 2.66 ns (flop 0.69 ns, VDDA buffer 0.19 ns, sense path
+       0.86 ns, return shifter 0.49 ns, setup 0.43 ns), against 2 ns (capture
+       bench, extracted column, ss).
+     - serious
+     - SAE rises on the edge that opens S1 and DOUT and DOUTB are registered
+       on the edge that closes S2, which gives the path 4 ns.
+     - sequencer_setup with the measured external delays, and
+       function_registered at every corner (run)
+   * - W2
+     - A write keeps WE high through S1 and S2 with the word line closed, so
+       the write driver holds one bitline low for 4 ns more.
+     - none
+     - The bitline is restored in P as before. The stack draws no current
+       with the word line closed, and the charge of the longer hold is that
+       of leakage only.
+     - write_time and function at every corner (run)
+   * - W3
+     - SAEH stays high through S2, so the latch holds its decision for a
+       further cycle with the word line closed.
+     - none
+     - A decided latch has one output at each rail and draws no static
+       current. The energy bench shows no charge from any rail in S2.
+     - read_energy (run)
+   * - W4
+     - The sequencer's outputs change 0.65 ns after each edge (the
+       clock-to-output of dfrtp_1 at ss_n40C_1v60, used at every corner),
+       so every phase moves late by the same amount.
+     - none
+     - Access and write are taken from WL 50%, and the split at SAEH, so none
+       of them moves. The function bench samples the outputs and the
+       registered data after the phases have settled.
+     - function, function_registered, read_access, write_time (run)
