@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks cosim layout typical plots dualrail unit signoff test clean
+.PHONY: setup all decks cosim layout typical plots model-plots dualrail unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -64,8 +64,16 @@ plots: setup all
 	klayout -zz -rd gds=build/layout/kalsa_column.gds -rd png=doc/layout.png \
 	    -r layout/picture.py
 
-# The dual-rail comparison of the datasheet, section 5, on the schematic at tt.
-# It takes about ten minutes of CPU on two cores and is not part of CI.
+# The error model's split and read-failure curves at ss, committed as
+# doc/model_split_ss.png and doc/read_failure_ss.png.
+MODEL_RUN := build/signoff/kalsa.sim.model/spec/model/ss
+
+model-plots: setup all
+	$(SIGNOFF) sim signoff/kalsa.toml model --corner ss
+	$(PYTHON) -m kalsa.model_plots $(MODEL_RUN) doc
+
+# The dual-rail comparison of the datasheet, section 5, on the schematic at tt
+# and ss. It takes about ten minutes of CPU on two cores and is not part of CI.
 dualrail: setup
 	$(PYTHON) -m kalsa.dualrail --out build/dualrail --png doc/dual_rail.png
 
