@@ -751,12 +751,6 @@ run and printed where they exist. The reasons are those of the list.
 
    * - Item
      - Reason
-   * - model_split, layout of model_split
-     - The error model and its bench (model.split_error_pct) are not built
-       yet. The specification requires the model against the extracted
-       column, which is drawn and extracted.
-   * - model_vmin (stretch)
-     - The error model is not built yet.
    * - sequencer_bench, sequencer_checks
      - The sequencer and its self-checking bench against the reference model
        are not built yet.
@@ -766,16 +760,16 @@ run and printed where they exist. The reasons are those of the list.
      - The sequencer and its flow script are not built yet.
    * - capture path of the sequencer
      - Not built yet. The flow must constrain SAE, DOUT and DOUTB with
-       external delays from the extracted column at ss, and S becomes two
-       cycles if slack is negative. The column's own part, SAE to restored
-       output, is 0.86 ns at ss on the extracted column.
-   * - fault_equaliser_tied
-     - Not built yet. It ties the equaliser gate to VSS and must fail
-       model_split, so it needs the model, and its patch must change the
-       layout script too.
+       external delays from the extracted column at ss. The column's own
+       part, SAE to restored output, is 0.86 ns at ss on the extracted
+       column.
    * - fault_sense_enable_early
      - Not built yet. It issues sense enable in A instead of S and must fail
        the sequencer bench, so it needs the sequencer.
+   * - layout of model_split
+     - Sign-off reports model_split as met on the schematic, because the
+       model bench also runs the leaf blocks, which have no layout of their
+       own, for its parameters. The split it is compared with comes from the
+       extracted column. The worst error is 1.78% (sf) against the 15% limit.
    * - datasheet
-     - This draft has no sections on the error model and the sequencer, which
-       are not built yet.
+     - This draft has no sections on the error model and the sequencer.
