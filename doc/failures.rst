@@ -138,7 +138,7 @@ with ``let const.name``), ``compose`` reads ``1 -1`` as a subtraction, and
 ``$&a[$&i]`` does not nest.
 
 2.4 Sense path energy too close to the read-energy limit
--------------------------------------------------------
+--------------------------------------------------------
 
 The column read at tt took 0.341 pJ against the 0.4 pJ limit, with 35 to
 60 fJ of extracted wire still to come, and the sense rail carried 55% of it.
