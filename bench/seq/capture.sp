@@ -91,6 +91,12 @@ meas tran pin1   when v(sae)=half_a    rise=2
 meas tran out1   when v(doutb)=half_a  fall=1
 meas tran back1  when v(rdoutb)=half_s fall=1
 
+* ---- falling slew at the sequencer inputs, 80% to 20% as in the kit Liberty
+meas tran hi0 when v(rdout)=0.8*v(vdds)[0]  fall=1
+meas tran lo0 when v(rdout)=0.2*v(vdds)[0]  fall=1
+meas tran hi1 when v(rdoutb)=0.8*v(vdds)[0] fall=1
+meas tran lo1 when v(rdoutb)=0.2*v(vdds)[0] fall=1
+
 let buf_ns    = 1e9*max(pin0 - in0, pin1 - in1)
 let sense_ns  = 1e9*max(out0 - pin0, out1 - pin1)
 let shift_ns  = 1e9*max(back0 - out0, back1 - out1)
@@ -98,6 +104,8 @@ let return_ns = 1e9*max(back0 - in0, back1 - in1)
 echo "buf_ns = $&buf_ns"
 echo "sense_ns = $&sense_ns"
 echo "shift_ns = $&shift_ns"
+let slew_ns   = 1e9*max(lo0 - hi0, lo1 - hi1)
 echo "return_ns = $&return_ns"
+echo "slew_ns = $&slew_ns"
 .endc
 .end
