@@ -2,8 +2,8 @@
 // kalsa_seq.sv  Phase sequencer of the KALSA column
 // ==============================================================================
 // Reset is asynchronous and active low. It forces every output to its idle
-// value at once, so the column sees a known precharge from time zero. rst_n
-// must be released away from a rising edge of clk.
+// value at once, so the column sees a known precharge from time zero. Hold req
+// low in the cycle in which rst_n rises.
 
 `timescale 1ns/1ps
 
@@ -26,93 +26,102 @@ module kalsa_seq (
     output logic        ready
 );
 
-    // ---- phase state ---------------------------------------------------------
-    typedef enum logic [1:0] {
-        PHASE_P  = 2'b00,
-        PHASE_A  = 2'b01,
-        PHASE_S1 = 2'b10,
-        PHASE_S2 = 2'b11
-    } phase_t;
+    // ---- request decode ------------------------------------------------------
+    // The request is decoded from the inputs alone in a module of its own, so
+    // that synthesis brings the state, which arrives later, into the last gate.
+    logic [15:0] selected;
+    logic        write;
 
-    phase_t phase;
+    kalsa_seq_decode decode (
+        .req(req), .we(we), .addr(addr), .selected(selected), .write(write)
+    );
 
-    logic start;
-    assign start = (phase == PHASE_P) && req;
+    // ---- phases --------------------------------------------------------------
+    // One flag for each of A, S1 and S2, and P when none is set. pch_b is high
+    // in exactly those three, so it serves as the busy flag. Every register
+    // resets to 0 except ready and wl_b, because the kit's set flops are about
+    // 0.5 ns slower from clock to output at the slow corner.
+    logic phase_a, phase_s1, phase_s2;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= PHASE_P;
+            phase_a  <= 1'b0;
+            phase_s1 <= 1'b0;
+            phase_s2 <= 1'b0;
         end else begin
-            case (phase)
-                PHASE_P:  if (req) phase <= PHASE_A;
-                PHASE_A:  phase <= PHASE_S1;
-                PHASE_S1: phase <= PHASE_S2;
-                default:  phase <= PHASE_P;
-            endcase
+            phase_a  <= !pch_b && req;
+            phase_s1 <= phase_a;
+            phase_s2 <= phase_s1;
         end
     end
 
     // ---- phase outputs -------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ready  <= 1'b1;
             pch_b  <= 1'b0;
+            ready  <= 1'b1;
             we_col <= 1'b0;
+            din    <= 1'b0;
             sae    <= 1'b0;
         end else begin
-            case (phase)
-                PHASE_P: begin
-                    ready  <= !req;
-                    pch_b  <= req;
-                    we_col <= req && we;
-                    sae    <= 1'b0;
-                end
-                PHASE_A: begin
-                    ready  <= 1'b0;
-                    pch_b  <= 1'b1;
-                    sae    <= !we_col;
-                end
-                PHASE_S1: ;
-                default: begin
-                    ready  <= 1'b1;
-                    pch_b  <= 1'b0;
-                    we_col <= 1'b0;
-                    sae    <= 1'b0;
-                end
-            endcase
+            pch_b  <= pch_b ? !phase_s2 : req;
+            ready  <= pch_b ? phase_s2 : !req;
+            we_col <= pch_b ? we_col && !phase_s2 : write;
+            if (!pch_b && write)
+                din <= wdata;
+            sae    <= phase_a ? !we_col : sae && !phase_s2;
         end
     end
 
-    // ---- word-line decode ----------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            wl_b <= '1;
-        else if (start)
-            wl_b <= ~(16'b1 << addr);
-        else
-            wl_b <= '1;
-    end
+    // ---- word lines ----------------------------------------------------------
+    // wl_busy follows pch_b but closes its own loop, so synthesis keeps it as a
+    // separate register and the sixteen word-line gates do not load pch_b.
+    logic wl_busy;
 
-    // ---- write data ----------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            din <= 1'b0;
-        else if (start && we)
-            din <= wdata;
+        if (!rst_n) begin
+            wl_busy <= 1'b0;
+            wl_b    <= '1;
+        end else begin
+            wl_busy <= wl_busy ? !phase_s2 : req;
+            wl_b    <= ~selected | {16{wl_busy}};
+        end
     end
 
     // ---- read capture at the end of S2 ---------------------------------------
-    // A stored 0 pulls dout low, so rdata takes dout directly. Exactly one of
-    // the pair must fall, and equal levels flag rerr. The path from sae through
-    // the column back to dout has two cycles (multicycle in the flow's SDC).
+    // capture is high in S2 of a read. A stored 0 pulls dout low, so rdata
+    // takes dout directly. Exactly one of the pair must fall, and equal levels
+    // flag rerr. The path from sae through the column back to dout has two
+    // cycles (multicycle in the flow's constraints).
+    logic capture;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rdata <= 1'b0;
-            rerr  <= 1'b0;
-        end else if (phase == PHASE_S2 && sae) begin
-            rdata <= dout;
-            rerr  <= (dout == doutb);
+            capture <= 1'b0;
+            rdata   <= 1'b0;
+            rerr    <= 1'b0;
+        end else begin
+            capture <= phase_s1 && sae;
+            if (capture) begin
+                rdata <= dout;
+                rerr  <= (dout == doutb);
+            end
         end
     end
+
+endmodule
+
+// ---- request decode ----------------------------------------------------------
+(* keep_hierarchy *)
+module kalsa_seq_decode (
+    input  logic        req,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    output logic [15:0] selected,
+    output logic        write
+);
+
+    assign selected = {16{req}} & (16'b1 << addr);
+    assign write    = req && we;
 
 endmodule

@@ -1,0 +1,8 @@
+# ==============================================================================
+# post_cts.tcl  Timing repair once the clock tree is built
+# ==============================================================================
+
+set ::clock_tree_built 1
+source $::env(KALSA_SEQ_SDC)
+repair_timing_helper
+detailed_placement
