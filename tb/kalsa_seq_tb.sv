@@ -311,16 +311,16 @@ module kalsa_seq_tb;
                 reset_pulse();
         end
 
-        $display("seq_bench.mismatches = %0d", mismatches);
-        $display("seq_bench.protocol_errors = %0d", protocol_errors);
-        $display("seq_bench.data_errors = %0d", data_errors);
-        $display("seq_bench.reads = %0d", reads);
-        $display("seq_bench.writes = %0d", writes);
-        $display("seq_bench.flagged_reads = %0d", flagged_reads);
-        $display("seq_bench.resets = %0d", resets);
-        $display("seq_bench.errors = %0d", mismatches + protocol_errors + data_errors);
-        $display("seq_bench.checked_cycles = %0d", checked_cycles);
-        $display("seq_bench.unknown_outputs = %0d", unknown_outputs);
+        $display("mismatches = %0d", mismatches);
+        $display("protocol_errors = %0d", protocol_errors);
+        $display("data_errors = %0d", data_errors);
+        $display("reads = %0d", reads);
+        $display("writes = %0d", writes);
+        $display("flagged_reads = %0d", flagged_reads);
+        $display("resets = %0d", resets);
+        $display("errors = %0d", mismatches + protocol_errors + data_errors);
+        $display("checked_cycles = %0d", checked_cycles);
+        $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 
