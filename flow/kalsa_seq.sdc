@@ -31,9 +31,10 @@ set_input_transition 0.08 $column_inputs
 # return shifter 0.494 ns), taken 5% late like the cells. The path is split at
 # the ports: each side carries the outside delay plus a budget for the other
 # side's part inside the sequencer.
-set outside_ns    [expr {1.05 * 1.543}]
-set launch_budget 0.90
-set capture_budget 0.70
+set capture_cycles 2
+set outside_ns     [expr {1.05 * 1.543}]
+set launch_budget  1.40
+set capture_budget 0.95
 
 # ---- port delays ---------------------------------------------------------------
 set outside [at_mean_arrival clk]
@@ -60,7 +61,7 @@ set_output_delay {*}$outside -min 0.00 [get_ports sae]
 
 # S lasts two cycles, so the sense enable and the returned pair have two cycles
 # for setup, and hold stays on the launch edge.
-set_multicycle_path -setup 2 -to [get_ports sae]
-set_multicycle_path -hold  1 -to [get_ports sae]
-set_multicycle_path -setup 2 -from $column_inputs
-set_multicycle_path -hold  1 -from $column_inputs
+set_multicycle_path -setup $capture_cycles -to [get_ports sae]
+set_multicycle_path -hold  [expr {$capture_cycles - 1}] -to [get_ports sae]
+set_multicycle_path -setup $capture_cycles -from $column_inputs
+set_multicycle_path -hold  [expr {$capture_cycles - 1}] -from $column_inputs

@@ -1,0 +1,42 @@
+# ==============================================================================
+# timing.tcl  Slack of the routed sequencer at both corners
+# ==============================================================================
+# Run through the flow's own 'run' target, which sets the corners, the results
+# folder and KALSA_SEQ_SDC.
+
+# ---- design ------------------------------------------------------------------
+define_corners {*}$::env(CORNERS)
+foreach corner $::env(CORNERS) {
+    foreach lib $::env([string toupper $corner]_LIB_FILES) {
+        read_liberty -corner $corner $lib
+    }
+}
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+# ---- constraints ---------------------------------------------------------------
+# Port delays count from the built tree. A load that the SDC sets is timed
+# wrongly until the parasitics are read again.
+set ::clock_tree_built 1
+source $::env(KALSA_SEQ_SDC)
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+# ---- slack -------------------------------------------------------------------
+proc path_slack_ns {paths} {
+    if {[llength $paths] != 1} { error "expected one path, found [llength $paths]" }
+    return [format %.4f [expr {[[lindex $paths 0] slack] * 1e9}]]
+}
+
+foreach corner $::env(CORNERS) {
+    puts "timing $corner setup_ns [format %.4f [worst_slack -max -corner $corner]]"
+    puts "timing $corner hold_ns [format %.4f [worst_slack -min -corner $corner]]"
+    puts "timing $corner sae_ns [path_slack_ns [find_timing_paths -to [get_ports sae] -path_delay max -corner $corner]]"
+    puts "timing $corner return_ns [path_slack_ns [find_timing_paths -from $column_inputs -path_delay max -corner $corner]]"
+}
+
+# ---- capture path budgets ------------------------------------------------------
+puts "budget period_ns [format %.4f [get_property [get_clocks clk] period]]"
+puts "budget cycles $capture_cycles"
+puts "budget outside_ns [format %.4f $outside_ns]"
+puts "budget launch_ns [format %.4f $launch_budget]"
+puts "budget capture_ns [format %.4f $capture_budget]"
