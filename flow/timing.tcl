@@ -40,3 +40,22 @@ puts "budget cycles $capture_cycles"
 puts "budget outside_ns [format %.4f $outside_ns]"
 puts "budget launch_ns [format %.4f $launch_budget]"
 puts "budget capture_ns [format %.4f $capture_budget]"
+
+# ---- clock to output -------------------------------------------------------------
+# Latest arrival at the slow corner and earliest at the fast corner, from the
+# edge at the clock port, with the derates.
+proc arrival_ns {ports side corner} {
+    set times {}
+    foreach port $ports {
+        foreach path [find_timing_paths -to $port -path_delay $side -corner $corner] {
+            lappend times [expr {[$path data_arrival_time] * 1e9}]
+        }
+    }
+    if {![llength $times]} { error "no $side path to [get_full_name [lindex $ports 0]]" }
+    return [format %.3f [tcl::mathfunc::$side {*}$times]]
+}
+
+foreach name {pch_b wl_b we_col din sae rdata rerr ready} {
+    set ports [get_ports [expr {$name eq "wl_b" ? "wl_b\[*\]" : $name}]]
+    puts "output $name slow_late_ns [arrival_ns $ports max slow] fast_early_ns [arrival_ns $ports min fast]"
+}

@@ -159,7 +159,7 @@ def main(argv=None):
         return 1
 
     for line in report.splitlines():
-        if line.startswith(("timing ", "budget ")):
+        if line.startswith(("timing ", "budget ", "output ")):
             print(line)
     for name, value in figures(slacks, budgets, violations):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
