@@ -558,3 +558,57 @@ launching SAE takes 0.69 ns from clock to output, and a dfxtp_1 capturing a
 falling DOUT needs 0.43 ns of setup. The path is therefore 0.66 ns short
 before the 5% derate and clock skew are counted. S must become two cycles,
 which gives the same path 2 ns more.
+
+With S two cycles long, the routed sequencer has 0.207 ns of slack on the
+whole capture path at ss_n40C_1v60 with the 5% derate (``signoff sim
+signoff/kalsa.toml seq_flow --corner tt``, routed sequencer with its OpenRCX
+parasitics, column part extracted). The path from the SAE register to its
+port takes about 1.30 ns of it and the return from the DOUT port through the
+capture register's setup about 0.88 ns, both far above the first estimate.
+
+6.2 Reset removal at the slow corner
+------------------------------------
+
+The first flow run timed rst_n like the other inputs, with a minimum input
+delay of 0. Its removal check into the reset flops failed by 0.52 ns at
+ss_n40C_1v60, because a dfrtp_1 needs its reset released 0.99 ns after the
+clock there. Every register loads its reset value when req is low, so a
+release at any time is safe provided req is low in the cycle in which rst_n
+rises. The removal and hold checks of rst_n are now false paths, the
+requirement on req is stated in the RTL and the datasheet of the sequencer,
+and recovery stays timed.
+
+6.3 Set flop in the recoded state
+---------------------------------
+
+Yosys recoded the two-bit phase register one-hot, with the P bit reset to 1,
+so it became a set flop. In the first routed run the worst setup path left
+that flop (dfstp_2, 1.52 ns from clock to output at ss_n40C_1v60) and went
+through a nand3 and a mux2_4 (0.73 ns) to din, 0.78 ns short of the 2 ns
+cycle. A set flop takes about 0.5 ns longer than a reset flop at this corner.
+The state is now one flag for each of A, S1 and S2, all reset to 0, and only
+the outputs that idle high (wl_b and ready) use set flops.
+
+6.4 Cells mapped at the typical corner
+--------------------------------------
+
+The flow maps the logic against the platform's typical Liberty, where a mux2
+and the OR gates are quick. At ss_n40C_1v60 a mux2_1 takes 0.86 ns, or3_1
+1.03 ns and or4_1 1.47 ns into 5 fF, against 0.20 ns for nand2_1 (OpenSTA on
+the kit's Liberty, run by hand). With the flags of 6.3 the worst routed path
+still went through a mux2_4 (0.76 ns, setup -0.57 ns), and with mux2 removed
+through an or3_1 (0.86 ns, setup -0.40 ns). The flow now maps against the slow
+Liberty and does not use mux2, or2 to or4, nor3, nor4, and3b or and4b.
+
+6.5 State in the first gate of the word-line decode
+---------------------------------------------------
+
+Synthesis does not know that the busy state arrives about 0.5 ns after the
+request inputs, so it brought pch_b into the first gate of the decode, an
+and4bb (0.75 ns), ahead of a nand2. The routed run missed setup by 0.16 ns at
+wl_b, and again by 0.16 ns after a copy of pch_b (wl_busy) was given to the
+word lines alone. The request is now decoded in a module that synthesis keeps
+apart, so the state meets each decoded line in the last gate. That moved the
+worst path to the inputs (addr through the port buffer, 0.25 ns, and an
+or2_0, 0.64 ns, setup -0.22 ns). The inputs are now left unbuffered, which
+together with 6.4 gives 0.071 ns of setup slack.

@@ -1,0 +1,374 @@
+.. ==============================================================================
+.. sequencer.rst  Phase sequencer of the KALSA column
+.. ==============================================================================
+
+=====================
+KALSA phase sequencer
+=====================
+
+The sequencer turns a clock and a request into the precharge, word-line, write
+and sense-enable phases of the column, and registers the read data that comes
+back. It is written in SystemVerilog (``rtl/kalsa_seq.sv``), mapped to
+sky130_fd_sc_hd and runs on the sense rail VDDS. Each phase output reaches the
+column through a kit buf_2 on VDDA, and DOUT and DOUTB return through two
+kalsa_lshift instances. Every output is a register, with no logic between the
+flop and the port.
+
+1. Ports
+========
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 70
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 500 MHz clock; every phase changes on its rising edge
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low; outputs go idle at once
+   * - req
+     - in
+     - 1
+     - request, sampled on a rising edge while ready is high
+   * - we
+     - in
+     - 1
+     - 1 for a write, 0 for a read, sampled with req
+   * - addr
+     - in
+     - 4
+     - cell address, sampled with req
+   * - wdata
+     - in
+     - 1
+     - write data, sampled with req
+   * - dout, doutb
+     - in
+     - 1 each
+     - restored column outputs through the return shifters; idle high,
+       exactly one falls in a read (dout for a stored 0)
+   * - pch_b
+     - out
+     - 1
+     - precharge and equalise, low in P
+   * - wl_b
+     - out
+     - 16
+     - word-line driver inputs, one low for the addressed cell in A only
+   * - we_col
+     - out
+     - 1
+     - write enable, high in A, S1 and S2 of a write
+   * - din
+     - out
+     - 1
+     - write data, set on the edge that opens A of a write and held until
+       the next write
+   * - sae
+     - out
+     - 1
+     - sense enable, high in S1 and S2 of a read
+   * - rdata
+     - out
+     - 1
+     - read data, registered from dout at the end of S2 (dout low is a
+       stored 0)
+   * - rerr
+     - out
+     - 1
+     - registered with rdata; set when both or neither of dout and doutb fell
+   * - ready
+     - out
+     - 1
+     - high in P, when a request can be taken
+
+2. Phases
+=========
+
+An operation takes four cycles, P, A, S1 and S2, and the column idles in P.
+A request is sampled on a rising edge in P, and that edge opens A. The next
+request can be sampled at the earliest on the edge that ends the following P
+cycle. The table gives the outputs after each edge of one operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 16 12 12 10 18
+
+   * - Edge that opens
+     - pch_b
+     - wl_b
+     - we_col
+     - din
+     - sae
+     - rdata, rerr
+   * - A
+     - rises
+     - addressed line falls
+     - we
+     - wdata (write)
+     - low
+     - held
+   * - S1
+     - high
+     - all high
+     - held
+     - held
+     - rises (read)
+     - held
+   * - S2
+     - high
+     - all high
+     - held
+     - held
+     - held
+     - held
+   * - P
+     - falls
+     - all high
+     - falls
+     - held
+     - falls
+     - sampled (read)
+
+ready is low from the edge that opens A to the edge that opens P. The reset
+sets pch_b, we_col, din, sae, rdata and rerr low and wl_b and ready high. req
+must be low in the cycle in which rst_n rises, so that every register loads
+its reset value whatever the release time.
+
+3. Structure
+============
+
+One flag for each of A, S1 and S2 holds the phase, and P is the state with
+none set. pch_b is high in exactly those three phases, so it also serves as
+the busy flag. The registers are placed so that each next state is one or two
+gates deep at the slow corner. There a dfrtp_1 takes 0.74 ns from clock to
+output, a mux2_1 0.86 ns and a nand2_1 0.20 ns (OpenSTA run by hand on the
+kit's ss_n40C_1v60 Liberty, one cell into 5 fF with a 150 ps input edge, no
+derate). The points below follow from that.
+
+* Only wl_b and ready reset to 1. The kit's set flop (dfstp_1, 1.22 ns) is
+  about 0.5 ns slower than its reset flop.
+* The request (req, we and addr) is decoded in a small module of its own,
+  kalsa_seq_decode, which synthesis keeps apart. The busy state arrives later
+  than the inputs, and this way it meets each decoded line in the last gate.
+* wl_busy repeats pch_b for the sixteen word-line gates. It closes its own
+  loop, so synthesis keeps it as a separate register.
+* capture is high in S2 of a read and is the only enable of rdata and rerr.
+
+4. Testbench
+============
+
+``tb/kalsa_seq_tb.sv`` runs the sequencer in Icarus against a reference model
+(``tb/kalsa_seq_ref.sv``), which counts the cycles of an operation instead of
+holding a state, and compares every output in every cycle. A behavioural
+column writes sixteen cells and answers a read 1.0 to 3.4 ns after sae rises,
+so some answers land in S2. One read in eight lets both outputs fall or
+neither. The stimulus has fixed seeds and mixes idle gaps, back-to-back
+requests, requests held while busy, fields that change every cycle, and
+resets at random points. The bench also checks the column rules (one word
+line at most, no word line in precharge, no sense enable with a word line
+open or during a write) and the data of every read against the cells written.
+
+The command bench ``seq_bench`` (``bench/seq/seq_bench.sh``) compiles and runs
+it. Its figures from ``signoff sim signoff/kalsa.toml seq_bench --corner tt``
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Row
+   * - errors (mismatches, rule and data errors)
+     - 0
+     - sequencer_bench, at most 0
+   * - checked_cycles
+     - 4024
+     - sequencer_checks, at least 1000
+   * - unknown_outputs
+     - 0
+     - sequencer_reset, at most 0
+   * - reads, writes, flagged reads, resets
+     - 436, 449, 60, 24
+     -
+
+With the planted fault fault_sense_enable_early (SAE raised in A), the same
+bench prints 436 mismatches and 436 rule errors, one of each for every read.
+
+5. Flow
+=======
+
+The command bench ``seq_flow`` (``python3 -m kalsa.seqflow``) runs the kit's
+stock OpenROAD flow for sky130hd with ``flow/config.mk`` into
+``build/flow``, then times the routed design with ``flow/timing.tcl`` on its
+OpenRCX parasitics. The flow repairs timing at both corners, slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95), which bracket the sense rail and
+temperature range. The settings that differ from the flow's defaults are
+listed below with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Reason
+   * - synthesis against the slow Liberty
+     - cells that are quick in the typical view are slow at ss
+   * - mux2, or2 to or4, nor3, nor4, and3b and and4b not used
+     - at size 1 each takes 0.49 to 1.47 ns in the hand run of section 3,
+       against 0.20 ns for nand2_1
+   * - inputs without port buffers
+     - a port buffer added about 0.25 ns to the request decode
+   * - repair after the clock tree from ``flow/post_cts.tcl``
+     - port delays count from the mean clock arrival, which exists only once
+       the tree is built
+   * - HOLD_SLACK_MARGIN 0.10 ns, SETUP_SLACK_MARGIN 0.05 ns
+     - margin for the repair
+   * - die 60 um square, placement density 0.7
+     - 150 cells
+
+The clock is 2 ns, and a 5% derate applies early and late to cells and nets.
+Port delays count from the mean clock arrival at the registers. The table
+gives the external delays of ``flow/kalsa_seq.sdc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Ports
+     - Max (ns)
+     - Min (ns)
+     - How it was set
+   * - req, we, addr, wdata, rst_n (in)
+     - 0.40
+     - 0
+     - host logic on the same clock, 20% of the period; driver buf_2
+   * - pch_b, wl_b, we_col, din (out)
+     - 0.19
+     - 0
+     - the kit buf_2 on VDDA into the column pin, 0.185 ns at ss, must
+       finish within the cycle
+   * - rdata, rerr, ready (out)
+     - 0.40
+     - 0
+     - host registers, 20% of the period
+   * - sae (out)
+     - 2.57
+     - 0
+     - outside delay 1.62 ns plus a capture budget of 0.95 ns, two cycles
+   * - dout, doutb (in)
+     - 3.02
+     - 0
+     - launch budget of 1.40 ns plus the outside delay 1.62 ns, two cycles;
+       80 ps input slew
+
+The outside delay of the read capture path was measured with
+``signoff sim signoff/kalsa.toml capture --corner ss`` (bench/seq/capture.sp),
+which drives SAE through the kit buf_2 on VDDA into the extracted column and
+returns each restored output through its own kalsa_lshift (schematic) into
+5 fF. The worse of a stored 0 and a stored 1 gives 0.185 ns for the buffer,
+0.864 ns from the column's SAE pin to DOUT and 0.494 ns for the return
+shifter, 1.543 ns in all, and a falling slew of 74 ps (80% to 20% of VDDS) at
+the sequencer's input. The constraints take 1.543 ns with 5% added like the
+cells, 1.620 ns.
+
+The path is split at the ports. The sae check carries the outside delay and a
+budget for the part from the dout port to the capture register, and the dout
+check carries a budget for the part from the sae register to its port and the
+outside delay. Each budget is at least the part it stands for in the routed
+design (about 1.30 ns and 0.88 ns at slow), so each check alone is
+pessimistic.
+The figure capture_slack_ns puts the two checks together and gives the slack
+of the whole path. The minimum input delay of dout and doutb is 0, because the
+pair only moves once pch_b and sae fall on the capture edge. The hold and
+removal checks of rst_n are not timed, because every register loads its reset
+value while req is low. Its recovery check is timed.
+
+6. Results
+==========
+
+The figures below are from ``signoff sim signoff/kalsa.toml seq_flow --corner
+tt``, which runs the whole flow once and times the routed sequencer with its
+OpenRCX parasitics at both corners, with the derate. The column's part of the
+capture path is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Row
+   * - setup_slack_ns (slow)
+     - 0.071 ns
+     - sequencer_setup, at least 0
+   * - hold_slack_ns (fast)
+     - 0.064 ns
+     - sequencer_hold, at least 0
+   * - route_violations
+     - 0
+     - sequencer_routing, at most 0
+   * - capture_slack_ns (slow, S two cycles)
+     - 0.207 ns
+     -
+   * - cells, area
+     - 150, 1373 um2
+     -
+   * - CPU time of the bench
+     - 135 s
+     -
+
+The worst setup path runs from the clock port to the ready output, whose set
+flop takes 1.33 ns from clock to output at slow. The capture path has 0.207 ns
+to spare with S two cycles long, and would be 1.79 ns short with S one cycle
+long.
+
+The outputs change late in the cycle at the slow corner. The table gives the
+time from the edge at the clock port to each output pin, latest at slow and
+earliest at fast, with the derate (same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Output
+     - Slow, latest (ns)
+     - Fast, earliest (ns)
+   * - pch_b
+     - 2.03
+     - 0.58
+   * - wl_b
+     - 2.22
+     - 0.44
+   * - we_col
+     - 1.85
+     - 0.53
+   * - din
+     - 1.82
+     - 0.51
+   * - sae
+     - 1.80
+     - 0.50
+   * - rdata
+     - 1.78
+     - 0.50
+   * - rerr
+     - 1.83
+     - 0.52
+   * - ready
+     - 2.03
+     - 0.45
+
+Note that the column benches run the sequencer in Icarus with one delay for
+every output, so they do not see these times or the spread between the set
+flops (wl_b, ready) and the reset flops at the slow corner.
