@@ -575,8 +575,8 @@ ss_n40C_1v60, because a dfrtp_1 needs its reset released 0.99 ns after the
 clock there. Every register loads its reset value when req is low, so a
 release at any time is safe provided req is low in the cycle in which rst_n
 rises. The removal and hold checks of rst_n are now false paths, the
-requirement on req is stated in the RTL and the datasheet of the sequencer,
-and recovery stays timed.
+requirement on req is stated in the RTL and in KALSA phase sequencer,
+section 2, and recovery stays timed.
 
 6.3 Set flop in the recoded state
 ---------------------------------
@@ -595,9 +595,10 @@ the outputs that idle high (wl_b and ready) use set flops.
 The flow maps the logic against the platform's typical Liberty, where a mux2
 and the OR gates are quick. At ss_n40C_1v60 a mux2_1 takes 0.86 ns, or3_1
 1.03 ns and or4_1 1.47 ns into 5 fF, against 0.20 ns for nand2_1 (OpenSTA on
-the kit's Liberty, run by hand). With the flags of 6.3 the worst routed path
-still went through a mux2_4 (0.76 ns, setup -0.57 ns), and with mux2 removed
-through an or3_1 (0.86 ns, setup -0.40 ns). The flow now maps against the slow
+the kit's Liberty, run by hand). With the flags of 6.3 and mapping against
+the slow Liberty, the worst routed path still went through a mux2_4 (0.76 ns,
+setup -0.57 ns), and with mux2 removed through an or3_1 (0.86 ns, setup
+-0.40 ns). The flow now maps against the slow
 Liberty and does not use mux2, or2 to or4, nor3, nor4, and3b or and4b.
 
 6.5 State in the first gate of the word-line decode
