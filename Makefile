@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks layout typical plots unit signoff test clean
+.PHONY: setup all decks layout rtl flow typical plots unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -45,6 +45,14 @@ layout:
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+
+# The sequencer against its reference model in Icarus, and through the stock
+# flow into build/flow.
+rtl:
+	sh bench/seq/seq_bench.sh
+
+flow:
+	$(PYTHON) -m kalsa.seqflow
 
 typical: setup all
 	$(SIGNOFF) sim signoff/kalsa.toml function --corner $(CORNER)
