@@ -325,7 +325,7 @@ capture path is extracted.
      - 150, 1373 um2
      -
    * - CPU time of the bench
-     - 137 s (user and system)
+     - about 130 s (user and system)
      -
 
 The worst setup path runs from the clock port to the ready output, whose set

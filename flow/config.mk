@@ -36,11 +36,6 @@ export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5 5 55 55
 export PLACE_DENSITY  = 0.70
 
-# One level of clock buffers for all 30-odd registers, to keep the derated
-# clock latency short.
-export CTS_CLUSTER_SIZE     = 40
-export CTS_CLUSTER_DIAMETER = 100
-
 # Inputs are left unbuffered: a port buffer added about 0.25 ns to the request
 # decode at the slow corner, and the SDC gives each input its driver.
 export BUFFER_PORTS_ARGS = -outputs

@@ -14,7 +14,8 @@ set_timing_derate -late  -net_delay  1.05
 
 # ---- loads and drivers ---------------------------------------------------------
 # Every output drives a kit buf_2 input or the host, 5 fF with wire. The
-# returned outputs come from the shifter's output inverter (80 ps at ss).
+# returned outputs come from the shifter's output inverter, whose falling edge
+# takes 74 ps at ss (80 ps here).
 set host_inputs [get_ports {rst_n req we addr[*] wdata}]
 set column_inputs [get_ports {dout doutb}]
 set column_outputs [get_ports {pch_b wl_b[*] we_col din}]
