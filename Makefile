@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR   := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup all decks layout rtl flow typical plots unit signoff test clean
+.PHONY: setup all decks layout typical plots unit signoff test clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -48,6 +48,8 @@ layout:
 
 # The sequencer against its reference model in Icarus, and through the stock
 # flow into build/flow.
+.PHONY: rtl flow
+
 rtl:
 	sh bench/seq/seq_bench.sh
 
