@@ -149,8 +149,8 @@ its reset value whatever the release time.
 
 One flag for each of A, S1 and S2 holds the phase, and P is the state with
 none set. pch_b is high in exactly those three phases, so it also serves as
-the busy flag. The registers are placed so that each next state is one or two
-gates deep at the slow corner. There a dfrtp_1 takes 0.74 ns from clock to
+the busy flag. The registers are arranged so that each next state is one or
+two gates deep at the slow corner. There a dfrtp_1 takes 0.74 ns from clock to
 output, a mux2_1 0.86 ns and a nand2_1 0.20 ns (OpenSTA run by hand on the
 kit's ss_n40C_1v60 Liberty, one cell into 5 fF with a 150 ps input edge, no
 derate). The points below follow from that.
@@ -287,9 +287,8 @@ budget for the part from the dout port to the capture register, and the dout
 check carries a budget for the part from the sae register to its port and the
 outside delay. Each budget is at least the part it stands for in the routed
 design (about 1.30 ns and 0.88 ns at slow), so each check alone is
-pessimistic.
-The figure capture_slack_ns puts the two checks together and gives the slack
-of the whole path. The minimum input delay of dout and doutb is 0, because the
+pessimistic. The figure capture_slack_ns puts the two checks together and
+gives the slack of the whole path. The minimum input delay of dout and doutb is 0, because the
 pair only moves once pch_b and sae fall on the capture edge. The hold and
 removal checks of rst_n are not timed, because every register loads its reset
 value while req is low. Its recovery check is timed.
