@@ -204,6 +204,8 @@ are listed below.
 
 With the planted fault fault_sense_enable_early (SAE raised in A), the same
 bench prints 436 mismatches and 436 rule errors, one of each for every read.
+This was run by hand on a patched copy of the project, not through
+``signoff run``.
 
 5. Flow
 =======
@@ -299,7 +301,8 @@ value while req is low. Its recovery check is timed.
 The figures below are from ``signoff sim signoff/kalsa.toml seq_flow --corner
 tt``, which runs the whole flow once and times the routed sequencer with its
 OpenRCX parasitics at both corners, with the derate. The column's part of the
-capture path is extracted.
+capture path is extracted. The logic has no configuration of kind block, so
+sign-off's own timing, layout and equivalence checks were not run on it.
 
 .. list-table::
    :header-rows: 1
