@@ -51,6 +51,16 @@ layout:
 # Runs
 # ------------------------------------------------------------------------------
 
+# The sequencer against its reference model in Icarus, and through the stock
+# flow into build/flow.
+.PHONY: rtl flow
+
+rtl:
+	sh bench/seq/seq_bench.sh
+
+flow:
+	$(PYTHON) -m kalsa.seqflow
+
 typical: setup all
 	$(SIGNOFF) sim signoff/kalsa.toml function --corner $(CORNER)
 
