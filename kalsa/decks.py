@@ -31,11 +31,11 @@ COLUMN_PINS.update({f"wl{address}": f"wlb{address}" for address in range(seq.CEL
 # Request pins driven by the bench.
 REQUESTS = ["rst_n", "req", "req_we", "addr3", "addr2", "addr1", "addr0", "wdata"]
 
-# The sequencer's register clock-to-output, taken from the kit's Liberty for
-# sky130_fd_sc_hd__dfrtp_1 at ss_n40C_1v60 (0.65 ns into a light load), the
-# slowest library corner of the sense rail. It is used at every corner, so
-# the capture of DOUT and DOUTB at the end of S is never judged early.
-CLOCK_TO_OUTPUT_PS = 650
+# The co-simulation carries the delay common to every output, and a buffer
+# on each output the rest. With a 1 ps co-simulation delay Icarus stopped the
+# function bench with time-reversal errors.
+COMMON_DELAY_NS = min(seq.SEQUENCER_DELAY_NS.values())
+
 BRIDGE_EDGE_PS = 50
 BRIDGE_DELAY_PS = 10
 
@@ -54,6 +54,11 @@ def rule(title):
 # Harness
 # ------------------------------------------------------------------------------
 
+def output_group(pin):
+    """Word-line outputs share one clock-to-output figure."""
+    return "wl" if pin.startswith("wl") else pin
+
+
 def harness():
     lines = banner("column_harness.spice", "Column with its sequencer, buffers and loads")
     lines += [GENERATED, ""]
@@ -62,21 +67,30 @@ def harness():
     lines.append("* and edge, because XSPICE bridges default to 1 ns.")
     inputs = " ".join(f"{pin}_dig" for pin in SEQUENCER_INPUTS)
     outputs = " ".join(f"{pin}_dig" for pin in SEQUENCER_OUTPUTS)
+    late = " ".join(f"{pin}_late" for pin in SEQUENCER_OUTPUTS)
     levels = " ".join(f"{pin}_seq" for pin in SEQUENCER_OUTPUTS)
     sensed = " ".join(f"{pin}_src" for pin in SEQUENCER_INPUTS)
     lines.append(f"Aseqin   [{sensed}]")
     lines.append(f"+        [{inputs}] seq_in")
     lines.append(f"Aseq     [{inputs}]")
     lines.append(f"+        [{outputs}] seq_core")
-    lines.append(f"Aseqout  [{outputs}]")
+    lines.append(f"Aseqout  [{late}]")
     lines.append(f"+        [{levels}] seq_out")
     lines.append(f".model seq_in   adc_bridge in_low={{vdds/2}} in_high={{vdds/2}}")
     lines.append(f"+                rise_delay={BRIDGE_DELAY_PS}p fall_delay={BRIDGE_DELAY_PS}p")
     lines.append('.model seq_core d_cosim simulation="ivlng"')
     lines.append('+                sim_args=["$ROOT/build/cosim/kalsa_seq.vvp"]')
-    lines.append(f"+                delay={CLOCK_TO_OUTPUT_PS}p")
+    lines.append(f"+                delay={round(COMMON_DELAY_NS * 1000)}p")
     lines.append(".model seq_out  dac_bridge out_low=0 out_high={vdds} out_undef={vdds/2}")
     lines.append(f"+                t_rise={BRIDGE_EDGE_PS}p t_fall={BRIDGE_EDGE_PS}p input_load=1f")
+    lines.append("")
+    lines += rule("Clock to output of each sequencer output")
+    for pin in SEQUENCER_OUTPUTS:
+        lines.append(f"Adelay_{pin}  {pin}_dig {pin}_late seq_delay_{output_group(pin)}")
+    for group, delay in seq.SEQUENCER_DELAY_NS.items():
+        picoseconds = max(round((delay - COMMON_DELAY_NS) * 1000), 1)
+        lines.append(f".model seq_delay_{group} d_buffer rise_delay={picoseconds}p "
+                     f"fall_delay={picoseconds}p input_load=1f")
     lines.append("")
     lines += rule("Phase buffers on the array rail")
     lines.append("* Each sequencer output reaches a kit buffer through its own impedance, so")
@@ -205,10 +219,12 @@ TITLES = {
     "leakage": "KALSA column standby leakage",
 }
 
-# The print step is also ngspice's largest time step. The timing benches need
-# 10 ps; the function bench only samples settled levels, and 50 ps keeps its
-# 400 ns run within its CPU budget.
+# The timing benches write their waveforms on a 10 ps grid and the function
+# bench, which only samples settled levels, on 50 ps. ngspice's own step may
+# grow to 50 ps between edges in every bench. A 10 ps limit on the step
+# doubled the CPU time of a read and moved its access by 9 ps (0.4%) at tt.
 STEP_PS = {"function": 50, "read": 10, "write": 10, "energy": 10, "leakage": 10}
+MAX_STEP_PS = 50
 
 # Each deck saves exactly the vectors that its figure script reads.
 SAVED = {name: needed for name, (_compute, needed) in figures.BENCHES.items()}
@@ -230,7 +246,7 @@ def deck(name):
     lines += initial_state_lines(initial)
     lines.append("")
     lines += rule("Run")
-    lines.append(f".tran {STEP_PS[name]}p {stop:g}n")
+    lines.append(f".tran {STEP_PS[name]}p {stop:g}n 0 {MAX_STEP_PS}p")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")

@@ -111,7 +111,7 @@ def falling_output(bit):
 
 # The sequencer's registered read data is sampled this long after the edge
 # that ends S, once its clock-to-output and bridge edge are over.
-REGISTERED_AFTER_NS = 1.0
+REGISTERED_AFTER_NS = seq.SEQUENCER_DELAY_NS["rdata"] + 0.5
 
 
 def function_figures(data):
@@ -133,10 +133,15 @@ def function_figures(data):
     return {"bits_read_correctly": correct, "rdata_correct": registered}
 
 
+def lagged(edge_ns):
+    """A window edge in seconds, the phase lag after its clock edge."""
+    return (edge_ns + seq.PHASE_LAG_NS) * NS
+
+
 def word_line_rise(data, index, vdda):
     """WL 50% of the probe cell in the access cycle of operation index."""
     return crossing(data, f"v(wl{seq.PROBE_ADDRESS})", vdda / 2, "rise",
-                    seq.access_phase_ns(index) * NS, seq.sense_phase_ns(index) * NS)
+                    lagged(seq.access_phase_ns(index)), lagged(seq.sense_phase_ns(index)))
 
 
 def read_figures(data):
@@ -148,14 +153,16 @@ def read_figures(data):
         end = seq.end_ns(index) * NS
         word_line = word_line_rise(data, index, vdda)
         low, high = falling_output(bit)
-        output = crossing(data, low, vdda / 2, "fall", word_line, end)
+        output = crossing(data, low, vdda / 2, "fall", word_line, lagged(seq.end_ns(index)))
         if value_at(data, high, end - SAMPLE_BEFORE_NS * NS) < HIGH_SHARE * vdda:
             raise FigureError(f"read of {bit} at {index}: {high} fell as well")
         accesses.append((output - word_line) / NS)
-        sense = crossing(data, "v(sae)", vdda / 2, "rise", seq.sense_phase_ns(index) * NS, end)
+        sense = crossing(data, "v(sae)", vdda / 2, "rise", lagged(seq.sense_phase_ns(index)),
+                         lagged(seq.end_ns(index)))
         senses.append((output - sense) / NS)
 
-        enable = crossing(data, "v(xcol.saeh)", vdds / 2, "rise", seq.sense_phase_ns(index) * NS, end)
+        enable = crossing(data, "v(xcol.saeh)", vdds / 2, "rise", lagged(seq.sense_phase_ns(index)),
+                          lagged(seq.end_ns(index)))
         bitline = value_at(data, "v(xcol.bl)", enable)
         complement = value_at(data, "v(xcol.blb)", enable)
         # The bitline on the side of the stored 0 is the one that discharges.
@@ -175,7 +182,7 @@ def write_figures(data):
         word_line = word_line_rise(data, index, vdda)
         difference = {"time": data["time"], "d": data[f"v({cell}.q)"] - data[f"v({cell}.qb)"]}
         direction = "rise" if operation.data else "fall"
-        flip = crossing(difference, "d", 0.0, direction, word_line, seq.end_ns(index) * NS)
+        flip = crossing(difference, "d", 0.0, direction, word_line, lagged(seq.end_ns(index)))
         times.append((flip - word_line) / NS)
     return {"write_ns": max(times)}
 
@@ -211,8 +218,8 @@ WLB_CURRENT = f"i(vwlb{seq.PROBE_ADDRESS})"
 def energy_figures(data):
     reads = []
     for index in seq.ENERGY_READS:
-        start = seq.access_phase_ns(index) * NS
-        stop = seq.access_phase_ns(index + 1) * NS
+        start = lagged(seq.access_phase_ns(index))
+        stop = lagged(seq.access_phase_ns(index + 1))
         charges = {rail: charge(data, amps, start, stop) for rail, (_volts, amps) in RAILS.items()}
         charges["wlb"] = inflow(data, WLB_CURRENT, start, stop)
         energy = sum(supply(data, volts) * charges[rail] for rail, (volts, _amps) in RAILS.items())

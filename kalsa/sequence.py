@@ -10,6 +10,26 @@ PERIOD_NS = 2.0
 CYCLES_PER_OPERATION = 4
 OPERATION_NS = PERIOD_NS * CYCLES_PER_OPERATION
 EDGE_NS = 0.05
+
+# Clock to output of each sequencer output, as the column benches run it. The
+# figures are the routed sequencer's latest arrivals at its slow library
+# corner (seq_flow: ss_n40C_1v60, 5% derate) less the 0.50 ns of clock-tree
+# latency that its capture registers see as well. They are used at every
+# corner, which puts the capture of DOUT and DOUTB as late as the flow allows
+# and keeps the word line open longest after SAE rises.
+SEQUENCER_DELAY_NS = {
+    "pch":   1.53,
+    "wl":    1.72,
+    "we":    1.35,
+    "din":   1.32,
+    "sae":   1.30,
+    "rdata": 1.28,
+    "rerr":  1.33,
+}
+
+# The phases reach the column late by the delays above and a kit buffer, so
+# a measurement window opens this long after its clock edge.
+PHASE_LAG_NS = 1.0
 CELLS = 16
 
 # One idle precharge cycle before the first operation and after the last, so

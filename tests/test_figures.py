@@ -19,6 +19,9 @@ STEP = 10e-12
 VDDA = 1.32
 VDDS = 1.71
 
+# Phases reach the column this long after their clock edge.
+LAG = seq.PHASE_LAG_NS * NS
+
 
 def write_table(path, columns):
     names = list(columns)
@@ -82,9 +85,9 @@ def function_waves(flip=None, registered_flip=None, error_at=None):
         rise = seq.end_ns(index) * NS + 0.2 * NS
         inside = (time >= fall) & (time < rise)
         (dout if bit == 0 else doutb)[inside] = 0.0
-        # Registered 0.7 ns after the edge that ends S, held to the next read.
+        # Registered 1.3 ns after the edge that ends S, held to the next read.
         registered = bit ^ int(index == registered_flip)
-        after = time >= seq.end_ns(index) * NS + 0.7 * NS
+        after = time >= seq.end_ns(index) * NS + 1.3 * NS
         rdata[after] = VDDS * registered
         rerr[after] = VDDS * int(index == error_at)
     return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
@@ -124,7 +127,7 @@ def test_function_read_error_flag_counts_the_read_out(tmp_path):
 
 def test_function_inverted_registered_data_reads_nothing(tmp_path):
     waves = function_waves()
-    waves["v(rdata_seq)"] = np.where(waves["time"] >= seq.end_ns(function_reads()[0]) * NS + 0.7 * NS,
+    waves["v(rdata_seq)"] = np.where(waves["time"] >= seq.end_ns(function_reads()[0]) * NS + 1.3 * NS,
                                      VDDS - waves["v(rdata_seq)"], 0.0)
     path = write_table(tmp_path / "f.dat", waves)
     assert figures.figures("function", path)["rdata_correct"] == 0
@@ -164,16 +167,18 @@ def read_waves(accesses_ns, splits_v, wrong_output=False):
     reads = seq.expected_reads(operations, initial)
     assert [bit for _i, _a, bit in reads] == [0, 1]
     for (index, _address, bit), access, split in zip(reads, accesses_ns, splits_v):
-        rise = seq.access_phase_ns(index) * NS + 0.1 * NS
-        word_line += ramp(time, rise - 25e-12, 0, VDDA) - ramp(time, seq.sense_phase_ns(index) * NS, 0, VDDA)
+        rise = seq.access_phase_ns(index) * NS + LAG + 0.1 * NS
+        word_line += (ramp(time, rise - 25e-12, 0, VDDA)
+                      - ramp(time, seq.sense_phase_ns(index) * NS + LAG, 0, VDDA))
         out = rise + access * NS
-        falling = (time >= out) & (time < seq.end_ns(index) * NS + 0.2 * NS)
+        falling = (time >= out) & (time < seq.end_ns(index) * NS + LAG + 0.2 * NS)
         if wrong_output:
             bit ^= 1
         (dout if bit == 0 else doutb)[falling] = 0.0
-        enable = seq.sense_phase_ns(index) * NS + 0.1 * NS
-        saeh += ramp(time, enable - 25e-12, 0, VDDS) - ramp(time, seq.end_ns(index) * NS, 0, VDDS)
-        sae += ramp(time, enable - 75e-12, 0, VDDA) - ramp(time, seq.end_ns(index) * NS, 0, VDDA)
+        enable = seq.sense_phase_ns(index) * NS + LAG + 0.1 * NS
+        reset = seq.end_ns(index) * NS + LAG
+        saeh += ramp(time, enable - 25e-12, 0, VDDS) - ramp(time, reset, 0, VDDS)
+        sae += ramp(time, enable - 75e-12, 0, VDDA) - ramp(time, reset, 0, VDDA)
         window = (time >= rise) & (time < seq.end_ns(index) * NS)
         (bl if bit == 0 else blb)[window] = VDDA - split
     return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
@@ -187,8 +192,8 @@ def test_read_takes_slowest_access_and_smallest_split(tmp_path, accesses, splits
     values = figures.figures("read", path)
     assert values["access_ns"] == pytest.approx(2.5, abs=0.02)
     assert values["split_mv"] == pytest.approx(300, abs=1)
-    # WL 50% is 0.1 ns into the access cycle and SAE 50% 0.05 ns into the
-    # sense cycle, so the sense path is the access less 1.95 ns.
+    # WL 50% is 0.1 ns after the access window opens and SAE 50% 0.05 ns
+    # after the sense window, so the sense path is the access less 1.95 ns.
     assert values["sense_ns"] == pytest.approx(0.55, abs=0.02)
 
 
@@ -215,8 +220,9 @@ def write_waves(operations, flips):
     word_line = np.zeros_like(time)
     q = np.zeros_like(time)
     for index, (operation, flip) in enumerate(zip(operations, flips)):
-        rise = seq.access_phase_ns(index) * NS + 0.1 * NS
-        word_line += ramp(time, rise - 25e-12, 0, VDDA) - ramp(time, seq.sense_phase_ns(index) * NS, 0, VDDA)
+        rise = seq.access_phase_ns(index) * NS + LAG + 0.1 * NS
+        word_line += (ramp(time, rise - 25e-12, 0, VDDA)
+                      - ramp(time, seq.sense_phase_ns(index) * NS + LAG, 0, VDDA))
         target = VDDA if operation.data else 0.0
         centre = rise + flip * NS
         after = time >= centre - 50e-12
@@ -252,7 +258,7 @@ def test_extracted_name_keeps_the_bench_level():
 def test_write_that_never_flips_fails(tmp_path):
     operations, _initial = seq.write_programme()
     time = grid(seq.stop_ns(operations))
-    word_line = ramp(time, seq.access_phase_ns(0) * NS, 0, VDDA)
+    word_line = ramp(time, seq.access_phase_ns(0) * NS + LAG + 0.1 * NS, 0, VDDA)
     columns = {"time": time, "v(vdda)": np.full_like(time, VDDA), f"v(wl{seq.PROBE_ADDRESS})": word_line,
                f"v(xcol.xc{seq.PROBE_ADDRESS}.q)": np.zeros_like(time),
                f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)": np.full_like(time, VDDA)}
@@ -270,12 +276,13 @@ def energy_waves(first_ua, second_ua):
     vdda_current = np.zeros_like(time)
     wlb_current = np.zeros_like(time)
     for index, microamps in zip(seq.ENERGY_READS, (first_ua, second_ua)):
-        window = (time >= seq.access_phase_ns(index) * NS) & (time <= seq.access_phase_ns(index + 1) * NS)
+        start = seq.access_phase_ns(index) * NS + LAG
+        window = (time >= start) & (time <= seq.access_phase_ns(index + 1) * NS + LAG)
         vdda_current[window] = -microamps * 1e-6
         # WLB gives up 10 fC as it falls in A and takes 10 fC back as it
         # rises in S; only the inflow is drawn from a supply.
-        falling = (time >= seq.access_phase_ns(index) * NS) & (time < (seq.access_phase_ns(index) + 1) * NS)
-        rising = (time >= seq.sense_phase_ns(index) * NS) & (time < (seq.sense_phase_ns(index) + 1) * NS)
+        falling = (time >= start) & (time < start + 1 * NS)
+        rising = (time >= seq.sense_phase_ns(index) * NS + LAG) & (time < seq.sense_phase_ns(index) * NS + LAG + 1 * NS)
         wlb_current[falling] = -10e-6
         wlb_current[rising] = 10e-6
     # The word-line rail delivers 2 uA and the sense rail 5 uA throughout.
