@@ -1439,18 +1439,20 @@ proc shiftput {key instance left} {
     put $key $kind [expr {$w / $nf}] $l $nf $left $edge $near
 }
 
-# columns: input inverter, pull-down with XMP1, pull-down with XMP2, XMH,
-# output inverter
+# columns: input inverter, pull-down with XMP2, pull-down with XMP1, XMH,
+# output inverter. The falling output is the timed edge here, so inb, up and
+# upb are kept short: each pair of columns that a net joins stands side by
+# side.
 set xShift 1.5
 set right [shiftput SPI XLS.XMPI $xShift]
 shiftput SNI XLS.XMNI $xShift
 set wellVdda [expr {$right + 0.4}]
 set xB [expr {$right + 2.6}]
-set right [expr {max([shiftput SP1 XLS.XMP1 $xB], [shiftput SN1 XLS.XMN1 $xB])}]
-set xC [expr {$right + 1.0}]
-set right [expr {max([shiftput SP2 XLS.XMP2 $xC], [shiftput SN2 XLS.XMN2 $xC])}]
-set right [shiftput SH XLS.XMH [expr {$right + 1.0}]]
-set xE [expr {$right + 1.0}]
+set right [expr {max([shiftput SP2 XLS.XMP2 $xB], [shiftput SN2 XLS.XMN2 $xB])}]
+set xC [expr {$right + 0.7}]
+set right [expr {max([shiftput SP1 XLS.XMP1 $xC], [shiftput SN1 XLS.XMN1 $xC])}]
+set right [shiftput SH XLS.XMH [expr {$right + 0.7}]]
+set xE [expr {$right + 0.7}]
 set right [expr {max([shiftput SPO XLS.XMPO $xE], [shiftput SNO XLS.XMNO $xE])}]
 set shiftRight [expr {$right + 0.8}]
 
@@ -1482,8 +1484,8 @@ term [gatepin SH] $tVdda
 mterm $xVddaRiser $railP $tVdda
 track $tIn   0.3 [lindex [gatepin SN1] 0]
 track $tInb  [cx SNI 1] [lindex [gatepin SN2] 0]
-track $tUpb  [cx SN1 1] [lindex [gatepin SNO] 0]
-track $tUp   [lindex [gatepin SP1] 0] [cx SP2 1]
+track $tUpb  [lindex [gatepin SP2] 0] [lindex [gatepin SNO] 0]
+track $tUp   [cx SP2 1] [lindex [gatepin SP1] 0]
 track $tVdda $xVddaRiser [lindex [gatepin SH] 0]
 
 # rails, wells and taps

@@ -7,7 +7,73 @@ KALSA sequencer capture path: sense enable out, restored data back
 * and each restored output returns through its own shifter into 5 fF of
 * sequencer input and wire.
 .include $ROOT/spice/kalsa_column.spice
-.include $ROOT/bench/column/column_harness.spice
+
+* ------------------------------------------------------------------------------
+* Phase buffers on VDDA, column and word-line loads
+* ------------------------------------------------------------------------------
+* As in the column benches, each phase reaches the column through a kit
+* buffer on VDDA, and every word line carries the other fifteen columns.
+Rpch  pch_src pch_in 100
+XBpch  pch_in 0 0 vbuf vbuf pchb sky130_fd_sc_hd__buf_2
+Rwl0  wl0_src wl0_in 100
+XBwl0  wl0_in 0 0 vbuf vbuf wlb0 sky130_fd_sc_hd__buf_2
+Rwl1  wl1_src wl1_in 100
+XBwl1  wl1_in 0 0 vbuf vbuf wlb1 sky130_fd_sc_hd__buf_2
+Rwl2  wl2_src wl2_in 100
+XBwl2  wl2_in 0 0 vbuf vbuf wlb2 sky130_fd_sc_hd__buf_2
+Rwl3  wl3_src wl3_in 100
+XBwl3  wl3_in 0 0 vbuf vbuf wlb3 sky130_fd_sc_hd__buf_2
+Rwl4  wl4_src wl4_in 100
+XBwl4  wl4_in 0 0 vbuf vbuf wlb4 sky130_fd_sc_hd__buf_2
+Rwl5  wl5_src wl5_in 100
+XBwl5  wl5_in 0 0 vbuf vbuf wlb5 sky130_fd_sc_hd__buf_2
+Rwl6  wl6_src wl6_in 100
+XBwl6  wl6_in 0 0 vbuf vbuf wlb6 sky130_fd_sc_hd__buf_2
+Rwl7  wl7_src wl7_in 100
+XBwl7  wl7_in 0 0 vbuf vbuf wlb7 sky130_fd_sc_hd__buf_2
+Rwl8  wl8_src wl8_in 100
+XBwl8  wl8_in 0 0 vbuf vbuf wlb8 sky130_fd_sc_hd__buf_2
+Rwl9  wl9_src wl9_in 100
+XBwl9  wl9_in 0 0 vbuf vbuf wlb9 sky130_fd_sc_hd__buf_2
+Rwl10  wl10_src wl10_in 100
+XBwl10  wl10_in 0 0 vbuf vbuf wlb10 sky130_fd_sc_hd__buf_2
+Rwl11  wl11_src wl11_in 100
+XBwl11  wl11_in 0 0 vbuf vbuf wlb11 sky130_fd_sc_hd__buf_2
+Rwl12  wl12_src wl12_in 100
+XBwl12  wl12_in 0 0 vbuf vbuf wlb12 sky130_fd_sc_hd__buf_2
+Rwl13  wl13_src wl13_in 100
+XBwl13  wl13_in 0 0 vbuf vbuf wlb13 sky130_fd_sc_hd__buf_2
+Rwl14  wl14_src wl14_in 100
+XBwl14  wl14_in 0 0 vbuf vbuf wlb14 sky130_fd_sc_hd__buf_2
+Rwl15  wl15_src wl15_in 100
+XBwl15  wl15_in 0 0 vbuf vbuf wlb15 sky130_fd_sc_hd__buf_2
+Rwe  we_src we_in 100
+XBwe  we_in 0 0 vbuf vbuf we sky130_fd_sc_hd__buf_2
+Rdin  din_src din_in 100
+XBdin  din_in 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2
+Rsae  sae_src sae_in 100
+XBsae  sae_in 0 0 vbuf vbuf sae sky130_fd_sc_hd__buf_2
+Xcol pchb wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
++    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++    we din sae dout doutb vdda vddw vdds 0 kalsa_column
+XWLL0  wl0 vdda 0 kalsa_wlload
+XWLL1  wl1 vdda 0 kalsa_wlload
+XWLL2  wl2 vdda 0 kalsa_wlload
+XWLL3  wl3 vdda 0 kalsa_wlload
+XWLL4  wl4 vdda 0 kalsa_wlload
+XWLL5  wl5 vdda 0 kalsa_wlload
+XWLL6  wl6 vdda 0 kalsa_wlload
+XWLL7  wl7 vdda 0 kalsa_wlload
+XWLL8  wl8 vdda 0 kalsa_wlload
+XWLL9  wl9 vdda 0 kalsa_wlload
+XWLL10  wl10 vdda 0 kalsa_wlload
+XWLL11  wl11 vdda 0 kalsa_wlload
+XWLL12  wl12 vdda 0 kalsa_wlload
+XWLL13  wl13 vdda 0 kalsa_wlload
+XWLL14  wl14 vdda 0 kalsa_wlload
+XWLL15  wl15 vdda 0 kalsa_wlload
+CDOUT   dout  0 20f
+CDOUTB  doutb 0 20f
 
 * ------------------------------------------------------------------------------
 * Supplies
