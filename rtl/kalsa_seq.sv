@@ -88,23 +88,40 @@ module kalsa_seq (
         end
     end
 
-    // ---- read capture at the end of S2 ---------------------------------------
-    // capture is high in S2 of a read. A stored 0 pulls dout low, so rdata
-    // takes dout directly. Exactly one of the pair must fall, and equal levels
-    // flag rerr. The path from sae through the column back to dout has two
-    // cycles (multicycle in the flow's constraints).
-    logic capture;
+    // ---- read capture --------------------------------------------------------
+    // The restored pair is registered on every edge with nothing in front of
+    // the flops, so the slow path from sae through the column back to dout ends
+    // at a bare D pin. It has two cycles (multicycle in the flow's
+    // constraints), and only the value taken on the edge that closes S2 of a
+    // read is used.
+    logic dout_q, doutb_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            capture <= 1'b0;
-            rdata   <= 1'b0;
-            rerr    <= 1'b0;
+            dout_q  <= 1'b0;
+            doutb_q <= 1'b0;
         end else begin
-            capture <= phase_s1 && sae;
-            if (capture) begin
-                rdata <= dout;
-                rerr  <= (dout == doutb);
+            dout_q  <= dout;
+            doutb_q <= doutb;
+        end
+    end
+
+    // ---- read result at the end of P -----------------------------------------
+    // returned is high in the P that follows a read. A stored 0 pulls dout
+    // low, so rdata takes dout directly. Exactly one of the pair must fall,
+    // and equal levels flag rerr.
+    logic returned;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            returned <= 1'b0;
+            rdata    <= 1'b0;
+            rerr     <= 1'b0;
+        end else begin
+            returned <= phase_s2 && sae;
+            if (returned) begin
+                rdata <= dout_q;
+                rerr  <= (dout_q == doutb_q);
             end
         end
     end

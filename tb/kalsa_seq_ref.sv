@@ -26,10 +26,14 @@ module kalsa_seq_ref (
 );
 
     // ---- operation in flight -------------------------------------------------
-    // step is 0 when idle, 1 in A, 2 in S1 and 3 in S2.
+    // step is 0 when idle, 1 in A, 2 in S1 and 3 in S2. The pair read at the
+    // end of S2 waits in returned_dout and returned_doutb until the end of the
+    // following P, while reporting is set.
     int   step;
     logic writing;
     logic [3:0] target;
+    logic reporting;
+    logic returned_dout, returned_doutb;
 
     task automatic idle_outputs();
         pch_b  = 1'b0;
@@ -40,20 +44,26 @@ module kalsa_seq_ref (
     endtask
 
     always @(negedge rst_n) begin
-        step    = 0;
-        writing = 1'b0;
-        target  = 4'd0;
-        din     = 1'b0;
-        rdata   = 1'b0;
-        rerr    = 1'b0;
+        step      = 0;
+        writing   = 1'b0;
+        target    = 4'd0;
+        reporting = 1'b0;
+        din       = 1'b0;
+        rdata     = 1'b0;
+        rerr      = 1'b0;
         idle_outputs();
     end
 
     always @(posedge clk) begin
         if (rst_n) begin
-            if (step == 3 && !writing) begin
-                rdata = dout;
-                rerr  = ~(dout ^ doutb);
+            if (reporting) begin
+                rdata = returned_dout;
+                rerr  = ~(returned_dout ^ returned_doutb);
+            end
+            reporting = step == 3 && !writing;
+            if (reporting) begin
+                returned_dout  = dout;
+                returned_doutb = doutb;
             end
 
             if (step == 0 && req) begin

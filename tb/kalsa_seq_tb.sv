@@ -179,13 +179,39 @@ module kalsa_seq_tb;
     logic [3:0] op_addr;
     int         op_age = -1;
 
+    // A read's result is due one cycle after the edge that ends it, when
+    // rdata and rerr take the pair registered at that edge.
+    logic       report_due = 1'b0;
+    logic [3:0] report_addr;
+    int         report_fault;
+    logic       report_known;
+    logic       report_expected;
+
     task automatic cancel_operation();
         if (op_age >= 0 && op_write)
             known[op_addr] = 1'b0;
-        op_age = -1;
+        op_age     = -1;
+        report_due = 1'b0;
+    endtask
+
+    task automatic check_report();
+        if (report_fault != 0) begin
+            flagged_reads++;
+            if (dut_rerr !== 1'b1)
+                data_error("read with both or neither output fallen not flagged");
+        end else if (dut_rerr !== 1'b0) begin
+            data_error("good read flagged");
+        end else if (report_known && dut_rdata !== report_expected) begin
+            data_error($sformatf("cell %0d read %b, written %b",
+                                 report_addr, dut_rdata, report_expected));
+        end
     endtask
 
     task automatic follow_operation();
+        if (report_due)
+            check_report();
+        report_due = 1'b0;
+
         if (op_age >= 0)
             op_age++;
 
@@ -204,16 +230,11 @@ module kalsa_seq_tb;
 
         if (op_age == 3) begin
             if (!op_write) begin
-                if (read_fault != 0) begin
-                    flagged_reads++;
-                    if (dut_rerr !== 1'b1)
-                        data_error("read with both or neither output fallen not flagged");
-                end else if (dut_rerr !== 1'b0) begin
-                    data_error("good read flagged");
-                end else if (known[op_addr] && dut_rdata !== expected[op_addr]) begin
-                    data_error($sformatf("cell %0d read %b, written %b",
-                                         op_addr, dut_rdata, expected[op_addr]));
-                end
+                report_due      = 1'b1;
+                report_addr     = op_addr;
+                report_fault    = read_fault;
+                report_known    = known[op_addr];
+                report_expected = expected[op_addr];
             end
             op_age = -1;
         end
