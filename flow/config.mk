@@ -36,9 +36,12 @@ export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5 5 55 55
 export PLACE_DENSITY  = 0.70
 
-# Inputs are left unbuffered: a port buffer added about 0.25 ns to the request
-# decode at the slow corner, and the SDC gives each input its driver.
-export BUFFER_PORTS_ARGS = -outputs
+# No port buffers. On an input one added about 0.25 ns to the request decode
+# at the slow corner, and the SDC gives each input its driver. On an output
+# the placer inserts a clkdlybuf4s15_1 (0.43 ns at slow), which repair keeps
+# wherever setup passes, as on the two-cycle sae path. Every output drives
+# 5 fF, so its flop drives the port directly.
+export DONT_BUFFER_PORTS = 1
 
 # ---- timing repair -----------------------------------------------------------
 # Port delays count from the mean clock arrival, which exists only once the

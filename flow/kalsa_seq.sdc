@@ -14,8 +14,8 @@ set_timing_derate -late  -net_delay  1.05
 
 # ---- loads and drivers ---------------------------------------------------------
 # Every output drives a kit buf_2 input or the host, 5 fF with wire. The
-# returned outputs come from the shifter's output inverter, whose falling edge
-# takes 74 ps at ss (80 ps here).
+# returned outputs come from the return shifter, whose falling edge takes
+# 112 ps at ss on the extracted column.
 set host_inputs [get_ports {rst_n req we addr[*] wdata}]
 set column_inputs [get_ports {dout doutb}]
 set column_outputs [get_ports {pch_b wl_b[*] we_col din}]
@@ -23,19 +23,19 @@ set host_outputs [get_ports {rdata rerr ready}]
 
 set_load 0.005 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $host_inputs
-set_input_transition 0.08 $column_inputs
+set_input_transition 0.112 $column_inputs
 
 # ---- read capture path ----------------------------------------------------------
 # sae leaves on the edge that opens S1, and the restored outputs are captured
-# on the edge that closes S2, two cycles later. The path outside is 1.543 ns
-# at ss on the extracted column (kit buffer 0.185 ns, SAE to DOUT 0.864 ns,
-# return shifter 0.494 ns), taken 5% late like the cells. The path is split at
-# the ports: each side carries the outside delay plus a budget for the other
-# side's part inside the sequencer.
+# on the edge that closes S2, two cycles later. The path outside is 1.995 ns
+# at ss on the extracted column with its drawn return shifter (kit buffer
+# 0.185 ns, SAE to DOUT 0.869 ns, return shifter 0.942 ns), taken 5% late
+# like the cells. The path is split at the ports: each side carries the
+# outside delay plus a budget for the other side's part inside the sequencer.
 set capture_cycles 2
-set outside_ns     [expr {1.05 * 1.543}]
-set launch_budget  1.40
-set capture_budget 0.95
+set outside_ns     [expr {1.05 * 1.995}]
+set launch_budget  1.20
+set capture_budget 0.60
 
 # ---- port delays ---------------------------------------------------------------
 set outside [at_mean_arrival clk]
