@@ -80,12 +80,12 @@ The ports are listed below.
    * - rdata
      - out
      - 1
-     - read data, registered from dout at the end of S2 (dout low is a
-       stored 0)
+     - read data, from dout as registered at the end of S2 (dout low is a
+       stored 0), valid from the end of the following P
    * - rerr
      - out
      - 1
-     - registered with rdata; set when both or neither of dout and doutb fell
+     - valid with rdata; set when both or neither of dout and doutb fell
    * - ready
      - out
      - 1
@@ -137,7 +137,12 @@ cycle. The table gives the outputs after each edge of one operation.
      - falls
      - held
      - falls
-     - sampled (read)
+     - held
+
+dout and doutb are registered on the edge that opens P. rdata and rerr take
+the result of a read on the next edge, which ends that P and may open A of
+the next operation, so they are valid one cycle after the read ends. They hold
+it until the same point after the next read.
 
 ready is low from the edge that opens A to the edge that opens P. The reset
 sets pch_b, we_col, din, sae, rdata and rerr low and wl_b and ready high. req
@@ -162,7 +167,10 @@ derate). The points below follow from that.
   than the inputs, and this way it meets each decoded line in the last gate.
 * wl_busy repeats pch_b for the sixteen word-line gates. It closes its own
   loop, so synthesis keeps it as a separate register.
-* capture is high in S2 of a read and is the only enable of rdata and rerr.
+* dout_q and doutb_q register dout and doutb on every edge with no gate in
+  front of their D pins, so the slow path back from the column ends at a bare
+  flop. returned is high in the P after a read and is the only enable of
+  rdata and rerr, which are formed from dout_q and doutb_q.
 
 4. Testbench
 ============
@@ -176,7 +184,8 @@ neither. The stimulus has fixed seeds and mixes idle gaps, back-to-back
 requests, requests held while busy, fields that change every cycle, and
 resets at random points. The bench also checks the column rules (one word
 line at most, no word line in precharge, no sense enable with a word line
-open or during a write) and the data of every read against the cells written.
+open or during a write) and, one cycle after each read ends, rdata and rerr
+against the cells written.
 
 The command bench ``seq_bench`` (``bench/seq/seq_bench.sh``) compiles and runs
 it. Its figures from ``signoff sim signoff/kalsa.toml seq_bench --corner tt``
@@ -229,15 +238,16 @@ listed below with their reasons.
    * - mux2, or2 to or4, nor3, nor4, and3b and and4b not used
      - at size 1 each takes 0.49 to 1.47 ns in the hand run of section 3,
        against 0.20 ns for nand2_1
-   * - inputs without port buffers
-     - a port buffer added about 0.25 ns to the request decode
+   * - no port buffers (DONT_BUFFER_PORTS)
+     - an input buffer added about 0.25 ns to the request decode, and the
+       placer put a clkdlybuf4s15_1 (0.43 ns at slow) on every output
    * - repair after the clock tree from ``flow/post_cts.tcl``
      - port delays count from the mean clock arrival, which exists only once
        the tree is built
    * - HOLD_SLACK_MARGIN 0.10 ns, SETUP_SLACK_MARGIN 0.05 ns
      - margin for the repair
    * - die 60 um square, placement density 0.7
-     - 150 cells
+     - 135 cells
 
 The clock is 2 ns, and a 5% derate applies early and late to cells and nets.
 Port delays count from the mean clock arrival at the registers. The table
@@ -265,33 +275,66 @@ gives the external delays of ``flow/kalsa_seq.sdc``.
      - 0
      - host registers, 20% of the period
    * - sae (out)
-     - 2.57
+     - 2.69
      - 0
-     - outside delay 1.62 ns plus a capture budget of 0.95 ns, two cycles
+     - outside delay 2.09 ns plus a capture budget of 0.60 ns, two cycles
    * - dout, doutb (in)
-     - 3.02
+     - 3.29
      - 0
-     - launch budget of 1.40 ns plus the outside delay 1.62 ns, two cycles;
-       80 ps input slew
+     - launch budget of 1.20 ns plus the outside delay 2.09 ns, two cycles;
+       112 ps input slew
 
-The outside delay of the read capture path was measured with
-``signoff sim signoff/kalsa.toml capture --corner ss`` (bench/seq/capture.sp),
-which drives SAE through the kit buf_2 on VDDA into the extracted column and
-returns each restored output through its own kalsa_lshift (schematic) into
-5 fF. The worse of a stored 0 and a stored 1 gives 0.185 ns for the buffer,
-0.864 ns from the column's SAE pin to DOUT and 0.494 ns for the return
-shifter, 1.543 ns in all, and a falling slew of 74 ps (80% to 20% of VDDS) at
-the sequencer's input. The constraints take 1.543 ns with 5% added like the
-cells, 1.620 ns.
+The outside delay of the read capture path is measured by the command bench
+``capture`` (``bench/seq/capture.sp``). It drives SAE through the kit buf_2 on
+VDDA into the extracted column and returns each restored output through its
+own kalsa_lshift, extracted from its drawn layout, into 5 fF. The worse of a
+stored 0 and a stored 1 is taken. The constraints use the figures of a run
+of ``signoff sim -j 1 signoff/kalsa.toml capture --corner ss`` on the drawn
+shifter, listed below with a later run of the same command on the layout as
+it now stands (``make layout`` first).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part at ss, extracted
+     - Figure
+     - Used (ns)
+     - Latest run (ns)
+   * - kit buf_2 on VDDA
+     - buf_ns
+     - 0.185
+     - 0.185
+   * - column, SAE pin to DOUT
+     - sense_ns
+     - 0.869
+     - 0.869
+   * - return shifter, falling output
+     - shift_ns
+     - 0.942
+     - 0.907
+   * - whole outside path
+     - return_ns
+     - 1.995
+     - 1.962
+   * - falling slew at the sequencer input, 80% to 20% of VDDS
+     - slew_ns
+     - 0.112
+     - 0.111
+
+The constraints keep the larger figures. They take 1.995 ns with 5% added
+like the cells, 2.095 ns, and an input slew of 112 ps. The shifter's falling
+output is its slow edge, because its cross-coupled PMOS are weak, and its
+drawn wiring roughly doubles it against the schematic.
 
 The path is split at the ports. The sae check carries the outside delay and a
 budget for the part from the dout port to the capture register, and the dout
 check carries a budget for the part from the sae register to its port and the
 outside delay. Each budget is at least the part it stands for in the routed
-design (about 1.30 ns and 0.88 ns at slow), so each check alone is
-pessimistic. The figure capture_slack_ns puts the two checks together and
-gives the slack of the whole path. The minimum input delay of dout and doutb is 0, because the
-pair only moves once pch_b and sae fall on the capture edge. The hold and
+design (0.90 ns and 0.43 ns at slow), so each check alone is pessimistic. The
+figure capture_slack_ns puts the two checks together and gives the slack of
+the whole path. The minimum input delay of dout and doutb is 0, because the
+pair only moves after pch_b and sae fall on the capture edge. The hold and
 removal checks of rst_n are not timed, because every register loads its reset
 value while req is low. Its recovery check is timed.
 
@@ -312,65 +355,78 @@ sign-off's own timing, layout and equivalence checks were not run on it.
      - Value
      - Row
    * - setup_slack_ns (slow)
-     - 0.071 ns
+     - 0.009 ns
      - sequencer_setup, at least 0
    * - hold_slack_ns (fast)
-     - 0.064 ns
+     - 0.007 ns
      - sequencer_hold, at least 0
    * - route_violations
      - 0
      - sequencer_routing, at most 0
    * - capture_slack_ns (slow, S two cycles)
-     - 0.207 ns
+     - 0.585 ns
      -
    * - cells, area
-     - 150, 1373 um2
+     - 135, 1320 um2
      -
    * - CPU time of the bench
-     - about 130 s (user and system)
+     - 101 s (user and system)
      -
 
-The worst setup path runs from the clock port to the ready output, whose set
-flop takes 1.33 ns from clock to output at slow. The capture path has 0.207 ns
-to spare with S two cycles long, and would be 1.79 ns short with S one cycle
-long.
+The worst setup path runs from req through the request decode and two gates
+into we_col. The worst hold path runs from doutb to doutb_q at fast, and
+rests on the minimum input delay of 0. The repair left it below the 0.10 ns
+hold margin without adding a cell (its log reports that it could not repair
+every hold check within the margin). The capture path has 0.585 ns to spare with
+S two cycles long, and would be 1.42 ns short with S one cycle long.
 
 The outputs change late in the cycle at the slow corner. The table gives the
 time from the edge at the clock port to each output pin, latest at slow and
-earliest at fast, with the derate (same run).
+earliest at fast, with the derate (same run). The clock tree adds 0.53 ns to
+it at slow, as it does at the capture registers dout_q and doutb_q (late
+latency with the derate), and the column benches run the sequencer in Icarus
+with the slow figure less this latency.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 24 24 24
 
    * - Output
      - Slow, latest (ns)
+     - Less the tree (ns)
      - Fast, earliest (ns)
    * - pch_b
-     - 2.03
-     - 0.58
+     - 1.565
+     - 1.032
+     - 0.448
    * - wl_b
-     - 2.22
-     - 0.44
+     - 1.921
+     - 1.388
+     - 0.388
    * - we_col
-     - 1.85
-     - 0.53
+     - 1.443
+     - 0.910
+     - 0.418
    * - din
-     - 1.82
-     - 0.51
+     - 1.402
+     - 0.869
+     - 0.393
    * - sae
-     - 1.80
-     - 0.50
+     - 1.428
+     - 0.895
+     - 0.409
    * - rdata
-     - 1.78
-     - 0.50
+     - 1.405
+     - 0.872
+     - 0.396
    * - rerr
-     - 1.83
-     - 0.52
+     - 1.398
+     - 0.865
+     - 0.393
    * - ready
-     - 2.03
-     - 0.45
+     - 1.904
+     - 1.371
+     - 0.394
 
-Note that the column benches run the sequencer in Icarus with one delay for
-every output, so they do not see these times or the spread between the set
-flops (wl_b, ready) and the reset flops at the slow corner.
+wl_b and ready leave set flops, which take about 0.5 ns longer than the reset
+flops at slow.
