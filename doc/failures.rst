@@ -752,12 +752,14 @@ falling DOUT needs 0.43 ns of setup. The path is therefore 0.66 ns short
 before the 5% derate and clock skew are counted. S must become two cycles,
 which gives the same path 2 ns more.
 
-With S two cycles long, the routed sequencer has 0.207 ns of slack on the
-whole capture path at ss_n40C_1v60 with the 5% derate (``signoff sim
-signoff/kalsa.toml seq_flow --corner tt``, routed sequencer with its OpenRCX
-parasitics, column part extracted). The path from the SAE register to its
-port takes about 1.30 ns of it and the return from the DOUT port through the
-capture register's setup about 0.88 ns, both far above the first estimate.
+With S two cycles long and the return shifter as drawn, the external part of
+the path is 1.995 ns at ss (buffer 0.185 ns, column 0.869 ns, shifter
+0.942 ns, ``signoff sim -j 1 signoff/kalsa.toml capture --corner ss``,
+extracted column and shifter). The routed sequencer has 0.585 ns of slack on
+the whole path at ss_n40C_1v60 with the 5% derate (``signoff sim
+signoff/kalsa.toml seq_flow --corner tt``, OpenRCX parasitics). The SAE
+register to its port takes 0.90 ns of it and the return from the DOUT port
+through the setup of the capture register 0.43 ns (6.6 and 6.7).
 
 6.2 Reset removal at the slow corner
 ------------------------------------
@@ -806,6 +808,38 @@ apart, so the state meets each decoded line in the last gate. That moved the
 worst path to the inputs (addr through the port buffer, 0.25 ns, and an
 or2_0, 0.64 ns, setup -0.22 ns). The inputs are now left unbuffered, which
 together with 6.4 gives 0.071 ns of setup slack.
+
+6.6 Capture path short with the drawn return shifter
+----------------------------------------------------
+
+Drawn and extracted, the return shifter takes 0.94 ns for its falling output
+against 0.49 ns on the schematic. The falling edge is its slow one, because
+its cross-coupled PMOS are weak, and the drawn wiring roughly doubles it. The
+external part of the capture path grew from 1.54 ns to 1.995 ns at ss, and
+with the routed sequencer of 6.5 the whole path was 0.27 ns short of its
+two cycles at slow (OpenSTA run by hand on that design's OpenRCX parasitics
+with the new outside delay and the derate). rerr and rdata were formed in front of their own
+registers (xor2_2 and mux2i_1, 0.67 ns), and sae left through a port buffer
+(6.7). The column and its shifter stay as they are. dout and doutb are now
+registered bare on every edge, with no gate in front of the D pins, and
+rdata and rerr are formed from those registers one edge later, at the end of
+P. They are valid one cycle later than before. The bare capture registers
+have a hold slack of only 7 ps at fast, which rests on a minimum input delay
+of 0 for the pair. The repair did not pad it to its 0.10 ns margin.
+
+6.7 Delay cell as output port buffer
+------------------------------------
+
+The flow's placement step buffered every output port, and it chose a
+clkdlybuf4s15_1, a clock delay cell that takes 0.43 ns at slow. Repair
+resized only the buffers on paths that failed setup, so the two-cycle sae
+path kept its delay cell and reached the port 1.80 ns after the clock edge.
+It was not needed for hold. At fast the sae port had 0.33 ns of hold slack
+with the cell, which took 0.13 ns of it. Each output drives only 5 fF, so the
+flow now inserts no port buffers at all, and every output leaves its flop
+directly. sae now reaches its pin 1.43 ns after the edge at the clock port,
+and the latest phase output (wl_b, from a set flop) 1.92 ns instead of
+2.22 ns.
 
 7. Dual-rail comparison
 =======================
