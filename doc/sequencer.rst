@@ -334,7 +334,7 @@ outside delay. Each budget is at least the part it stands for in the routed
 design (0.90 ns and 0.43 ns at slow), so each check alone is pessimistic. The
 figure capture_slack_ns puts the two checks together and gives the slack of
 the whole path. The minimum input delay of dout and doutb is 0, because the
-pair only moves after pch_b and sae fall on the capture edge. The hold and
+pair only moves in answer to sae or pch_b, after an edge. The hold and
 removal checks of rst_n are not timed, because every register loads its reset
 value while req is low. Its recovery check is timed.
 

@@ -44,8 +44,8 @@ set_input_delay {*}$outside -max 0.40 $host_inputs
 set_input_delay {*}$outside -min 0.00 $host_inputs
 set_input_delay {*}$outside -max [expr {$launch_budget + $outside_ns}] $column_inputs
 
-# The pair only moves at the capture edge or later, when pch_b and sae fall and
-# the latch resets, so a minimum of 0 bounds its hold.
+# The pair only moves in answer to sae or pch_b, which leave their registers
+# after an edge, so a minimum of 0 bounds the hold of its bare registers.
 set_input_delay {*}$outside -min 0.00 $column_inputs
 
 # Every register loads its reset value while req is low, so the release of
