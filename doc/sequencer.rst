@@ -370,7 +370,7 @@ sign-off's own timing, layout and equivalence checks were not run on it.
      - 135, 1320 um2
      -
    * - CPU time of the bench
-     - 101 s (user and system)
+     - 101 s and 128 s in two runs (user and system)
      -
 
 The worst setup path runs from req through the request decode and two gates
