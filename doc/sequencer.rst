@@ -277,11 +277,11 @@ gives the external delays of ``flow/kalsa_seq.sdc``.
    * - sae (out)
      - 2.69
      - 0
-     - outside delay 2.09 ns plus a capture budget of 0.60 ns, two cycles
+     - outside delay 2.095 ns plus a capture budget of 0.60 ns, two cycles
    * - dout, doutb (in)
      - 3.29
      - 0
-     - launch budget of 1.20 ns plus the outside delay 2.09 ns, two cycles;
+     - launch budget of 1.20 ns plus the outside delay 2.095 ns, two cycles;
        112 ps input slew
 
 The outside delay of the read capture path is measured by the command bench
@@ -331,7 +331,9 @@ The path is split at the ports. The sae check carries the outside delay and a
 budget for the part from the dout port to the capture register, and the dout
 check carries a budget for the part from the sae register to its port and the
 outside delay. Each budget is at least the part it stands for in the routed
-design (0.90 ns and 0.43 ns at slow), so each check alone is pessimistic. The
+design, so each check alone is pessimistic. At slow the sae register to its
+port takes 0.90 ns, and the dout port to the capture register with its setup
+0.43 ns. The
 figure capture_slack_ns puts the two checks together and gives the slack of
 the whole path. The minimum input delay of dout and doutb is 0, because the
 pair only moves in answer to sae or pch_b, after an edge. The hold and
