@@ -260,11 +260,15 @@ timing with the figures of the runs named. The table below gives the cases.
        current. The energy bench shows no charge from any rail in S2.
      - read_energy (run)
    * - W4
-     - The sequencer's outputs change 0.65 ns after each edge (the
-       clock-to-output of dfrtp_1 at ss_n40C_1v60, used at every corner),
-       so every phase moves late by the same amount.
+     - The routed sequencer's outputs leave its flops 1.28 to 1.72 ns after
+       the edge at ss_n40C_1v60 (seq_flow), and the word-line outputs, on
+       set flops, come 0.42 ns after SAE, so the word line is still open
+       when the latch fires.
      - none
-     - Access and write are taken from WL 50%, and the split at SAEH, so none
-       of them moves. The function bench samples the outputs and the
-       registered data after the phases have settled.
-     - function, function_registered, read_access, write_time (run)
+     - Each output keeps its own delay in the column harness at every
+       corner, and the measurement windows open 1.0 ns after their edge.
+       Access and write are taken from WL 50% and the split at SAEH. The
+       bitline keeps falling while the latch decides, which adds to the
+       split and does not move the outputs (read at ss, 1139 mV).
+     - function, function_registered, read_access, bitline_split,
+       write_time (run)

@@ -304,6 +304,33 @@ them, were first taken to be the cause. That was wrong. A standby deck of the
 sense path put the current in the shifter's output PMOS, and the fix of 2.7
 (attempt 1) brought the column to 6.17 nA on the schematic, inside the row.
 
+3.2 Time reversal in the co-simulation
+--------------------------------------
+
+With the sequencer in Icarus through d_cosim and every output delayed by its
+own digital buffer after a 1 ps co-simulation delay, the function bench at tt
+stopped with 64 errors 'time reversal in Icarus Shim VPI', each about 44 ps
+after a clock edge (``signoff sim signoff/kalsa.toml function --corner tt``).
+With one uniform delay of 650 ps on the co-simulation the same bench had run
+clean at tt and ss. The delay common to every output (1.28 ns) now sits on
+the co-simulation and only the remainder on each output's buffer, and the
+function bench at tt runs clean with 32 bits read and 32 registered.
+
+3.3 Phases late by the routed sequencer
+---------------------------------------
+
+The first harness gave every sequencer output 650 ps, the clock-to-output of
+one dfrtp_1 from the kit's Liberty at ss_n40C_1v60. The routed sequencer's
+outputs leave 1.28 to 1.72 ns after the edge at its flops at that corner
+(seq_flow), and the word-line outputs, on set flops, come 0.42 ns after SAE.
+The harness now takes each output's own figure, and every measurement window
+opens 1.0 ns after its clock edge (kalsa/sequence.py). With the word line
+still open for 0.4 ns after SAE rises, the read at ss, 1.32 V gives an access
+of 1.81 ns and a split of 1139 mV on the extracted column (``signoff sim
+signoff/kalsa.toml read --corner ss``), against 2.35 ns and 1161 mV with
+phases from bench sources. Access is shorter because SAE comes 0.4 ns sooner
+after the word line opens.
+
 4. Layout
 =========
 
@@ -538,6 +565,20 @@ and LVS found inner_blb joined to VSS. The search now allows 1 nm. Periphery
 widths from 0.4 to 1.6 times now give no DRC error, and LVS differs only in
 sizes. At 0.4 and 0.6 times the precharge devices alone give nwell and met1
 errors, as they did before this floorplan.
+
+4.15 Return shifter slow on its falling edge
+--------------------------------------------
+
+kalsa_lshift drawn alone for the return of DOUT and DOUTB took 0.916 ns at
+ss from its input falling to its output falling into 5 fF, against 0.469 ns
+on the schematic (a deck of the shifter alone, extracted and schematic, at
+the ss corner's models and supplies). The falling output is the edge that the
+column does not time, with weak cross-coupled PMOS, and the wiring of inb and
+upb (about 2 and 3.6 fF) slows it most: 3 fF on upb alone added 0.15 ns on the
+schematic, and 1.5 fF on inb 0.11 ns. Standing the pull-down of XMP2 next to
+the input inverter and XMP1's next to it, so that inb, up and upb each join
+neighbouring columns, gave 0.880 ns. The capture path was then closed in the
+sequencer (section 6).
 
 5. Error model
 ==============
