@@ -16,13 +16,14 @@ export PDK_ROOT ?= /opt/pdk
 # Build
 # ------------------------------------------------------------------------------
 
-# The simulator, the layout tools, signoff and the kit come with the machine and
-# cannot be fetched.
+# The simulator, the layout tools, the stock flow, signoff and the kit come
+# with the machine and cannot be fetched.
 setup:
-	@for tool in ngspice iverilog magic netgen klayout $(SIGNOFF); do \
+	@for tool in ngspice iverilog magic netgen klayout yosys openroad $(SIGNOFF); do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "no sky130A under PDK_ROOT" >&2; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "no stock flow under FLOW_HOME" >&2; exit 1; }
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check pytest numpy matplotlib
 
 all: decks layout cosim

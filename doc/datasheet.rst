@@ -684,7 +684,100 @@ a 0.75 VDDA supply, and the latch's inner-node reset back, and none of these
 was designed or run here. The dual-rail design also needs the VDDS rail and
 its level shifter.
 
-6. Layout
+6. Error model
+==============
+
+The error model (``kalsa/model.py``) predicts the bitline split of a read and
+the read-failure probability of a bit from block runs at each corner. It
+integrates both bitlines of a read of a stored 0,
+
+.. math::
+
+   (C_{BL} + C_c)\,\frac{dV_{BL}}{dt} - C_c\,\frac{dV_{BLB}}{dt}
+       = -I_{low}(V_{BL}, V_{WL}(t)) + I_{push,BL}(t) - I_{kick,BL}(t)
+
+   (C_{BLB} + C_c)\,\frac{dV_{BLB}}{dt} - C_c\,\frac{dV_{BL}}{dt}
+       = -I_{high}(V_{BLB}, V_{WL}(t)) + I_{push,BLB}(t) - I_{kick,BLB}(t)
+
+with each line's own motion at the precharge release added. The cell
+currents come from DC tables of the bitcell against bitline and word-line
+voltage, the word-line waveform and the charge it pushes into each line from
+the extracted word-line driver into its drawn load, the bitline capacitance
+and the coupling between the bitlines from the extracted column, and the
+kickback from a run of the latch. A read fails when the split at sense
+enable, with the cell's current spread, falls below the latch offset plus
+noise. The latch offset sigma comes from seeded offset searches and the latch
+noise from ``.noise``, which is an estimate because ngspice has no periodic
+noise analysis. Every parameter is made by the model bench itself at the
+corner (``signoff sim signoff/kalsa.toml model --corner CORNER``), and KALSA
+design failures, section 5, lists each block run.
+
+The same bench reads the extracted column with its own bench sources (one
+P, A and S sequence) and compares the split at 100, 200 and 400 ps after WL
+50% and at sense enable. The largest error at each corner is given below,
+with the splits at ss (model and extracted) from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - model_split, largest error (%), limit 15
+     - 1.56
+     - 1.56
+     - 1.57
+     - 1.78
+     - 1.43
+   * - Split at 100 ps, model / extracted (mV)
+     - 68.7 / 67.9
+     - 11.0 / 11.0
+     - 163.1 / 161.0
+     - 38.1 / 37.6
+     - 39.7 / 39.3
+   * - Split at sense enable, model / extracted (mV)
+     - 1239 / 1236
+     - 1168 / 1161
+     - 1327 / 1325
+     - 1155 / 1149
+     - 1182 / 1178
+   * - Latch offset sigma, 8 seeds (mV)
+     - 7.7
+     -
+     -
+     -
+     -
+
+Signoff reports model_split as met on the schematic, because the model bench
+also runs the leaf blocks, which have no layout of their own, for its
+parameters. The split it is compared with is the extracted column's, and the
+bench prints which netlist it read. The split at ss is plotted below against
+time, model and extracted (``make model-plots``). After sense enable the
+model's kickback goes about 110 mV deeper than the extracted column's, which
+lies after the last comparison instant.
+
+.. image:: model_split_ss.png
+   :alt: Bitline split against time at ss, model and extracted column
+
+At ss the bench sweeps VDDA from 0.70 to 1.50 V with block runs at each rail
+and prints the lowest rail with a read-failure probability under 1e-6 a bit.
+Rails below 1.32 V lie outside the supply range and are extrapolated from
+block runs at those rails. The figure is 1.12 V (model, stretch row
+model_vmin, limit 1.25 V). It is set by the kit buffer on VDDA that drives the
+word-line driver, which at ss, 0 C barely switches below 1.15 V, and not by
+the cell spread or the latch offset. Above 1.15 V the probability lies at the
+model's floor (1.3e-12, where draws beyond 7 sigma count as failures), and
+sense enable is taken at the corner's own time at every rail, so the figure
+is pessimistic.
+
+.. image:: read_failure_ss.png
+   :alt: Read-failure probability against VDDA at ss
+
+8. Layout
 =========
 
 The column is drawn by ``layout/kalsa_column.tcl`` in Magic from the kit's
@@ -739,7 +832,7 @@ The word-line load adds 31.5 fC of VDDW charge per read. A row of fifteen
 cells extracted on its own carries 25.6 fF of word-line wiring against 22.0 fF
 in the load, so the load understates the array slightly.
 
-7. Unmet and pending rows
+9. Unmet and pending rows
 =========================
 
 The rows and parts below stand in the project's pending list and are still
