@@ -854,9 +854,9 @@ together with 6.4 gives 0.071 ns of setup slack.
 ----------------------------------------------------
 
 Drawn and extracted, the return shifter takes 0.94 ns for its falling output
-against 0.49 ns on the schematic. The falling edge is its slow one, because
-its cross-coupled PMOS are weak, and the drawn wiring roughly doubles it. The
-external part of the capture path grew from 1.54 ns to 1.995 ns at ss, and
+in the capture bench, against 0.49 ns on the schematic, because the falling
+edge is its slow one and its wiring slows it further (4.15). The external
+part of the capture path grew from 1.54 ns to 1.995 ns at ss, and
 with the routed sequencer of 6.5 the whole path was 0.27 ns short of its
 two cycles at slow (OpenSTA run by hand on that design's OpenRCX parasitics
 with the new outside delay and the derate). rerr and rdata were formed in front of their own
