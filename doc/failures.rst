@@ -855,18 +855,18 @@ together with 6.4 gives 0.071 ns of setup slack.
 
 Drawn and extracted, the return shifter takes 0.94 ns for its falling output
 in the capture bench, against 0.49 ns on the schematic, because the falling
-edge is its slow one and its wiring slows it further (4.15). The external
-part of the capture path grew from 1.54 ns to 1.995 ns at ss, and
-with the routed sequencer of 6.5 the whole path was 0.27 ns short of its
-two cycles at slow (OpenSTA run by hand on that design's OpenRCX parasitics
-with the new outside delay and the derate). rerr and rdata were formed in front of their own
+edge is its slow one and its wiring slows it further (4.15). The external part
+of the capture path grew from 1.54 ns to 1.995 ns at ss, and with the routed
+sequencer of 6.5 the whole path was 0.27 ns short of its two cycles at slow
+(OpenSTA run by hand on that design's OpenRCX parasitics with the new outside
+delay and the derate). rerr and rdata were formed in front of their own
 registers (xor2_2 and mux2i_1, 0.67 ns), and sae left through a port buffer
 (6.7). The column and its shifter stay as they are. dout and doutb are now
-registered bare on every edge, with no gate in front of the D pins, and
-rdata and rerr are formed from those registers one edge later, at the end of
-P. They are valid one cycle later than before. The bare capture registers
-have a hold slack of only 7 ps at fast, which rests on a minimum input delay
-of 0 for the pair. The repair did not pad it to its 0.10 ns margin.
+registered bare on every edge, with no gate in front of the D pins, and rdata
+and rerr are formed from those registers one edge later, at the end of P. They
+are valid one cycle later than before. The bare capture registers have a hold
+slack of only 7 ps at fast, which rests on a minimum input delay of 0 for the
+pair. The repair did not pad it to its 0.10 ns margin.
 
 6.7 Delay cell as output port buffer
 ------------------------------------
