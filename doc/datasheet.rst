@@ -151,11 +151,15 @@ table below.
 
 S takes two cycles because the restored outputs must return through level
 shifters to the registers that capture them, which one cycle does not allow
-at ss (KALSA design failures, section 6.1).
+at ss (KALSA design failures, sections 6.1 and 6.6). The sequencer registers
+DOUT and DOUTB on the edge that closes S2 and gives out rdata and rerr on the
+edge that ends the following P.
 
 In A one word line opens and the selected cell discharges one bitline. The
-word line closes as SAE rises, so the bitlines stop moving once the latch
-fires. The latch output on the side of the higher bitline falls, so a stored
+word line closes on the edge that raises SAE. With the sequencer's set flops
+on the word lines it closes about 0.5 ns after SAE rises at the sequencer's
+slow corner, so the low bitline goes on falling while the latch decides,
+which only adds to the split. The latch output on the side of the higher bitline falls, so a stored
 0 (cell node ``q`` low) discharges BL and DOUT falls, and a stored 1 makes
 DOUTB fall. Both outputs idle high while the latch is reset in P and A.
 

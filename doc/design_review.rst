@@ -236,14 +236,16 @@ timing with the figures of the runs named. The table below gives the cases.
      - Covered by
    * - W1
      - At ss the path from the SAE register to the DOUT capture register
-       needs about 2.66 ns (flop 0.69 ns, VDDA buffer 0.19 ns, sense path
-       0.86 ns, return shifter 0.49 ns, setup 0.43 ns), against 2 ns (capture
-       bench, extracted column, ss).
+       needs about 2.66 ns with the schematic return shifter (flop 0.69 ns,
+       VDDA buffer 0.19 ns, sense path 0.86 ns, return shifter 0.49 ns,
+       setup 0.43 ns), against 2 ns (capture bench, extracted column, ss).
+       The drawn return shifter takes 0.91 ns on this falling edge.
      - serious
      - SAE rises on the edge that opens S1 and DOUT and DOUTB are registered
-       on the edge that closes S2, which gives the path 4 ns.
-     - sequencer_setup with the measured external delays, and
-       function_registered at every corner (run)
+       bare on the edge that closes S2, which gives the path 4 ns. rdata and
+       rerr follow on the edge that ends the next P.
+     - sequencer_setup with the measured external delays (capture slack
+       0.585 ns at slow), and function_registered at every corner (run)
    * - W2
      - A write keeps WE high through S1 and S2 with the word line closed, so
        the write driver holds one bitline low for 4 ns more.
@@ -260,15 +262,15 @@ timing with the figures of the runs named. The table below gives the cases.
        current. The energy bench shows no charge from any rail in S2.
      - read_energy (run)
    * - W4
-     - The routed sequencer's outputs leave its flops 1.28 to 1.72 ns after
+     - The routed sequencer's outputs leave its flops 0.87 to 1.39 ns after
        the edge at ss_n40C_1v60 (seq_flow), and the word-line outputs, on
-       set flops, come 0.42 ns after SAE, so the word line is still open
+       set flops, come 0.49 ns after SAE, so the word line is still open
        when the latch fires.
      - none
      - Each output keeps its own delay in the column harness at every
-       corner, and the measurement windows open 1.0 ns after their edge.
+       corner, and the measurement windows open 0.5 ns after their edge.
        Access and write are taken from WL 50% and the split at SAEH. The
        bitline keeps falling while the latch decides, which adds to the
-       split and does not move the outputs (read at ss, 1139 mV).
+       split and does not move the outputs.
      - function, function_registered, read_access, bitline_split,
        write_time (run)

@@ -321,15 +321,18 @@ function bench at tt runs clean with 32 bits read and 32 registered.
 
 The first harness gave every sequencer output 650 ps, the clock-to-output of
 one dfrtp_1 from the kit's Liberty at ss_n40C_1v60. The routed sequencer's
-outputs leave 1.28 to 1.72 ns after the edge at its flops at that corner
-(seq_flow), and the word-line outputs, on set flops, come 0.42 ns after SAE.
-The harness now takes each output's own figure, and every measurement window
-opens 1.0 ns after its clock edge (kalsa/sequence.py). With the word line
-still open for 0.4 ns after SAE rises, the read at ss, 1.32 V gives an access
-of 1.81 ns and a split of 1139 mV on the extracted column (``signoff sim
+outputs then left 1.28 to 1.72 ns after the edge at its flops at that corner
+(seq_flow), and the word-line outputs, on set flops, 0.42 ns after SAE. The
+harness now takes each output's own figure from the routed sequencer, which
+after 6.6 and 6.7 is 0.87 to 1.39 ns with the word lines 0.49 ns after SAE,
+and every measurement window opens 0.5 ns after its clock edge
+(kalsa/sequence.py). A first lag of 1.0 ns would have missed SAE once its
+output left at 0.90 ns. With the word line still open after SAE rises, the
+read at ss, 1.32 V gave an access of 1.81 ns and a split of 1139 mV on the
+extracted column with the first routed figures (``signoff sim
 signoff/kalsa.toml read --corner ss``), against 2.35 ns and 1161 mV with
-phases from bench sources. Access is shorter because SAE comes 0.4 ns sooner
-after the word line opens.
+phases from bench sources. Access is shorter because SAE comes sooner after
+the word line opens.
 
 4. Layout
 =========

@@ -13,29 +13,30 @@ EDGE_NS = 0.05
 
 # Clock to output of each sequencer output, as the column benches run it. The
 # figures are the routed sequencer's latest arrivals at its slow library
-# corner (seq_flow: ss_n40C_1v60, 5% derate) less the 0.50 ns of clock-tree
+# corner (seq_flow: ss_n40C_1v60, 5% derate) less the 0.533 ns of clock-tree
 # latency that its capture registers see as well. They are used at every
 # corner, which puts the capture of DOUT and DOUTB as late as the flow allows
 # and keeps the word line open longest after SAE rises.
 SEQUENCER_DELAY_NS = {
-    "pch":   1.53,
-    "wl":    1.72,
-    "we":    1.35,
-    "din":   1.32,
-    "sae":   1.30,
-    "rdata": 1.28,
-    "rerr":  1.33,
+    "pch":   1.032,
+    "wl":    1.388,
+    "we":    0.910,
+    "din":   0.869,
+    "sae":   0.895,
+    "rdata": 0.872,
+    "rerr":  0.865,
 }
 
 # The phases reach the column late by the delays above and a kit buffer, so
 # a measurement window opens this long after its clock edge.
-PHASE_LAG_NS = 1.0
+PHASE_LAG_NS = 0.5
 CELLS = 16
 
-# One idle precharge cycle before the first operation and after the last, so
-# the bitlines start and end restored.
+# One idle precharge cycle before the first operation, so that the bitlines
+# start restored, and two after the last, so that the sequencer has given out
+# the last read's data.
 LEAD_NS = PERIOD_NS
-TAIL_NS = PERIOD_NS
+TAIL_NS = 2 * PERIOD_NS
 
 
 @dataclass(frozen=True)

@@ -85,9 +85,10 @@ def function_waves(flip=None, registered_flip=None, error_at=None):
         rise = seq.end_ns(index) * NS + 0.2 * NS
         inside = (time >= fall) & (time < rise)
         (dout if bit == 0 else doutb)[inside] = 0.0
-        # Registered 1.3 ns after the edge that ends S, held to the next read.
+        # Given out 0.9 ns after the edge that ends the next P, held to the
+        # next read.
         registered = bit ^ int(index == registered_flip)
-        after = time >= seq.end_ns(index) * NS + 1.3 * NS
+        after = time >= (seq.end_ns(index) + seq.PERIOD_NS + 0.9) * NS
         rdata[after] = VDDS * registered
         rerr[after] = VDDS * int(index == error_at)
     return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
@@ -127,7 +128,7 @@ def test_function_read_error_flag_counts_the_read_out(tmp_path):
 
 def test_function_inverted_registered_data_reads_nothing(tmp_path):
     waves = function_waves()
-    waves["v(rdata_seq)"] = np.where(waves["time"] >= seq.end_ns(function_reads()[0]) * NS + 1.3 * NS,
+    waves["v(rdata_seq)"] = np.where(waves["time"] >= (seq.end_ns(function_reads()[0]) + 2.9) * NS,
                                      VDDS - waves["v(rdata_seq)"], 0.0)
     path = write_table(tmp_path / "f.dat", waves)
     assert figures.figures("function", path)["rdata_correct"] == 0
