@@ -781,6 +781,91 @@ is pessimistic.
 .. image:: read_failure_ss.png
    :alt: Read-failure probability against VDDA at ss
 
+7. Sequencer
+============
+
+The sequencer (``rtl/kalsa_seq.sv``, SystemVerilog) turns a clock and a
+request into the phases of section 3 and registers the read data that comes
+back. It runs on the sense rail, because at ss_n40C_1v28 one kit register
+alone would take more than the 2 ns cycle. Each phase output reaches the
+column through a kit buf_2 on VDDA, and DOUT and DOUTB return through two
+kalsa_lshift cells, drawn alone for this purpose. Its ports, phases and flow
+settings are given in KALSA phase sequencer, sections 1 to 5. The interface
+seen by the host is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Function
+   * - clk, rst_n
+     - in
+     - 500 MHz clock, asynchronous reset (active low, req low while it is
+       released)
+   * - req, we, addr[3:0], wdata
+     - in
+     - request, sampled on a rising edge while ready is high
+   * - rdata, rerr
+     - out
+     - read data and read error (both or neither output fell), given out on
+       the edge that ends the P cycle after the read
+   * - ready
+     - out
+     - high in P, when a request can be taken
+
+Every output is a register. The column benches run the sequencer in Icarus
+through d_cosim, with each output late by the routed sequencer's own
+clock-to-output at its slow corner, less the clock-tree latency that its
+capture registers see as well (0.87 to 1.39 ns, used at every corner). The
+testbench and the flow give the figures below (``signoff run
+signoff/kalsa.toml``, benches seq_bench and seq_flow). The flow is the kit's
+stock OpenROAD flow for sky130hd, with CORNERS slow and fast from
+ss_n40C_1v60 and ff_n40C_1v95, a 2 ns clock and a 5% derate early and late on
+cells and nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Figure
+     - Value
+     - Row
+   * - seq_bench.errors, against the reference model
+     - 0
+     - sequencer_bench, at most 0
+   * - seq_bench.checked_cycles
+     - 4024
+     - sequencer_checks, at least 1000
+   * - seq_bench.unknown_outputs after reset
+     - 0
+     - sequencer_reset, at most 0
+   * - seq_flow.setup_slack_ns, worst of both corners
+     - SETUP_SLACK
+     - sequencer_setup, at least 0
+   * - seq_flow.hold_slack_ns, worst of both corners
+     - HOLD_SLACK
+     - sequencer_hold, at least 0
+   * - seq_flow.route_violations
+     - 0
+     - sequencer_routing, at most 0
+   * - seq_flow.capture_slack_ns, SAE out to DOUT back, slow
+     - CAPTURE_SLACK
+     -
+
+The capture path leaves on the edge that opens S1 and is captured on the
+edge that closes S2. Its part outside the sequencer was measured at ss on the
+extracted column with the drawn return shifters (``signoff sim
+signoff/kalsa.toml capture --corner ss``): 0.185 ns in the VDDA buffer,
+0.869 ns from SAE to DOUT and 0.907 ns in the return shifter, whose falling
+output is its slow edge (KALSA design failures, section 4.15). The constraints
+take 1.995 ns, from an earlier run of the same bench, and add 5%. The setup
+and hold slacks are small. The worst setup path runs from req through the
+request decode into we_col, and the worst hold path from doutb into its
+capture register at the fast corner, where the repair did not reach its own
+0.10 ns margin.
+
 8. Layout
 =========
 
