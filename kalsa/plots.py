@@ -36,7 +36,9 @@ def plot_read(data_path, out_path, title):
     _compute, needed = figures.BENCHES["read"]
     data = figures.load(data_path, needed)
     time = data["time"] / NS
-    shown = (time >= seq.start_ns(READ_SHOWN)) & (time <= seq.end_ns(READ_SHOWN))
+    # The phases reach the column late, after the sequencer's clock-to-output.
+    shown = ((time >= seq.start_ns(READ_SHOWN) + seq.PHASE_LAG_NS)
+             & (time <= seq.end_ns(READ_SHOWN) + seq.PHASE_LAG_NS + seq.PERIOD_NS))
     figure, axis = plt.subplots(figsize=(7.0, 3.6), dpi=100)
     for name, label, colour in TRACES:
         axis.plot(time[shown], data[name][shown], label=label, color=colour, linewidth=1.2)

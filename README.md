@@ -5,14 +5,17 @@ radio SoC on SKY130. Sixteen 6T cells sit on a scaled array rail VDDA
 (1.32 to 1.5 V). The bitlines precharge to the full array rail, and a
 cross-coupled sense latch on its own higher rail VDDS (1.71 to 1.89 V) reads
 them through its input gates. Its result is restored to the array level by two
-inverter buffers, each driving 20 fF. The latch takes its speed and offset
-margin from its own rail rather than from a precharge level below VDDA.
+inverter buffers, each driving 20 fF. A SystemVerilog sequencer on VDDS turns
+a clock and a request into the column's phases and registers the read data.
 
 Every device is `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`. The
 column is drawn by one Magic script (`layout/kalsa_column.tcl`) from the kit's
 device generators, together with the word-line load of the fifteen other
-columns, and every column bench simulates the extracted layout. The error
-model and the sequencer follow.
+columns and the level shifter that returns the read data, and every column
+bench simulates the extracted layout with the sequencer in Icarus through
+d_cosim. A Python error model predicts the bitline split and the
+read-failure probability from block runs. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -37,11 +40,15 @@ columns (`kalsa_wlload` and their wire) on them.
 
 ## 2. Operation
 
-A 500 MHz clock gives three phases for every operation, each one cycle long:
-P (precharge, PCHB low), A (one word line high, write data driven when WE is
-high) and S (sense enable high for a read, write held). The column idles in
-P. A stored 0 (cell node `q` low) discharges BL, so DOUT falls; a stored 1
-makes DOUTB fall. Both outputs idle high.
+A 500 MHz clock gives every operation four cycles: P (precharge, PCHB low),
+A (one word line high, write data driven when WE is high) and S in two
+cycles, S1 and S2 (sense enable high for a read, write held). The column
+idles in P. A stored 0 (cell node `q` low) discharges BL, so DOUT falls; a
+stored 1 makes DOUTB fall. Both outputs idle high. The sequencer
+(`rtl/kalsa_seq.sv`) registers DOUT and DOUTB on the edge that closes S2,
+through two level shifters, and gives out rdata and rerr on the edge that
+ends the next P. S takes two cycles because one cycle does not leave the
+returned data enough time at the slow corner.
 
 The pins of `kalsa_column` are listed below in netlist order.
 
@@ -61,49 +68,58 @@ The pins of `kalsa_column` are listed below in netlist order.
 
 ## 3. Results
 
-The figures below come from the `signoff run` of both configurations in
-`make test` (CI, fresh clone). Rows marked extracted simulate the drawn column
-and word-line load as Magic extracts them, with the kit's phase buffers from
-the kit's layout. Rows marked schematic are specified on the schematic and
-simulate a block alone. Read access, split mismatch and write are taken with
-the array at 1.32 V.
+The figures below come from `signoff run` of both configurations (`make
+signoff`) on a fresh clone. Rows marked extracted simulate the drawn column,
+word-line load and return shifters as Magic extracts them, with the kit's
+buffers from the kit's layout and the sequencer in Icarus. Rows marked
+schematic are specified on the schematic and simulate a block alone. Read
+access, read SNM and write are taken with the array at 1.32 V.
 
 | Row | Bench | Netlist | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| function | function | extracted | 32 bits | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | read | extracted | at most 4.0 | 2.34 | 2.35 | 2.32 | 2.16 | 2.49 |
-| bitline_split (mV) | read | extracted | at least 100 | 1236 | 1161 | 1324 | 1149 | 1178 |
-| write_time (ns) | write | extracted | at most 1.5 | 0.31 | 0.38 | 0.27 | 0.28 | 0.41 |
+| function (bits) | function | extracted | at least 32 | 32 | 32 | 32 | 32 | 32 |
+| read_access (ns) | read | extracted | at most 4.0 | 1.77 | 1.74 | 1.78 | 1.63 | 1.91 |
+| bitline_split (mV) | read | extracted | at least 100 | 1223 | 1124 | 1309 | 1132 | 1157 |
+| write_time (ns) | write | extracted | at most 1.5 | 0.24 | 0.31 | 0.20 | 0.24 | 0.29 |
 | read_snm, 30 samples, mean less 3 sigma (mV) | rsnm | schematic | at least 60 | 293 | 290 | 290 | 251 | 323 |
-| latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 9.16 | | | | |
-| read_energy (pJ) | energy | extracted | at most 0.4 | 0.367 | | | | |
-| standby_leakage, stretch (nA) | leakage | extracted | at most 50 | | | 7.08 | | |
+| latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 9.11 | | | | |
+| read_energy (pJ) | energy | extracted | at most 0.4 | 0.343 | | | | |
+| model_split (%) | model | model against extracted | at most 15 | 1.56 | 1.56 | 1.57 | 1.78 | 1.43 |
+| standby_leakage, stretch (nA) | leakage | extracted | at most 50 | | | 6.33 | | |
+| model_vmin, stretch (V) | model | model | at most 1.25 | | 1.12 | | | |
 
-The rows of the project's own are given in the next table, from the same run.
+The sequencer's rows stand at one corner: its testbench against the reference
+model gives 0 errors over 4024 cycles and 0 unknown outputs after reset, and
+the stock flow gives 0.0094 ns of setup slack, 0.0073 ns of hold slack and no
+route violation at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. The
+capture path from SAE out to DOUT back has 0.585 ns to spare. The rows of the
+project's own are given in the next table, from the same run.
 
 | Row | Bench | Netlist | Limit | Figure |
 |---|---|---|---|---|
+| function_registered, every corner | function | extracted | at least 32 bits | 32 bits at each |
 | read_snm_sf_hot, sf, 85 C, 1.32 V, 30 samples | rsnm | schematic | at least 60 mV | 259 mV |
-| read_access_mismatch, fs, 10 samples, every sample | read | extracted | at most 4.0 ns | 2.52 ns |
-| bitline_split_mismatch, fs, 10 samples, every sample | read | extracted | at least 100 mV | 1175 mV |
-| write_time_mismatch, fs, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.45 ns |
-| sense_rail_first_enable, ff, VDDA at 0 | lshift_novdda | schematic | SAEH at most 10% of VDDS | 0.0001% |
-| sense_rail_first_current, ff, VDDA at 0 | lshift_novdda | schematic | at most 1 uA | 1.6 nA |
+| read_access_mismatch, fs, 10 samples, every sample | read | extracted | at most 4.0 ns | 1.94 ns |
+| bitline_split_mismatch, fs, 10 samples, every sample | read | extracted | at least 100 mV | 1140 mV |
+| write_time_mismatch, fs, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.32 ns |
+| sense_rail_first_enable, ff, VDDA at 0 | lshift_novdda | schematic | SAEH at most 10% of VDDS | 0.00014% |
+| sense_rail_first_current, ff, VDDA at 0 | lshift_novdda | schematic | at most 1 uA | 1.8 nA |
 
 The drawn column's own configuration gives zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, an LVS match for the column and the
-word-line load, and read_access of 2.34, 2.35 and 2.32 ns at tt, ss and ff on
-the extracted column. The column is 956 um2 with 193 fF of extracted wiring,
-and the cell pitch along the bitline is 2.84 um.
+KLayout deck and in Magic's full rules, an LVS match for the column, the
+word-line load and the return shifter, and read_access of 1.77, 1.74 and
+1.78 ns at tt, ss and ff on the extracted column. The column is 956 um2 with
+193 fF of extracted wiring, and the cell pitch along the bitline is 2.84 um.
 
 The read energy counts both rails of the column, the whole word-line driver
-and the charge into its input WLB. At tt the read draws 67.9 fC from VDDA,
-74.1 fC from the word-line drivers' VDDW, 78.3 fC from VDDS and 19.3 fC into
+and the charge into its input WLB. At tt the read draws 56.3 fC from VDDA,
+74.2 fC from the word-line drivers' VDDW, 73.9 fC from VDDS and 19.5 fC into
 WLB (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc, extracted). The sense path from
-SAE to the restored output (read.sense_ns) takes 0.86 ns at ss on the
-extracted column, against 0.50 ns on the schematic. The standby_leakage row is
-printed by signoff and gates nothing. The model and the sequencer are not
-built yet, and their rows stand in signoff/pending.
+SAE to the restored output (read.sense_ns) takes 0.82 ns at ss on the
+extracted column. signoff reports model_split as met on the schematic,
+because the model bench also runs schematic leaf blocks for its parameters;
+the split it compares with is the extracted column's (signoff/pending holds
+this as a tool row). The stretch rows are printed and gate nothing.
 
 The waveform below is a read of a stored 0 at tt on the extracted column
 (`make plots`). The word line opens in A, BL falls, and in S the latch enable
@@ -125,7 +141,8 @@ The project needs the `signoff` command, which judges every row of the
 specification at every locked corner and prints a verdict as its last line.
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item
 stands in `signoff/pending` with its reason. The project also needs ngspice,
-Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. There are two
+Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the stock flow
+under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`. There are two
 configurations: `signoff/kalsa.toml` (kind models) holds every row of the
 specification and the project's own rows, and `signoff/kalsa_column.toml`
 (kind analog) checks the drawn column's DRC and LVS and its headline row.
@@ -137,18 +154,25 @@ make typical    # runs the column at the typical corner (checkerboard write and 
 make test       # unit tests, then signoff run -v on each configuration in signoff/
 ```
 
-`make test` draws the layout from its script before sign-off. `.ci/run`
-installs what it uses and calls `make test`.
+`make test` draws the layout, types out the decks and compiles the sequencer
+for d_cosim before sign-off. `.ci/run` installs what it uses and calls
+`make test`. Longer runs are make targets outside CI: `make plots` (read
+waveform and layout picture), `make model-plots` (the model's curves at ss)
+and `make dualrail` (the comparison with three-quarter-rail precharge).
 
 ## 5. Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the column |
-| layout/ | the Magic script that draws the column and its word-line load, and the script of its picture |
-| bench/ | plain ngspice decks of the blocks |
+| layout/ | the Magic script that draws the column, its word-line load and the return shifter, and the script of its picture |
+| rtl/ | the sequencer |
+| tb/ | the sequencer's testbench and reference model |
+| flow/ | the sequencer's stock-flow configuration, constraints and timing script |
+| bench/ | plain ngspice decks of the blocks, the capture-path deck (bench/seq) and the dual-rail comparison (bench/dualrail) |
 | bench/column/ | column benches and their harness, typed out by `kalsa/decks.py` |
-| kalsa/ | bench sequence, deck generator, figure and read-SNM scripts |
+| bench/cosim/ | the sequencer's wrapper for d_cosim |
+| kalsa/ | bench sequence, deck generator, figure scripts, error model, flow and comparison scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | review table, design failures, corner crossings, plots |
+| doc/ | datasheet, sequencer, review table, design failures, corner crossings, plots |
