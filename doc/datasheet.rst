@@ -15,8 +15,11 @@ radio SoC on SKY130. Sixteen 6T cells sit on a scaled array rail VDDA (1.32 to
 sense latch on its own higher rail VDDS (1.71 to 1.89 V) reads them through
 the gates of its input pair, so it draws no bitline current. A level shifter
 lifts the sense enable from VDDA to VDDS, and two inverter buffers restore the
-latch outputs to the array level, each driving 20 fF. Section 5 sets this
-sense rail against the usual precharge to three quarters of VDDA.
+latch outputs to the array level, each driving 20 fF. A sequencer on VDDS
+(section 7) turns a clock and a request into the column's phases and
+registers the read data, and an error model (section 6) predicts the bitline
+split and the read-failure probability. Section 5 sets the sense rail
+against the usual precharge to three quarters of VDDA.
 
 Every device is ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``.
 The column is hand-written SPICE, drawn by one Magic script from the kit's
@@ -220,14 +223,15 @@ The locked corners are given below.
      - typical
 
 In the kit's model library sf holds fast NMOS with slow PMOS and fs the
-reverse. The rows of the specification are given below from the ``signoff
-run`` of both configurations in ``make test``, as recorded in the project's
-README, section 3. Rows marked extracted simulate the drawn column and word-
-line load as Magic extracts them, with the kit's phase buffers from the kit's
-layout. Rows marked schematic simulate one block alone. Read access, write and
-read SNM are taken with the array at 1.32 V, and the other rows at the
-supplies of each corner. The function_typical row is the tt entry of the
-function row.
+reverse. The rows of the specification are given below from one ``signoff
+run`` of both configurations (``make signoff``) on a fresh clone of the
+project. Rows marked extracted simulate the drawn column, word-line load and
+return shifters as Magic extracts them, with the kit's buffers from the kit's
+layout and the sequencer in Icarus through d_cosim. Rows marked schematic
+simulate one block alone. Read access, write and read SNM are taken with the
+array at 1.32 V, and the other rows at the supplies of each corner. The
+function_typical row is the tt entry of the function row, and the last line
+carries no row.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +249,16 @@ function row.
    * - function (function)
      - extracted
      - bits
+     - at least 32
      - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - function_registered (function)
+     - extracted
+     - bits
+     - at least 32
      - 32
      - 32
      - 32
@@ -255,29 +268,29 @@ function row.
      - extracted
      - ns
      - at most 4.0
-     - 2.34
-     - 2.35
-     - 2.32
-     - 2.16
-     - 2.49
+     - 1.77
+     - 1.74
+     - 1.78
+     - 1.63
+     - 1.91
    * - bitline_split (read)
      - extracted
      - mV
      - at least 100
-     - 1236
-     - 1161
-     - 1324
-     - 1149
-     - 1178
+     - 1223
+     - 1124
+     - 1309
+     - 1132
+     - 1157
    * - write_time (write)
      - extracted
      - ns
      - at most 1.5
+     - 0.24
      - 0.31
-     - 0.38
-     - 0.27
-     - 0.28
-     - 0.41
+     - 0.20
+     - 0.24
+     - 0.29
    * - read_snm, 30 samples, mean less 3 sigma (rsnm)
      - schematic
      - mV
@@ -291,29 +304,62 @@ function row.
      - schematic
      - mV
      - at most 15
-     - 9.16
-     -
-     -
-     -
-     -
+     - 9.11
+     - 
+     - 
+     - 
+     - 
    * - read_energy (energy)
      - extracted
      - pJ
      - at most 0.4
-     - 0.367
-     -
-     -
-     -
-     -
+     - 0.343
+     - 
+     - 
+     - 
+     - 
+   * - model_split (model)
+     - model against extracted
+     - %
+     - at most 15
+     - 1.56
+     - 1.56
+     - 1.57
+     - 1.78
+     - 1.43
    * - standby_leakage, stretch (leakage)
      - extracted
      - nA
      - at most 50
-     -
-     -
-     - 7.08
-     -
-     -
+     - 
+     - 
+     - 6.33
+     - 
+     - 
+   * - model_vmin, stretch (model)
+     - model
+     - V
+     - at most 1.25
+     - 
+     - 1.12
+     - 
+     - 
+     - 
+   * - read.sense_ns, SAE to restored output (read)
+     - extracted
+     - ns
+     - 
+     - 0.65
+     - 0.82
+     - 0.53
+     - 0.69
+     - 0.69
+
+Read access runs from WL 50% to the falling output at 50%. The word line
+opens 0.49 ns after SAE's clock-to-output at the sequencer's slow corner and
+closes as late after SAE rises, so access is about one cycle less that skew
+plus the sense path. The sequencer's rows stand at one corner and are given
+in section 7.
 
 The rows of the project's own come from the same run and are given below.
 
@@ -335,31 +381,32 @@ The rows of the project's own come from the same run and are given below.
      - extracted
      - fs
      - at most 4.0 ns
-     - 2.52 ns
+     - 1.94 ns
    * - bitline_split_mismatch, 10 samples, every sample (read)
      - extracted
      - fs
      - at least 100 mV
-     - 1175 mV
+     - 1140 mV
    * - write_time_mismatch, 10 samples, every sample (write)
      - extracted
      - fs
      - at most 1.5 ns
-     - 0.45 ns
+     - 0.32 ns
    * - sense_rail_first_enable, VDDA at 0 (lshift_novdda)
      - schematic
      - ff
      - SAEH at most 10% of VDDS
-     - 0.0001%
+     - 0.00014%
    * - sense_rail_first_current, VDDA at 0 (lshift_novdda)
      - schematic
      - ff
      - at most 1 uA
-     - 1.6 nA
+     - 1.8 nA
 
 The read energy counts both rails of the column, the whole word-line driver
-and the charge into its input WLB. Its parts at tt from the same run are given
-below (energy bench, extracted).
+and the charge into its input WLB, over one four-cycle operation that ends
+after the restore in the next P. Its parts at tt from the same run are given
+below (energy bench, extracted). S2 draws no charge from any rail.
 
 .. list-table::
    :header-rows: 1
@@ -370,20 +417,19 @@ below (energy bench, extracted).
      - Charge per read
    * - VDDA, array
      - energy.vdda_fc
-     - 67.9 fC
+     - 56.3 fC
    * - VDDW, word-line drivers
      - energy.vddw_fc
-     - 74.1 fC
+     - 74.2 fC
    * - VDDS, sense rail
      - energy.vdds_fc
-     - 78.3 fC
+     - 73.9 fC
    * - WLB, driver input
      - energy.wlb_fc
-     - 19.3 fC
+     - 19.5 fC
 
-The sense path from SAE to the restored output (read.sense_ns) takes 0.86 ns
-at ss on the extracted column and 0.50 ns on the schematic. The standby
-leakage row is a stretch row, printed by sign-off, and gates nothing.
+The standby leakage and the model's lowest rail are stretch rows, printed by
+sign-off, and gate nothing.
 
 5. Dual-rail sensing against three-quarter-rail precharge
 =========================================================
@@ -719,7 +765,8 @@ design failures, section 5, lists each block run.
 The same bench reads the extracted column with its own bench sources (one
 P, A and S sequence) and compares the split at 100, 200 and 400 ps after WL
 50% and at sense enable. The largest error at each corner is given below,
-with the splits at ss (model and extracted) from the same runs.
+with the splits (model and extracted) and the latch parameters from the
+same runs, which are those of the ``signoff run`` of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -750,11 +797,17 @@ with the splits at ss (model and extracted) from the same runs.
      - 1155 / 1149
      - 1182 / 1178
    * - Latch offset sigma, 8 seeds (mV)
-     - 7.7
-     -
-     -
-     -
-     -
+     - 7.74
+     - 7.75
+     - 8.12
+     - 7.54
+     - 7.98
+   * - Latch noise from .noise, estimate (mV rms)
+     - 2.90
+     - 2.39
+     - 3.97
+     - 2.66
+     - 3.08
 
 Signoff reports model_split as met on the schematic, because the model bench
 also runs the leaf blocks, which have no layout of their own, for its
@@ -842,16 +895,16 @@ cells and nets.
      - 0
      - sequencer_reset, at most 0
    * - seq_flow.setup_slack_ns, worst of both corners
-     - SETUP_SLACK
+     - 0.0094 ns
      - sequencer_setup, at least 0
    * - seq_flow.hold_slack_ns, worst of both corners
-     - HOLD_SLACK
+     - 0.0073 ns
      - sequencer_hold, at least 0
    * - seq_flow.route_violations
      - 0
      - sequencer_routing, at most 0
    * - seq_flow.capture_slack_ns, SAE out to DOUT back, slow
-     - CAPTURE_SLACK
+     - 0.585 ns
      -
 
 The capture path leaves on the edge that opens S1 and is captured on the
@@ -879,9 +932,9 @@ level shifter and restore buffers below them. The picture below is made by
 .. image:: layout.png
    :alt: Layout of the KALSA column
 
-The figures of the drawn column are given below, from the column's analog
-configuration (``signoff run signoff/kalsa_column.toml``) as recorded in the
-README, section 3, and from KALSA design failures, section 4.
+The figures of the drawn cells are given below, from the column's analog
+configuration in the ``signoff run`` of section 4 and from KALSA design
+failures, section 4.
 
 .. list-table::
    :header-rows: 1
@@ -901,8 +954,12 @@ README, section 3, and from KALSA design failures, section 4.
      - 0.14 um wide, 1.2 um apart
    * - DRC, kit's KLayout deck and Magic's full rules
      - zero errors
-   * - LVS, column and word-line load
+   * - LVS, column, word-line load and return shifter
      - match
+   * - Word-line load, area and extracted wiring
+     - 254 um2, 26.7 fF
+   * - Return shifter (kalsa_lshift drawn alone), area and extracted wiring
+     - 103 um2, 13.8 fF
 
 The cells are stacked in mirrored pairs, with guard rings off and shared taps.
 Each pass gate keeps its own storage-node contact 0.34 um from the
@@ -917,6 +974,13 @@ both inner nodes carry the same wiring (1.55 and 1.70 fF), because a
 difference there offsets the latch whatever the device matching. Extraction is
 capacitance only.
 
+The return shifter is kalsa_lshift drawn alone in one row pair, with its
+input inverter on a VDDA well of its own and each internal net on a met3
+track in the channel. Its falling output, which the column does not time,
+takes 0.91 ns at ss extracted against 0.47 ns on the schematic (KALSA design
+failures, section 4.15), and the sequencer's capture path is closed with
+that figure.
+
 The word-line load adds 31.5 fC of VDDW charge per read. A row of fifteen
 cells extracted on its own carries 25.6 fF of word-line wiring against 22.0 fF
 in the load, so the load understates the array slightly.
@@ -924,8 +988,11 @@ in the load, so the load understates the array slightly.
 9. Unmet and pending rows
 =========================
 
-The rows and parts below stand in the project's pending list and are still
-run and printed where they exist. The reasons are those of the list.
+Every row of the specification is met in the run of section 4, and every
+planted fault is caught (fault_latch_minimum_pair by latch_offset,
+fault_equaliser_tied by model_split, fault_sense_enable_early by
+sequencer_bench, and fault_missing_blb_via by LVS of the column). The items
+below stand in the project's pending list with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -933,25 +1000,17 @@ run and printed where they exist. The reasons are those of the list.
 
    * - Item
      - Reason
-   * - sequencer_bench, sequencer_checks
-     - The sequencer and its self-checking bench against the reference model
-       are not built yet.
-   * - sequencer_reset
-     - The sequencer and its Icarus reset test are not built yet.
-   * - sequencer_setup, sequencer_hold, sequencer_routing
-     - The sequencer and its flow script are not built yet.
-   * - capture path of the sequencer
-     - Not built yet. The flow must constrain SAE, DOUT and DOUTB with
-       external delays from the extracted column at ss. The column's own
-       part, SAE to restored output, is 0.86 ns at ss on the extracted
-       column.
-   * - fault_sense_enable_early
-     - Not built yet. It issues sense enable in A instead of S and must fail
-       the sequencer bench, so it needs the sequencer.
    * - layout of model_split
      - Sign-off reports model_split as met on the schematic, because the
        model bench also runs the leaf blocks, which have no layout of their
-       own, for its parameters. The split it is compared with comes from the
-       extracted column. The worst error is 1.78% (sf) against the 15% limit.
-   * - datasheet
-     - This draft has no sections on the error model and the sequencer.
+       own, for its parameters. The split it is compared with is the
+       extracted column's, and the bench prints which netlist it read. The
+       worst error is 1.78% (sf) against the 15% limit. The row stays open
+       as a fault of the sign-off tool's labelling, with the bench's own
+       print of its column netlist standing in.
+
+The sequencer's setup and hold slacks (0.0094 and 0.0073 ns) meet their rows
+with little margin, and the hold repair did not reach the flow's own 0.10 ns
+margin on the returned outputs (section 7). The comparison of section 5, the
+model plots of section 6 and the block benches that carry no row are run by
+make targets outside CI.

@@ -122,8 +122,10 @@ the split it compares with is the extracted column's (signoff/pending holds
 this as a tool row). The stretch rows are printed and gate nothing.
 
 The waveform below is a read of a stored 0 at tt on the extracted column
-(`make plots`). The word line opens in A, BL falls, and in S the latch enable
-SAEH swings to VDDS while DOUT falls from VDDA. The high bitline BLB drops as
+(`make plots`, phases from the sequencer). PCHB rises late in A and lifts
+both bitlines about 70 mV above VDDA, the word line opens and BL falls, and
+in S1 the latch enable SAEH swings to VDDS while DOUT falls from VDDA. The
+word line closes about 0.5 ns after SAEH rises. The high bitline BLB drops as
 BL falls and again when the latch fires (kickback).
 
 ![Read at tt](doc/read_tt.png)
