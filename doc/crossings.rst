@@ -216,3 +216,46 @@ rises in 115 ps and falls in 286 ps. With VDDA lowered to 1.2 V and 1.1 V at
 that crossing (``--at vdd=1.2`` and ``--at vdd=1.1``) it switches in 176 / 369 ps
 and 366 / 609 ps. At 1.0 V SAEH still rises, in 1.37 ns, and the falling edge
 does not finish within the bench's window.
+
+5. Return path
+==============
+
+The drawn return shifters were run on the extracted column with the capture
+bench (``signoff sim signoff/kalsa.toml capture``) at the level shifter's
+contention crossing (fs, 0 C, VDDA 1.32 V, VDDS 1.89 V, with ``--corner fs
+--at temp=0 --at vdds=1.89``) and at the ff crossing (85 C, VDDA 1.32 V, VDDS
+1.71 V, with ``--corner ff --at vdd=1.32 --at vdds=1.71``). The table below
+gives the figures beside those of the locked ss corner, which sets the
+sequencer's capture constraint.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - fs crossing
+     - ff crossing
+     - ss
+   * - VDDA buffer, SAE port to column pin (ns)
+     - 0.115
+     - 0.097
+     - 0.185
+   * - Column, SAE to DOUT (ns)
+     - 0.724
+     - 0.549
+     - 0.869
+   * - Return shifter, falling output (ns)
+     - 0.592
+     - 0.499
+     - 0.907
+   * - Whole external path (ns)
+     - 1.431
+     - 1.145
+     - 1.962
+   * - Falling slew at the sequencer input (ns)
+     - 0.081
+     - 0.082
+     - 0.111
+
+Both crossings return the data well inside the ss figure that the flow's
+constraint takes (1.995 ns with 5% added).
