@@ -156,7 +156,8 @@ S takes two cycles because the restored outputs must return through level
 shifters to the registers that capture them, which one cycle does not allow
 at ss (KALSA design failures, sections 6.1 and 6.6). The sequencer registers
 DOUT and DOUTB on the edge that closes S2 and gives out rdata and rerr on the
-edge that ends the following P.
+next edge, one cycle later, whether or not the column stays in P. ready is
+high from the edge that closes S2, one cycle before rdata is valid.
 
 In A one word line opens and the selected cell discharges one bitline. The
 word line closes on the edge that raises SAE. With the sequencer's set flops
@@ -175,6 +176,20 @@ The latch has no reset device on its inner nodes and relies on the precharge
 of both bitlines in P to clear its last decision. The sense bench reads the
 opposite value with a full split first, and a 10 mV decision must then come
 out right (KALSA design failures, section 2.5).
+
+3.1 Power sequence
+------------------
+
+VDDS must be up, with rst_n low, before VDDA rises, and VDDA must fall before
+VDDS. With VDDS up and VDDA off, a VDDA-gated hold in the level shifter keeps
+SAEH low and the sense rail draws 1.8 nA at ff, 85 C (sense_rail_first rows).
+The reverse order is not protected. With VDDA up and VDDS off the sequencer's
+outputs sit near 0 V, so the phase buffers on VDDA drive every WLB low and
+PCHB low. All sixteen word lines then open with the precharge on, which at a
+read current of about 30 to 60 uA a cell draws in the order of 0.5 to 1 mA a
+column (an estimate from the cell current, not a run), and the stored data
+is not assured. The column has no hold on this side, and the sense rail must
+therefore not be switched off while the array keeps its data.
 
 4. Electrical characteristics
 =============================
@@ -355,10 +370,11 @@ carries no row.
      - 0.69
      - 0.69
 
-Read access runs from WL 50% to the falling output at 50%. The word line
-opens 0.49 ns after SAE's clock-to-output at the sequencer's slow corner and
-closes as late after SAE rises, so access is about one cycle less that skew
-plus the sense path. The sequencer's rows stand at one corner and are given
+Read access runs from WL 50% to the falling output at 50%. At the
+sequencer's slow corner the word-line output falls 0.77 ns after the edge
+that opens A and SAE rises 0.85 ns after the edge that opens S1, so access is
+about one cycle plus the sense path. The word line closes 0.54 ns after SAE
+rises. The sequencer's rows stand at one corner and are given
 in section 7.
 
 The rows of the project's own come from the same run and are given below.
@@ -862,16 +878,18 @@ seen by the host is listed below.
      - request, sampled on a rising edge while ready is high
    * - rdata, rerr
      - out
-     - read data and read error (both or neither output fell), given out on
-       the edge that ends the P cycle after the read
+     - read data and read error (both or neither output fell), given out one
+       cycle after the edge that closes S2, and held to the same point after
+       the next read
    * - ready
      - out
      - high in P, when a request can be taken
 
 Every output is a register. The column benches run the sequencer in Icarus
 through d_cosim, with each output late by the routed sequencer's own
-clock-to-output at its slow corner, less the clock-tree latency that its
-capture registers see as well (0.87 to 1.39 ns, used at every corner). The
+clock-to-output at its slow corner for each edge, less the clock-tree
+latency that its capture registers see as well (0.77 to 1.39 ns, used at
+every corner). The
 testbench and the flow give the figures below (``signoff run
 signoff/kalsa.toml``, benches seq_bench and seq_flow). The flow is the kit's
 stock OpenROAD flow for sky130hd, with CORNERS slow and fast from

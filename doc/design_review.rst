@@ -221,9 +221,12 @@ from the drawn column, those marked schematic from the netlists alone.
 ======================================
 
 The capture path of S2 did not close in one cycle, so S was lengthened to two
-cycles (S1 and S2) and every operation now takes four cycles. The change was
-reviewed in the same way as the plan, by working each case through the new
-timing with the figures of the runs named. The table below gives the cases.
+cycles (S1 and S2) and every operation now takes four cycles. The cases W1 to
+W4 were worked through the new timing as the change was made, with the
+figures of the runs named. The change was then given, with the requirements
+and the plan, to a reviewer who had no part in the design and worked by
+reading and hand calculation against the kit's Liberty. Its findings are X1
+to X3, and the checks it left open are X4 to X6. The table gives them all.
 
 .. list-table::
    :header-rows: 1
@@ -262,15 +265,70 @@ timing with the figures of the runs named. The table below gives the cases.
        current. The energy bench shows no charge from any rail in S2.
      - read_energy (run)
    * - W4
-     - The routed sequencer's outputs leave its flops 0.87 to 1.39 ns after
+     - The routed sequencer's outputs leave its flops 0.77 to 1.39 ns after
        the edge at ss_n40C_1v60 (seq_flow), and the word-line outputs, on
-       set flops, come 0.49 ns after SAE, so the word line is still open
+       set flops, rise 0.54 ns after SAE, so the word line is still open
        when the latch fires.
      - none
-     - Each output keeps its own delay in the column harness at every
-       corner, and the measurement windows open 0.5 ns after their edge.
+     - Each output keeps its own rising and falling delays in the column
+       harness at every corner, and the measurement windows open 0.5 ns
+       after their edge.
        Access and write are taken from WL 50% and the split at SAEH. The
        bitline keeps falling while the latch decides, which adds to the
        split and does not move the outputs.
      - function, function_registered, read_access, bitline_split,
        write_time (run)
+   * - X1
+     - The change said rdata and rerr are given out on the edge that ends
+       the P after a read. The column idles in P, so that edge would follow
+       the next request, by which time the returned pair is back high and
+       would read as both high (rdata 1, rerr 1). ready also rises a cycle
+       before rdata is valid.
+     - serious as written
+     - The sequencer loads rdata and rerr on the fixed edge after the one
+       that closes S2, from a one-cycle flag, whatever follows. The port
+       tables now say so, and that ready rises one cycle before rdata.
+     - sequencer_bench (random idle gaps after reads, compared with the
+       reference model every cycle), function_registered (run)
+   * - X2
+     - With VDDA up and VDDS off, the unpowered sequencer leaves its outputs
+       near 0 V, so the phase buffers on VDDA open all sixteen word lines
+       with the precharge on: about 0.5 to 1 mA a column, and the stored data
+       is not assured.
+     - serious
+     - A power sequence: VDDS up with rst_n low before VDDA rises, and VDDA
+       down before VDDS (datasheet, section 3.1). The column has no hold on
+       this side.
+     - none; the estimate is from the cell current, and no run covers the
+       order that the sequence forbids
+   * - X3
+     - The word lines come from set flops, which fall 0.62 ns sooner than
+       they rise at ss_n40C_1v60, but the column harness gave both edges the
+       later figure, so it opened the word line 0.55 ns late and read access
+       came out short (1.74 ns at ss).
+     - minor
+     - Each output's rising and falling figures are applied to its own edge
+       in the harness. Read access at ss is then 2.33 ns, and PCHB still
+       rises before the word line opens at the column.
+     - read_access, bitline_split, function (run)
+   * - X4
+     - The capture constraint takes its external delays from ss only, while
+       the shifter's contention crossing and the slow-PMOS corner could be
+       slower.
+     - checked
+     - The external path was run at sf (1.71 ns), at the fs contention
+       crossing (1.43 ns) and at the ff crossing (1.15 ns), all below the
+       ss figure of 1.96 ns (KALSA corner crossings, section 5).
+     - capture bench (run)
+   * - X5
+     - With 9.4 ps of setup slack, a hot library corner might be slower than
+       ss_n40C_1v60 on some arcs.
+     - checked
+     - The routed sequencer timed with ss_100C_1v60 by hand in OpenSTA has
+       0.26 ns of setup slack and 0.035 ns of hold slack.
+     - OpenSTA on the routed database (run once, outside CI)
+   * - X6
+     - The checkerboard bench now runs 512 ns instead of 384 ns.
+     - checked
+     - It takes about 150 s of CPU at tt, within its 5 minute budget.
+     - function (run)

@@ -323,16 +323,17 @@ The first harness gave every sequencer output 650 ps, the clock-to-output of
 one dfrtp_1 from the kit's Liberty at ss_n40C_1v60. The routed sequencer's
 outputs then left 1.28 to 1.72 ns after the edge at its flops at that corner
 (seq_flow), and the word-line outputs, on set flops, 0.42 ns after SAE. The
-harness now takes each output's own figure from the routed sequencer, which
-after 6.6 and 6.7 is 0.87 to 1.39 ns with the word lines 0.49 ns after SAE,
-and every measurement window opens 0.5 ns after its clock edge
-(kalsa/sequence.py). A first lag of 1.0 ns would have missed SAE once its
-output left at 0.90 ns. With the word line still open after SAE rises, the
-read at ss, 1.32 V gave an access of 1.81 ns and a split of 1139 mV on the
-extracted column with the first routed figures (``signoff sim
-signoff/kalsa.toml read --corner ss``), against 2.35 ns and 1161 mV with
-phases from bench sources. Access is shorter because SAE comes sooner after
-the word line opens.
+harness now takes each output's own rising and falling figures from the
+routed sequencer, which after 6.6 and 6.7 are 0.77 to 1.39 ns, and every
+measurement window opens 0.5 ns after its clock edge (kalsa/sequence.py). A
+first lag of 1.0 ns would have missed SAE once its output left at 0.90 ns.
+With one figure a output, the later of its two edges, the read at ss, 1.32 V
+gave an access of 1.81 ns and a split of 1139 mV on the extracted column
+(first routed figures, ``signoff sim signoff/kalsa.toml read --corner ss``),
+against 2.35 ns and 1161 mV with phases from bench sources. The word lines
+come from set flops, which fall 0.62 ns sooner than they rise, so that
+harness opened the word line 0.55 ns late and shortened the access. With
+both edges apart the same read gives 2.33 ns and 1152 mV.
 
 4. Layout
 =========

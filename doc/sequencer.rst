@@ -81,7 +81,8 @@ The ports are listed below.
      - out
      - 1
      - read data, from dout as registered at the end of S2 (dout low is a
-       stored 0), valid from the end of the following P
+       stored 0), valid from the edge after the one that ends S2, whether or
+       not P goes on
    * - rerr
      - out
      - 1
@@ -140,9 +141,11 @@ cycle. The table gives the outputs after each edge of one operation.
      - held
 
 dout and doutb are registered on the edge that opens P. rdata and rerr take
-the result of a read on the next edge, which ends that P and may open A of
-the next operation, so they are valid one cycle after the read ends. They hold
-it until the same point after the next read.
+the result of a read on the next edge, which ends the first cycle of P and
+may open A of the next operation, so they are valid one cycle after the read
+ends, whether or not the column stays in P. They hold it until the same point
+after the next read. Note that ready rises one cycle before rdata, so a host
+must not take the rise of ready as the end of a read.
 
 ready is low from the edge that opens A to the edge that opens P. The reset
 sets pch_b, we_col, din, sae, rdata and rerr low and wl_b and ready high. req

@@ -34,7 +34,7 @@ REQUESTS = ["rst_n", "req", "req_we", "addr3", "addr2", "addr1", "addr0", "wdata
 # The co-simulation carries the delay common to every output, and a buffer
 # on each output the rest. With a 1 ps co-simulation delay Icarus stopped the
 # function bench with time-reversal errors.
-COMMON_DELAY_NS = min(seq.SEQUENCER_DELAY_NS.values())
+COMMON_DELAY_NS = min(min(edges) for edges in seq.SEQUENCER_DELAY_NS.values())
 
 BRIDGE_EDGE_PS = 50
 BRIDGE_DELAY_PS = 10
@@ -87,10 +87,10 @@ def harness():
     lines += rule("Clock to output of each sequencer output")
     for pin in SEQUENCER_OUTPUTS:
         lines.append(f"Adelay_{pin}  {pin}_dig {pin}_late seq_delay_{output_group(pin)}")
-    for group, delay in seq.SEQUENCER_DELAY_NS.items():
-        picoseconds = max(round((delay - COMMON_DELAY_NS) * 1000), 1)
-        lines.append(f".model seq_delay_{group} d_buffer rise_delay={picoseconds}p "
-                     f"fall_delay={picoseconds}p input_load=1f")
+    for group, edges in seq.SEQUENCER_DELAY_NS.items():
+        rise, fall = (max(round((delay - COMMON_DELAY_NS) * 1000), 1) for delay in edges)
+        lines.append(f".model seq_delay_{group} d_buffer rise_delay={rise}p "
+                     f"fall_delay={fall}p input_load=1f")
     lines.append("")
     lines += rule("Phase buffers on the array rail")
     lines.append("* Each sequencer output reaches a kit buffer through its own impedance, so")

@@ -112,7 +112,7 @@ def falling_output(bit):
 # The sequencer gives out a read's data on the edge that ends the P cycle
 # after it. The data is sampled this long after the edge that ends S, once
 # that edge's clock-to-output and bridge edge are over.
-REGISTERED_AFTER_NS = seq.PERIOD_NS + seq.SEQUENCER_DELAY_NS["rdata"] + 0.5
+REGISTERED_AFTER_NS = seq.PERIOD_NS + max(seq.SEQUENCER_DELAY_NS["rdata"]) + 0.5
 
 
 def function_figures(data):

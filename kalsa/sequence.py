@@ -11,20 +11,22 @@ CYCLES_PER_OPERATION = 4
 OPERATION_NS = PERIOD_NS * CYCLES_PER_OPERATION
 EDGE_NS = 0.05
 
-# Clock to output of each sequencer output, as the column benches run it. The
-# figures are the routed sequencer's latest arrivals at its slow library
-# corner (seq_flow: ss_n40C_1v60, 5% derate) less the 0.533 ns of clock-tree
-# latency that its capture registers see as well. They are used at every
-# corner, which puts the capture of DOUT and DOUTB as late as the flow allows
-# and keeps the word line open longest after SAE rises.
+# Clock to output of each sequencer output, rising and falling, as the column
+# benches run it. The figures are the routed sequencer's latest arrivals at
+# its slow library corner (seq_flow: ss_n40C_1v60, 5% derate) less the
+# 0.533 ns of clock-tree latency that its capture registers see as well. They
+# are used at every corner, which puts the capture of DOUT and DOUTB as late
+# as the flow allows. The word lines come from set flops, which fall 0.62 ns
+# sooner than they rise, so a word line opens early and closes late.
 SEQUENCER_DELAY_NS = {
-    "pch":   1.032,
-    "wl":    1.388,
-    "we":    0.910,
-    "din":   0.869,
-    "sae":   0.895,
-    "rdata": 0.872,
-    "rerr":  0.865,
+    #        rise   fall
+    "pch":   (0.986, 1.032),
+    "wl":    (1.388, 0.765),
+    "we":    (0.880, 0.910),
+    "din":   (0.802, 0.869),
+    "sae":   (0.849, 0.895),
+    "rdata": (0.810, 0.872),
+    "rerr":  (0.803, 0.865),
 }
 
 # The phases reach the column late by the delays above and a kit buffer, so

@@ -46,9 +46,10 @@ cycles, S1 and S2 (sense enable high for a read, write held). The column
 idles in P. A stored 0 (cell node `q` low) discharges BL, so DOUT falls; a
 stored 1 makes DOUTB fall. Both outputs idle high. The sequencer
 (`rtl/kalsa_seq.sv`) registers DOUT and DOUTB on the edge that closes S2,
-through two level shifters, and gives out rdata and rerr on the edge that
-ends the next P. S takes two cycles because one cycle does not leave the
-returned data enough time at the slow corner.
+through two level shifters, and gives out rdata and rerr one cycle later. S
+takes two cycles because one cycle does not leave the returned data enough
+time at the slow corner. VDDS must be up, with rst_n low, before VDDA rises,
+and must not be switched off while VDDA is up (datasheet, section 3.1).
 
 The pins of `kalsa_column` are listed below in netlist order.
 
