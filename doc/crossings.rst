@@ -224,38 +224,45 @@ The drawn return shifters were run on the extracted column with the capture
 bench (``signoff sim signoff/kalsa.toml capture``) at the level shifter's
 contention crossing (fs, 0 C, VDDA 1.32 V, VDDS 1.89 V, with ``--corner fs
 --at temp=0 --at vdds=1.89``) and at the ff crossing (85 C, VDDA 1.32 V, VDDS
-1.71 V, with ``--corner ff --at vdd=1.32 --at vdds=1.71``). The table below
-gives the figures beside those of the locked ss corner, which sets the
-sequencer's capture constraint.
+1.71 V, with ``--corner ff --at vdd=1.32 --at vdds=1.71``), and at the locked
+sf corner, where the shifter's weak PMOS is slowest. The table below gives
+the figures beside those of the locked ss corner, which sets the sequencer's
+capture constraint.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - Figure
      - fs crossing
      - ff crossing
+     - sf
      - ss
    * - VDDA buffer, SAE port to column pin (ns)
      - 0.115
      - 0.097
+     - 0.157
      - 0.185
    * - Column, SAE to DOUT (ns)
      - 0.724
      - 0.549
+     - 0.702
      - 0.869
    * - Return shifter, falling output (ns)
      - 0.592
      - 0.499
+     - 0.851
      - 0.907
    * - Whole external path (ns)
      - 1.431
      - 1.145
+     - 1.710
      - 1.962
    * - Falling slew at the sequencer input (ns)
      - 0.081
      - 0.082
+     - 0.098
      - 0.111
 
-Both crossings return the data well inside the ss figure that the flow's
+Both crossings and sf return the data inside the ss figure that the flow's
 constraint takes (1.995 ns with 5% added).
