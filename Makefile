@@ -69,7 +69,7 @@ typical: setup all
 READ_RUN := build/signoff/kalsa.sim.read/spec/read/tt_vdd_1.32/read.dat
 
 plots: setup all
-	$(SIGNOFF) sim signoff/kalsa.toml read --corner tt
+	$(SIGNOFF) sim signoff/kalsa.toml read --corner tt --samples 0
 	$(PYTHON) -m kalsa.plots $(READ_RUN) doc/read_tt.png \
 	    "Read of a stored 0 at tt, VDDA 1.32 V, VDDS 1.80 V (extracted)"
 	klayout -zz -rd gds=build/layout/kalsa_column.gds -rd png=doc/layout.png \

@@ -283,29 +283,29 @@ carries no row.
      - extracted
      - ns
      - at most 4.0
-     - 1.77
-     - 1.74
-     - 1.78
-     - 1.63
-     - 1.91
+     - 2.35
+     - 2.33
+     - 2.35
+     - 2.20
+     - 2.49
    * - bitline_split (read)
      - extracted
      - mV
      - at least 100
-     - 1223
-     - 1124
-     - 1309
-     - 1132
-     - 1157
+     - 1222
+     - 1152
+     - 1304
+     - 1137
+     - 1170
    * - write_time (write)
      - extracted
      - ns
      - at most 1.5
-     - 0.24
-     - 0.31
-     - 0.20
-     - 0.24
-     - 0.29
+     - 0.40
+     - 0.45
+     - 0.36
+     - 0.35
+     - 0.51
    * - read_snm, 30 samples, mean less 3 sigma (rsnm)
      - schematic
      - mV
@@ -328,7 +328,7 @@ carries no row.
      - extracted
      - pJ
      - at most 0.4
-     - 0.343
+     - 0.342
      - 
      - 
      - 
@@ -365,7 +365,7 @@ carries no row.
      - ns
      - 
      - 0.65
-     - 0.82
+     - 0.83
      - 0.53
      - 0.69
      - 0.69
@@ -397,17 +397,17 @@ The rows of the project's own come from the same run and are given below.
      - extracted
      - fs
      - at most 4.0 ns
-     - 1.94 ns
+     - 2.52 ns
    * - bitline_split_mismatch, 10 samples, every sample (read)
      - extracted
      - fs
      - at least 100 mV
-     - 1140 mV
+     - 1165 mV
    * - write_time_mismatch, 10 samples, every sample (write)
      - extracted
      - fs
      - at most 1.5 ns
-     - 0.32 ns
+     - 0.56 ns
    * - sense_rail_first_enable, VDDA at 0 (lshift_novdda)
      - schematic
      - ff
@@ -436,13 +436,13 @@ below (energy bench, extracted). S2 draws no charge from any rail.
      - 56.3 fC
    * - VDDW, word-line drivers
      - energy.vddw_fc
-     - 74.2 fC
+     - 74.0 fC
    * - VDDS, sense rail
      - energy.vdds_fc
-     - 73.9 fC
+     - 73.4 fC
    * - WLB, driver input
      - energy.wlb_fc
-     - 19.5 fC
+     - 19.6 fC
 
 The standby leakage and the model's lowest rail are stretch rows, printed by
 sign-off, and gate nothing.

@@ -79,12 +79,12 @@ access, read SNM and write are taken with the array at 1.32 V.
 | Row | Bench | Netlist | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | function (bits) | function | extracted | at least 32 | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | read | extracted | at most 4.0 | 1.77 | 1.74 | 1.78 | 1.63 | 1.91 |
-| bitline_split (mV) | read | extracted | at least 100 | 1223 | 1124 | 1309 | 1132 | 1157 |
-| write_time (ns) | write | extracted | at most 1.5 | 0.24 | 0.31 | 0.20 | 0.24 | 0.29 |
+| read_access (ns) | read | extracted | at most 4.0 | 2.35 | 2.33 | 2.35 | 2.20 | 2.49 |
+| bitline_split (mV) | read | extracted | at least 100 | 1222 | 1152 | 1304 | 1137 | 1170 |
+| write_time (ns) | write | extracted | at most 1.5 | 0.40 | 0.45 | 0.36 | 0.35 | 0.51 |
 | read_snm, 30 samples, mean less 3 sigma (mV) | rsnm | schematic | at least 60 | 293 | 290 | 290 | 251 | 323 |
 | latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 9.11 | | | | |
-| read_energy (pJ) | energy | extracted | at most 0.4 | 0.343 | | | | |
+| read_energy (pJ) | energy | extracted | at most 0.4 | 0.342 | | | | |
 | model_split (%) | model | model against extracted | at most 15 | 1.56 | 1.56 | 1.57 | 1.78 | 1.43 |
 | standby_leakage, stretch (nA) | leakage | extracted | at most 50 | | | 6.33 | | |
 | model_vmin, stretch (V) | model | model | at most 1.25 | | 1.12 | | | |
@@ -100,23 +100,23 @@ project's own are given in the next table, from the same run.
 |---|---|---|---|---|
 | function_registered, every corner | function | extracted | at least 32 bits | 32 bits at each |
 | read_snm_sf_hot, sf, 85 C, 1.32 V, 30 samples | rsnm | schematic | at least 60 mV | 259 mV |
-| read_access_mismatch, fs, 10 samples, every sample | read | extracted | at most 4.0 ns | 1.94 ns |
-| bitline_split_mismatch, fs, 10 samples, every sample | read | extracted | at least 100 mV | 1140 mV |
-| write_time_mismatch, fs, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.32 ns |
+| read_access_mismatch, fs, 10 samples, every sample | read | extracted | at most 4.0 ns | 2.52 ns |
+| bitline_split_mismatch, fs, 10 samples, every sample | read | extracted | at least 100 mV | 1165 mV |
+| write_time_mismatch, fs, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.56 ns |
 | sense_rail_first_enable, ff, VDDA at 0 | lshift_novdda | schematic | SAEH at most 10% of VDDS | 0.00014% |
 | sense_rail_first_current, ff, VDDA at 0 | lshift_novdda | schematic | at most 1 uA | 1.8 nA |
 
 The drawn column's own configuration gives zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match for the column, the
-word-line load and the return shifter, and read_access of 1.77, 1.74 and
-1.78 ns at tt, ss and ff on the extracted column. The column is 956 um2 with
+word-line load and the return shifter, and read_access of 2.35, 2.33 and
+2.35 ns at tt, ss and ff on the extracted column. The column is 956 um2 with
 193 fF of extracted wiring, and the cell pitch along the bitline is 2.84 um.
 
 The read energy counts both rails of the column, the whole word-line driver
 and the charge into its input WLB. At tt the read draws 56.3 fC from VDDA,
-74.2 fC from the word-line drivers' VDDW, 73.9 fC from VDDS and 19.5 fC into
+74.0 fC from the word-line drivers' VDDW, 73.4 fC from VDDS and 19.6 fC into
 WLB (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc, extracted). The sense path from
-SAE to the restored output (read.sense_ns) takes 0.82 ns at ss on the
+SAE to the restored output (read.sense_ns) takes 0.83 ns at ss on the
 extracted column. signoff reports model_split as met on the schematic,
 because the model bench also runs schematic leaf blocks for its parameters;
 the split it compares with is the extracted column's (signoff/pending holds
