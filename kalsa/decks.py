@@ -28,8 +28,9 @@ PHASES = ["pch"] + [f"wl{address}" for address in range(seq.CELLS)] + ["we", "di
 COLUMN_PINS = {"pch": "pchb", "we": "we", "din": "din", "sae": "sae"}
 COLUMN_PINS.update({f"wl{address}": f"wlb{address}" for address in range(seq.CELLS)})
 
-# Request pins driven by the bench.
-REQUESTS = ["rst_n", "req", "req_we", "addr3", "addr2", "addr1", "addr0", "wdata"]
+# Request pins driven by the bench: every input but the clock and the
+# returned read data.
+REQUESTS = [pin for pin in SEQUENCER_INPUTS if pin not in ("clk", "dout", "doutb")]
 
 # The co-simulation carries the delay common to every output, and a buffer
 # on each output the rest. With a 1 ps co-simulation delay Icarus stopped the

@@ -109,9 +109,10 @@ def falling_output(bit):
     return ("v(dout)", "v(doutb)") if bit == 0 else ("v(doutb)", "v(dout)")
 
 
-# The sequencer gives out a read's data on the edge that ends the P cycle
-# after it. The data is sampled this long after the edge that ends S, once
-# that edge's clock-to-output and bridge edge are over.
+# The sequencer gives out a read's data on the edge one cycle after the one
+# that ends S, whether or not P goes on. The data is sampled this long after
+# the edge that ends S, once the next edge's clock-to-output and bridge edge
+# are over.
 REGISTERED_AFTER_NS = seq.PERIOD_NS + max(seq.SEQUENCER_DELAY_NS["rdata"]) + 0.5
 
 

@@ -106,8 +106,9 @@ module kalsa_seq (
         end
     end
 
-    // ---- read result at the end of P -----------------------------------------
-    // returned is high in the P that follows a read. A stored 0 pulls dout
+    // ---- read result one cycle after S2 -------------------------------------
+    // returned is high in the first cycle of P after a read, so the result is
+    // loaded on a fixed edge whatever follows. A stored 0 pulls dout
     // low, so rdata takes dout directly. Exactly one of the pair must fall,
     // and equal levels flag rerr.
     logic returned;
