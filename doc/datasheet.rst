@@ -182,7 +182,8 @@ out right (KALSA design failures, section 2.5).
 
 VDDS must be up, with rst_n low, before VDDA rises, and VDDA must fall before
 VDDS. With VDDS up and VDDA off, a VDDA-gated hold in the level shifter keeps
-SAEH low and the sense rail draws 1.8 nA at ff, 85 C (sense_rail_first rows).
+SAEH low and the sense rail draws 1.8 nA at ff, 85 C (sense_rail_first rows of section 4,
+schematic).
 The reverse order is not protected. With VDDA up and VDDS off the sequencer's
 outputs sit near 0 V, so the phase buffers on VDDA drive every WLB low and
 PCHB low. All sixteen word lines then open with the precharge on, which at a
