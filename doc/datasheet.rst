@@ -182,15 +182,15 @@ out right (KALSA design failures, section 2.5).
 
 VDDS must be up, with rst_n low, before VDDA rises, and VDDA must fall before
 VDDS. With VDDS up and VDDA off, a VDDA-gated hold in the level shifter keeps
-SAEH low and the sense rail draws 1.8 nA at ff, 85 C (sense_rail_first rows of section 4,
-schematic).
-The reverse order is not protected. With VDDA up and VDDS off the sequencer's
-outputs sit near 0 V, so the phase buffers on VDDA drive every WLB low and
-PCHB low. All sixteen word lines then open with the precharge on, which at a
-read current of about 30 to 60 uA a cell draws in the order of 0.5 to 1 mA a
-column (an estimate from the cell current, not a run), and the stored data
-is not assured. The column has no hold on this side, and the sense rail must
-therefore not be switched off while the array keeps its data.
+SAEH low and the sense rail draws 1.8 nA at ff, 85 C (sense_rail_first rows of
+section 4, schematic). The reverse order is not protected. With VDDA up and
+VDDS off the sequencer's outputs sit near 0 V, so the phase buffers on VDDA
+drive every WLB low and PCHB low. All sixteen word lines then open with the
+precharge on, which at a read current of about 30 to 60 uA a cell draws in the
+order of 0.5 to 1 mA a column (an estimate from the cell current, not a run),
+and the stored data is not assured. The column has no hold on this side, and
+the sense rail must therefore not be switched off while the array keeps its
+data.
 
 4. Electrical characteristics
 =============================
