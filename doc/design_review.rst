@@ -12,8 +12,8 @@ KALSA plan review table
 The plan of the column was reviewed before design by reading and hand
 calculation, and was revised for each finding. The table below gives each
 finding with its failing case, severity, fix and the test or run that covers
-it. A cover marked *planned* names a part that is not built yet and stands in
-signoff/pending.
+it. Every cover named is built and runs in CI, unless the table says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ signoff/pending.
      - The model takes the cell current against bitline and word-line voltage
        and the word-line waveform from its own block runs.
      - model_split at every corner, and a model test on a ramped word line
-       (planned)
+       (tests/test_model.py) (run)
    * - R2
      - A dfxtp_1 at ss_n40C_1v28 takes 2.14 ns from clock to output, so the
        sequencer cannot close 2 ns on the array rail.
@@ -40,7 +40,7 @@ signoff/pending.
      - The sequencer logic runs on VDDS and is timed with ss_n40C_1v60 and
        ff_n40C_1v95. Its phase outputs reach the column through kit buffers
        on VDDA.
-     - sequencer_setup, sequencer_hold (planned)
+     - sequencer_setup, sequencer_hold (run)
    * - R3
      - A word-line load device from a precharged bitline to a low source
        conducts while WL is high, about 3.9 pJ a read at tt.
@@ -48,14 +48,14 @@ signoff/pending.
      - kalsa_wlload holds one fifteen-finger device with both terminals on
        VSS and one with both on VDDA, so it is a gate load only.
      - read_energy, whose bench also prints the word-line drivers' own charge
-       (energy.wldrv_fc)
+       (energy.vddw_fc)
    * - R4
      - The sequencer had no DOUT input, so rdata had no source.
      - serious
      - DOUT and DOUTB return through kalsa_lshift, are registered at the end
        of S, and a read with both or neither fallen is flagged.
-     - sequencer_bench, and the function rows once the sequencer drives the
-       column (planned)
+     - sequencer_bench, and function_registered with the sequencer driving
+       the column (run)
    * - R5
      - With OUT on the BL side every bit would read inverted.
      - minor
@@ -76,7 +76,7 @@ signoff/pending.
      - serious
      - Once drawn, the fault patch also changes the layout script, with
        fails = spec:model_split.
-     - that fault entry (planned)
+     - fault_equaliser_tied, caught by model_split (run)
    * - R8
      - A minimum input pair has about 78 mV of offset sigma, and a narrow trim
        search would void runs rather than fail the row.
@@ -135,7 +135,8 @@ signoff/pending.
        delays measured on the extracted column at ss, and S is lengthened to
        two cycles if slack is negative. The read bench prints the column's
        own part (read.sense_ns).
-     - sequencer_setup with those delays (planned)
+     - sequencer_setup with those delays; S is two cycles (section 3, W1)
+       (run)
    * - S3
      - Read SNM is locked at sf, 0 C, but fast NMOS at 85 C is worse and the
        ranges allow it.
@@ -200,7 +201,8 @@ from the drawn column, those marked schematic from the netlists alone.
      - minor
      - None in the circuit. The error model must hold to the kicked
        bitlines.
-     - model_split (planned)
+     - model_split, whose model takes the kickback from a latch run
+       (run)
    * - V5
      - The column decks set DIN from the precharge cycle, but the sequencer
        changes DIN on the same edge as WE, in A.
