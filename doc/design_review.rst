@@ -12,8 +12,10 @@ KALSA plan review table
 The plan of the column was reviewed before design by reading and hand
 calculation, and was revised for each finding. The table below gives each
 finding with its failing case, severity, fix and the test or run that covers
-it. Every cover named has been built and run. The crossings (R9) and the
-hot-corner timing (X5) were run once outside CI, and the rest run in CI.
+it. Every cover named has been built and run. Rows, faults and DRC and LVS
+run in CI. The block benches that carry no row (lshift_powerup, precharge,
+sense and capture), the crossings and the hot-corner timing (X5) were run
+outside CI.
 
 .. list-table::
    :header-rows: 1
