@@ -32,13 +32,26 @@ COLUMN_PINS.update({f"wl{address}": f"wlb{address}" for address in range(seq.CEL
 # returned read data.
 REQUESTS = [pin for pin in SEQUENCER_INPUTS if pin not in ("clk", "dout", "doutb")]
 
-# The co-simulation carries the delay common to every output, and a buffer
-# on each output the rest. With a 1 ps co-simulation delay Icarus stopped the
-# function bench with time-reversal errors.
-COMMON_DELAY_NS = min(min(edges) for edges in seq.SEQUENCER_DELAY_NS.values())
+# Phase inputs pass the kit's input isolation cells on the array rail, which
+# hold their output while SLP is high: the active-low word-line inputs high
+# (X = A or SLEEP), precharge on and WE, DIN and SAE low (X = A and not SLEEP).
+ISOLATION = {phase: "sky130_fd_sc_hd__lpflow_inputiso0p_1" for phase in ("pch", "we", "din", "sae")}
+ISOLATION.update({f"wl{address}": "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+                  for address in range(seq.CELLS)})
 
 BRIDGE_EDGE_PS = 50
 BRIDGE_DELAY_PS = 10
+
+# Each harness takes one clock-to-output table of the routed sequencer. The
+# sleep harness also passes the phases through kit buffers on VDDS, so that
+# they fall with the sense rail as the sequencer's own outputs do.
+HARNESSES = {
+    "column_harness.spice": (seq.SEQUENCER_DELAY_NS, False),
+    "column_harness_fast.spice": (seq.SEQUENCER_FAST_DELAY_NS, False),
+    "column_harness_sleep.spice": (seq.SEQUENCER_DELAY_NS, True),
+}
+BENCH_HARNESS = {"function_fast": "column_harness_fast.spice", "sleep": "column_harness_sleep.spice",
+                 "power_up": "column_harness_sleep.spice"}
 
 
 def banner(name, description):
@@ -60,8 +73,24 @@ def output_group(pin):
     return "wl" if pin.startswith("wl") else pin
 
 
-def harness():
-    lines = banner("column_harness.spice", "Column with its sequencer, buffers and loads")
+def common_delay_ns(delays):
+    """The co-simulation carries the delay common to every output, and a
+    buffer on each output the rest. With a 1 ps co-simulation delay Icarus
+    stopped the function bench with time-reversal errors."""
+    return min(min(edges) for edges in delays.values())
+
+
+DESCRIPTIONS = {
+    "column_harness.spice": "Column with its sequencer, isolation cells and loads",
+    "column_harness_fast.spice": "Column harness with the fast sequencer timing",
+    "column_harness_sleep.spice": "Column harness with the sequencer on VDDS",
+}
+
+
+def harness(name):
+    delays, switched = HARNESSES[name]
+    common = common_delay_ns(delays)
+    lines = banner(name, DESCRIPTIONS[name])
     lines += [GENERATED, ""]
     lines += rule("Sequencer in Icarus through d_cosim")
     lines.append("* The sequencer runs on the sense rail. Every bridge has its own delay")
@@ -69,46 +98,56 @@ def harness():
     inputs = " ".join(f"{pin}_dig" for pin in SEQUENCER_INPUTS)
     outputs = " ".join(f"{pin}_dig" for pin in SEQUENCER_OUTPUTS)
     late = " ".join(f"{pin}_late" for pin in SEQUENCER_OUTPUTS)
-    levels = " ".join(f"{pin}_seq" for pin in SEQUENCER_OUTPUTS)
+    bridged = " ".join(f"{pin}_bridge" if switched and pin in PHASES else f"{pin}_seq"
+                       for pin in SEQUENCER_OUTPUTS)
     sensed = " ".join(f"{pin}_src" for pin in SEQUENCER_INPUTS)
     lines.append(f"Aseqin   [{sensed}]")
     lines.append(f"+        [{inputs}] seq_in")
     lines.append(f"Aseq     [{inputs}]")
     lines.append(f"+        [{outputs}] seq_core")
     lines.append(f"Aseqout  [{late}]")
-    lines.append(f"+        [{levels}] seq_out")
+    lines.append(f"+        [{bridged}] seq_out")
     lines.append(f".model seq_in   adc_bridge in_low={{vdds/2}} in_high={{vdds/2}}")
     lines.append(f"+                rise_delay={BRIDGE_DELAY_PS}p fall_delay={BRIDGE_DELAY_PS}p")
     lines.append('.model seq_core d_cosim simulation="ivlng"')
     lines.append('+                sim_args=["$ROOT/build/cosim/kalsa_seq.vvp"]')
-    lines.append(f"+                delay={round(COMMON_DELAY_NS * 1000)}p")
+    lines.append(f"+                delay={round(common * 1000)}p")
     lines.append(".model seq_out  dac_bridge out_low=0 out_high={vdds} out_undef={vdds/2}")
     lines.append(f"+                t_rise={BRIDGE_EDGE_PS}p t_fall={BRIDGE_EDGE_PS}p input_load=1f")
     lines.append("")
     lines += rule("Clock to output of each sequencer output")
     for pin in SEQUENCER_OUTPUTS:
         lines.append(f"Adelay_{pin}  {pin}_dig {pin}_late seq_delay_{output_group(pin)}")
-    for group, edges in seq.SEQUENCER_DELAY_NS.items():
-        rise, fall = (max(round((delay - COMMON_DELAY_NS) * 1000), 1) for delay in edges)
+    for group, edges in delays.items():
+        rise, fall = (max(round((delay - common) * 1000), 1) for delay in edges)
         lines.append(f".model seq_delay_{group} d_buffer rise_delay={rise}p "
                      f"fall_delay={fall}p input_load=1f")
     lines.append("")
-    lines += rule("Phase buffers on the array rail")
-    lines.append("* Each sequencer output reaches a kit buffer through its own impedance, so")
-    lines.append("* the column sees a real edge and vbuf carries the buffers' charge alone. A")
+    if switched:
+        lines += rule("Sequencer outputs on the sense rail")
+        for phase in PHASES:
+            lines.append(f"XQ{phase}  {phase}_bridge 0 0 vdds vdds {phase}_seq sky130_fd_sc_hd__buf_2")
+        lines.append("")
+    lines += rule("Sleep input from the always-on domain")
+    lines.append(f"Rslp  slp_src slp_in {SOURCE_OHMS}")
+    lines.append("XBslp  slp_in 0 0 vbuf vbuf slp sky130_fd_sc_hd__buf_2")
+    lines.append("")
+    lines += rule("Phase inputs through isolation cells on the array rail")
+    lines.append("* Each sequencer output reaches its cell through its own impedance, so")
+    lines.append("* the column sees a real edge and vbuf carries the cells' charge alone. A")
     lines.append("* 0 V source on each word-line driver input gives the charge into WLB.")
     for phase in PHASES:
         pin = COLUMN_PINS[phase]
         lines.append(f"R{phase}  {phase}_seq {phase}_in {SOURCE_OHMS}")
         probed = phase.startswith("wl")
         drive = f"{pin}_drive" if probed else pin
-        lines.append(f"XB{phase}  {phase}_in 0 0 vbuf vbuf {drive} sky130_fd_sc_hd__buf_2")
+        lines.append(f"XI{phase}  {phase}_in slp 0 0 vbuf vbuf {drive} {ISOLATION[phase]}")
         if probed:
             lines.append(f"V{pin}  {drive} {pin} 0")
     lines.append("")
     lines += rule("Column")
     pins = (["pchb"] + [f"wlb{a}" for a in range(seq.CELLS)] + [f"wl{a}" for a in range(seq.CELLS)]
-            + ["we", "din", "sae", "dout", "doutb", "vdda", "vddw", "vdds", "0"])
+            + ["we", "din", "sae", "slp", "dout", "doutb", "vdda", "vddw", "vdds", "0"])
     lines.append("Xcol " + " ".join(pins[:17]))
     lines.append("+    " + " ".join(pins[17:33]))
     lines.append("+    " + " ".join(pins[33:]) + " kalsa_column")
@@ -137,23 +176,44 @@ def harness():
 # Clock and requests
 # ------------------------------------------------------------------------------
 
-def run_ns(operations):
-    """A deck with no operation is a standby run."""
+def run_ns(name, operations):
+    """A deck with no operation is a standby run, or the power-up run."""
+    if name == "power_up":
+        return seq.POWER_UP_NS
     return seq.stop_ns(operations) if operations else seq.IDLE_NS
 
 
-def request_levels(operations):
+def cycles_between(start_ns, stop_ns):
+    """Sampling edges whose level changes inside [start, stop), see pwl()."""
+    return range(round(start_ns / seq.PERIOD_NS + 0.5), round(stop_ns / seq.PERIOD_NS + 0.5))
+
+
+def reset_windows(name):
+    """Spans in which rst_n is low: the first edge, and the sense rail's off time."""
+    if name == "sleep":
+        return [(seq.sleep_start_ns() + seq.PERIOD_NS / 2, seq.sleep_event_ns("reset_release"))]
+    if name == "power_up":
+        return [(0.0, seq.POWER_UP_EVENTS_NS["reset_release"])]
+    return []
+
+
+def request_levels(operations, name="function"):
     """Level of each request pin that the sequencer samples on each rising edge.
 
     Entry c is sampled on the edge at c periods. Reset holds through the edge
     at time zero, and each request is taken on the edge that opens its access
     phase, so the phases of operation k fall exactly where sequence.py puts them.
     """
-    cycles = round(run_ns(operations) / seq.PERIOD_NS)
+    cycles = round(run_ns(name, operations) / seq.PERIOD_NS)
     levels = {pin: [0] * cycles for pin in REQUESTS}
     levels["rst_n"] = [0] + [1] * (cycles - 1)
+    for start, stop in reset_windows(name):
+        for cycle in cycles_between(start, stop):
+            levels["rst_n"][cycle] = 0
     lead = round(seq.LEAD_NS / seq.PERIOD_NS)
     for index, operation in enumerate(operations):
+        if operation.kind == "idle":
+            continue
         access = lead + index * seq.CYCLES_PER_OPERATION + 1
         levels["req"][access] = 1
         # Address, kind and data are held from one request to the next.
@@ -184,11 +244,11 @@ def pwl(levels):
     return words
 
 
-def source_lines(operations):
+def source_lines(operations, name):
     high = (seq.PERIOD_NS / 2 - seq.EDGE_NS)
     lines = [f"Vclk  clk_src 0 PULSE(0 {{vdds}} 0 {seq.EDGE_NS:g}n {seq.EDGE_NS:g}n "
              f"{high:g}n {seq.PERIOD_NS:g}n)"]
-    for pin, levels in request_levels(operations).items():
+    for pin, levels in request_levels(operations, name).items():
         words = pwl(levels)
         if len(words) == 1:
             lines.append(f"V{pin}  {pin}_src 0 {LEVEL[levels[0]]}")
@@ -214,34 +274,85 @@ def initial_state_lines(initial):
 
 TITLES = {
     "function": "KALSA column checkerboard write and read",
+    "function_fast": "KALSA column checkerboard with the fast sequencer timing",
     "read": "KALSA column read access and bitline split",
     "write": "KALSA column write time",
     "energy": "KALSA column energy per read",
     "leakage": "KALSA column standby leakage",
+    "sleep": "KALSA column data through a sleep at the retention rail",
+    "power_up": "KALSA column array rail up first with SLP high",
 }
 
 # The timing benches write their waveforms on a 10 ps grid and the function
-# bench, which only samples settled levels, on 50 ps. ngspice's own step may
-# grow to 50 ps between edges in every bench. A 10 ps limit on the step
-# doubled the CPU time of a read and moved its access by 9 ps (0.4%) at tt.
-STEP_PS = {"function": 50, "read": 10, "write": 10, "energy": 10, "leakage": 10}
+# and sleep benches, which only sample settled levels, on 50 ps. ngspice's
+# own step may grow to 50 ps between edges in every bench. A 10 ps limit on
+# the step doubled the CPU time of a read and moved its access by 9 ps
+# (0.4%) at tt.
+STEP_PS = {"function": 50, "function_fast": 50, "read": 10, "write": 10, "energy": 10,
+           "leakage": 10, "sleep": 50, "power_up": 50}
 MAX_STEP_PS = 50
 
 # Each deck saves exactly the vectors that its figure script reads.
 SAVED = {name: needed for name, (_compute, needed) in figures.BENCHES.items()}
 
+# Array-rail sources (the column, its word-line drivers, the interface cells
+# and the return shifters' input side) and sense-rail sources (the column and
+# the return shifters' output side).
+ARRAY_SOURCES = [("VDDA", "vdda"), ("VDDW", "vddw"), ("VBUF", "vbuf"), ("VRET", "vret")]
+SENSE_SOURCES = [("VDDS", "vdds"), ("VRETS", "vrets")]
+
+
+def pwl_source(name, node, points):
+    words = "  ".join(f"{time:g}n {level}" for time, level in points)
+    return f"{name:<6} {node:<5} 0 PWL({words})"
+
+
+def step_points(level, steps):
+    """Points of a supply that starts at level and ramps at each (time, new level)."""
+    points = [(0.0, level)]
+    for time, new in steps:
+        points += [(time, level), (time + seq.SUPPLY_RAMP_NS, new)]
+        level = new
+    return points
+
+
+def supply_lines(name):
+    if name == "sleep":
+        array = step_points("{vdd}", [(seq.sleep_event_ns("vdda_down"), "{v_ret}"),
+                                      (seq.sleep_event_ns("vdda_up"), "{vdd}")])
+        sense = step_points("{vdds}", [(seq.sleep_event_ns("vdds_down"), "0"),
+                                       (seq.sleep_event_ns("vdds_up"), "{vdds}")])
+        rise, fall = seq.sleep_event_ns("slp_rise"), seq.sleep_event_ns("slp_fall")
+        sleep = [(0.0, "0"), (rise, "0"), (rise + seq.EDGE_NS, "{vdd}"), (fall, "{vdd}"),
+                 (fall + seq.EDGE_NS, "0")]
+        lines = [f".param v_ret = {seq.RETENTION_V:g}"]
+    elif name == "power_up":
+        events = seq.POWER_UP_EVENTS_NS
+        array = step_points("0", [(events["vdda_up"], "{vdd}")])
+        sense = step_points("0", [(events["vdds_up"], "{vdds}")])
+        fall = events["slp_fall"]
+        sleep = [(0.0, "{vdd}"), (fall, "{vdd}"), (fall + seq.EDGE_NS, "0")]
+        lines = []
+    else:
+        lines = [f"{source:<6} {node:<5} 0 {{vdd}}" for source, node in ARRAY_SOURCES]
+        lines += [f"{source:<6} {node:<5} 0 {{vdds}}" for source, node in SENSE_SOURCES]
+        return lines + ["VSLP   slp_src 0 0"]
+    lines += [pwl_source(source, node, array) for source, node in ARRAY_SOURCES]
+    lines += [pwl_source(source, node, sense) for source, node in SENSE_SOURCES]
+    return lines + [pwl_source("VSLP", "slp_src", sleep)]
+
 
 def deck(name):
     operations, initial = seq.PROGRAMMES[name]()
-    stop = run_ns(operations)
+    stop = run_ns(name, operations)
     lines = [TITLES[name], GENERATED]
     lines += [".include $ROOT/spice/kalsa_column.spice",
-              ".include $ROOT/bench/column/column_harness.spice", ""]
-    lines += rule("Supplies")
-    lines += ["VDDA   vdda  0 {vdd}", "VDDW   vddw  0 {vdd}", "VDDS   vdds  0 {vdds}",
-              "VBUF   vbuf  0 {vdd}", "VRET   vret  0 {vdd}", "VRETS  vrets 0 {vdds}", ""]
+              f".include $ROOT/bench/column/{BENCH_HARNESS.get(name, 'column_harness.spice')}", ""]
+    lines += rule("Supplies and sleep input")
+    lines += supply_lines(name)
+    lines.append("")
     lines += rule("Clock and requests")
-    lines += source_lines(operations)
+    lines += source_lines(operations, name)
     lines.append("")
     lines += rule("Stored data at start")
     lines += initial_state_lines(initial)
@@ -266,7 +377,8 @@ def main(argv):
         return 2
     out = Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
-    (out / "column_harness.spice").write_text(harness())
+    for harness_name in HARNESSES:
+        (out / harness_name).write_text(harness(harness_name))
     for name in TITLES:
         (out / f"{name}.sp").write_text(deck(name))
     return 0

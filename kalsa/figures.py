@@ -116,10 +116,8 @@ def falling_output(bit):
 REGISTERED_AFTER_NS = seq.PERIOD_NS + max(seq.SEQUENCER_DELAY_NS["rdata"]) + 0.5
 
 
-def function_figures(data):
-    operations, initial = seq.function_programme()
-    vdda = supply(data, "v(vdda)")
-    vdds = supply(data, "v(vdds)")
+def count_reads(data, operations, initial, vdda, vdds):
+    """Reads right at the restored outputs, and registered right with rerr low."""
     correct, registered = 0, 0
     for index, _address, bit in seq.expected_reads(operations, initial):
         when = (seq.end_ns(index) - SAMPLE_BEFORE_NS) * NS
@@ -135,15 +133,38 @@ def function_figures(data):
     return {"bits_read_correctly": correct, "rdata_correct": registered}
 
 
+def function_figures(data):
+    operations, initial = seq.function_programme()
+    return count_reads(data, operations, initial, supply(data, "v(vdda)"), supply(data, "v(vdds)"))
+
+
 def lagged(edge_ns):
     """A window edge in seconds, the phase lag after its clock edge."""
     return (edge_ns + seq.PHASE_LAG_NS) * NS
 
 
-def word_line_rise(data, index, vdda):
-    """WL 50% of the probe cell in the access cycle of operation index."""
-    return crossing(data, f"v(wl{seq.PROBE_ADDRESS})", vdda / 2, "rise",
-                    lagged(seq.access_phase_ns(index)), lagged(seq.sense_phase_ns(index)))
+def word_line_rise(data, index, vdda, share=0.5):
+    """WL at a share of VDDA, rising, for the probe cell in operation index.
+
+    The word line opens WORD_LINE_OPENS_NS into A, so its window is moved on
+    by as much.
+    """
+    return crossing(data, f"v(wl{seq.PROBE_ADDRESS})", share * vdda, "rise",
+                    lagged(seq.access_phase_ns(index)),
+                    lagged(seq.sense_phase_ns(index) + seq.WORD_LINE_OPENS_NS))
+
+
+# Precharge release is taken at PCHB 90% and the word line's opening at 10%.
+PRECHARGE_OFF_SHARE = 0.9
+WORD_LINE_ON_SHARE = 0.1
+
+
+def precharge_gap(data, index, vdda):
+    """Time from PCHB at 90% to the probe word line at 10%, in operation index."""
+    release = crossing(data, "v(pchb)", PRECHARGE_OFF_SHARE * vdda, "rise",
+                       lagged(seq.access_phase_ns(index)), lagged(seq.sense_phase_ns(index)))
+    opening = word_line_rise(data, index, vdda, WORD_LINE_ON_SHARE)
+    return opening - release
 
 
 def read_figures(data):
@@ -172,7 +193,9 @@ def read_figures(data):
         splits.append(split * 1e3)
     if not accesses:
         raise FigureError("the read programme holds no read")
-    return {"access_ns": max(accesses), "split_mv": min(splits), "sense_ns": max(senses)}
+    gaps = [precharge_gap(data, index, vdda) / NS for index in range(len(operations))]
+    return {"access_ns": max(accesses), "split_mv": min(splits), "sense_ns": max(senses),
+            "pch_wl_gap_ns": min(gaps)}
 
 
 def write_figures(data):
@@ -243,16 +266,84 @@ def leakage_figures(data):
     return {"standby_na": float(np.mean(current[settled])) * 1e9}
 
 
+# ------------------------------------------------------------------------------
+# Sleep and power-up
+# ------------------------------------------------------------------------------
+# The array rail moves in these runs, so its full level is the run's highest.
+
+WORD_LINES = [f"v(wl{address})" for address in range(seq.CELLS)]
+ARRAY_CURRENTS = ("i(vdda)", "i(vddw)")
+
+
+def top(data, name):
+    level = float(np.max(data[name]))
+    if level <= 0:
+        raise FigureError(f"{name} is never a positive supply")
+    return level
+
+
+def word_line_peak_pct(data, start_s, stop_s, vdda):
+    """Highest of the sixteen word lines over a window, as a share of VDDA."""
+    peak = max(float(np.max(window(data, name, start_s, stop_s)[1])) for name in WORD_LINES)
+    return 100 * peak / vdda
+
+
+def array_current(data, start_s, stop_s):
+    """Mean current drawn from VDDA and VDDW over a window, in amperes."""
+    total = {"time": data["time"], "i": -sum(data[name] for name in ARRAY_CURRENTS)}
+    time, current = window(total, "i", start_s, stop_s)
+    if len(time) < 2:
+        raise FigureError(f"no samples between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
+    return float(np.mean(current))
+
+
+def sleep_figures(data):
+    operations, initial = seq.sleep_programme()
+    vdda, vdds = top(data, "v(vdda)"), top(data, "v(vdds)")
+    values = count_reads(data, operations, initial, vdda, vdds)
+    asleep = seq.sleep_event_ns("slp_rise") * NS
+    awake = seq.sleep_event_ns("reset_release") * NS
+    values["wordline_peak_pct"] = word_line_peak_pct(data, asleep, awake, vdda)
+    # Second half of the hold at the retention rail.
+    hold_end = seq.sleep_event_ns("vdda_up")
+    hold_mid = hold_end - seq.RETENTION_HOLD_NS / 2
+    values["retention_na"] = array_current(data, hold_mid * NS, hold_end * NS) * 1e9
+    return values
+
+
+# VDDA counts as up from 90% of its rail. Below about 0.5 V the kit cells'
+# hvt pull-ups cannot hold WLB at the rail and every word-line driver is a
+# subthreshold divider, so the ramp's own peak is printed apart in mV.
+RAIL_UP_SHARE = 0.9
+
+
+def power_up_figures(data):
+    events = seq.POWER_UP_EVENTS_NS
+    vdda = top(data, "v(vdda)")
+    up = crossing(data, "v(vdda)", RAIL_UP_SHARE * vdda, "rise", 0.0, events["static_from"] * NS)
+    # The run's last sample may fall a rounding short of its stop time.
+    stop = (seq.POWER_UP_NS - seq.EDGE_NS) * NS
+    ramp_peak = word_line_peak_pct(data, 0.0, up, vdda) * vdda * 10
+    return {"wordline_peak_pct": word_line_peak_pct(data, up, stop, vdda),
+            "ramp_wordline_mv": ramp_peak,
+            "static_ua": array_current(data, events["static_from"] * NS,
+                                       events["static_to"] * NS) * 1e6}
+
+
+FUNCTION_VECTORS = ["v(vdda)", "v(vdds)", "v(dout)", "v(doutb)", "v(rdata_seq)", "v(rerr_seq)"]
+
 BENCHES = {
-    "function": (function_figures, ["v(vdda)", "v(vdds)", "v(dout)", "v(doutb)", "v(rdata_seq)",
-                                    "v(rerr_seq)"]),
+    "function": (function_figures, FUNCTION_VECTORS),
+    "function_fast": (function_figures, FUNCTION_VECTORS),
     "read": (read_figures, ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(sae)", "v(dout)",
-                            "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)"]),
+                            "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)", "v(pchb)"]),
     "write": (write_figures, ["v(vdda)", f"v(wl{seq.PROBE_ADDRESS})",
                               f"v(xcol.xc{seq.PROBE_ADDRESS}.q)", f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)"]),
     "energy": (energy_figures, ["v(vdda)", "v(vddw)", "v(vdds)", "i(vdda)", "i(vddw)", "i(vdds)",
                                 WLB_CURRENT]),
     "leakage": (leakage_figures, ["i(vdda)", "i(vddw)", "i(vdds)"]),
+    "sleep": (sleep_figures, FUNCTION_VECTORS + WORD_LINES + list(ARRAY_CURRENTS)),
+    "power_up": (power_up_figures, ["v(vdda)"] + WORD_LINES + list(ARRAY_CURRENTS)),
 }
 
 

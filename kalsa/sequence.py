@@ -28,10 +28,14 @@ SEQUENCER_DELAY_NS = {
     "rdata": (0.810, 0.872),
     "rerr":  (0.803, 0.865),
 }
+SEQUENCER_FAST_DELAY_NS = SEQUENCER_DELAY_NS
 
 # The phases reach the column late by the delays above and a kit buffer, so
 # a measurement window opens this long after its clock edge.
 PHASE_LAG_NS = 0.5
+
+# The word line opens this long after the edge that opens A.
+WORD_LINE_OPENS_NS = 0.0
 CELLS = 16
 
 # One idle precharge cycle before the first operation, so that the bitlines
@@ -48,7 +52,7 @@ class Operation:
     data: int = 0
 
     def __post_init__(self):
-        if self.kind not in ("read", "write"):
+        if self.kind not in ("read", "write", "idle"):
             raise ValueError(f"unknown operation {self.kind!r}")
         if not 0 <= self.address < CELLS:
             raise ValueError(f"address {self.address} outside 0..{CELLS - 1}")
@@ -62,6 +66,11 @@ def write(address, data):
 
 def read(address):
     return Operation("read", address)
+
+
+def idle():
+    """An operation slot in which no request is made."""
+    return Operation("idle", 0)
 
 
 # ------------------------------------------------------------------------------
@@ -107,7 +116,7 @@ def expected_reads(operations, initial):
     for index, operation in enumerate(operations):
         if operation.kind == "write":
             stored[operation.address] = operation.data
-        else:
+        elif operation.kind == "read":
             expected.append((index, operation.address, stored[operation.address]))
     return expected
 
@@ -163,10 +172,73 @@ def leakage_programme():
     return [], checkerboard(False)
 
 
+# ------------------------------------------------------------------------------
+# Sleep and power-up
+# ------------------------------------------------------------------------------
+# In sleep the sense rail is off and the array rail sits at the retention
+# rail. Each supply ramps in SUPPLY_RAMP_NS.
+RETENTION_V = 0.6
+SUPPLY_RAMP_NS = 100.0
+RETENTION_HOLD_NS = 200.0
+
+# Sleep events from the end of the last operation before the sleep, each a
+# few nanoseconds after the ramp before it. rst_n is held low from the first
+# edge after the start to reset_release, and the sleep fills whole operation
+# slots.
+SLEEP_EVENTS_NS = {
+    "slp_rise": 2.0,
+    "vdds_down": 4.0,
+    "vdda_down": 6.0 + SUPPLY_RAMP_NS,
+    "vdda_up": 6.0 + 2 * SUPPLY_RAMP_NS + RETENTION_HOLD_NS,
+    "vdds_up": 8.0 + 3 * SUPPLY_RAMP_NS + RETENTION_HOLD_NS,
+    "slp_fall": 10.0 + 4 * SUPPLY_RAMP_NS + RETENTION_HOLD_NS,
+    "reset_release": 13.0 + 4 * SUPPLY_RAMP_NS + RETENTION_HOLD_NS,
+}
+SLEEP_SLOTS = -(-round(16.0 + 4 * SUPPLY_RAMP_NS + RETENTION_HOLD_NS) // round(OPERATION_NS))
+
+
+def sleep_programme():
+    """Checkerboard written, a sleep at the retention rail, every cell read."""
+    pattern = checkerboard()
+    operations = [write(address, pattern[address]) for address in range(CELLS)]
+    operations += [idle() for _slot in range(SLEEP_SLOTS)]
+    operations += [read(address) for address in range(CELLS)]
+    return operations, checkerboard(True)
+
+
+def sleep_start_ns():
+    return end_ns(CELLS - 1)
+
+
+def sleep_event_ns(name):
+    return sleep_start_ns() + SLEEP_EVENTS_NS[name]
+
+
+# Power-up with the array rail first: VDDA ramps with SLP high and VDDS off,
+# the static current is taken while only VDDA is up, then VDDS comes up with
+# rst_n low and SLP falls.
+POWER_UP_EVENTS_NS = {
+    "vdda_up": 5.0,
+    "static_from": 5.0 + SUPPLY_RAMP_NS + 20.0,
+    "static_to": 5.0 + SUPPLY_RAMP_NS + 40.0,
+    "vdds_up": 7.0 + SUPPLY_RAMP_NS + 40.0,
+    "slp_fall": 9.0 + 2 * SUPPLY_RAMP_NS + 40.0,
+    "reset_release": 12.0 + 2 * SUPPLY_RAMP_NS + 40.0,
+}
+POWER_UP_NS = 20.0 + 2 * SUPPLY_RAMP_NS + 40.0
+
+
+def power_up_programme():
+    return [], checkerboard(False)
+
+
 PROGRAMMES = {
     "function": function_programme,
+    "function_fast": function_programme,
     "read": read_programme,
     "write": write_programme,
     "energy": energy_programme,
     "leakage": leakage_programme,
+    "sleep": sleep_programme,
+    "power_up": power_up_programme,
 }

@@ -63,3 +63,51 @@ def test_sequencer_vectors_list_every_pin_once():
 def test_unknown_operation_is_refused():
     with pytest.raises(ValueError):
         seq.Operation("erase", 0)
+
+
+def test_sleep_holds_reset_low_from_sleep_to_release_and_requests_nothing():
+    operations, _initial = seq.sleep_programme()
+    levels = decks.request_levels(operations, "sleep")
+    low = [cycle for cycle, level in enumerate(levels["rst_n"]) if not level]
+    # A level changes half a period before its edge, so reset falls 1 ns after
+    # the sleep starts and rises exactly at its release.
+    first = cycle_of(seq.sleep_start_ns() + seq.PERIOD_NS / 2 + seq.PERIOD_NS / 2)
+    last = cycle_of(seq.sleep_event_ns("reset_release") + seq.PERIOD_NS / 2) - 1
+    assert low == [0] + list(range(first, last + 1))
+    # Requests stop with the last write and start again with the first read.
+    requested = [cycle for cycle, level in enumerate(levels["req"]) if level]
+    assert not [cycle for cycle in requested if first <= cycle <= last]
+    assert len(requested) == 2 * seq.CELLS
+    assert cycle_of(seq.access_phase_ns(seq.CELLS + seq.SLEEP_SLOTS)) in requested
+
+
+def test_power_up_holds_reset_until_its_release():
+    levels = decks.request_levels([], "power_up")
+    assert len(levels["rst_n"]) == round(seq.POWER_UP_NS / seq.PERIOD_NS)
+    release = cycle_of(seq.POWER_UP_EVENTS_NS["reset_release"] + seq.PERIOD_NS / 2)
+    assert levels["rst_n"] == [0] * release + [1] * (len(levels["rst_n"]) - release)
+
+
+def test_sleep_deck_lowers_the_array_rail_and_switches_the_sense_rail_off():
+    text = decks.deck("sleep")
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    down, up = seq.sleep_event_ns("vdda_down"), seq.sleep_event_ns("vdda_up")
+    assert f"{down:g}n {{vdd}}  {down + seq.SUPPLY_RAMP_NS:g}n {{v_ret}}" in lines["VDDA"]
+    assert f"{up:g}n {{v_ret}}  {up + seq.SUPPLY_RAMP_NS:g}n {{vdd}}" in lines["VDDA"]
+    assert lines["VDDA"].split(None, 3)[3] == lines["VDDW"].split(None, 3)[3]
+    assert f"{seq.sleep_event_ns('vdds_down') + seq.SUPPLY_RAMP_NS:g}n 0" in lines["VDDS"]
+    assert f".param v_ret = {seq.RETENTION_V:g}" in text
+    assert "column_harness_sleep.spice" in text
+
+
+def test_every_phase_passes_an_isolation_cell_that_holds_it_idle():
+    harness = decks.harness("column_harness.spice")
+    for phase in decks.PHASES:
+        cell = "inputiso1p" if phase.startswith("wl") else "inputiso0p"
+        assert any(line.startswith(f"XI{phase} ") and " slp " in line and cell in line
+                   for line in harness.splitlines())
+
+
+def test_only_the_sleep_harness_puts_the_sequencer_on_the_sense_rail():
+    assert "XQpch" in decks.harness("column_harness_sleep.spice")
+    assert "XQpch" not in decks.harness("column_harness.spice")

@@ -154,23 +154,38 @@ def test_function_without_registered_data_fails(tmp_path):
 # Read bench
 # ------------------------------------------------------------------------------
 
-def read_waves(accesses_ns, splits_v, wrong_output=False):
-    """Two reads (0 then 1) with the given access times and bitline splits."""
+# The word line opens this long after the access window opens, and the
+# precharge is released (PCHB at 90%) PCH_BEFORE_WL before it reaches 10%.
+WL_RISE = seq.WORD_LINE_OPENS_NS * NS + 0.5 * NS
+PCH_BEFORE_WL = 0.3 * NS
+
+
+def read_waves(accesses_ns, splits_v, wrong_output=False, pch_late=None):
+    """Two writes and two reads of 0 then 1 with the given access times and splits.
+
+    pch_late delays the precharge release of one operation by 0.5 ns.
+    """
     operations, initial = seq.read_programme()
     time = grid(seq.stop_ns(operations))
     word_line = np.zeros_like(time)
+    pchb = np.zeros_like(time)
     dout = np.full_like(time, VDDA)
     doutb = np.full_like(time, VDDA)
     bl = np.full_like(time, VDDA)
     blb = np.full_like(time, VDDA)
     saeh = np.zeros_like(time)
     sae = np.zeros_like(time)
+    for index in range(len(operations)):
+        rise = seq.access_phase_ns(index) * NS + LAG + WL_RISE
+        # WL reaches 10% 20 ps after its ramp starts, PCHB 90% 45 ps after its own.
+        word_line += (ramp(time, rise - 25e-12, 0, VDDA)
+                      - ramp(time, seq.sense_phase_ns(index) * NS + LAG + WL_RISE, 0, VDDA))
+        release = rise - 20e-12 - PCH_BEFORE_WL - 45e-12 + 0.5 * NS * (index == pch_late)
+        pchb += ramp(time, release, 0, VDDA) - ramp(time, seq.end_ns(index) * NS + LAG, 0, VDDA)
     reads = seq.expected_reads(operations, initial)
     assert [bit for _i, _a, bit in reads] == [0, 1]
     for (index, _address, bit), access, split in zip(reads, accesses_ns, splits_v):
-        rise = seq.access_phase_ns(index) * NS + LAG + 0.1 * NS
-        word_line += (ramp(time, rise - 25e-12, 0, VDDA)
-                      - ramp(time, seq.sense_phase_ns(index) * NS + LAG, 0, VDDA))
+        rise = seq.access_phase_ns(index) * NS + LAG + WL_RISE
         out = rise + access * NS
         falling = (time >= out) & (time < seq.end_ns(index) * NS + LAG + 0.2 * NS)
         if wrong_output:
@@ -184,7 +199,8 @@ def read_waves(accesses_ns, splits_v, wrong_output=False):
         (bl if bit == 0 else blb)[window] = VDDA - split
     return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
             f"v(wl{seq.PROBE_ADDRESS})": word_line, "v(dout)": dout, "v(doutb)": doutb,
-            "v(xcol.bl)": bl, "v(xcol.blb)": blb, "v(xcol.saeh)": saeh, "v(sae)": sae}
+            "v(xcol.bl)": bl, "v(xcol.blb)": blb, "v(xcol.saeh)": saeh, "v(sae)": sae,
+            "v(pchb)": pchb}
 
 
 @pytest.mark.parametrize("accesses, splits", [((1.5, 2.5), (0.3, 0.8)), ((2.5, 1.5), (0.8, 0.3))])
@@ -193,9 +209,25 @@ def test_read_takes_slowest_access_and_smallest_split(tmp_path, accesses, splits
     values = figures.figures("read", path)
     assert values["access_ns"] == pytest.approx(2.5, abs=0.02)
     assert values["split_mv"] == pytest.approx(300, abs=1)
-    # WL 50% is 0.1 ns after the access window opens and SAE 50% 0.05 ns
-    # after the sense window, so the sense path is the access less 1.95 ns.
-    assert values["sense_ns"] == pytest.approx(0.55, abs=0.02)
+    # WL 50% is WL_RISE after the access window opens and SAE 50% 0.05 ns
+    # after the sense window, two periods on.
+    sense = 2.5 - (seq.PERIOD_NS + 0.05 - WL_RISE / NS)
+    assert values["sense_ns"] == pytest.approx(sense, abs=0.02)
+    assert values["pch_wl_gap_ns"] == pytest.approx(0.3, abs=0.02)
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_read_gap_takes_the_latest_release_of_any_operation(tmp_path, late):
+    path = write_table(tmp_path / "r.dat", read_waves((2.0, 2.0), (0.5, 0.5), pch_late=late))
+    # A release 0.5 ns later turns the 0.3 ns gap into an overlap.
+    assert figures.figures("read", path)["pch_wl_gap_ns"] == pytest.approx(-0.2, abs=0.02)
+
+
+def test_read_without_precharge_probe_fails(tmp_path):
+    waves = read_waves((2.0, 2.0), (0.5, 0.5))
+    del waves["v(pchb)"]
+    with pytest.raises(figures.FigureError):
+        figures.figures("read", write_table(tmp_path / "r.dat", waves))
 
 
 def test_read_split_of_wrong_sign_is_negative(tmp_path):
@@ -319,6 +351,120 @@ def test_leakage_sums_three_rails(tmp_path):
                "i(vdds)": np.full_like(time, -7e-9)}
     values = figures.figures("leakage", write_table(tmp_path / "l.dat", columns))
     assert values["standby_na"] == pytest.approx(30.0, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Sleep and power-up benches
+# ------------------------------------------------------------------------------
+
+def sleep_waves(bumps=(), flip=None, hold_na=(2.0, 1.0)):
+    """A clean sleep run at 1.32 V: reads after the sleep, word lines pulsed
+    full in every read, and bumps (address, volts, ns after sleep start) on
+    word lines. hold_na gives VDDA and VDDW current in the second half of the
+    hold; the first half draws ten times as much.
+    """
+    operations, initial = seq.sleep_programme()
+    time = grid(seq.stop_ns(operations))
+    start = seq.sleep_start_ns()
+    vdda = np.full_like(time, VDDA)
+    held = (time >= seq.sleep_event_ns("vdda_down") * NS) & (time < seq.sleep_event_ns("vdda_up") * NS)
+    vdda[held] = seq.RETENTION_V
+    vdds = np.full_like(time, VDDS)
+    vdds[(time >= seq.sleep_event_ns("vdds_down") * NS) & (time < seq.sleep_event_ns("vdds_up") * NS)] = 0
+    dout, doutb = np.full_like(time, VDDA), np.full_like(time, VDDA)
+    rdata, rerr = np.zeros_like(time), np.zeros_like(time)
+    word_lines = {name: np.zeros_like(time) for name in figures.WORD_LINES}
+    for index, address, bit in seq.expected_reads(operations, initial):
+        opened = (time >= seq.access_phase_ns(index) * NS + LAG) & (time < seq.sense_phase_ns(index) * NS)
+        word_lines[f"v(wl{address})"][opened] = VDDA
+        if index == flip:
+            bit ^= 1
+        inside = (time >= seq.sense_phase_ns(index) * NS + LAG) & (time < seq.end_ns(index) * NS + 0.2 * NS)
+        (dout if bit == 0 else doutb)[inside] = 0.0
+        after = time >= (seq.end_ns(index) + seq.PERIOD_NS + 0.9) * NS
+        rdata[after] = VDDS * bit
+    for address, volts, at_ns in bumps:
+        word_lines[f"v(wl{address})"][np.abs(time - (start + at_ns) * NS) < 1 * NS] = volts
+    hold_end = seq.sleep_event_ns("vdda_up") * NS
+    hold_mid = hold_end - seq.RETENTION_HOLD_NS / 2 * NS
+    ivdda, ivddw = np.zeros_like(time), np.zeros_like(time)
+    first = (time >= hold_mid - 50 * NS) & (time < hold_mid)
+    second = (time >= hold_mid) & (time <= hold_end)
+    ivdda[first], ivddw[first] = -10 * hold_na[0] * 1e-9, -10 * hold_na[1] * 1e-9
+    ivdda[second], ivddw[second] = -hold_na[0] * 1e-9, -hold_na[1] * 1e-9
+    waves = {"time": time, "v(vdda)": vdda, "v(vdds)": vdds, "v(dout)": dout, "v(doutb)": doutb,
+             "v(rdata_seq)": rdata, "v(rerr_seq)": rerr, "i(vdda)": ivdda, "i(vddw)": ivddw}
+    waves.update(word_lines)
+    return waves
+
+
+def test_sleep_counts_reads_and_sums_both_array_rails(tmp_path):
+    values = figures.figures("sleep", write_table(tmp_path / "s.dat", sleep_waves()))
+    assert values["bits_read_correctly"] == 16
+    assert values["rdata_correct"] == 16
+    assert values["retention_na"] == pytest.approx(3.0, rel=0.01)
+    # The reads open every word line to VDDA outside the sleep.
+    assert values["wordline_peak_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bumps", [((3, 0.066, 150.0), (12, 0.132, 300.0)),
+                                   ((3, 0.132, 150.0), (12, 0.066, 300.0))])
+def test_sleep_word_line_peak_is_the_highest_line_against_the_full_rail(tmp_path, bumps):
+    values = figures.figures("sleep", write_table(tmp_path / "s.dat", sleep_waves(bumps)))
+    assert values["wordline_peak_pct"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_sleep_word_line_before_the_sleep_is_not_counted(tmp_path):
+    waves = sleep_waves(bumps=((5, 0.3, -20.0),))
+    assert figures.figures("sleep", write_table(tmp_path / "s.dat", waves))["wordline_peak_pct"] == 0
+
+
+def test_sleep_wrong_read_is_counted_out(tmp_path):
+    reads = [index for index, _a, _b in seq.expected_reads(*seq.sleep_programme())]
+    values = figures.figures("sleep", write_table(tmp_path / "s.dat", sleep_waves(flip=reads[4])))
+    assert values["bits_read_correctly"] == 15
+
+
+def test_sleep_without_word_lines_fails(tmp_path):
+    waves = sleep_waves()
+    del waves["v(wl9)"]
+    with pytest.raises(figures.FigureError):
+        figures.figures("sleep", write_table(tmp_path / "s.dat", waves))
+
+
+def power_up_waves(ramp_bump_v=0.2, up_bump_v=0.03, static_na=20.0):
+    events = seq.POWER_UP_EVENTS_NS
+    time = grid(seq.POWER_UP_NS)
+    vdda = ramp(time, events["vdda_up"] * NS, 0.0, 1.5, seq.SUPPLY_RAMP_NS * NS)
+    word_lines = {name: np.zeros_like(time) for name in figures.WORD_LINES}
+    middle = (events["vdda_up"] + seq.SUPPLY_RAMP_NS / 2) * NS
+    word_lines["v(wl2)"][np.abs(time - middle) < 1 * NS] = ramp_bump_v
+    word_lines["v(wl14)"][np.abs(time - (events["slp_fall"] + 2) * NS) < 1 * NS] = up_bump_v
+    current = np.full_like(time, -1e-6)
+    static = (time >= events["static_from"] * NS) & (time <= events["static_to"] * NS)
+    current[static] = -static_na * 1e-9
+    waves = {"time": time, "v(vdda)": vdda, "i(vdda)": current, "i(vddw)": np.zeros_like(time)}
+    waves.update(word_lines)
+    return waves
+
+
+def test_power_up_parts_the_ramp_from_the_rail_up(tmp_path):
+    values = figures.figures("power_up", write_table(tmp_path / "p.dat", power_up_waves()))
+    assert values["wordline_peak_pct"] == pytest.approx(2.0, abs=0.01)
+    assert values["ramp_wordline_mv"] == pytest.approx(200.0, abs=0.1)
+    assert values["static_ua"] == pytest.approx(0.02, rel=0.01)
+
+
+def test_power_up_word_line_at_the_rail_is_counted(tmp_path):
+    waves = power_up_waves(up_bump_v=1.5)
+    assert figures.figures("power_up", write_table(tmp_path / "p.dat", waves))["wordline_peak_pct"] == 100
+
+
+def test_power_up_without_rail_ramp_fails(tmp_path):
+    waves = power_up_waves()
+    waves["v(vdda)"] = np.zeros_like(waves["time"])
+    with pytest.raises(figures.FigureError):
+        figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
 
 
 # ------------------------------------------------------------------------------
