@@ -826,10 +826,11 @@ same runs, which are those of the ``signoff run`` of section 4.
      - 2.66
      - 3.08
 
-Signoff reports model_split as met on the schematic, because the model bench
-also runs the leaf blocks, which have no layout of their own, for its
-parameters. The split it is compared with is the extracted column's, and the
-bench prints which netlist it read. The split at ss is plotted below against
+Sign-off reports model_split as passed, with a note that the model bench
+simulates four leaf blocks (bitcell, word-line driver, latch and restore
+buffer) from their schematics for its parameters, because they have no layout
+of their own. The split it is compared with is the extracted column's, and
+the bench prints which netlist it read. The split at ss is plotted below against
 time, model and extracted (``make model-plots``). After sense enable the
 model's kickback goes about 110 mV deeper than the extracted column's, which
 lies after the last comparison instant.

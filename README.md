@@ -117,10 +117,10 @@ and the charge into its input WLB. At tt the read draws 56.3 fC from VDDA,
 74.0 fC from the word-line drivers' VDDW, 73.4 fC from VDDS and 19.6 fC into
 WLB (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc, extracted). The sense path from
 SAE to the restored output (read.sense_ns) takes 0.83 ns at ss on the
-extracted column. signoff reports model_split as met on the schematic,
-because the model bench also runs schematic leaf blocks for its parameters;
-the split it compares with is the extracted column's (signoff/pending holds
-this as a tool row). The stretch rows are printed and gate nothing.
+extracted column. signoff reports model_split as passed, with a note that
+the model bench simulates four leaf blocks from their schematics for its
+parameters. The split it compares with is the extracted column's. The stretch
+rows are printed and gate nothing.
 
 The waveform below is a read of a stored 0 at tt on the extracted column
 (`make plots`, phases from the sequencer). PCHB rises late in A and lifts
