@@ -1,7 +1,7 @@
 # ==============================================================================
-# rsnm.py  Read static noise margin from a cell butterfly
+# rsnm.py  Read and hold static noise margins from a cell butterfly
 # ==============================================================================
-"""Largest inscribed square of the butterfly of one cell, after the rsnm bench."""
+"""Largest inscribed square of the butterfly of one cell, after the rsnm and hsnm benches."""
 
 import os
 import sys
@@ -10,9 +10,11 @@ import numpy as np
 
 from kalsa import wrdata
 
-# wrdata files of the bench, each with v-sweep, v(xcell.q) and v(xcell.qb)
+# wrdata files of the benches, each with v-sweep, v(xcell.q) and v(xcell.qb)
 FORCED_Q_FILE = "rsnm_forced_q.dat"
 FORCED_QB_FILE = "rsnm_forced_qb.dat"
+HOLD_FORCED_Q_FILE = "hsnm_forced_q.dat"
+HOLD_FORCED_QB_FILE = "hsnm_forced_qb.dat"
 Q_COLUMN = "v(xcell.q)"
 QB_COLUMN = "v(xcell.qb)"
 MIN_POINTS = 50
@@ -106,11 +108,28 @@ def _along_diagonals(q, qb):
     return c[keep], q[keep]
 
 
-def read_snm(directory):
-    """Smaller lobe square in volts from the two sweep files in `directory`."""
-    forced_q = read_sweep(os.path.join(directory, FORCED_Q_FILE), "q")
-    forced_qb = read_sweep(os.path.join(directory, FORCED_QB_FILE), "qb")
+def butterfly_snm(directory, forced_q_file, forced_qb_file):
+    """Smaller lobe square in volts from two sweep files in `directory`."""
+    forced_q = read_sweep(os.path.join(directory, forced_q_file), "q")
+    forced_qb = read_sweep(os.path.join(directory, forced_qb_file), "qb")
     return min(lobe_squares(forced_q, forced_qb))
+
+
+def read_snm(directory):
+    """Read margin in volts, word line and bitlines at the rail."""
+    return butterfly_snm(directory, FORCED_Q_FILE, FORCED_QB_FILE)
+
+
+def hold_snm(directory):
+    """Hold margin in volts, word line low and bitlines at the rail."""
+    return butterfly_snm(directory, HOLD_FORCED_Q_FILE, HOLD_FORCED_QB_FILE)
+
+
+# Condition on the command line, its margin and the figure it prints
+MEASURES = {
+    "read": (read_snm, "rsnm_mv"),
+    "hold": (hold_snm, "hold_snm_mv"),
+}
 
 
 # ------------------------------------------------------------------------------
@@ -118,17 +137,24 @@ def read_snm(directory):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    condition = argv.pop(0) if argv and argv[0] in MEASURES else "read"
+    if len(argv) > 1:
+        print(f"rsnm: usage: python3 -m kalsa.rsnm [{' | '.join(MEASURES)}] [run folder]",
+              file=sys.stderr)
+        return 2
     directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("rsnm: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
         return 2
+
+    measure, figure = MEASURES[condition]
     try:
-        margin = read_snm(directory)
+        margin = measure(directory)
     except ButterflyError as error:
         print(f"rsnm: {error}", file=sys.stderr)
         return 1
-    print(f"rsnm_mv = {margin * 1e3:.2f}")
+    print(f"{figure} = {margin * 1e3:.2f}")
     return 0
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_rsnm.py  Tests of the butterfly largest-square measure
+# test_rsnm.py  Tests of the butterfly largest-square measures
 # ==============================================================================
 
 from pathlib import Path
@@ -87,3 +87,50 @@ def test_run_folder_from_environment(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "rsnm_low_q_trip"))
     assert rsnm.main([]) == 0
     assert capsys.readouterr().out == "rsnm_mv = 367.00\n"
+
+
+def test_read_named_on_command_line(capsys):
+    assert rsnm.main(["read", str(CASES / "rsnm_symmetric")]) == 0
+    assert capsys.readouterr().out == "rsnm_mv = 495.00\n"
+
+
+# ------------------------------------------------------------------------------
+# Hold butterflies
+# ------------------------------------------------------------------------------
+# The hold cases are the read cases on a rail of 0.66 V with both trip points
+# halved, so every square is half as large: 247.5 mV for equal inverters, and
+# 183.5 mV for the smaller lobe with the qb trip point at 0.25 V.
+
+def test_hold_symmetric_square(capsys):
+    assert rsnm.main(["hold", str(CASES / "hsnm_symmetric")]) == 0
+    assert capsys.readouterr().out == "hold_snm_mv = 247.50\n"
+
+
+def test_hold_smaller_lobe(capsys):
+    assert rsnm.hold_snm(CASES / "hsnm_low_qb_trip") == pytest.approx(0.1835, abs=1e-3)
+    assert rsnm.main(["hold", str(CASES / "hsnm_low_qb_trip")]) == 0
+    assert capsys.readouterr().out == "hold_snm_mv = 183.50\n"
+
+
+def test_hold_run_folder_from_environment(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "hsnm_symmetric"))
+    assert rsnm.main(["hold"]) == 0
+    assert capsys.readouterr().out == "hold_snm_mv = 247.50\n"
+
+
+@pytest.mark.parametrize("name", ["hsnm_missing", "hsnm_truncated", "hsnm_garbled", "rsnm_symmetric"])
+def test_hold_bad_input_fails(name, capsys):
+    with pytest.raises(rsnm.ButterflyError):
+        rsnm.hold_snm(CASES / name)
+    assert rsnm.main(["hold", str(CASES / name)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_read_ignores_hold_files(capsys):
+    assert rsnm.main([str(CASES / "hsnm_symmetric")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_extra_argument_fails(capsys):
+    assert rsnm.main(["hold", str(CASES / "hsnm_symmetric"), "spare"]) == 2
+    assert capsys.readouterr().out == ""

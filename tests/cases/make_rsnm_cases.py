@@ -1,66 +1,73 @@
 # ==============================================================================
 # make_rsnm_cases.py  Writes the butterfly test inputs
 # ==============================================================================
-"""Piecewise-linear inverter pairs in the bench's wrdata layout.
+"""Piecewise-linear inverter pairs in the wrdata layout of the rsnm and hsnm benches.
 
 Each inverter holds the rail below its first corner, falls with gain 4 and
-holds 0 above its second corner. Run from this folder to rewrite the cases.
+holds 0 above its second corner. The hold cases use half the read rail, so
+their squares are half those of the read cases. Run from this folder to
+rewrite the cases.
 """
 
 from pathlib import Path
 
 RAIL = 1.32
+HOLD_RAIL = 0.66
 GAIN = 4.0
 POINTS = 265
 HERE = Path(__file__).resolve().parent
 
 
-def inverter(vin, centre):
-    first = centre - RAIL / (2 * GAIN)
-    return min(RAIL, max(0.0, RAIL - GAIN * (vin - first)))
+def inverter(vin, centre, rail):
+    first = centre - rail / (2 * GAIN)
+    return min(rail, max(0.0, rail - GAIN * (vin - first)))
 
 
-def sweep_lines(forced, q_centre, qb_centre):
+def sweep_lines(forced, q_centre, qb_centre, rail):
     lines = [" v-sweep           v(xcell.q)        v(xcell.qb)      "]
     for step in range(POINTS):
-        sweep = RAIL * step / (POINTS - 1)
+        sweep = rail * step / (POINTS - 1)
         if forced == "q":
-            q, qb = sweep, inverter(sweep, qb_centre)
+            q, qb = sweep, inverter(sweep, qb_centre, rail)
         else:
-            q, qb = inverter(sweep, q_centre), sweep
+            q, qb = inverter(sweep, q_centre, rail), sweep
         lines.append(f" {sweep:.10e}  {q:.10e}  {qb:.10e} ")
     return lines
 
 
-def write_case(name, q_centre, qb_centre, edit=None):
+def write_case(name, q_centre, qb_centre, edit=None, rail=RAIL, prefix="rsnm"):
     """q_centre is the switching point of the inverter driving q, qb_centre of the one driving qb."""
     folder = HERE / name
     folder.mkdir(exist_ok=True)
-    files = {"rsnm_forced_q.dat": sweep_lines("q", q_centre, qb_centre),
-             "rsnm_forced_qb.dat": sweep_lines("qb", q_centre, qb_centre)}
+    files = {"forced_q": sweep_lines("q", q_centre, qb_centre, rail),
+             "forced_qb": sweep_lines("qb", q_centre, qb_centre, rail)}
     if edit:
         edit(files)
-    for file_name, lines in files.items():
+    for forced, lines in files.items():
         if lines is not None:
-            (folder / file_name).write_text("\n".join(lines) + "\n")
+            (folder / f"{prefix}_{forced}.dat").write_text("\n".join(lines) + "\n")
+
+
+def write_hold_case(name, q_centre, qb_centre, edit=None):
+    write_case(name, q_centre, qb_centre, edit, HOLD_RAIL, "hsnm")
 
 
 def truncate(files):
-    files["rsnm_forced_qb.dat"] = files["rsnm_forced_qb.dat"][:180]
+    files["forced_qb"] = files["forced_qb"][:180]
 
 
 def cut_line(files):
-    lines = files["rsnm_forced_q.dat"]
+    lines = files["forced_q"]
     lines[-1] = lines[-1][:30]
 
 
 def garble(files):
-    lines = files["rsnm_forced_q.dat"]
+    lines = files["forced_q"]
     lines[100] = lines[100].replace("e-01", "e-0l", 1)
 
 
 def drop_file(files):
-    files["rsnm_forced_qb.dat"] = None
+    files["forced_qb"] = None
 
 
 if __name__ == "__main__":
@@ -71,3 +78,9 @@ if __name__ == "__main__":
     write_case("rsnm_cut_line", 0.66, 0.66, cut_line)
     write_case("rsnm_garbled", 0.66, 0.66, garble)
     write_case("rsnm_missing", 0.66, 0.66, drop_file)
+
+    write_hold_case("hsnm_symmetric", 0.33, 0.33)
+    write_hold_case("hsnm_low_qb_trip", 0.33, 0.25)
+    write_hold_case("hsnm_truncated", 0.33, 0.33, truncate)
+    write_hold_case("hsnm_garbled", 0.33, 0.33, garble)
+    write_hold_case("hsnm_missing", 0.33, 0.33, drop_file)
