@@ -23,6 +23,11 @@ MIN_POINTS = 50
 # within it, or the file is taken as truncated.
 SPAN_TOLERANCE = 0.02
 
+# In hold the curves meet at a stable point at the very end of the sweeps, and
+# can end a few hundred nanovolts apart without crossing. An end of the common
+# range where they lie within this many volts bounds a lobe like a crossing.
+MEET_TOLERANCE = 1e-3
+
 
 class ButterflyError(ValueError):
     """Raised for a missing, truncated or garbled sweep."""
@@ -71,7 +76,8 @@ def lobe_squares(curve_a, curve_b):
     one curve to the other, so its side is the difference in q of the two
     curves along that line. Returns (positive, negative): the largest side in
     the lobes where curve_a lies at higher q and where curve_b does. A lobe is
-    bounded by two crossings of the curves; a side with no such lobe gives 0.
+    bounded by two crossings of the curves, or by a crossing and an end where
+    the curves meet; a side with no such lobe gives 0.
     """
     c_a, q_a = _along_diagonals(*curve_a)
     c_b, q_b = _along_diagonals(*curve_b)
@@ -87,7 +93,9 @@ def lobe_squares(curve_a, curve_b):
     sign = np.sign(difference)
     crossings = np.flatnonzero(sign[:-1] * sign[1:] < 0) + 1
     touches = np.flatnonzero(sign == 0)
-    edges = np.unique(np.concatenate([crossings, touches]))
+    ends = np.array([index for index in (0, len(difference) - 1)
+                     if abs(difference[index]) <= MEET_TOLERANCE], dtype=int)
+    edges = np.unique(np.concatenate([crossings, touches, ends]))
 
     best = {1.0: 0.0, -1.0: 0.0}
     for start, stop in zip(edges[:-1], edges[1:]):

@@ -112,6 +112,20 @@ def test_hold_smaller_lobe(capsys):
     assert capsys.readouterr().out == "hold_snm_mv = 183.50\n"
 
 
+def test_hold_curves_meeting_at_sweep_end():
+    sweep = np.linspace(0, 0.66, 661)
+
+    def inverter(vin, floor, top):
+        return np.clip(0.66 - 4 * (vin - 0.2475), floor, top)
+
+    # As in the simulated hold butterflies, the answering nodes settle a few
+    # hundred nanovolts off the rails, so at the end where q is forced to the
+    # rail the curves meet without crossing.
+    forced_q = (sweep, inverter(sweep, 1.5e-7, 0.66 - 6e-7))
+    forced_qb = (inverter(sweep, 2e-7, 0.66 + 2e-7), sweep)
+    assert rsnm.lobe_squares(forced_q, forced_qb) == pytest.approx((0.2475, 0.2475), abs=1e-3)
+
+
 def test_hold_run_folder_from_environment(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "hsnm_symmetric"))
     assert rsnm.main(["hold"]) == 0
