@@ -936,3 +936,91 @@ its inner nodes are equalised in P only through the input pair, here with
 comparison keeps the latch as it is, and a three-quarter-rail design would
 need the inner-node reset back, which on the dual-rail latch costs 11 fJ and
 40 ps per sense (2.5).
+
+8. Retention rail
+=================
+
+The entries below come from the hold static noise margin bench
+(``bench/hsnm.sp``), which is the read butterfly with the word line at 0 and
+both bitlines at the rail, and from the cell leakage bench
+(``bench/cell_leakage.sp``). Both were run on the schematic with 30 samples,
+one corner at a time, for example ``signoff sim signoff/kalsa.toml hsnm
+--corner fs --samples 30 --at vdd=0.20,0.25,...,0.80``. A margin is the mean
+less three sigma of the 30 samples.
+
+8.1 Hold margin of zero in single samples
+-----------------------------------------
+
+The first sweep read 0 mV in 9 of 30 samples at tt, 0.65 V, and in some
+samples at every higher rail at tt and from 0.75 V at ss, while the other
+samples of the same runs gave 256 to 276 mV at 0.65 V. The butterflies of those
+samples were whole and normal. The largest-square code in ``kalsa/rsnm.py``
+counted a lobe only between two crossings of the curves. In hold both stable
+points lie at the ends of the sweeps, where the two curves come within a few
+hundred nanovolts of each other and in some samples end without changing
+order, so one lobe had a single crossing and was dropped. An end of the common
+diagonal range where the curves lie within 1 mV now bounds a lobe as a
+crossing does, and a test with such curves was added. The read margins of 300
+samples (five corners at 1.32 V, at the corner temperature and at 85 C) were
+recomputed from the same sweep files with the old and the new code, with no
+difference in any sample.
+
+On a rail where the cell has lost its second state at a corner (0.20 V at ss
+and sf, 0.25 V and 0.30 V at fs), all 30 samples give 0 and ``signoff sim``
+reports the row as not measured rather than missed. These rails lie far below
+the chosen one.
+
+8.2 Hold margin below the row at fs on low rails
+------------------------------------------------
+
+The sweep set the retention rail V_RET. The hold margin by rail and corner is
+given below in mV, with the corners at their locked temperatures.
+
+=========  ======  ======  ======  ======  ======
+V_RET (V)  tt      ss      ff      sf      fs
+=========  ======  ======  ======  ======  ======
+0.35       85.9    53.7    62.0    10.6    -7.0
+0.40       112.9   97.2    90.5    51.8    20.0
+0.45       140.2   136.8   119.5   91.4    49.2
+0.50       167.8   171.7   149.0   126.0   79.0
+0.55       195.7   202.7   178.7   154.9   109.4
+0.60       223.7   231.3   208.4   179.5   140.2
+0.65       251.4   258.3   237.6   201.6   171.3
+=========  ======  ======  ======  ======  ======
+
+From 0.70 V to 0.80 V every corner holds more than 200 mV. The row misses at
+fs up to 0.45 V and at sf up to 0.40 V. At fs the slow NMOS and fast PMOS
+move the switching point of each half-cell to 0.397 V of a 0.55 V rail
+(0.307 V at tt and 0.216 V at sf, sample means), so the lobe on the high side
+narrows. The peak gain of the half-cell is 18 to 25 at every corner, so the
+skew and not the gain sets the margin. V_RET is 0.55 V, the lowest 50 mV step
+that gives about 90 mV or more at the worst corner. It holds 109.4 mV at fs,
+49 mV above the row, where 0.50 V would leave 19 mV.
+
+Each process was also run at the other end of the temperature range. None of
+these crossings is worse than fs at 85 C, as the table below shows (mV).
+
+=========  ========  ========  ========  ========
+V_RET (V)  fs, 0 C   sf, 85 C  ss, 85 C  ff, 0 C
+=========  ========  ========  ========  ========
+0.45       69.4      143.6     130.4     139.6
+0.50       97.4      164.6     158.1     167.9
+0.55       126.4     184.6     186.1     196.4
+0.60       156.2     203.9     214.3     224.9
+=========  ========  ========  ========  ========
+
+The cell's own current from the array rail while it holds data, with the word
+line at 0 and the bitlines at the rail, is given below at ff, 85 C (cell
+leakage bench, ``--corner ff --at vdd=0.55,1.5``).
+
+==========  ==============  ===============  ==========  ==========
+Rail (V)    Rail pin (pA)   Bitlines (pA)    Cell (pA)   16 cells
+==========  ==============  ===============  ==========  ==========
+0.55        75.3            7.6              82.9        1.33 nA
+1.50        165.0           12.1             177.1       2.83 nA
+==========  ==============  ===============  ==========  ==========
+
+The off pull-up carries most of it and falls only slowly with the rail
+(1.27 nA for 16 cells at 0.50 V and 1.22 nA at 0.45 V), so a lower rail would
+buy little leakage. At 0.55 V the sixteen cells take 44% of the 3 nA retention
+budget, which leaves 1.67 nA for the periphery on the array rails.
