@@ -989,7 +989,7 @@ V_RET (V)  tt      ss      ff      sf      fs
 =========  ======  ======  ======  ======  ======
 
 From 0.70 V to 0.80 V every corner holds more than 200 mV. The row misses at
-fs up to 0.45 V and at sf up to 0.40 V. At fs the slow NMOS and fast PMOS
+fs up to 0.45 V, at sf up to 0.40 V and at ss up to 0.35 V. At fs the slow NMOS and fast PMOS
 move the switching point of each half-cell to 0.397 V of a 0.55 V rail
 (0.307 V at tt and 0.216 V at sf, sample means), so the lobe on the high side
 narrows. The peak gain of the half-cell is 18 to 25 at every corner, so the
