@@ -1,7 +1,7 @@
 # ==============================================================================
-# rsnm.py  Read static noise margin from a cell butterfly
+# rsnm.py  Read and hold static noise margins from a cell butterfly
 # ==============================================================================
-"""Largest inscribed square of the butterfly of one cell, after the rsnm bench."""
+"""Largest inscribed square of the butterfly of one cell, after the rsnm and hsnm benches."""
 
 import os
 import sys
@@ -10,9 +10,11 @@ import numpy as np
 
 from kalsa import wrdata
 
-# wrdata files of the bench, each with v-sweep, v(xcell.q) and v(xcell.qb)
+# wrdata files of the benches, each with v-sweep, v(xcell.q) and v(xcell.qb)
 FORCED_Q_FILE = "rsnm_forced_q.dat"
 FORCED_QB_FILE = "rsnm_forced_qb.dat"
+HOLD_FORCED_Q_FILE = "hsnm_forced_q.dat"
+HOLD_FORCED_QB_FILE = "hsnm_forced_qb.dat"
 Q_COLUMN = "v(xcell.q)"
 QB_COLUMN = "v(xcell.qb)"
 MIN_POINTS = 50
@@ -20,6 +22,11 @@ MIN_POINTS = 50
 # A sweep must start within this share of the rail from 0 and reach the rail
 # within it, or the file is taken as truncated.
 SPAN_TOLERANCE = 0.02
+
+# In hold the curves meet at a stable point at the very end of the sweeps, and
+# can end a few hundred nanovolts apart without crossing. An end of the common
+# range where they lie within this many volts bounds a lobe like a crossing.
+MEET_TOLERANCE = 1e-3
 
 
 class ButterflyError(ValueError):
@@ -69,7 +76,8 @@ def lobe_squares(curve_a, curve_b):
     one curve to the other, so its side is the difference in q of the two
     curves along that line. Returns (positive, negative): the largest side in
     the lobes where curve_a lies at higher q and where curve_b does. A lobe is
-    bounded by two crossings of the curves; a side with no such lobe gives 0.
+    bounded by two crossings of the curves, or by a crossing and an end where
+    the curves meet; a side with no such lobe gives 0.
     """
     c_a, q_a = _along_diagonals(*curve_a)
     c_b, q_b = _along_diagonals(*curve_b)
@@ -85,7 +93,9 @@ def lobe_squares(curve_a, curve_b):
     sign = np.sign(difference)
     crossings = np.flatnonzero(sign[:-1] * sign[1:] < 0) + 1
     touches = np.flatnonzero(sign == 0)
-    edges = np.unique(np.concatenate([crossings, touches]))
+    ends = np.array([index for index in (0, len(difference) - 1)
+                     if abs(difference[index]) <= MEET_TOLERANCE], dtype=int)
+    edges = np.unique(np.concatenate([crossings, touches, ends]))
 
     best = {1.0: 0.0, -1.0: 0.0}
     for start, stop in zip(edges[:-1], edges[1:]):
@@ -106,11 +116,28 @@ def _along_diagonals(q, qb):
     return c[keep], q[keep]
 
 
-def read_snm(directory):
-    """Smaller lobe square in volts from the two sweep files in `directory`."""
-    forced_q = read_sweep(os.path.join(directory, FORCED_Q_FILE), "q")
-    forced_qb = read_sweep(os.path.join(directory, FORCED_QB_FILE), "qb")
+def butterfly_snm(directory, forced_q_file, forced_qb_file):
+    """Smaller lobe square in volts from two sweep files in `directory`."""
+    forced_q = read_sweep(os.path.join(directory, forced_q_file), "q")
+    forced_qb = read_sweep(os.path.join(directory, forced_qb_file), "qb")
     return min(lobe_squares(forced_q, forced_qb))
+
+
+def read_snm(directory):
+    """Read margin in volts, word line and bitlines at the rail."""
+    return butterfly_snm(directory, FORCED_Q_FILE, FORCED_QB_FILE)
+
+
+def hold_snm(directory):
+    """Hold margin in volts, word line low and bitlines at the rail."""
+    return butterfly_snm(directory, HOLD_FORCED_Q_FILE, HOLD_FORCED_QB_FILE)
+
+
+# Condition on the command line, its margin and the figure it prints
+MEASURES = {
+    "read": (read_snm, "rsnm_mv"),
+    "hold": (hold_snm, "hold_snm_mv"),
+}
 
 
 # ------------------------------------------------------------------------------
@@ -118,17 +145,24 @@ def read_snm(directory):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    condition = argv.pop(0) if argv and argv[0] in MEASURES else "read"
+    if len(argv) > 1:
+        print(f"rsnm: usage: python3 -m kalsa.rsnm [{' | '.join(MEASURES)}] [run folder]",
+              file=sys.stderr)
+        return 2
     directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("rsnm: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
         return 2
+
+    measure, figure = MEASURES[condition]
     try:
-        margin = read_snm(directory)
+        margin = measure(directory)
     except ButterflyError as error:
         print(f"rsnm: {error}", file=sys.stderr)
         return 1
-    print(f"rsnm_mv = {margin * 1e3:.2f}")
+    print(f"{figure} = {margin * 1e3:.2f}")
     return 0
 
 
