@@ -177,7 +177,7 @@ def leakage_programme():
 # ------------------------------------------------------------------------------
 # In sleep the sense rail is off and the array rail sits at the retention
 # rail. Each supply ramps in SUPPLY_RAMP_NS.
-RETENTION_V = 0.6
+RETENTION_V = 0.55
 SUPPLY_RAMP_NS = 100.0
 RETENTION_HOLD_NS = 200.0
 
