@@ -21,7 +21,8 @@ Rin   ins   in    1k
 * ------------------------------------------------------------------------------
 * Buffer and load
 * ------------------------------------------------------------------------------
-Xbuf  in    out   vdda 0 kalsa_rbuf
+* SLP low, awake
+Xbuf  in    0     out   vdda 0 kalsa_rbuf
 Cout  out   0     20f
 
 * ------------------------------------------------------------------------------

@@ -31,8 +31,9 @@ Xbuf   src  0 0 vdda_enable vdda_enable sae sky130_fd_sc_hd__buf_2
 * ---- sense path ----------------------------------------------------------------
 Xshift sae saeh vdda_shift vdds_shift 0 kalsa_lshift
 Xlatch bl blb saeh out outb vdds 0 kalsa_latch
-Xrbuf  outb doutb vdda 0 kalsa_rbuf
-Xrbufb out  dout  vdda 0 kalsa_rbuf
+* restore buffers awake, SLP at 0
+Xrbuf  outb 0 doutb vdda 0 kalsa_rbuf
+Xrbufb out  0 dout  vdda 0 kalsa_rbuf
 Cdout  dout  0 20f
 Cdoutb doutb 0 20f
 

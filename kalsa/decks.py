@@ -108,7 +108,7 @@ def harness():
     lines.append("")
     lines += rule("Column")
     pins = (["pchb"] + [f"wlb{a}" for a in range(seq.CELLS)] + [f"wl{a}" for a in range(seq.CELLS)]
-            + ["we", "din", "sae", "dout", "doutb", "vdda", "vddw", "vdds", "0"])
+            + ["we", "din", "sae", "0", "dout", "doutb", "vdda", "vddw", "vdds", "0"])
     lines.append("Xcol " + " ".join(pins[:17]))
     lines.append("+    " + " ".join(pins[17:33]))
     lines.append("+    " + " ".join(pins[33:]) + " kalsa_column")

@@ -604,7 +604,7 @@ def latch_deck(setting):
               "Xlatch bl blb saeh out outb vdds 0 kalsa_latch",
               "Vl bl 0 PWL(0 {vdd} 0.3n {vdd} 1.3n 0)",
               "Vr blb 0 {vdd}",
-              "Xrb out dout vdda 0 kalsa_rbuf", "Xrbb outb doutb vdda 0 kalsa_rbuf",
+              "Xrb out 0 dout vdda 0 kalsa_rbuf", "Xrbb outb 0 doutb vdda 0 kalsa_rbuf",
               f"Cdout dout 0 {DOUT_LOAD_FF}f", f"Cdoutb doutb 0 {DOUT_LOAD_FF}f",
               f".tran 2p {sense + SENSE_TAIL_NS}n",
               ".control", "set wr_singlescale", "set wr_vecnames", "save v(bl) v(saeh) i(vl) i(vr)", "run",
@@ -626,7 +626,7 @@ def offset_deck(setting):
                   f"Vbl{k} bl{k}_src 0 {{vdd + min(dv{k}, 0)}}", f"Vblb{k} blb{k}_src 0 {{vdd - max(dv{k}, 0)}}",
                   f"Rbl{k} bl{k}_src bl{k} 10k", f"Rblb{k} blb{k}_src blb{k} 10k",
                   f"Cbl{k} bl{k} 0 18f", f"Cblb{k} blb{k} 0 18f",
-                  f"Xrbuf{k} outb{k} doutb{k} vdda 0 kalsa_rbuf", f"Xrbufb{k} out{k} dout{k} vdda 0 kalsa_rbuf",
+                  f"Xrbuf{k} outb{k} 0 doutb{k} vdda 0 kalsa_rbuf", f"Xrbufb{k} out{k} 0 dout{k} vdda 0 kalsa_rbuf",
                   f"Cdout{k} dout{k} 0 20f", f"Cdoutb{k} doutb{k} 0 20f"]
     lines += [".control", "save " + " ".join(f"v(out{k}) v(outb{k})" for k in samples)]
     # Search state lives in the const plot, made before the first run.
@@ -698,7 +698,7 @@ def harness_lines(setting, column, probe_lines, word_line, sense, release=True):
                   f"XB{phase} {phase}_in 0 0 vbuf vbuf {pin} sky130_fd_sc_hd__buf_2"]
     word_inputs = " ".join("vbuf" if address != PROBE_ADDRESS else f"wlb{address}" for address in range(CELLS))
     word_lines = " ".join(f"wl{address}" for address in range(CELLS))
-    lines.append(f"Xcol pchb {word_inputs} {word_lines} 0 0 sae dout doutb vdda vddw vdds 0 {column}")
+    lines.append(f"Xcol pchb {word_inputs} {word_lines} 0 0 sae 0 dout doutb vdda vddw vdds 0 {column}")
     lines += [f"XWLL{address} wl{address} vdda 0 kalsa_wlload" for address in range(CELLS)]
     lines += [f"CDOUT dout 0 {DOUT_LOAD_FF}f", f"CDOUTB doutb 0 {DOUT_LOAD_FF}f"]
     lines += probe_lines

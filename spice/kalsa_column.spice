@@ -3,12 +3,13 @@
 * ==============================================================================
 * The word lines are pins so that every bench, schematic or extracted, hangs
 * the fifteen other columns' pass gates and wire on them. VDDW is the word-line
-* drivers' own array-rail pin, tied to VDDA in use.
+* drivers' own array-rail pin, tied to VDDA in use. SLP holds DOUT and DOUTB
+* high while VDDS is off.
 
 .subckt kalsa_column PCHB
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WE DIN SAE DOUT DOUTB VDDA VDDW VDDS VSS
++ WE DIN SAE SLP DOUT DOUTB VDDA VDDW VDDS VSS
 
 * ------------------------------------------------------------------------------
 * Cells
@@ -61,7 +62,7 @@ XWR   BL BLB WE DIN VDDA VSS     kalsa_wdrv
 * ------------------------------------------------------------------------------
 XLS   SAE SAEH VDDA VDDS VSS          kalsa_lshift
 XSA   BL BLB SAEH OUT OUTB VDDS VSS   kalsa_latch
-XRB   OUT  DOUT  VDDA VSS             kalsa_rbuf
-XRBB  OUTB DOUTB VDDA VSS             kalsa_rbuf
+XRB   OUT  SLP DOUT  VDDA VSS         kalsa_rbuf
+XRBB  OUTB SLP DOUTB VDDA VSS         kalsa_rbuf
 
 .ends kalsa_column

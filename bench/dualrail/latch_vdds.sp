@@ -33,8 +33,8 @@ Cbl    bl  0 18f
 Cblb   blb 0 18f
 
 * ---- restore buffers ---------------------------------------------------------
-Xrbuf  outb doutb vdda 0 kalsa_rbuf
-Xrbufb out  dout  vdda 0 kalsa_rbuf
+Xrbuf  outb 0 doutb vdda 0 kalsa_rbuf
+Xrbufb out  0 dout  vdda 0 kalsa_rbuf
 Cdout  dout  0 20f
 Cdoutb doutb 0 20f
 

@@ -27,8 +27,8 @@ Xbuf   src  0 0 vdda_enable vdda_enable sae sky130_fd_sc_hd__buf_2
 
 * ---- sense path ----------------------------------------------------------------
 Xlatch bl blb sae out outb vdda_latch 0 kalsa_latch
-Xrbuf  outb doutb vdda 0 kalsa_rbuf
-Xrbufb out  dout  vdda 0 kalsa_rbuf
+Xrbuf  outb 0 doutb vdda 0 kalsa_rbuf
+Xrbufb out  0 dout  vdda 0 kalsa_rbuf
 Cdout  dout  0 20f
 Cdoutb doutb 0 20f
 

@@ -55,7 +55,7 @@ Rsae  sae_src sae_in 100
 XBsae  sae_in 0 0 vbuf vbuf sae sky130_fd_sc_hd__buf_2
 Xcol pchb wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
 +    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+    we din sae dout doutb vdda vddw vdds 0 kalsa_column
++    we din sae 0 dout doutb vdda vddw vdds 0 kalsa_column
 XWLL0  wl0 vdda 0 kalsa_wlload
 XWLL1  wl1 vdda 0 kalsa_wlload
 XWLL2  wl2 vdda 0 kalsa_wlload
