@@ -45,8 +45,10 @@ set sizes {
     XSA.XMN1,XSA.XMN2         nfet  1.20  0.30  1
     XSA.XMP1,XSA.XMP2         pfet  0.42  0.15  1
     XSA.XMR1,XSA.XMR2         pfet  0.42  0.15  1
-    XRB.XMP1                  pfet  1.50  0.15  1
+    XRB.XMPS                  pfet 12.00  0.25  8
+    XRB.XMP1                  pfet  1.50  0.15  2
     XRB.XMN1                  nfet  0.42  0.15  1
+    XRB.XMNS                  nfet  0.42  0.15  1
     XRB.XMP2                  pfet  0.42  0.15  1
     XRB.XMN2                  nfet  1.50  0.15  1
 }
@@ -383,7 +385,7 @@ proc put {key kind wf l nf left edge near {mode bar} {orient 0}} {
     if {$mode eq "fingers" && ($nf < 2 || $l >= 0.26)} {
         error "$key: finger mode needs two or more fingers under 0.26 um"
     }
-    if {$mode ne "fingers" && $mode ne "bar" && $nf > 1 && $l < 0.26} {
+    if {$mode ni {fingers bar barright} && $nf > 1 && $l < 0.26} {
         error "$key: the generator adds gate contacts to this device"
     }
     place [devcell $kind $wf $l $nf] [expr {$left + $width / 2}] \
@@ -1336,14 +1338,66 @@ set xOut  [cx PL 0]
 land outb $row1 $xOutb via
 land out  $row3 $xOut via
 
-set top [expr {$wellBottom - 1.28 - 0.1}]
+# The sleep headers stand above the VDDA rail with their gates on top, one
+# over each buffer, and join their first stages in met2 through the rail.
+lassign [keyed XRB.XMPS] kindH wHead lHead nfHead
+set headerWidth [lindex [geometry $wHead $lHead $nfHead] 1]
+# The kit's generator draws the header well 0.5 um past the gate end, over its
+# gate contacts, and that well must stay 1.27 um from the latch's VDDS well.
+set hEdge [expr {$wellBottom - 1.27 - 0.5 - 0.05}]
+set top [expr {$hEdge - $wHead - 0.45}]
 set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
-set width1 [expr {max([width_of XRB.XMP1], [width_of XRB.XMN1])}]
+
+# First stages: XMP1 in two fingers on one drain, XMN1 and XMNS on one
+# shared drain contact, XMNS on the outer side with its gate apart.
+lassign [keyed XRB.XMP1] kindP1 wP1 lP1 nfP1
+lassign [keyed XRB.XMN1] kindN1 wN1 lN1 nfN1
+lassign [keyed XRB.XMNS] kindNS wNS lNS nfNS
+if {$nfP1 != 2 || $nfN1 != 1 || $nfNS != 1 || $wN1 != $wNS || $lN1 != $lNS} {
+    error "XRB first stage: a two-finger XMP1 and one-finger XMN1 and XMNS of one size are drawn"
+}
+lassign [geometry $wN1 $lN1 1] dxN widthN
+set width1 [expr {max([width_of XRB.XMP1], $widthN + $dxN)}]
 set width2 [expr {max([width_of XRB.XMP2], [width_of XRB.XMN2])}]
-lassign [stage B1 XRB.XMP1 XRB.XMN1 [expr {$xOutb - 0.3 - $width1}] barright] right stageDrain(B1)
-lassign [stage B2 XRB.XMP2 XRB.XMN2 [expr {$xOutb - 1.0 - $width1 - $width2}] barright] right stageDrain(B2)
-lassign [stage A1 XRB.XMP1 XRB.XMN1 [expr {$xOut + 0.3}] bar] right stageDrain(A1)
-lassign [stage A2 XRB.XMP2 XRB.XMN2 [expr {$xOut + 1.0 + $width1}] bar] rbRight stageDrain(A2)
+
+proc nor {key left mode} {
+    lassign [keyed XRB.XMP1] kind w l nf
+    put P$key $kind $w $l $nf $left $::pEdge -1 $mode
+    lassign [keyed XRB.XMN1] kind w l nf
+    set dx [lindex [geometry $w $l 1] 0]
+    if {$mode eq "bar"} {
+        put N$key $kind $w $l 1 $left $::nEdge 1 bar
+        put S$key $kind $w $l 1 [expr {$left + $dx}] $::nEdge 1 barright
+        torail N$key 0 $::railN
+        torail S$key 1 $::railN
+        set drain 1
+    } else {
+        put S$key $kind $w $l 1 $left $::nEdge 1 bar
+        put N$key $kind $w $l 1 [expr {$left + $dx}] $::nEdge 1 barright
+        torail S$key 0 $::railN
+        torail N$key 1 $::railN
+        set drain 0
+    }
+    lassign [gatepin P$key] x yp
+    lassign [gatepin N$key] x yn
+    lline $x $yn $yp
+    lassign [outstrip P$key N$key 1 $drain] xn xp
+
+    # sources of XMP1 joined at the far end, for the header
+    set y [lindex [cend P$key 0 far] 1]
+    foreach k {0 2} {
+        mcon [cx P$key $k] $y h
+    }
+    dict set ::dev P$key source $y
+    return $xn
+}
+
+set leftB1 [expr {$xOutb - 0.3 - $width1}]
+set leftA1 [expr {$xOut + 0.3}]
+set stageDrain(B1) [nor B1 $leftB1 barright]
+set stageDrain(A1) [nor A1 $leftA1 bar]
+lassign [stage B2 XRB.XMP2 XRB.XMN2 [expr {$leftB1 - 1.2 - $width2}] barright] right stageDrain(B2)
+lassign [stage A2 XRB.XMP2 XRB.XMN2 [expr {$leftA1 + $width1 + 1.18}] bar] rbRight stageDrain(A2)
 if {$rbRight > $rightEdge} {
     error "restore buffers run past the column"
 }
@@ -1357,6 +1411,61 @@ foreach {key row} [list B1 $row1 A1 $row3] {
     mline {*}[gatepin P$key] $row
 }
 
+# headers
+set xHeaderA [expr {$rightEdge - 0.1 - $headerWidth}]
+set xHeaderB [expr {$xHeaderA - 0.6 - $headerWidth}]
+set yHeaderDrain [expr {$hEdge - 0.145}]
+foreach {key left stage} [list HB $xHeaderB B1 HA $xHeaderA A1] {
+    put $key $kindH $wHead $lHead $nfHead $left $hEdge 1 bar
+    for {set k 0} {$k <= $nfHead} {incr k 2} {
+        torail $key $k $railP
+    }
+    for {set k 1} {$k < $nfHead} {incr k 2} {
+        mcon [cx $key $k] $yHeaderDrain h
+    }
+    rect m1 [expr {[cx $key 1] - 0.145}] [expr {$yHeaderDrain - 0.115}] \
+        [expr {[cx $key [expr {$nfHead - 1}]] + 0.145}] [expr {$yHeaderDrain + 0.115}]
+
+    # drain nearest the first stage, down to its XMP1 sources
+    set centre [mid [cx P$stage 0] [cx P$stage 2]]
+    set xDrop [cx $key 1]
+    for {set k 3} {$k < $nfHead} {incr k 2} {
+        if {abs([cx $key $k] - $centre) < abs($xDrop - $centre)} {
+            set xDrop [cx $key $k]
+        }
+    }
+    set ySource [dv P$stage source]
+    rect m1 [expr {min([cx P$stage 0], $xDrop) - 0.145}] [expr {$ySource - 0.115}] \
+        [expr {max([cx P$stage 2], $xDrop) + 0.145}] [expr {$ySource + 0.115}]
+    via1 $xDrop $yHeaderDrain v
+    via1 $xDrop $ySource v
+    rect m2 [expr {$xDrop - 0.13}] $ySource [expr {$xDrop + 0.13}] $yHeaderDrain
+}
+
+# SLP: header gates on a met1 strip above them, down the left side in met2
+# to a met2 track in the channel, and up from each XMNS gate.
+set xSlp    1.6
+set ySlpTop [expr {$hEdge + 0.6}]
+set ySlp    [expr {$yGap - 0.45}]
+foreach key {HB HA} {
+    lassign [gatepin $key] x y
+    lline $x $y $ySlpTop
+    mcon $x $ySlpTop h
+}
+rect m1 [expr {$xSlp - 0.16}] [expr {$ySlpTop - 0.115}] [expr {[lindex [gatepin HA] 0] + 0.145}] [expr {$ySlpTop + 0.115}]
+via1 $xSlp $ySlpTop h
+via1 $xSlp $ySlp h
+rect m2 [expr {$xSlp - 0.13}] $ySlp [expr {$xSlp + 0.13}] $ySlpTop
+set xs {}
+foreach key {SB1 SA1} {
+    lassign [gatepin $key] x y
+    lline $x $y $ySlp
+    stack $x $ySlp
+    lappend xs $x
+}
+rect m2 [expr {$xSlp - 0.13}] [expr {$ySlp - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ySlp + 0.13}]
+set ySlpPin $ySlp
+
 finish_rows
 
 rail $railP $xStart $xEnd
@@ -1366,7 +1475,7 @@ via1 $xSpineVss $railN v
 set xTap [mid $xStart [dv PB2 left]]
 railtap n $xTap $railP
 railtap p $xTap $railN
-rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$rbRight + 0.2}] [expr {$top + 0.1}]
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {max($rbRight + 0.2, $xHeaderA + $headerWidth + 0.18)}] [expr {$hEdge + 0.5}]
 set yDout  [list $stageDrain(A2) [expr {$pEdge + 0.145}]]
 set yDoutb [list $stageDrain(B2) [expr {$pEdge + 0.145}]]
 set yRbVdda $railP
@@ -1407,6 +1516,7 @@ pin PCHB  m1 [expr {$xStart + 0.1}] $yPchb
 pin WE    m1 [expr {$xStart + 0.1}] $yWE
 pin DIN   m3 [expr {$xStart + 0.1}] $tDin
 pin SAE   m2 $xSae $ySae
+pin SLP   m2 $xSlp $ySlpPin
 pin DOUT  m1 {*}$yDout
 pin DOUTB m1 {*}$yDoutb
 pin VDDA  m2 $xSpineVdda $yRbVdda
