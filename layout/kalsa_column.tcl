@@ -1412,7 +1412,9 @@ foreach {key row} [list B1 $row1 A1 $row3] {
 }
 
 # headers
-set xHeaderA [expr {$rightEdge - 0.1 - $headerWidth}]
+# OUT and OUTB pass over the headers, and cross them over a gate rather than
+# over a contact column.
+set xHeaderA [expr {$rightEdge - 0.1 - $headerWidth - [lindex [geometry $wHead $lHead 1] 0] / 2}]
 set xHeaderB [expr {$xHeaderA - 0.6 - $headerWidth}]
 set yHeaderDrain [expr {$hEdge - 0.145}]
 foreach {key left stage} [list HB $xHeaderB B1 HA $xHeaderA A1] {
@@ -1426,12 +1428,15 @@ foreach {key left stage} [list HB $xHeaderB B1 HA $xHeaderA A1] {
     rect m1 [expr {[cx $key 1] - 0.145}] [expr {$yHeaderDrain - 0.115}] \
         [expr {[cx $key [expr {$nfHead - 1}]] + 0.145}] [expr {$yHeaderDrain + 0.115}]
 
-    # drain nearest the first stage, down to its XMP1 sources
+    # The drain that comes down to the XMP1 sources is the nearest one on
+    # the side away from the first gate, to keep it off OUT and OUTB.
+    set side [expr {$stage eq "A1" ? 1 : -1}]
     set centre [mid [cx P$stage 0] [cx P$stage 2]]
-    set xDrop [cx $key 1]
-    for {set k 3} {$k < $nfHead} {incr k 2} {
-        if {abs([cx $key $k] - $centre) < abs($xDrop - $centre)} {
-            set xDrop [cx $key $k]
+    set xDrop {}
+    for {set k 1} {$k < $nfHead} {incr k 2} {
+        set x [cx $key $k]
+        if {$side * ($x - $centre) >= 0 && ($xDrop eq "" || abs($x - $centre) < abs($xDrop - $centre))} {
+            set xDrop $x
         }
     }
     set ySource [dv P$stage source]
@@ -1444,9 +1449,9 @@ foreach {key left stage} [list HB $xHeaderB B1 HA $xHeaderA A1] {
 
 # SLP: header gates on a met1 strip above them, down the left side in met2
 # to a met2 track in the channel, and up from each XMNS gate.
-set xSlp    1.6
+set xSlp    [lindex [gatepin HB] 0]
 set ySlpTop [expr {$hEdge + 0.6}]
-set ySlp    [expr {$yGap - 0.45}]
+set ySlp    [expr {$yGap - 0.55}]
 foreach key {HB HA} {
     lassign [gatepin $key] x y
     lline $x $y $ySlpTop
@@ -1454,7 +1459,6 @@ foreach key {HB HA} {
 }
 rect m1 [expr {$xSlp - 0.16}] [expr {$ySlpTop - 0.115}] [expr {[lindex [gatepin HA] 0] + 0.145}] [expr {$ySlpTop + 0.115}]
 via1 $xSlp $ySlpTop h
-via1 $xSlp $ySlp h
 rect m2 [expr {$xSlp - 0.13}] $ySlp [expr {$xSlp + 0.13}] $ySlpTop
 set xs {}
 foreach key {SB1 SA1} {
@@ -1463,7 +1467,7 @@ foreach key {SB1 SA1} {
     stack $x $ySlp
     lappend xs $x
 }
-rect m2 [expr {$xSlp - 0.13}] [expr {$ySlp - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ySlp + 0.13}]
+rect m2 $xSlp [expr {$ySlp - 0.07}] [tcl::mathfunc::max {*}$xs] [expr {$ySlp + 0.07}]
 set ySlpPin $ySlp
 
 finish_rows
@@ -1473,7 +1477,7 @@ rail $railN $xStart $xEnd
 via1 $xSpineVdda $railP v
 via1 $xSpineVss $railN v
 set xTap [mid $xStart [dv PB2 left]]
-railtap n $xTap $railP
+railtap n [mid [expr {$xHeaderB + $headerWidth}] $xHeaderA] $railP
 railtap p $xTap $railN
 rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {max($rbRight + 0.2, $xHeaderA + $headerWidth + 0.18)}] [expr {$hEdge + 0.5}]
 set yDout  [list $stageDrain(A2) [expr {$pEdge + 0.145}]]
