@@ -1338,18 +1338,12 @@ set xOut  [cx PL 0]
 land outb $row1 $xOutb via
 land out  $row3 $xOut via
 
-# The sleep headers stand above the VDDA rail with their gates on top, one
-# over each buffer, and join their first stages in met2 through the rail.
-lassign [keyed XRB.XMPS] kindH wHead lHead nfHead
-set headerWidth [lindex [geometry $wHead $lHead $nfHead] 1]
-# The kit's generator draws the header well 0.5 um past the gate end, over its
-# gate contacts, and that well must stay 1.27 um from the latch's VDDS well.
-set hEdge [expr {$wellBottom - 1.27 - 0.5 - 0.05}]
-set top [expr {$hEdge - $wHead - 0.45}]
+set top [expr {$wellBottom - 1.28 - 0.1}]
 set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
 
 # First stages: XMP1 in two fingers on one drain, XMN1 and XMNS on one
-# shared drain contact, XMNS on the outer side with its gate apart.
+# shared drain contact, XMNS on the outer side with its gate taken down to
+# the SLP strip under the ground rail.
 lassign [keyed XRB.XMP1] kindP1 wP1 lP1 nfP1
 lassign [keyed XRB.XMN1] kindN1 wN1 lN1 nfN1
 lassign [keyed XRB.XMNS] kindNS wNS lNS nfNS
@@ -1367,17 +1361,18 @@ proc nor {key left mode} {
     set dx [lindex [geometry $w $l 1] 0]
     if {$mode eq "bar"} {
         put N$key $kind $w $l 1 $left $::nEdge 1 bar
-        put S$key $kind $w $l 1 [expr {$left + $dx}] $::nEdge 1 barright
+        put S$key $kind $w $l 1 [expr {$left + $dx}] $::nEdge 1 bare
         torail N$key 0 $::railN
         torail S$key 1 $::railN
         set drain 1
     } else {
-        put S$key $kind $w $l 1 $left $::nEdge 1 bar
+        put S$key $kind $w $l 1 $left $::nEdge 1 bare
         put N$key $kind $w $l 1 [expr {$left + $dx}] $::nEdge 1 barright
         torail S$key 0 $::railN
         torail N$key 1 $::railN
         set drain 0
     }
+    dict set ::dev S$key gate [gatecap S$key 0 far]
     lassign [gatepin P$key] x yp
     lassign [gatepin N$key] x yn
     lline $x $yn $yp
@@ -1411,16 +1406,28 @@ foreach {key row} [list B1 $row1 A1 $row3] {
     mline {*}[gatepin P$key] $row
 }
 
-# headers
-# OUT and OUTB pass over the headers, and cross them over a gate rather than
-# over a contact column.
-set xHeaderA [expr {$rightEdge - 0.1 - $headerWidth - [lindex [geometry $wHead $lHead 1] 0] / 2}]
+# ------------------------------------------------------------------------------
+# Sleep headers
+# ------------------------------------------------------------------------------
+# The headers stand under the ground rail on a VDDA rail of their own, gates
+# up, so that OUT and OUTB keep their length. Each reaches the XMP1 sources
+# of its buffer through a met2 riser beside the first stage, which crosses
+# the channel and both rows. SLP joins the header gates and the XMNS gates on
+# a met1 strip between the ground rail and the headers.
+
+lassign [keyed XRB.XMPS] kindH wHead lHead nfHead
+set headerWidth [lindex [geometry $wHead $lHead $nfHead] 1]
+set ySlp    [expr {$railN - 0.55}]
+set hEdge   [expr {$ySlp - 0.75}]
+set railH   [expr {$hEdge - $wHead - 0.75 - 0.24}]
+set xHeaderA [expr {$rightEdge - 0.1 - $headerWidth}]
 set xHeaderB [expr {$xHeaderA - 0.6 - $headerWidth}]
 set yHeaderDrain [expr {$hEdge - 0.145}]
-foreach {key left stage} [list HB $xHeaderB B1 HA $xHeaderA A1] {
+set xs {}
+foreach {key left stage side} [list HB $xHeaderB B1 -1 HA $xHeaderA A1 1] {
     put $key $kindH $wHead $lHead $nfHead $left $hEdge 1 bar
     for {set k 0} {$k <= $nfHead} {incr k 2} {
-        torail $key $k $railP
+        torail $key $k $railH
     }
     for {set k 1} {$k < $nfHead} {incr k 2} {
         mcon [cx $key $k] $yHeaderDrain h
@@ -1428,47 +1435,39 @@ foreach {key left stage} [list HB $xHeaderB B1 HA $xHeaderA A1] {
     rect m1 [expr {[cx $key 1] - 0.145}] [expr {$yHeaderDrain - 0.115}] \
         [expr {[cx $key [expr {$nfHead - 1}]] + 0.145}] [expr {$yHeaderDrain + 0.115}]
 
-    # The drain that comes down to the XMP1 sources is the nearest one on
-    # the side away from the first gate, to keep it off OUT and OUTB.
-    set side [expr {$stage eq "A1" ? 1 : -1}]
-    set centre [mid [cx P$stage 0] [cx P$stage 2]]
-    set xDrop {}
-    for {set k 1} {$k < $nfHead} {incr k 2} {
-        set x [cx $key $k]
-        if {$side * ($x - $centre) >= 0 && ($xDrop eq "" || abs($x - $centre) < abs($xDrop - $centre))} {
-            set xDrop $x
-        }
+    # riser clear of the first stage on the side away from its gate
+    if {$side > 0} {
+        set xRiser [expr {[dv P$stage left] + [dv P$stage width] + 0.3}]
+    } else {
+        set xRiser [expr {[dv P$stage left] - 0.3}]
     }
     set ySource [dv P$stage source]
-    rect m1 [expr {min([cx P$stage 0], $xDrop) - 0.145}] [expr {$ySource - 0.115}] \
-        [expr {max([cx P$stage 2], $xDrop) + 0.145}] [expr {$ySource + 0.115}]
-    via1 $xDrop $yHeaderDrain v
-    via1 $xDrop $ySource v
-    rect m2 [expr {$xDrop - 0.13}] $ySource [expr {$xDrop + 0.13}] $yHeaderDrain
-}
+    rect m1 [expr {min([cx P$stage 0], $xRiser) - 0.145}] [expr {$ySource - 0.115}] \
+        [expr {max([cx P$stage 2], $xRiser) + 0.145}] [expr {$ySource + 0.115}]
+    via1 $xRiser $ySource v
+    via1 $xRiser $yHeaderDrain h
+    rect m2 [expr {$xRiser - 0.07}] $yHeaderDrain [expr {$xRiser + 0.07}] $ySource
+    if {$xRiser < [cx $key 1] || $xRiser > [cx $key [expr {$nfHead - 1}]]} {
+        error "$key: the riser to $stage misses the header drains"
+    }
 
-# SLP: header gates on a met1 strip above them, down the left side in met2
-# to a met2 track in the channel, and up from each XMNS gate.
-set xSlp    [lindex [gatepin HB] 0]
-set ySlpTop [expr {$hEdge + 0.6}]
-set ySlp    [expr {$yGap - 0.55}]
-foreach key {HB HA} {
-    lassign [gatepin $key] x y
-    lline $x $y $ySlpTop
-    mcon $x $ySlpTop h
+    # SLP from the header gate and the XMNS gate
+    foreach point [list [gatepin $key] [gatepin S$stage]] {
+        lassign $point x y
+        lline $x $y $ySlp
+        mcon $x $ySlp h
+        lappend xs $x
+    }
 }
-rect m1 [expr {$xSlp - 0.16}] [expr {$ySlpTop - 0.115}] [expr {[lindex [gatepin HA] 0] + 0.145}] [expr {$ySlpTop + 0.115}]
-via1 $xSlp $ySlpTop h
-rect m2 [expr {$xSlp - 0.13}] $ySlp [expr {$xSlp + 0.13}] $ySlpTop
-set xs {}
-foreach key {SB1 SA1} {
-    lassign [gatepin $key] x y
-    lline $x $y $ySlp
-    stack $x $ySlp
-    lappend xs $x
-}
-rect m2 $xSlp [expr {$ySlp - 0.07}] [tcl::mathfunc::max {*}$xs] [expr {$ySlp + 0.07}]
-set ySlpPin $ySlp
+set xSlp [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+rect m1 $xSlp [expr {$ySlp - 0.115}] [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$ySlp + 0.115}]
+set slpPin [list [expr {$xSlp + 0.1}] $ySlp]
+
+rail $railH $xStart $xEnd
+via1 $xSpineVdda $railH v
+railtap n [mid [expr {$xHeaderB + $headerWidth}] $xHeaderA] $railH
+railtap n [expr {$xHeaderB - 0.5}] $railH
+rect nwell [expr {$xHeaderB - 0.9}] [expr {$railH - 0.4}] [expr {$xHeaderA + $headerWidth + 0.18}] [expr {$hEdge + 0.5}]
 
 finish_rows
 
@@ -1477,9 +1476,9 @@ rail $railN $xStart $xEnd
 via1 $xSpineVdda $railP v
 via1 $xSpineVss $railN v
 set xTap [mid $xStart [dv PB2 left]]
-railtap n [mid [expr {$xHeaderB + $headerWidth}] $xHeaderA] $railP
+railtap n $xTap $railP
 railtap p $xTap $railN
-rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {max($rbRight + 0.2, $xHeaderA + $headerWidth + 0.18)}] [expr {$hEdge + 0.5}]
+rect nwell 1.2 [expr {$pEdge - 0.75}] [expr {$rbRight + 0.2}] [expr {$top + 0.1}]
 set yDout  [list $stageDrain(A2) [expr {$pEdge + 0.145}]]
 set yDoutb [list $stageDrain(B2) [expr {$pEdge + 0.145}]]
 set yRbVdda $railP
@@ -1489,7 +1488,7 @@ set yLowVss $railN
 # Supply spines
 # ------------------------------------------------------------------------------
 
-rect m2 [expr {$xSpineVdda - 0.13}] $yRbVdda [expr {$xSpineVdda + 0.13}] $yPreVdda
+rect m2 [expr {$xSpineVdda - 0.13}] $railH [expr {$xSpineVdda + 0.13}] $yPreVdda
 rect m2 [expr {$xSpineVss - 0.13}] $yLowVss [expr {$xSpineVss + 0.13}] $yVssTop
 rect m2 [expr {$xSpineVdds - 0.13}] [expr {$railX - 0.2}] [expr {$xSpineVdds + 0.13}] [expr {$railX + 0.8}]
 rect m2 [expr {$xArrayVdda - 0.13}] $yWdVdda [expr {$xArrayVdda + 0.13}] $yPreVdda
@@ -1520,7 +1519,7 @@ pin PCHB  m1 [expr {$xStart + 0.1}] $yPchb
 pin WE    m1 [expr {$xStart + 0.1}] $yWE
 pin DIN   m3 [expr {$xStart + 0.1}] $tDin
 pin SAE   m2 $xSae $ySae
-pin SLP   m2 $xSlp $ySlpPin
+pin SLP   m1 {*}$slpPin
 pin DOUT  m1 {*}$yDout
 pin DOUTB m1 {*}$yDoutb
 pin VDDA  m2 $xSpineVdda $yRbVdda
