@@ -936,3 +936,106 @@ its inner nodes are equalised in P only through the input pair, here with
 comparison keeps the latch as it is, and a three-quarter-rail design would
 need the inner-node reset back, which on the dual-rail latch costs 11 fJ and
 40 ps per sense (2.5).
+
+9. Restore buffer in sleep
+==========================
+
+9.1 Both outputs low with the sense rail off
+--------------------------------------------
+
+With VDDS at 0 the latch outputs fall to about 0 V. In each restore buffer
+XMP1 then pulls mid up, DOUT falls, and the second-stage PMOS (L = 0.15 um)
+stands off across the full rail. Both outputs sat at 0 V and the array rails
+drew 9.3 nA at ff, 85 C, 1.5 V against 4.7 nA with VDDS up (design review,
+F1). A schematic column deck run by hand, with the phase inputs idle and
+every cell given an .ic, gave 9.32 nA and 4.70 nA. The fix makes the first
+stage a NOR of IN and SLP. XMPS in series with XMP1 cuts the pull-up in sleep
+and XMNS holds mid low, whatever the latch outputs do. In the same deck with
+SLP high and VDDS at 0 the column draws 4.64 nA at 1.5 V and 2.15 nA at 0.6 V
+(4.02 nA at 0.6 V with SLP low), with DOUT and DOUTB at the rail. The buffer
+pair alone draws 63.7 pA at 0.6 V and 145 pA at 1.5 V with every input level
+(``signoff sim signoff/kalsa.toml rbuf_sleep --corner ff --at vdd=0.6``).
+
+9.2 Sleep header slowed the read
+--------------------------------
+
+XMPS must be off in sleep with the retention rail across it. At L = 0.15 um a
+pfet_01v8 leaks 3.3 nA/um at ff, 85 C, 0.6 V, and at L = 0.25 um 1.7 pA/um,
+so XMPS uses L = 0.25 um. As first drawn, at the width of XMP1, it added
+87 ps to the sense delay at tt. Its drop lowers the source of XMP1 while IN is
+still falling through the region where XMP1 barely conducts. Widening XMP1
+to 2.0 um gained nothing, and XMPS between XMP1 and mid was worse, because its
+drain then loads mid. Even an ideal header left 6 ps at tt and 10 ps at ss
+and 0.7 fJ from the XMNS drain on mid. The fix widens XMPS to 12 um in eight
+fingers, draws XMP1 in two fingers on one drain and lets XMN1 and XMNS share
+their drain contact. The sense delay and energy of each trial are given
+below (``signoff sim signoff/kalsa.toml sense``, schematic, trial sizes in
+the buffer netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Buffer
+     - tt (ps)
+     - ss (ps)
+     - tt (fJ)
+   * - Two inverters, no sleep input
+     - 419.6
+     - 613.1
+     - 217.4
+   * - XMPS 1.5 um over XMP1
+     - 506.8
+     - 772.5
+     - 218.2
+   * - XMPS 3 um over XMP1
+     - 465.6
+     - 697.1
+     - 218.2
+   * - XMPS 3 um between XMP1 and mid
+     - 571.6
+     - 874.1
+     - 227.0
+   * - XMPS 6 um over XMP1
+     - 444.7
+     - 659.2
+     - 218.1
+   * - XMPS 12 um, XMP1 in two fingers, shared NMOS drain
+     - 426.8
+     - 626.4
+     - 217.3
+
+9.3 Rule errors around the headers
+----------------------------------
+
+Three layouts of the headers failed DRC in ``signoff run
+signoff/kalsa_column.toml --only drc,lvs``. With the headers over the VDDA
+rail, both decks flagged nwell.2a (8 each) against the latch's VDDS well, and
+Magic hvi.5 (3). As in 4.3, the generator draws the well of a multi-finger
+device under L = 0.26 um 0.5 um past the gate ends, over its gate contacts.
+The row was lowered by that margin and the drawn well covers the
+generator's. Moving the headers by half a contact pitch then put the P-row
+tap beside a header gate contact (li.3 and licon.14), and the tap moved
+between the headers. With the headers under the ground rail, the XMNS gate
+drops ended 0.11 um above the headers' own gate contacts (li.3, li.c2), and a
+VDDA tap lay 0.095 um inside the header well (diff/tap.10). The SLP strip
+now sits 0.75 um above the headers and the well reaches 0.9 um past them.
+
+9.4 Extracted access slowed by the header row
+---------------------------------------------
+
+With the headers standing over the VDDA rail, OUT and OUTB crossed the header
+row on their way down to the first gates. On the extracted column they
+gained 0.66 fF and 0.57 fF of coupling to VDDA, the header node and SLP, and
+mid gained 0.2 fF from the SLP track in the channel. Read access at 1.32 V
+rose 28 ps at tt, 41 ps at ss and 18 ps at ff against 2.347, 2.326 and
+2.351 ns before (``signoff run -j 1 signoff/kalsa_column.toml``), about twice
+what the sense bench predicts, and the extracted read energy at tt rose from
+0.3419 to 0.3433 pJ (``signoff sim signoff/kalsa.toml energy --corner tt``).
+Moving the headers so that OUT and OUTB cross over gates, and the SLP track
+to minimum width, won back 3 ps. The headers now stand under the ground rail
+on a VDDA rail of their own, so OUT and OUTB keep their length, and the SLP
+strip runs under the ground rail. Access is now 2.365, 2.355 and 2.361 ns
+(18, 29 and 10 ps over before) and the read energy 0.3425 pJ, 0.6 fJ over
+before. What remains on OUT is 0.11 fF to VDDA and 0.10 fF to the header node
+around the two-finger XMP1. The column grew from 956.2 to 995.6 um2.
