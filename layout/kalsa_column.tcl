@@ -45,8 +45,10 @@ set sizes {
     XSA.XMN1,XSA.XMN2         nfet  1.20  0.30  1
     XSA.XMP1,XSA.XMP2         pfet  0.42  0.15  1
     XSA.XMR1,XSA.XMR2         pfet  0.42  0.15  1
-    XRB.XMP1                  pfet  1.50  0.15  1
+    XRB.XMPS                  pfet 12.00  0.25  8
+    XRB.XMP1                  pfet  1.50  0.15  2
     XRB.XMN1                  nfet  0.42  0.15  1
+    XRB.XMNS                  nfet  0.42  0.15  1
     XRB.XMP2                  pfet  0.42  0.15  1
     XRB.XMN2                  nfet  1.50  0.15  1
 }
@@ -383,7 +385,7 @@ proc put {key kind wf l nf left edge near {mode bar} {orient 0}} {
     if {$mode eq "fingers" && ($nf < 2 || $l >= 0.26)} {
         error "$key: finger mode needs two or more fingers under 0.26 um"
     }
-    if {$mode ne "fingers" && $mode ne "bar" && $nf > 1 && $l < 0.26} {
+    if {$mode ni {fingers bar barright} && $nf > 1 && $l < 0.26} {
         error "$key: the generator adds gate contacts to this device"
     }
     place [devcell $kind $wf $l $nf] [expr {$left + $width / 2}] \
@@ -1338,12 +1340,59 @@ land out  $row3 $xOut via
 
 set top [expr {$wellBottom - 1.28 - 0.1}]
 set bottom [pair $top [maxw XRB.XMP1 XRB.XMP2] [maxw XRB.XMN1 XRB.XMN2] 2.1]
-set width1 [expr {max([width_of XRB.XMP1], [width_of XRB.XMN1])}]
+
+# First stages: XMP1 in two fingers on one drain, XMN1 and XMNS on one
+# shared drain contact, XMNS on the outer side with its gate taken down to
+# the SLP strip under the ground rail.
+lassign [keyed XRB.XMP1] kindP1 wP1 lP1 nfP1
+lassign [keyed XRB.XMN1] kindN1 wN1 lN1 nfN1
+lassign [keyed XRB.XMNS] kindNS wNS lNS nfNS
+if {$nfP1 != 2 || $nfN1 != 1 || $nfNS != 1 || $wN1 != $wNS || $lN1 != $lNS} {
+    error "XRB first stage: a two-finger XMP1 and one-finger XMN1 and XMNS of one size are drawn"
+}
+lassign [geometry $wN1 $lN1 1] dxN widthN
+set width1 [expr {max([width_of XRB.XMP1], $widthN + $dxN)}]
 set width2 [expr {max([width_of XRB.XMP2], [width_of XRB.XMN2])}]
-lassign [stage B1 XRB.XMP1 XRB.XMN1 [expr {$xOutb - 0.3 - $width1}] barright] right stageDrain(B1)
-lassign [stage B2 XRB.XMP2 XRB.XMN2 [expr {$xOutb - 1.0 - $width1 - $width2}] barright] right stageDrain(B2)
-lassign [stage A1 XRB.XMP1 XRB.XMN1 [expr {$xOut + 0.3}] bar] right stageDrain(A1)
-lassign [stage A2 XRB.XMP2 XRB.XMN2 [expr {$xOut + 1.0 + $width1}] bar] rbRight stageDrain(A2)
+
+proc nor {key left mode} {
+    lassign [keyed XRB.XMP1] kind w l nf
+    put P$key $kind $w $l $nf $left $::pEdge -1 $mode
+    lassign [keyed XRB.XMN1] kind w l nf
+    set dx [lindex [geometry $w $l 1] 0]
+    if {$mode eq "bar"} {
+        put N$key $kind $w $l 1 $left $::nEdge 1 bar
+        put S$key $kind $w $l 1 [expr {$left + $dx}] $::nEdge 1 bare
+        torail N$key 0 $::railN
+        torail S$key 1 $::railN
+        set drain 1
+    } else {
+        put S$key $kind $w $l 1 $left $::nEdge 1 bare
+        put N$key $kind $w $l 1 [expr {$left + $dx}] $::nEdge 1 barright
+        torail S$key 0 $::railN
+        torail N$key 1 $::railN
+        set drain 0
+    }
+    dict set ::dev S$key gate [gatecap S$key 0 far]
+    lassign [gatepin P$key] x yp
+    lassign [gatepin N$key] x yn
+    lline $x $yn $yp
+    lassign [outstrip P$key N$key 1 $drain] xn xp
+
+    # sources of XMP1 joined at the far end, for the header
+    set y [lindex [cend P$key 0 far] 1]
+    foreach k {0 2} {
+        mcon [cx P$key $k] $y h
+    }
+    dict set ::dev P$key source $y
+    return $xn
+}
+
+set leftB1 [expr {$xOutb - 0.3 - $width1}]
+set leftA1 [expr {$xOut + 0.3}]
+set stageDrain(B1) [nor B1 $leftB1 barright]
+set stageDrain(A1) [nor A1 $leftA1 bar]
+lassign [stage B2 XRB.XMP2 XRB.XMN2 [expr {$leftB1 - 1.2 - $width2}] barright] right stageDrain(B2)
+lassign [stage A2 XRB.XMP2 XRB.XMN2 [expr {$leftA1 + $width1 + 1.18}] bar] rbRight stageDrain(A2)
 if {$rbRight > $rightEdge} {
     error "restore buffers run past the column"
 }
@@ -1356,6 +1405,69 @@ foreach {first second} {B1 B2 A1 A2} {
 foreach {key row} [list B1 $row1 A1 $row3] {
     mline {*}[gatepin P$key] $row
 }
+
+# ------------------------------------------------------------------------------
+# Sleep headers
+# ------------------------------------------------------------------------------
+# The headers stand under the ground rail on a VDDA rail of their own, gates
+# up, so that OUT and OUTB keep their length. Each reaches the XMP1 sources
+# of its buffer through a met2 riser beside the first stage, which crosses
+# the channel and both rows. SLP joins the header gates and the XMNS gates on
+# a met1 strip between the ground rail and the headers.
+
+lassign [keyed XRB.XMPS] kindH wHead lHead nfHead
+set headerWidth [lindex [geometry $wHead $lHead $nfHead] 1]
+set ySlp    [expr {$railN - 0.55}]
+set hEdge   [expr {$ySlp - 0.75}]
+set railH   [expr {$hEdge - $wHead - 0.75 - 0.24}]
+set xHeaderA [expr {$rightEdge - 0.1 - $headerWidth}]
+set xHeaderB [expr {$xHeaderA - 0.6 - $headerWidth}]
+set yHeaderDrain [expr {$hEdge - 0.145}]
+set xs {}
+foreach {key left stage side} [list HB $xHeaderB B1 -1 HA $xHeaderA A1 1] {
+    put $key $kindH $wHead $lHead $nfHead $left $hEdge 1 bar
+    for {set k 0} {$k <= $nfHead} {incr k 2} {
+        torail $key $k $railH
+    }
+    for {set k 1} {$k < $nfHead} {incr k 2} {
+        mcon [cx $key $k] $yHeaderDrain h
+    }
+    rect m1 [expr {[cx $key 1] - 0.145}] [expr {$yHeaderDrain - 0.115}] \
+        [expr {[cx $key [expr {$nfHead - 1}]] + 0.145}] [expr {$yHeaderDrain + 0.115}]
+
+    # riser clear of the first stage on the side away from its gate
+    if {$side > 0} {
+        set xRiser [expr {[dv P$stage left] + [dv P$stage width] + 0.3}]
+    } else {
+        set xRiser [expr {[dv P$stage left] - 0.3}]
+    }
+    set ySource [dv P$stage source]
+    rect m1 [expr {min([cx P$stage 0], $xRiser) - 0.145}] [expr {$ySource - 0.115}] \
+        [expr {max([cx P$stage 2], $xRiser) + 0.145}] [expr {$ySource + 0.115}]
+    via1 $xRiser $ySource v
+    via1 $xRiser $yHeaderDrain h
+    rect m2 [expr {$xRiser - 0.07}] $yHeaderDrain [expr {$xRiser + 0.07}] $ySource
+    if {$xRiser < [cx $key 1] || $xRiser > [cx $key [expr {$nfHead - 1}]]} {
+        error "$key: the riser to $stage misses the header drains"
+    }
+
+    # SLP from the header gate and the XMNS gate
+    foreach point [list [gatepin $key] [gatepin S$stage]] {
+        lassign $point x y
+        lline $x $y $ySlp
+        mcon $x $ySlp h
+        lappend xs $x
+    }
+}
+set xSlp [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+rect m1 $xSlp [expr {$ySlp - 0.115}] [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$ySlp + 0.115}]
+set slpPin [list [expr {$xSlp + 0.1}] $ySlp]
+
+rail $railH $xStart $xEnd
+via1 $xSpineVdda $railH v
+railtap n [mid [expr {$xHeaderB + $headerWidth}] $xHeaderA] $railH
+railtap n [expr {$xHeaderB - 0.5}] $railH
+rect nwell [expr {$xHeaderB - 0.9}] [expr {$railH - 0.4}] [expr {$xHeaderA + $headerWidth + 0.18}] [expr {$hEdge + 0.5}]
 
 finish_rows
 
@@ -1376,7 +1488,7 @@ set yLowVss $railN
 # Supply spines
 # ------------------------------------------------------------------------------
 
-rect m2 [expr {$xSpineVdda - 0.13}] $yRbVdda [expr {$xSpineVdda + 0.13}] $yPreVdda
+rect m2 [expr {$xSpineVdda - 0.13}] $railH [expr {$xSpineVdda + 0.13}] $yPreVdda
 rect m2 [expr {$xSpineVss - 0.13}] $yLowVss [expr {$xSpineVss + 0.13}] $yVssTop
 rect m2 [expr {$xSpineVdds - 0.13}] [expr {$railX - 0.2}] [expr {$xSpineVdds + 0.13}] [expr {$railX + 0.8}]
 rect m2 [expr {$xArrayVdda - 0.13}] $yWdVdda [expr {$xArrayVdda + 0.13}] $yPreVdda
@@ -1407,6 +1519,7 @@ pin PCHB  m1 [expr {$xStart + 0.1}] $yPchb
 pin WE    m1 [expr {$xStart + 0.1}] $yWE
 pin DIN   m3 [expr {$xStart + 0.1}] $tDin
 pin SAE   m2 $xSae $ySae
+pin SLP   m1 {*}$slpPin
 pin DOUT  m1 {*}$yDout
 pin DOUTB m1 {*}$yDoutb
 pin VDDA  m2 $xSpineVdda $yRbVdda
