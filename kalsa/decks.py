@@ -244,19 +244,54 @@ def pwl(levels):
     return words
 
 
+def clock_stops(name):
+    """Spans in which the host holds the clock low: while the sense rail, and
+    so the sequencer's domain, is off. The clock restarts once VDDS is up, a
+    few edges before reset is released."""
+    if name == "sleep":
+        return [(seq.sleep_event_ns("vdds_down"),
+                 seq.sleep_event_ns("vdds_up") + seq.SUPPLY_RAMP_NS)]
+    if name == "power_up":
+        return [(0.0, seq.POWER_UP_EVENTS_NS["vdds_up"] + seq.SUPPLY_RAMP_NS)]
+    return []
+
+
+def clock_words(stop_ns, stops):
+    """PWL points of the clock, with no rising edge inside a stop."""
+    points = []
+    for cycle in range(round(stop_ns / seq.PERIOD_NS)):
+        rise = cycle * seq.PERIOD_NS
+        if any(start <= rise < end for start, end in stops):
+            continue
+        fall = rise + seq.PERIOD_NS / 2
+        points += [(rise, "0"), (rise + seq.EDGE_NS, "{vdds}"), (fall, "{vdds}"),
+                   (fall + seq.EDGE_NS, "0")]
+    if not points or points[0][0] > 0:
+        points.insert(0, (0.0, "0"))
+    return [f"{time:g}n {level}" for time, level in points]
+
+
+def pwl_lines(name, words):
+    lines = [f"V{name}  {name}_src 0 PWL("]
+    for chunk in range(0, len(words), 6):
+        lines.append("+   " + "  ".join(words[chunk:chunk + 6]))
+    return lines + ["+ )"]
+
+
 def source_lines(operations, name):
-    high = (seq.PERIOD_NS / 2 - seq.EDGE_NS)
-    lines = [f"Vclk  clk_src 0 PULSE(0 {{vdds}} 0 {seq.EDGE_NS:g}n {seq.EDGE_NS:g}n "
-             f"{high:g}n {seq.PERIOD_NS:g}n)"]
+    stops = clock_stops(name)
+    if stops:
+        lines = pwl_lines("clk", clock_words(run_ns(name, operations), stops))
+    else:
+        high = (seq.PERIOD_NS / 2 - seq.EDGE_NS)
+        lines = [f"Vclk  clk_src 0 PULSE(0 {{vdds}} 0 {seq.EDGE_NS:g}n {seq.EDGE_NS:g}n "
+                 f"{high:g}n {seq.PERIOD_NS:g}n)"]
     for pin, levels in request_levels(operations, name).items():
         words = pwl(levels)
         if len(words) == 1:
             lines.append(f"V{pin}  {pin}_src 0 {LEVEL[levels[0]]}")
             continue
-        lines.append(f"V{pin}  {pin}_src 0 PWL(")
-        for chunk in range(0, len(words), 6):
-            lines.append("+   " + "  ".join(words[chunk:chunk + 6]))
-        lines.append("+ )")
+        lines += pwl_lines(pin, words)
     return lines
 
 

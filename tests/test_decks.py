@@ -111,3 +111,29 @@ def test_every_phase_passes_an_isolation_cell_that_holds_it_idle():
 def test_only_the_sleep_harness_puts_the_sequencer_on_the_sense_rail():
     assert "XQpch" in decks.harness("column_harness_sleep.spice")
     assert "XQpch" not in decks.harness("column_harness.spice")
+
+
+def rising_edges(words):
+    points = [(float(time[:-1]), level) for time, level in (word.split() for word in words)]
+    assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    return [time for (time, level), (_next, after) in zip(points, points[1:])
+            if level == "0" and after == "{vdds}"]
+
+
+def test_sleep_clock_stops_while_the_sense_rail_is_off():
+    operations, _initial = seq.sleep_programme()
+    (start, end), = decks.clock_stops("sleep")
+    edges = rising_edges(decks.clock_words(decks.run_ns("sleep", operations), [(start, end)]))
+    assert not [edge for edge in edges if start <= edge < end]
+    # Every other edge of the run is there, two of them in reset before the
+    # release, and the run's last edge too.
+    assert len(edges) == round(decks.run_ns("sleep", operations) / seq.PERIOD_NS) \
+        - len(decks.cycles_between(start - seq.PERIOD_NS / 2, end - seq.PERIOD_NS / 2))
+    assert len([edge for edge in edges if end <= edge < seq.sleep_event_ns("reset_release")]) >= 2
+
+
+def test_clock_without_stops_matches_a_free_running_clock():
+    words = decks.clock_words(8.0, [])
+    assert words == ["0n 0", "0.05n {vdds}", "1n {vdds}", "1.05n 0", "2n 0", "2.05n {vdds}",
+                     "3n {vdds}", "3.05n 0", "4n 0", "4.05n {vdds}", "5n {vdds}", "5.05n 0",
+                     "6n 0", "6.05n {vdds}", "7n {vdds}", "7.05n 0"]
