@@ -26,14 +26,34 @@ module kalsa_seq (
     output logic        ready
 );
 
+    // ---- host inputs ---------------------------------------------------------
+    // The request is registered bare on every edge and acted on one edge later,
+    // so that a host register with its wire has the whole cycle.
+    logic       req_q, we_q, wdata_q;
+    logic [3:0] addr_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            req_q   <= 1'b0;
+            we_q    <= 1'b0;
+            addr_q  <= 4'd0;
+            wdata_q <= 1'b0;
+        end else begin
+            req_q   <= req;
+            we_q    <= we;
+            addr_q  <= addr;
+            wdata_q <= wdata;
+        end
+    end
+
     // ---- request decode ------------------------------------------------------
-    // The request is decoded from the inputs alone in a module of its own, so
-    // that synthesis brings the state, which arrives later, into the last gate.
+    // The request is decoded from the registered inputs alone in a module of
+    // its own, so that synthesis brings the state into the last gate.
     logic [15:0] selected;
     logic        write;
 
     kalsa_seq_decode decode (
-        .req(req), .we(we), .addr(addr), .selected(selected), .write(write)
+        .req(req_q), .we(we_q), .addr(addr_q), .selected(selected), .write(write)
     );
 
     // ---- phases --------------------------------------------------------------
@@ -49,7 +69,7 @@ module kalsa_seq (
             phase_s1 <= 1'b0;
             phase_s2 <= 1'b0;
         end else begin
-            phase_a  <= !pch_b && req;
+            phase_a  <= !pch_b && req_q;
             phase_s1 <= phase_a;
             phase_s2 <= phase_s1;
         end
@@ -64,11 +84,11 @@ module kalsa_seq (
             din    <= 1'b0;
             sae    <= 1'b0;
         end else begin
-            pch_b  <= pch_b ? !phase_s2 : req;
-            ready  <= pch_b ? phase_s2 : !req;
+            pch_b  <= pch_b ? !phase_s2 : req_q;
+            ready  <= pch_b ? phase_s2 : !req_q;
             we_col <= pch_b ? we_col && !phase_s2 : write;
             if (!pch_b && write)
-                din <= wdata;
+                din <= wdata_q;
             sae    <= phase_a ? !we_col : sae && !phase_s2;
         end
     end
@@ -76,16 +96,27 @@ module kalsa_seq (
     // ---- word lines ----------------------------------------------------------
     // wl_busy follows pch_b but closes its own loop, so synthesis keeps it as a
     // separate register and the sixteen word-line gates do not load pch_b.
-    logic wl_busy;
+    // The decoded line is registered on the rising edge that opens A and
+    // passed to wl_b on the falling edge, so a word line opens half a cycle
+    // after the precharge is released and closes half a cycle into S1.
+    logic        wl_busy;
+    logic [15:0] row;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             wl_busy <= 1'b0;
-            wl_b    <= '1;
+            row     <= '0;
         end else begin
-            wl_busy <= wl_busy ? !phase_s2 : req;
-            wl_b    <= ~selected | {16{wl_busy}};
+            wl_busy <= wl_busy ? !phase_s2 : req_q;
+            row     <= selected & ~{16{wl_busy}};
         end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wl_b <= '1;
+        else
+            wl_b <= ~row;
     end
 
     // ---- read capture --------------------------------------------------------

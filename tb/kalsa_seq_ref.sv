@@ -28,31 +28,45 @@ module kalsa_seq_ref (
     // ---- operation in flight -------------------------------------------------
     // step is 0 when idle, 1 in A, 2 in S1 and 3 in S2. The pair read at the
     // end of S2 waits in returned_dout and returned_doutb until the end of the
-    // following P, while reporting is set.
+    // following P, while reporting is set. A request acts one edge after it
+    // is sampled into the held fields, and wl_b takes word_lines on the
+    // falling edge.
     int   step;
     logic writing;
     logic [3:0] target;
     logic reporting;
     logic returned_dout, returned_doutb;
+    logic held_req, held_we, held_wdata;
+    logic [3:0] held_addr;
+    logic [15:0] word_lines;
 
     task automatic idle_outputs();
-        pch_b  = 1'b0;
-        wl_b   = 16'hffff;
-        we_col = 1'b0;
-        sae    = 1'b0;
-        ready  = 1'b1;
+        pch_b      = 1'b0;
+        word_lines = 16'hffff;
+        we_col     = 1'b0;
+        sae        = 1'b0;
+        ready      = 1'b1;
     endtask
 
     always @(negedge rst_n) begin
-        step      = 0;
-        writing   = 1'b0;
-        target    = 4'd0;
-        reporting = 1'b0;
-        din       = 1'b0;
-        rdata     = 1'b0;
-        rerr      = 1'b0;
+        step       = 0;
+        writing    = 1'b0;
+        target     = 4'd0;
+        reporting  = 1'b0;
+        din        = 1'b0;
+        rdata      = 1'b0;
+        rerr       = 1'b0;
+        held_req   = 1'b0;
+        held_we    = 1'b0;
+        held_addr  = 4'd0;
+        held_wdata = 1'b0;
+        wl_b       = 16'hffff;
         idle_outputs();
     end
+
+    always @(negedge clk)
+        if (rst_n)
+            wl_b = word_lines;
 
     always @(posedge clk) begin
         if (rst_n) begin
@@ -66,33 +80,38 @@ module kalsa_seq_ref (
                 returned_doutb = doutb;
             end
 
-            if (step == 0 && req) begin
+            if (step == 0 && held_req) begin
                 step    = 1;
-                writing = we;
-                target  = addr;
-                if (we)
-                    din = wdata;
+                writing = held_we;
+                target  = held_addr;
+                if (held_we)
+                    din = held_wdata;
             end else if (step == 1 || step == 2) begin
                 step = step + 1;
             end else begin
                 step = 0;
             end
 
+            held_req   = req;
+            held_we    = we;
+            held_addr  = addr;
+            held_wdata = wdata;
+
             case (step)
                 1: begin
-                    pch_b  = 1'b1;
-                    wl_b   = 16'hffff;
-                    wl_b[target] = 1'b0;
-                    we_col = writing;
-                    sae    = 1'b0;
-                    ready  = 1'b0;
+                    pch_b      = 1'b1;
+                    word_lines = 16'hffff;
+                    we_col     = writing;
+                    sae        = 1'b0;
+                    ready      = 1'b0;
+                    word_lines[target] = 1'b0;
                 end
                 2, 3: begin
-                    pch_b  = 1'b1;
-                    wl_b   = 16'hffff;
-                    we_col = writing;
-                    sae    = !writing;
-                    ready  = 1'b0;
+                    pch_b      = 1'b1;
+                    word_lines = 16'hffff;
+                    we_col     = writing;
+                    sae        = !writing;
+                    ready      = 1'b0;
                 end
                 default: idle_outputs();
             endcase

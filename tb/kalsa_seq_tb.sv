@@ -127,19 +127,32 @@ module kalsa_seq_tb;
     end
 
     // ---- column rules and the write itself --------------------------------------
-    task automatic column_step();
-        int lines;
-        lines = low_lines(dut_wl_b);
+    // The rules are checked half a cycle apart, after each rising and each
+    // falling edge. A word line opens on a falling edge half a cycle after
+    // the precharge is released and closes half a cycle after sae rises, so
+    // sae and an open word line meet only in the first half of S1.
+    logic pch_b_before = 1'b0;
+
+    task automatic column_step(input logic after_fall);
+        int   lines;
+        logic released;
+        lines    = low_lines(dut_wl_b);
+        released = !after_fall && dut_pch_b === 1'b1 && !pch_b_before;
         if (lines > 1)
             protocol_error("more than one word line open");
         if (lines > 0 && dut_pch_b !== 1'b1)
             protocol_error("word line open during precharge");
-        if (dut_sae === 1'b1 && (lines > 0 || dut_pch_b !== 1'b1))
-            protocol_error("sense enable with a word line open or in precharge");
+        if (lines > 0 && released)
+            protocol_error("word line open on the edge that releases the precharge");
+        if (dut_sae === 1'b1 && dut_pch_b !== 1'b1)
+            protocol_error("sense enable in precharge");
+        if (dut_sae === 1'b1 && lines > 0 && after_fall)
+            protocol_error("sense enable with a word line open after the falling edge");
         if (dut_sae === 1'b1 && dut_we_col === 1'b1)
             protocol_error("sense enable during a write");
         if (lines == 1 && dut_we_col === 1'b1)
             cells[open_row] = dut_din;
+        pch_b_before = dut_pch_b === 1'b1;
     endtask
 
     task automatic protocol_error(input string what);
@@ -164,7 +177,6 @@ module kalsa_seq_tb;
                          $realtime, got, want);
             mismatches++;
         end
-        checked_cycles++;
     endtask
 
     // ==========================================================================
@@ -173,7 +185,14 @@ module kalsa_seq_tb;
     logic expected [16];
     logic known    [16];
 
-    logic       held_req;
+    // The sequencer acts on the fields sampled one edge earlier, which wait
+    // here until the next edge.
+    logic       sampled_req   = 1'b0;
+    logic       sampled_we    = 1'b0;
+    logic [3:0] sampled_addr  = 4'd0;
+    logic       sampled_wdata = 1'b0;
+    logic       taken_req, taken_we, taken_wdata;
+    logic [3:0] taken_addr;
     logic       was_ready;
     logic       op_write;
     logic [3:0] op_addr;
@@ -215,13 +234,13 @@ module kalsa_seq_tb;
         if (op_age >= 0)
             op_age++;
 
-        if (op_age < 0 && was_ready === 1'b1 && held_req === 1'b1) begin
+        if (op_age < 0 && was_ready === 1'b1 && taken_req === 1'b1) begin
             op_age   = 0;
-            op_write = we;
-            op_addr  = addr;
-            if (we) begin
-                expected[addr] = wdata;
-                known[addr]    = 1'b1;
+            op_write = taken_we;
+            op_addr  = taken_addr;
+            if (taken_we) begin
+                expected[taken_addr] = taken_wdata;
+                known[taken_addr]    = 1'b1;
                 writes++;
             end else begin
                 reads++;
@@ -269,8 +288,9 @@ module kalsa_seq_tb;
             default: chance = 70;
         endcase
 
-        // A request not taken stays as it was, except in mode 2.
-        if (!(req && was_ready !== 1'b1 && mode != 2)) begin
+        // A request not taken stays as it was, except in mode 2. The one just
+        // sampled is taken on the next edge only if the sequencer is now in P.
+        if (!(req && dut_ready !== 1'b1 && mode != 2)) begin
             req   = stimulus_below(100) < chance;
             wdata = stimulus_below(2);
             if (mode == 3) begin
@@ -290,10 +310,11 @@ module kalsa_seq_tb;
         rst_n = 1'b0;
         resets++;
         cancel_operation();
+        sampled_req = 1'b0;
         #0.1;
         compare_outputs();
         repeat (cycles) @(posedge clk);
-        #1.0;
+        #0.7;
         rst_n = 1'b1;
     endtask
 
@@ -316,18 +337,31 @@ module kalsa_seq_tb;
         #0.1;
         compare_outputs();
         repeat (2) @(posedge clk);
-        #1.0;
+        #0.7;
         rst_n = 1'b1;
 
         repeat (CYCLES) begin
-            was_ready = dut_ready;
-            held_req  = req;
+            was_ready     = dut_ready;
+            taken_req     = sampled_req;
+            taken_we      = sampled_we;
+            taken_addr    = sampled_addr;
+            taken_wdata   = sampled_wdata;
+            sampled_req   = req;
+            sampled_we    = we;
+            sampled_addr  = addr;
+            sampled_wdata = wdata;
+
             @(posedge clk);
             #0.5;
             compare_outputs();
-            column_step();
+            column_step(1'b0);
             follow_operation();
+            checked_cycles++;
             drive_inputs();
+
+            #1.0;
+            compare_outputs();
+            column_step(1'b1);
             if (stimulus_below(250) == 0)
                 reset_pulse();
         end
