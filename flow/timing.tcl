@@ -42,20 +42,39 @@ puts "budget launch_ns [format %.4f $launch_budget]"
 puts "budget capture_ns [format %.4f $capture_budget]"
 
 # ---- clock to output -------------------------------------------------------------
-# Latest arrival at the slow corner and earliest at the fast corner, from the
-# edge at the clock port, with the derates.
-proc arrival_ns {ports side corner} {
+# Latest arrival at the slow corner and earliest at the fast corner, rising and
+# falling apart, from the edge at the clock port with the derates. wl_b leaves
+# on the falling edge and counts from it. The column benches take these less
+# the tree latency at the capture registers, late at slow and early at fast.
+proc edge_arrival_ns {ports transition side corner offset_ns} {
     set times {}
     foreach port $ports {
-        foreach path [find_timing_paths -to $port -path_delay $side -corner $corner] {
-            lappend times [expr {[$path data_arrival_time] * 1e9}]
+        foreach path [find_timing_paths -${transition}_to $port -path_delay $side -corner $corner] {
+            lappend times [expr {[$path data_arrival_time] * 1e9 - $offset_ns}]
         }
     }
-    if {![llength $times]} { error "no $side path to [get_full_name [lindex $ports 0]]" }
+    if {![llength $times]} { error "no $side $transition path to [get_full_name [lindex $ports 0]]" }
     return [format %.3f [tcl::mathfunc::$side {*}$times]]
 }
 
+proc capture_latency_ns {side corner} {
+    set times {}
+    foreach path [find_timing_paths -from $::column_inputs -path_delay max -group_path_count 10 -endpoint_path_count 1] {
+        set pin [get_pins -of_objects [[$path pin] instance] -filter "is_clock==1"]
+        set found [::clock_arrival::edges [lindex [$pin vertices] 0] rise $side]
+        lappend times [expr {[dict get $found [list clk $corner rise]] * 1e9}]
+    }
+    if {![llength $times]} { error "no capture register after dout or doutb" }
+    return [format %.3f [tcl::mathfunc::$side {*}$times]]
+}
+
+puts "latency capture slow_late_ns [capture_latency_ns max slow] fast_early_ns [capture_latency_ns min fast]"
+
+set half_period_ns [expr {[get_property [get_clocks clk] period] / 2}]
 foreach name {pch_b wl_b we_col din sae rdata rerr ready} {
     set ports [get_ports [expr {$name eq "wl_b" ? "wl_b\[*\]" : $name}]]
-    puts "output $name slow_late_ns [arrival_ns $ports max slow] fast_early_ns [arrival_ns $ports min fast]"
+    set offset [expr {$name eq "wl_b" ? $half_period_ns : 0.0}]
+    foreach transition {rise fall} {
+        puts "delay $name $transition slow_late_ns [edge_arrival_ns $ports $transition max slow $offset] fast_early_ns [edge_arrival_ns $ports $transition min fast $offset]"
+    }
 }

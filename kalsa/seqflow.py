@@ -6,8 +6,10 @@
 Usage: python3 -m kalsa.seqflow
 
 The flow writes under build/flow. flow/timing.tcl times the routed design at
-both corners and prints 'timing CORNER CHECK SLACK' and 'budget NAME VALUE'
-lines, which are read here.
+both corners and prints 'timing CORNER CHECK SLACK', 'budget NAME VALUE',
+'latency capture ...' and 'delay OUTPUT EDGE ...' lines, which are read here.
+The clock-to-output tables come out in the form of the column benches'
+SEQUENCER_DELAY_NS.
 """
 
 import json
@@ -29,9 +31,16 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup_ns", "hold_ns", "sae_ns", "return_ns")
 BUDGETS = ("period_ns", "cycles", "outside_ns", "launch_ns", "capture_ns")
 
+# Output ports and their names in the column benches' delay table.
+OUTPUTS = {"pch_b": "pch", "wl_b": "wl", "we_col": "we", "din": "din",
+           "sae": "sae", "rdata": "rdata", "rerr": "rerr"}
+EDGES = ("rise", "fall")
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TIMING_LINE = re.compile(rf"timing (\S+) (\S+) ({NUMBER})")
 BUDGET_LINE = re.compile(rf"budget (\S+) ({NUMBER})")
+LATENCY_LINE = re.compile(rf"latency capture slow_late_ns ({NUMBER}) fast_early_ns ({NUMBER})")
+DELAY_LINE = re.compile(rf"delay (\S+) (\S+) slow_late_ns ({NUMBER}) fast_early_ns ({NUMBER})")
 
 
 class FlowError(RuntimeError):
@@ -73,6 +82,50 @@ def parse_timing(text):
     if missing:
         raise FlowError("timing report lacks " + ", ".join(missing))
     return slacks, budgets
+
+
+def parse_delays(text):
+    """Return {corner: {table name: (rise, fall)}} in ns from timing.tcl output.
+
+    Each output's arrival, latest at slow and earliest at fast, is taken less
+    the tree latency at the capture registers at that corner. Every output of
+    OUTPUTS must give both edges exactly once, and the latency line must be
+    there once. Outputs outside the table (ready) are read and left out.
+    """
+    latency, arrivals = None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("latency "):
+            match = LATENCY_LINE.fullmatch(line.strip())
+            if not match:
+                raise FlowError(f"line {number}: cannot read '{line}'")
+            if latency is not None:
+                raise FlowError(f"line {number}: capture latency given twice")
+            latency = {"slow": float(match.group(1)), "fast": float(match.group(2))}
+        elif line.startswith("delay "):
+            match = DELAY_LINE.fullmatch(line.strip())
+            if not match or match.group(2) not in EDGES:
+                raise FlowError(f"line {number}: cannot read '{line}'")
+            name, edge, slow, fast = match.groups()
+            if (name, edge) in arrivals:
+                raise FlowError(f"line {number}: {name} {edge} given twice")
+            arrivals[name, edge] = {"slow": float(slow), "fast": float(fast)}
+
+    missing = [f"{name} {edge}" for name in OUTPUTS for edge in EDGES
+               if (name, edge) not in arrivals]
+    if latency is None:
+        missing.append("capture latency")
+    if missing:
+        raise FlowError("timing report lacks " + ", ".join(missing))
+    return {corner: {table: tuple(round(arrivals[port, edge][corner] - latency[corner], 3)
+                                  for edge in EDGES)
+                     for port, table in OUTPUTS.items()}
+            for corner in CORNERS}
+
+
+def delay_table(delays):
+    """One corner's table as the SEQUENCER_DELAY_NS dict literal."""
+    return "{" + ", ".join(f'"{name}": ({rise:.3f}, {fall:.3f})'
+                           for name, (rise, fall) in delays.items()) + "}"
 
 
 def route_violations(text):
@@ -153,14 +206,17 @@ def main(argv=None):
         make()
         report = make("run", f"RUN_SCRIPT={TIMING_SCRIPT}", capture=True)
         slacks, budgets = parse_timing(report)
+        delays = parse_delays(report)
         violations = route_violations(ROUTE_METRICS.read_text())
     except (FlowError, OSError) as error:
         print(f"seqflow: {error}", file=sys.stderr)
         return 1
 
     for line in report.splitlines():
-        if line.startswith(("timing ", "budget ", "output ")):
+        if line.startswith(("timing ", "budget ", "latency ", "delay ")):
             print(line)
+    for corner in CORNERS:
+        print(f"{corner} SEQUENCER_DELAY_NS {delay_table(delays[corner])}")
     for name, value in figures(slacks, budgets, violations):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -2,8 +2,9 @@
 // kalsa_seq.sv  Phase sequencer of the KALSA column
 // ==============================================================================
 // Reset is asynchronous and active low. It forces every output to its idle
-// value at once, so the column sees a known precharge from time zero. Hold req
-// low in the cycle in which rst_n rises.
+// value at once, so the column sees a known precharge from time zero. Hold
+// rst_n low over one rising edge at least, and req low in the cycle in which
+// rst_n rises.
 
 `timescale 1ns/1ps
 
@@ -27,51 +28,55 @@ module kalsa_seq (
 );
 
     // ---- host inputs ---------------------------------------------------------
-    // The request is registered bare on every edge and acted on one edge later,
-    // so that a host register with its wire has the whole cycle.
-    logic       req_q, we_q, wdata_q;
-    logic [3:0] addr_q;
+    // The request is registered on every edge and acted on one edge later, so
+    // that a host register with its wire has the whole cycle. The address is
+    // registered as two one-of-four groups, the low one empty without req,
+    // which leaves one gate of the word-line decode after the registers.
+    logic       req_q, write_q, wdata_q;
+    logic [3:0] addr_low_q, addr_high_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            req_q   <= 1'b0;
-            we_q    <= 1'b0;
-            addr_q  <= 4'd0;
-            wdata_q <= 1'b0;
+            req_q       <= 1'b0;
+            write_q     <= 1'b0;
+            addr_low_q  <= 4'd0;
+            addr_high_q <= 4'd0;
+            wdata_q     <= 1'b0;
         end else begin
-            req_q   <= req;
-            we_q    <= we;
-            addr_q  <= addr;
-            wdata_q <= wdata;
+            req_q       <= req;
+            write_q     <= req && we;
+            addr_low_q  <= {4{req}} & (4'b1 << addr[1:0]);
+            addr_high_q <= 4'b1 << addr[3:2];
+            wdata_q     <= wdata;
         end
     end
 
     // ---- request decode ------------------------------------------------------
-    // The request is decoded from the registered inputs alone in a module of
-    // its own, so that synthesis brings the state into the last gate.
     logic [15:0] selected;
-    logic        write;
 
-    kalsa_seq_decode decode (
-        .req(req_q), .we(we_q), .addr(addr_q), .selected(selected), .write(write)
-    );
+    always_comb
+        for (int line = 0; line < 16; line++)
+            selected[line] = addr_high_q[line / 4] && addr_low_q[line % 4];
 
     // ---- phases --------------------------------------------------------------
-    // One flag for each of A, S1 and S2, and P when none is set. pch_b is high
-    // in exactly those three, so it serves as the busy flag. Every register
+    // One flag for each of A, S1 and S2, and P when none is set. busy is high
+    // in exactly those three, like pch_b, but closes its own loop, so that
+    // synthesis keeps it apart and pch_b drives its port alone. Every register
     // resets to 0 except ready and wl_b, because the kit's set flops are about
     // 0.5 ns slower from clock to output at the slow corner.
-    logic phase_a, phase_s1, phase_s2;
+    logic phase_a, phase_s1, phase_s2, busy;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_a  <= 1'b0;
             phase_s1 <= 1'b0;
             phase_s2 <= 1'b0;
+            busy     <= 1'b0;
         end else begin
-            phase_a  <= !pch_b && req_q;
+            phase_a  <= !busy && req_q;
             phase_s1 <= phase_a;
             phase_s2 <= phase_s1;
+            busy     <= busy ? !phase_s2 : req_q;
         end
     end
 
@@ -85,38 +90,42 @@ module kalsa_seq (
             sae    <= 1'b0;
         end else begin
             pch_b  <= pch_b ? !phase_s2 : req_q;
-            ready  <= pch_b ? phase_s2 : !req_q;
-            we_col <= pch_b ? we_col && !phase_s2 : write;
-            if (!pch_b && write)
+            ready  <= busy ? phase_s2 : !req_q;
+            we_col <= busy ? we_col && !phase_s2 : write_q;
+            if (!busy && write_q)
                 din <= wdata_q;
             sae    <= phase_a ? !we_col : sae && !phase_s2;
         end
     end
 
     // ---- word lines ----------------------------------------------------------
-    // wl_busy follows pch_b but closes its own loop, so synthesis keeps it as a
-    // separate register and the sixteen word-line gates do not load pch_b.
-    // The decoded line is registered on the rising edge that opens A and
-    // passed to wl_b on the falling edge, so a word line opens half a cycle
-    // after the precharge is released and closes half a cycle into S1.
-    logic        wl_busy;
-    logic [15:0] row;
+    // wl_busy follows busy in two copies of its own, each closing its own loop
+    // and loading eight word-line gates.
+    // row_b takes the decoded line on the edge that opens A, and wl_b takes
+    // row_b on the falling edge, so a word line opens half a cycle after the
+    // precharge is released and closes half a cycle into S1.
+    logic [1:0]  wl_busy;
+    logic [15:0] row_b;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            wl_busy <= 1'b0;
-            row     <= '0;
-        end else begin
-            wl_busy <= wl_busy ? !phase_s2 : req_q;
-            row     <= selected & ~{16{wl_busy}};
-        end
+        if (!rst_n)
+            wl_busy <= '0;
+        else
+            for (int half = 0; half < 2; half++)
+                wl_busy[half] <= wl_busy[half] ? !phase_s2 : req_q;
     end
+
+    // row_b has no reset, because the half cycle to wl_b leaves no room for
+    // the slower reset flop. It loads all ones on any rising edge in reset,
+    // so rst_n must stay low over one rising edge at least.
+    always_ff @(posedge clk)
+        row_b <= ~(selected & ~{{8{wl_busy[1]}}, {8{wl_busy[0]}}});
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             wl_b <= '1;
         else
-            wl_b <= ~row;
+            wl_b <= row_b;
     end
 
     // ---- read capture --------------------------------------------------------
@@ -157,20 +166,5 @@ module kalsa_seq (
             end
         end
     end
-
-endmodule
-
-// ---- request decode ----------------------------------------------------------
-(* keep_hierarchy *)
-module kalsa_seq_decode (
-    input  logic        req,
-    input  logic        we,
-    input  logic [3:0]  addr,
-    output logic [15:0] selected,
-    output logic        write
-);
-
-    assign selected = {16{req}} & (16'b1 << addr);
-    assign write    = req && we;
 
 endmodule

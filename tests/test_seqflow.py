@@ -2,6 +2,7 @@
 # test_seqflow.py  Tests of the sequencer flow figures
 # ==============================================================================
 
+import ast
 from pathlib import Path
 
 import pytest
@@ -92,6 +93,73 @@ def test_empty_timing_fails():
     with pytest.raises(seqflow.FlowError):
         seqflow.parse_timing("")
 
+
+# ------------------------------------------------------------------------------
+# Clock to output
+# ------------------------------------------------------------------------------
+# Arrivals less 0.500 ns of capture latency at slow and 0.200 ns at fast. The
+# slow table is the one the column benches held before the word lines moved
+# to the falling edge.
+
+SLOW_TABLE = {
+    "pch": (0.986, 1.032), "wl": (1.388, 0.765), "we": (0.880, 0.910),
+    "din": (0.802, 0.869), "sae": (0.849, 0.895), "rdata": (0.810, 0.872),
+    "rerr": (0.803, 0.865),
+}
+FAST_TABLE = {
+    "pch": (0.248, 0.260), "wl": (0.400, 0.300), "we": (0.218, 0.220),
+    "din": (0.193, 0.200), "sae": (0.209, 0.210), "rdata": (0.196, 0.198),
+    "rerr": (0.193, 0.195),
+}
+
+
+def test_known_delays():
+    delays = seqflow.parse_delays(TIMING)
+    assert list(delays["slow"]) == list(SLOW_TABLE)
+    for corner, table in (("slow", SLOW_TABLE), ("fast", FAST_TABLE)):
+        for name, (rise, fall) in table.items():
+            assert delays[corner][name] == (pytest.approx(rise), pytest.approx(fall))
+
+
+def test_delay_table_reads_back():
+    text = seqflow.delay_table(seqflow.parse_delays(TIMING)["slow"])
+    assert ast.literal_eval(text) == SLOW_TABLE
+
+
+def test_latency_moves_every_delay():
+    text = TIMING.replace("latency capture slow_late_ns 0.500", "latency capture slow_late_ns 0.600")
+    delays = seqflow.parse_delays(text)
+    assert delays["slow"]["sae"] == (pytest.approx(0.749), pytest.approx(0.795))
+    assert delays["fast"]["sae"] == (pytest.approx(0.209), pytest.approx(0.210))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("delay wl_b fall slow_late_ns 1.265 fast_early_ns 0.500\n", ""),
+    ("delay rerr rise slow_late_ns 1.303 fast_early_ns 0.393",
+     "delay rerr rise slow_late_ns 1.303"),
+    ("delay din rise slow_late_ns 1.302", "delay din rising slow_late_ns 1.302"),
+    ("delay sae fall slow_late_ns 1.395", "delay sae fall slow_late_ns 1.39x"),
+    ("delay pch_b rise slow_late_ns 1.486 fast_early_ns 0.448",
+     "delay pch_b rise slow_late_ns 1.486 fast_early_ns 0.448\n"
+     "delay pch_b rise slow_late_ns 1.486 fast_early_ns 0.448"),
+    ("latency capture slow_late_ns 0.500 fast_early_ns 0.200\n", ""),
+    ("latency capture slow_late_ns 0.500 fast_early_ns 0.200",
+     "latency capture slow_late_ns 0.500"),
+])
+def test_garbled_delays_fail(old, new):
+    assert old in TIMING
+    with pytest.raises(seqflow.FlowError):
+        seqflow.parse_delays(TIMING.replace(old, new))
+
+
+def test_ready_is_not_needed():
+    text = "\n".join(line for line in TIMING.splitlines() if not line.startswith("delay ready"))
+    assert "ready" not in seqflow.parse_delays(text)["slow"]
+
+
+# ------------------------------------------------------------------------------
+# Route metrics
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text", [
     "",
