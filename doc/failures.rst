@@ -936,3 +936,67 @@ its inner nodes are equalised in P only through the input pair, here with
 comparison keeps the latch as it is, and a three-quarter-rail design would
 need the inner-node reset back, which on the dual-rail latch costs 11 fJ and
 40 ps per sense (2.5).
+
+8. Sequencer host timing and word-line order
+============================================
+
+The entries below come from the command bench ``seq_flow`` (``python3 -m
+kalsa.seqflow``) after the host inputs were registered and the word lines
+moved to the falling edge, with a 50 ps setup and 20 ps hold clock
+uncertainty. Slack is at ss_n40C_1v60 with the 5% derate unless a corner is
+named.
+
+8.1 Falling-edge word-line register behind a reset decode register
+------------------------------------------------------------------
+
+In the first run the decoded line was held in reset flops (dfrtp_1) and
+inverted into wl_b, which synthesis mapped to dfstp_1 on a local clock
+inverter. The path from the decode register to wl_b has half a cycle, and
+missed setup by 0.14 ns (dfrtp_1 0.95 ns into 17 fF, inverter 0.17 ns, setup
+0.21 ns). wl_b reached its port 1.41 ns after its clock pin and missed the
+0.19 ns output budget by 0.92 ns, and the recovery of rst_n into the wl_b
+registers, also half a cycle, missed by 0.71 ns. At ss a kit flop and the
+setup of the next one fill the 1.0 ns half cycle on their own (a native
+negative-edge dfrtn_1 needs 0.50 ns of setup). The decode register is now
+row_b, a dfxtp_1 holding the active-low line with no reset and no gate
+after it (0.12 ns of slack), and rst_n must stay low over one rising edge.
+The word line is budgeted against sae, which leaves half a cycle after it,
+and a closing word line gets one more cycle, because no kit register reaches
+the port within half a cycle less the 0.19 ns buffer. The wl_b registers load
+all ones from reset until two rising edges after the release, so their
+recovery is not timed.
+
+8.2 Register outputs loaded by the request decode
+-------------------------------------------------
+
+With the inputs registered bare, the 4-to-16 decode and the busy term
+followed the input registers. req_q (dfrtp_1, 0.98 ns into 20 fF) went
+through four gates into the decode register and missed by 1.02 ns, and the
+flow's repair stopped at -0.26 ns. The address is now registered as two
+one-of-four groups, the low one empty without req, and req and we are
+registered together as write_q. With one gate and the busy term left, the
+miss fell to 0.25 ns, on pch_b (dfrtp_2, 1.00 ns into 22 fF) into we_col.
+
+8.3 Busy state shared by the port and the next-state logic
+----------------------------------------------------------
+
+pch_b drove its port and the next state of ready, we_col and din, and
+wl_busy drove all sixteen word-line gates through a buffer. With the clock
+uncertainty added, several one- and two-gate paths missed by 0.07 to
+0.25 ns. A register busy now carries the next-state logic and pch_b only its
+port, and wl_busy is split in two. The worst path (one wl_busy copy, 1.00 ns
+into 23 fF, nor2b_4 and nand2_1 into row_b) still misses by 7 ps, so
+sequencer_setup is not met. Two more attempts were worse: four copies of
+wl_busy with one decode gate a line kept apart (-0.32 ns) and placement
+density 0.8 (-0.11 ns), both because placement left longer wires on the
+decode. The row stays as missed.
+
+8.4 Hold of the bare capture registers under clock uncertainty
+--------------------------------------------------------------
+
+With 20 ps of hold uncertainty, dout_q and doutb_q missed hold by 0.03 ns at
+slow and 0.02 ns at fast, on a minimum input delay of 0 for dout and doutb.
+The pair moves only after sae or pch_b leaves its register, no sooner than a
+dfrtp_1 at ff_n40C_1v95 (0.199 ns less the early derate), so the minimum is
+now 0.15 ns, and the worst hold slack is 0.09 ns at fast (wdata into
+wdata_q).

@@ -12,7 +12,8 @@ back. It is written in SystemVerilog (``rtl/kalsa_seq.sv``), mapped to
 sky130_fd_sc_hd and runs on the sense rail VDDS. Each phase output reaches the
 column through a kit buf_2 on VDDA, and DOUT and DOUTB return through two
 kalsa_lshift instances. Every output is a register, with no logic between the
-flop and the port.
+flop and the port. The host inputs are registered before they are used, and
+the word lines are registered on the falling clock edge.
 
 1. Ports
 ========
@@ -30,15 +31,18 @@ The ports are listed below.
    * - clk
      - in
      - 1
-     - 500 MHz clock; every phase changes on its rising edge
+     - 500 MHz clock; the word lines change on its falling edge and every
+       other output on its rising edge
    * - rst_n
      - in
      - 1
-     - asynchronous reset, active low; outputs go idle at once
+     - asynchronous reset, active low; outputs go idle at once. It must
+       stay low over one rising edge at least
    * - req
      - in
      - 1
-     - request, sampled on a rising edge while ready is high
+     - request, sampled on every rising edge and acted on at the next one,
+       which opens A if the sequencer is in P between the two
    * - we
      - in
      - 1
@@ -63,7 +67,8 @@ The ports are listed below.
    * - wl_b
      - out
      - 16
-     - word-line driver inputs, one low for the addressed cell in A only
+     - word-line driver inputs, one low for the addressed cell from the
+       falling edge in A to the falling edge in S1
    * - we_col
      - out
      - 1
@@ -96,9 +101,12 @@ The ports are listed below.
 =========
 
 An operation takes four cycles, P, A, S1 and S2, and the column idles in P.
-A request is sampled on a rising edge in P, and that edge opens A. The next
-request can be sampled at the earliest on the edge that ends the following P
-cycle. The table gives the outputs after each edge of one operation.
+The host inputs are registered on every rising edge, and a request taken on
+one edge opens A on the next, provided ready is high between the two. req,
+we, addr and wdata must therefore be valid on the rising edge one cycle before
+the edge that opens A, which is the edge that opens the P cycle of that
+operation. With req held high, operations follow each other every four
+cycles. The table gives the outputs after each edge of one operation.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +121,14 @@ cycle. The table gives the outputs after each edge of one operation.
      - rdata, rerr
    * - A
      - rises
-     - addressed line falls
+     - addressed line falls half a cycle later
      - we
      - wdata (write)
      - low
      - held
    * - S1
      - high
-     - all high
+     - line rises half a cycle later
      - held
      - held
      - rises (read)
@@ -147,29 +155,41 @@ ends, whether or not the column stays in P. They hold it until the same point
 after the next read. Note that ready rises one cycle before rdata, so a host
 must not take the rise of ready as the end of a read.
 
+The word line opens half a cycle after the precharge is released and closes
+half a cycle after sae rises, so the order at the column is set by the clock
+and not by buffer loads. The word line is open for one full period, and sae
+and the word line are both active in the first half of S1 only.
+
 ready is low from the edge that opens A to the edge that opens P. The reset
 sets pch_b, we_col, din, sae, rdata and rerr low and wl_b and ready high. req
 must be low in the cycle in which rst_n rises, so that every register loads
-its reset value whatever the release time.
+its reset value whatever the release time. rst_n must stay low over one
+rising edge at least, because the word-line stage row_b has no reset and
+takes its idle value on that edge.
 
 3. Structure
 ============
 
 One flag for each of A, S1 and S2 holds the phase, and P is the state with
-none set. pch_b is high in exactly those three phases, so it also serves as
-the busy flag. The registers are arranged so that each next state is one or
-two gates deep at the slow corner. There a dfrtp_1 takes 0.74 ns from clock to
-output, a mux2_1 0.86 ns and a nand2_1 0.20 ns (OpenSTA run by hand on the
-kit's ss_n40C_1v60 Liberty, one cell into 5 fF with a 150 ps input edge, no
-derate). The points below follow from that.
+none set. The registers are arranged so that each next state is one or two
+gates deep at the slow corner. There a dfrtp_1 takes 0.74 ns from clock to
+output, a mux2_1 0.86 ns and a nand2_1 0.20 ns, and a dfxtp_1 needs 0.40 ns of
+setup (OpenSTA run by hand on the kit's ss_n40C_1v60 Liberty, one cell into
+5 fF with a 150 ps input edge, no derate). The points below follow from that.
 
 * Only wl_b and ready reset to 1. The kit's set flop (dfstp_1, 1.22 ns) is
   about 0.5 ns slower than its reset flop.
-* The request (req, we and addr) is decoded in a small module of its own,
-  kalsa_seq_decode, which synthesis keeps apart. The busy state arrives later
-  than the inputs, and this way it meets each decoded line in the last gate.
-* wl_busy repeats pch_b for the sixteen word-line gates. It closes its own
-  loop, so synthesis keeps it as a separate register.
+* req, wdata and write (req and we) are registered bare. addr is registered
+  as two one-of-four groups, the low group empty when req is low, so that one
+  gate of the word-line decode is left after the registers.
+* busy is high in A, S1 and S2, like pch_b, and closes its own loop, so that
+  synthesis keeps it apart. It drives the next-state logic, and pch_b drives
+  only its port and its own loop. wl_busy repeats it in two copies, each for
+  eight word-line gates.
+* row_b registers the decoded line on the edge that opens A, and wl_b takes
+  row_b on the falling edge. The flow maps wl_b to dfstp_1 on a local clock
+  inverter. The path from row_b to wl_b has half a cycle, which leaves no room
+  for a reset flop, so row_b has none (section 2).
 * dout_q and doutb_q register dout and doutb on every edge with no gate in
   front of their D pins, so the slow path back from the column ends at a bare
   flop. returned is high in the P after a read and is the only enable of
@@ -185,10 +205,13 @@ column writes sixteen cells and answers a read 1.0 to 3.4 ns after sae rises,
 so some answers land in S2. One read in eight lets both outputs fall or
 neither. The stimulus has fixed seeds and mixes idle gaps, back-to-back
 requests, requests held while busy, fields that change every cycle, and
-resets at random points. The bench also checks the column rules (one word
-line at most, no word line in precharge, no sense enable with a word line
-open or during a write) and, one cycle after each read ends, rdata and rerr
-against the cells written.
+resets at random points. A held request is kept until ready shows that it
+was taken. Outputs are compared and the column rules checked half a cycle
+apart, 0.5 ns after each rising and each falling edge. The rules are one word
+line at most, no word line in precharge or on the edge that releases it, no
+sense enable in precharge or during a write, and no sense enable with a word
+line open after a falling edge. One cycle after each read ends, rdata and
+rerr are checked against the cells written.
 
 The command bench ``seq_bench`` (``bench/seq/seq_bench.sh``) compiles and runs
 it. Its figures from ``signoff sim signoff/kalsa.toml seq_bench --corner tt``
@@ -205,19 +228,19 @@ are listed below.
      - 0
      - sequencer_bench, at most 0
    * - checked_cycles
-     - 4024
+     - 4000
      - sequencer_checks, at least 1000
    * - unknown_outputs
      - 0
      - sequencer_reset, at most 0
    * - reads, writes, flagged reads, resets
-     - 436, 449, 60, 24
+     - 436, 443, 58, 24
      -
 
 With the planted fault fault_sense_enable_early (SAE raised in A), the same
-bench prints 436 mismatches and 436 rule errors, one of each for every read.
-This was run by hand on a patched copy of the project, not through
-``signoff run``.
+bench prints 872 mismatches and 436 rule errors, two and one for every read.
+This was run by hand (``sh bench/seq/seq_bench.sh``) on a patched copy of
+the project, not through ``signoff run``.
 
 5. Flow
 =======
@@ -250,11 +273,12 @@ listed below with their reasons.
    * - HOLD_SLACK_MARGIN 0.10 ns, SETUP_SLACK_MARGIN 0.05 ns
      - margin for the repair
    * - die 60 um square, placement density 0.7
-     - 135 cells
+     - 180 cells; a run at density 0.8 left 0.11 ns less setup slack
 
-The clock is 2 ns, and a 5% derate applies early and late to cells and nets.
-Port delays count from the mean clock arrival at the registers. The table
-gives the external delays of ``flow/kalsa_seq.sdc``.
+The clock is 2 ns with an uncertainty of 50 ps for setup and 20 ps for hold,
+and a 5% derate applies early and late to cells and nets. Port delays count
+from the mean clock arrival at the registers. The table gives the external
+delays of ``flow/kalsa_seq.sdc``.
 
 .. list-table::
    :header-rows: 1
@@ -265,14 +289,24 @@ gives the external delays of ``flow/kalsa_seq.sdc``.
      - Min (ns)
      - How it was set
    * - req, we, addr, wdata, rst_n (in)
-     - 0.40
-     - 0
-     - host logic on the same clock, 20% of the period; driver buf_2
-   * - pch_b, wl_b, we_col, din (out)
+     - 0.773
+     - 0.102
+     - a host dfxtp_1, 0.673 ns at ss plus 0.10 ns of wire; 0.182 ns at ff
+       less 0.08 ns for an early host clock; driver buf_2
+   * - pch_b, we_col, din (out)
      - 0.19
      - 0
      - the kit buf_2 on VDDA into the column pin, 0.185 ns at ss, must
        finish within the cycle
+   * - wl_b (out, falling)
+     - -0.233
+     - 0
+     - open at the column 0.20 ns before sae can arrive, sae leaving no
+       sooner than 0.623 ns after the edge that opens S1
+   * - wl_b (out, rising)
+     - -0.233, one more cycle
+     - 0
+     - shut before the precharge starts on the edge that opens P
    * - rdata, rerr, ready (out)
      - 0.40
      - 0
@@ -283,9 +317,9 @@ gives the external delays of ``flow/kalsa_seq.sdc``.
      - outside delay 2.095 ns plus a capture budget of 0.60 ns, two cycles
    * - dout, doutb (in)
      - 3.29
-     - 0
+     - 0.15
      - launch budget of 1.20 ns plus the outside delay 2.095 ns, two cycles;
-       112 ps input slew
+       112 ps input slew; the pair moves no sooner than a dfrtp_1 at ff
 
 The outside delay of the read capture path is measured by the command bench
 ``capture`` (``bench/seq/capture.sp``). It drives SAE through the kit buf_2 on
@@ -338,19 +372,31 @@ design, so each check alone is pessimistic. At slow the sae register to its
 port takes 0.90 ns, and the dout port to the capture register with its setup
 0.43 ns. The
 figure capture_slack_ns puts the two checks together and gives the slack of
-the whole path. The minimum input delay of dout and doutb is 0, because the
-pair only moves in answer to sae or pch_b, after an edge. The hold and
-removal checks of rst_n are not timed, because every register loads its reset
-value while req is low. Its recovery check is timed.
+the whole path. The minimum input delay of dout and doutb is 0.15 ns, because
+the pair only moves in answer to sae or pch_b, whose registers take at least
+0.19 ns from clock to output at ff. The hold and removal checks of rst_n are
+not timed, because every register loads its reset value while req is low.
+Its recovery check is timed into the rising-edge registers. The wl_b
+registers load row_b, which is all ones from the first rising edge in reset
+until two rising edges after the release at the earliest, so their recovery
+is not timed either.
+
+The word line leaves half a cycle before sae, and its budget is set against
+sae rather than against the next edge. The split needs 0.20 ns of open word
+line to reach 100 mV at ss, and sae leaves its register no sooner than a
+dfrtp_1 at ss (0.656 ns less the early derate). A word line that closes late
+only has to be shut before the precharge starts, so a rising wl_b has one
+more cycle for setup.
 
 6. Results
 ==========
 
-The figures below are from ``signoff sim signoff/kalsa.toml seq_flow --corner
-tt``, which runs the whole flow once and times the routed sequencer with its
-OpenRCX parasitics at both corners, with the derate. The column's part of the
-capture path is extracted. The logic has no configuration of kind block, so
-sign-off's own timing, layout and equivalence checks were not run on it.
+The figures below are from ``signoff sim signoff/kalsa.toml seq_flow``, which
+runs the whole flow once and times the routed sequencer with its OpenRCX
+parasitics at both corners, with the derate and the clock uncertainty. The
+column's part of the capture path is extracted. The logic has no
+configuration of kind block, so sign-off's own timing, layout and equivalence
+checks were not run on it.
 
 .. list-table::
    :header-rows: 1
@@ -360,78 +406,86 @@ sign-off's own timing, layout and equivalence checks were not run on it.
      - Value
      - Row
    * - setup_slack_ns (slow)
-     - 0.009 ns
-     - sequencer_setup, at least 0
+     - -0.007 ns
+     - sequencer_setup, at least 0, missed
    * - hold_slack_ns (fast)
-     - 0.007 ns
+     - 0.090 ns
      - sequencer_hold, at least 0
    * - route_violations
      - 0
      - sequencer_routing, at most 0
    * - capture_slack_ns (slow, S two cycles)
-     - 0.585 ns
+     - 0.484 ns
      -
    * - cells, area
-     - 135, 1320 um2
+     - 180, 2087 um2
      -
    * - CPU time of the bench
-     - 101 s and 128 s in two runs (user and system)
+     - 176 s (user and system)
      -
 
-The worst setup path runs from req through the request decode and two gates
-into we_col. The worst hold path runs from doutb to doutb_q at fast, and
-rests on the minimum input delay of 0. The repair left it below the 0.10 ns
-hold margin without adding a cell (its log reports that it could not repair
-every hold check within the margin). The capture path has 0.585 ns to spare with
-S two cycles long, and would be 1.42 ns short with S one cycle long.
+The worst setup path runs from one copy of wl_busy (dfrtp_2, 1.00 ns from
+clock to output into 23 fF) through a nor2b_4 and a nand2_1 into row_b, and
+misses by 7 ps at slow. The next endpoints, busy and we_col, have 0.02 ns.
+The half-cycle path from row_b to wl_b has 0.12 ns to spare, wl_b at its
+port 0.33 ns, and the host inputs into their registers 0.31 ns. The recovery
+of rst_n into ready has 0.06 ns. The worst hold path runs from wdata into
+wdata_q at fast.
 
-The outputs change late in the cycle at the slow corner. The table gives the
-time from the edge at the clock port to each output pin, latest at slow and
-earliest at fast, with the derate (same run). The clock tree adds 0.53 ns to
-it at slow, as it does at the capture registers dout_q and doutb_q (late
-latency with the derate), and the column benches run the sequencer in Icarus
-with the slow figure less this latency.
+The column benches take the clock to output of each output less the tree
+latency that the capture registers dout_q and doutb_q see at the same
+corner, 0.641 ns (late) at slow and 0.202 ns (early) at fast. wl_b counts from
+the falling edge. The tables below come from the same run, latest at slow
+and earliest at fast, with the derate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 28 18 18 18 18
 
    * - Output
-     - Slow, latest (ns)
-     - Less the tree (ns)
-     - Fast, earliest (ns)
+     - Slow rise (ns)
+     - Slow fall (ns)
+     - Fast rise (ns)
+     - Fast fall (ns)
    * - pch_b
-     - 1.565
-     - 1.032
-     - 0.448
-   * - wl_b
-     - 1.921
-     - 1.388
-     - 0.388
+     - 0.854
+     - 0.898
+     - 0.236
+     - 0.246
+   * - wl_b, from the falling edge
+     - 1.485
+     - 0.870
+     - 0.321
+     - 0.237
    * - we_col
-     - 1.443
-     - 0.910
-     - 0.418
+     - 0.858
+     - 0.900
+     - 0.237
+     - 0.247
    * - din
-     - 1.402
-     - 0.869
-     - 0.393
+     - 0.845
+     - 0.894
+     - 0.233
+     - 0.245
    * - sae
-     - 1.428
-     - 0.895
-     - 0.409
+     - 0.830
+     - 0.884
+     - 0.228
+     - 0.241
    * - rdata
-     - 1.405
-     - 0.872
-     - 0.396
+     - 0.798
+     - 0.864
+     - 0.218
+     - 0.233
    * - rerr
-     - 1.398
-     - 0.865
-     - 0.393
-   * - ready
-     - 1.904
-     - 1.371
-     - 0.394
+     - 0.823
+     - 0.879
+     - 0.226
+     - 0.240
 
-wl_b and ready leave set flops, which take about 0.5 ns longer than the reset
-flops at slow.
+By these tables the word line leaves its port about 1.0 ns after pch_b rises
+at either corner (half a cycle plus 0.870 ns against 0.854 ns at slow, plus
+0.237 ns against 0.236 ns at fast). wl_b rises late because
+its set flop is slow to rise, which the extra cycle for a closing word line
+covers. ready, which the column does not use, reaches its port 2.00 ns (rise)
+and 1.39 ns (fall) after the edge at the clock port at slow.

@@ -99,11 +99,11 @@ module kalsa_seq (
     end
 
     // ---- word lines ----------------------------------------------------------
-    // wl_busy follows busy in two copies of its own, each closing its own loop
-    // and loading eight word-line gates.
     // row_b takes the decoded line on the edge that opens A, and wl_b takes
     // row_b on the falling edge, so a word line opens half a cycle after the
-    // precharge is released and closes half a cycle into S1.
+    // precharge is released and closes half a cycle into S1. wl_busy follows
+    // busy in two copies, each closing its own loop and loading eight of the
+    // word-line gates.
     logic [1:0]  wl_busy;
     logic [15:0] row_b;
 
