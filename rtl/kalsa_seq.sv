@@ -51,20 +51,22 @@ module kalsa_seq (
         end
     end
 
-    // ---- request decode ------------------------------------------------------
-    logic [15:0] selected;
-
-    always_comb
-        for (int line = 0; line < 16; line++)
-            selected[line] = addr_high_q[line / 4] && addr_low_q[line % 4];
-
     // ---- phases --------------------------------------------------------------
     // One flag for each of A, S1 and S2, and P when none is set. busy is high
     // in exactly those three, like pch_b, but closes its own loop, so that
-    // synthesis keeps it apart and pch_b drives its port alone. Every register
-    // resets to 0 except ready and wl_b, because the kit's set flops are about
-    // 0.5 ns slower from clock to output at the slow corner.
-    logic phase_a, phase_s1, phase_s2, busy;
+    // synthesis keeps it apart and pch_b drives its port alone. busy_o takes
+    // the same next state into a flop without reset, which falls about 0.17 ns
+    // sooner after the clock at the slow corner, and drives ready, we_col and
+    // din, so that busy loads only its own loop and phase_a. It has the reset
+    // value from the first rising edge in reset on. Every register resets to
+    // 0 except ready and wl_b, because the kit's set flops are about 0.5 ns
+    // slower from clock to output at the slow corner.
+    logic phase_a, phase_s1, phase_s2, busy, busy_next, busy_o;
+
+    assign busy_next = busy ? !phase_s2 : req_q;
+
+    always_ff @(posedge clk)
+        busy_o <= busy_next;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -76,7 +78,7 @@ module kalsa_seq (
             phase_a  <= !busy && req_q;
             phase_s1 <= phase_a;
             phase_s2 <= phase_s1;
-            busy     <= busy ? !phase_s2 : req_q;
+            busy     <= busy_next;
         end
     end
 
@@ -90,9 +92,9 @@ module kalsa_seq (
             sae    <= 1'b0;
         end else begin
             pch_b  <= pch_b ? !phase_s2 : req_q;
-            ready  <= busy ? phase_s2 : !req_q;
-            we_col <= busy ? we_col && !phase_s2 : write_q;
-            if (!busy && write_q)
+            ready  <= busy_o ? phase_s2 : !req_q;
+            we_col <= busy_o ? we_col && !phase_s2 : write_q;
+            if (!busy_o && write_q)
                 din <= wdata_q;
             sae    <= phase_a ? !we_col : sae && !phase_s2;
         end
@@ -102,24 +104,28 @@ module kalsa_seq (
     // row_b takes the decoded line on the edge that opens A, and wl_b takes
     // row_b on the falling edge, so a word line opens half a cycle after the
     // precharge is released and closes half a cycle into S1. wl_busy follows
-    // busy in two copies, each closing its own loop and loading eight of the
-    // word-line gates.
-    logic [1:0]  wl_busy;
+    // busy in four copies, each closing its own loop and loading four of the
+    // word-line gates. Copy (high + low) mod 4 gates line 4 high + low, so no
+    // copy shares a gate input with one address group on two lines and each
+    // line stays one three-input gate after its registers.
+    logic [3:0]  wl_busy;
     logic [15:0] row_b;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             wl_busy <= '0;
         else
-            for (int half = 0; half < 2; half++)
-                wl_busy[half] <= wl_busy[half] ? !phase_s2 : req_q;
+            for (int copy = 0; copy < 4; copy++)
+                wl_busy[copy] <= wl_busy[copy] ? !phase_s2 : req_q;
     end
 
     // row_b has no reset, because the half cycle to wl_b leaves no room for
     // the slower reset flop. It loads all ones on any rising edge in reset,
     // so rst_n must stay low over one rising edge at least.
     always_ff @(posedge clk)
-        row_b <= ~(selected & ~{{8{wl_busy[1]}}, {8{wl_busy[0]}}});
+        for (int line = 0; line < 16; line++)
+            row_b[line] <= !(addr_high_q[line / 4] && addr_low_q[line % 4]
+                             && !wl_busy[(line / 4 + line % 4) % 4]);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
