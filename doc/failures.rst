@@ -985,11 +985,37 @@ wl_busy drove all sixteen word-line gates through a buffer. With the clock
 uncertainty added, several one- and two-gate paths missed by 0.07 to
 0.25 ns. A register busy now carries the next-state logic and pch_b only its
 port, and wl_busy is split in two. The worst path (one wl_busy copy, 1.00 ns
-into 23 fF, nor2b_4 and nand2_1 into row_b) still misses by 7 ps, so
-sequencer_setup is not met. Two more attempts were worse: four copies of
-wl_busy with one decode gate a line kept apart (-0.32 ns) and placement
-density 0.8 (-0.11 ns), both because placement left longer wires on the
-decode. The row stays as missed.
+into 23 fF, nor2b_4 and nand2_1 into row_b) still missed by 7 ps. Two more
+attempts were worse: four copies of wl_busy with one decode gate a line kept
+apart (-0.32 ns) and placement density 0.8 (-0.11 ns), both because
+placement left longer wires on the decode.
+
+Four more runs followed, each a full ``seq_flow``:
+
+* A copy of wl_busy without reset, loaded from busy's next state, missed by
+  11 ps (busy, nor2b and o21bai into the copy).
+* busy alone gating the decode, row_b taking the line and busy in one gate,
+  missed by 0.18 ns: busy then loaded sixteen gates through a buf_6, and the
+  worst path ran into we_col.
+* The high address group gated with busy's next state, so that a line is
+  selected only in the cycle before A, missed by 0.10 ns (busy, nand2b_4 and
+  and4_1 into addr_high_q).
+* Four wl_busy copies, line 4 h + l gated by copy (h + l) mod 4, so that no
+  copy meets one address group on two lines and synthesis keeps one nand3b a
+  line, met on the decode. The worst path moved to busy into we_col
+  (-0.04 ns): busy loaded phase_a, its own loop, ready, we_col and din
+  through a shared nor2b_4 and a buf_4. A third reset copy for ready, we_col
+  and din moved the load onto req_q and missed by 0.34 ns, and a tighter ABC
+  target (1000 ps) left the netlist as it was.
+
+The cause in every case is the reset flop: dfrtp_1 falls 0.75 ns after the
+clock into 4 fF at ss_n40C_1v60, and a dfxtp_1 0.58 ns. With 0.37 ns of
+setup and 50 ps of uncertainty, two gates and any load beyond a few pins do
+not fit in the 2 ns cycle. The fix keeps the four diagonal wl_busy copies
+and adds busy_o, a dfxtp_1 loaded with busy's next state, which drives
+ready, we_col and din. It has its reset value from the first rising edge in
+reset on, which the reset rule of the sequencer section already asks for.
+sequencer_setup is met with 3.9 ps and sequencer_hold with 0.090 ns.
 
 8.4 Hold of the bare capture registers under clock uncertainty
 --------------------------------------------------------------
