@@ -1127,3 +1127,93 @@ strip runs under the ground rail. Access is now 2.365, 2.355 and 2.361 ns
 (18, 29 and 10 ps over before) and the read energy 0.3425 pJ, 0.6 fJ over
 before. What remains on OUT is 0.11 fF to VDDA and 0.10 fF to the header node
 around the two-finger XMP1. The column grew from 956.2 to 995.6 um2.
+
+10. Sequencer host timing and word-line order
+=============================================
+
+The entries below come from the command bench ``seq_flow`` (``python3 -m
+kalsa.seqflow``) after the host inputs were registered and the word lines
+moved to the falling edge, with a 50 ps setup and 20 ps hold clock
+uncertainty. Slack is at ss_n40C_1v60 with the 5% derate unless a corner is
+named.
+
+10.1 Falling-edge word-line register behind a reset decode register
+-------------------------------------------------------------------
+
+In the first run the decoded line was held in reset flops (dfrtp_1) and
+inverted into wl_b, which synthesis mapped to dfstp_1 on a local clock
+inverter. The path from the decode register to wl_b has half a cycle, and
+missed setup by 0.14 ns (dfrtp_1 0.95 ns into 17 fF, inverter 0.17 ns, setup
+0.21 ns). wl_b reached its port 1.41 ns after its clock pin and missed the
+0.19 ns output budget by 0.92 ns, and the recovery of rst_n into the wl_b
+registers, also half a cycle, missed by 0.71 ns. At ss a kit flop and the
+setup of the next one fill the 1.0 ns half cycle on their own (a native
+negative-edge dfrtn_1 needs 0.50 ns of setup). The decode register is now
+row_b, a dfxtp_1 holding the active-low line with no reset and no gate
+after it (0.12 ns of slack), and rst_n must stay low over one rising edge.
+The word line is budgeted against sae, which leaves half a cycle after it,
+and a closing word line gets one more cycle, because no kit register reaches
+the port within half a cycle less the 0.19 ns buffer. The wl_b registers load
+all ones from reset until two rising edges after the release, so their
+recovery is not timed.
+
+10.2 Register outputs loaded by the request decode
+--------------------------------------------------
+
+With the inputs registered bare, the 4-to-16 decode and the busy term
+followed the input registers. req_q (dfrtp_1, 0.98 ns into 20 fF) went
+through four gates into the decode register and missed by 1.02 ns, and the
+flow's repair stopped at -0.26 ns. The address is now registered as two
+one-of-four groups, the low one empty without req, and req and we are
+registered together as write_q. With one gate and the busy term left, the
+miss fell to 0.25 ns, on pch_b (dfrtp_2, 1.00 ns into 22 fF) into we_col.
+
+10.3 Busy state shared by the port and the next-state logic
+-----------------------------------------------------------
+
+pch_b drove its port and the next state of ready, we_col and din, and
+wl_busy drove all sixteen word-line gates through a buffer. With the clock
+uncertainty added, several one- and two-gate paths missed by 0.07 to
+0.25 ns. A register busy now carries the next-state logic and pch_b only its
+port, and wl_busy is split in two. The worst path (one wl_busy copy, 1.00 ns
+into 23 fF, nor2b_4 and nand2_1 into row_b) still missed by 7 ps. Two more
+attempts were worse: four copies of wl_busy with one decode gate a line kept
+apart (-0.32 ns) and placement density 0.8 (-0.11 ns), both because
+placement left longer wires on the decode.
+
+Four more runs followed, each a full ``seq_flow``:
+
+* A copy of wl_busy without reset, loaded from busy's next state, missed by
+  11 ps (busy, nor2b and o21bai into the copy).
+* busy alone gating the decode, row_b taking the line and busy in one gate,
+  missed by 0.18 ns: busy then loaded sixteen gates through a buf_6, and the
+  worst path ran into we_col.
+* The high address group gated with busy's next state, so that a line is
+  selected only in the cycle before A, missed by 0.10 ns (busy, nand2b_4 and
+  and4_1 into addr_high_q).
+* Four wl_busy copies, line 4 h + l gated by copy (h + l) mod 4, so that no
+  copy meets one address group on two lines and synthesis keeps one nand3b a
+  line, met on the decode. The worst path moved to busy into we_col
+  (-0.04 ns): busy loaded phase_a, its own loop, ready, we_col and din
+  through a shared nor2b_4 and a buf_4. A third reset copy for ready, we_col
+  and din moved the load onto req_q and missed by 0.34 ns, and a tighter ABC
+  target (1000 ps) left the netlist as it was.
+
+The cause in every case is the reset flop: dfrtp_1 falls 0.75 ns after the
+clock into 4 fF at ss_n40C_1v60, and a dfxtp_1 0.58 ns. With 0.37 ns of
+setup and 50 ps of uncertainty, two gates and any load beyond a few pins do
+not fit in the 2 ns cycle. The fix keeps the four diagonal wl_busy copies
+and adds busy_o, a dfxtp_1 loaded with busy's next state, which drives
+ready, we_col and din. It has its reset value from the first rising edge in
+reset on, which the reset rule of the sequencer section already asks for.
+sequencer_setup is met with 3.9 ps and sequencer_hold with 0.090 ns.
+
+10.4 Hold of the bare capture registers under clock uncertainty
+---------------------------------------------------------------
+
+With 20 ps of hold uncertainty, dout_q and doutb_q missed hold by 0.03 ns at
+slow and 0.02 ns at fast, on a minimum input delay of 0 for dout and doutb.
+The pair moves only after sae or pch_b leaves its register, no sooner than a
+dfrtp_1 at ff_n40C_1v95 (0.199 ns less the early derate), so the minimum is
+now 0.15 ns, and the worst hold slack is 0.09 ns at fast (wdata into
+wdata_q).

@@ -2,8 +2,9 @@
 // kalsa_seq.sv  Phase sequencer of the KALSA column
 // ==============================================================================
 // Reset is asynchronous and active low. It forces every output to its idle
-// value at once, so the column sees a known precharge from time zero. Hold req
-// low in the cycle in which rst_n rises.
+// value at once, so the column sees a known precharge from time zero. Hold
+// rst_n low over one rising edge at least, and req low in the cycle in which
+// rst_n rises.
 
 `timescale 1ns/1ps
 
@@ -26,32 +27,58 @@ module kalsa_seq (
     output logic        ready
 );
 
-    // ---- request decode ------------------------------------------------------
-    // The request is decoded from the inputs alone in a module of its own, so
-    // that synthesis brings the state, which arrives later, into the last gate.
-    logic [15:0] selected;
-    logic        write;
+    // ---- host inputs ---------------------------------------------------------
+    // The request is registered on every edge and acted on one edge later, so
+    // that a host register with its wire has the whole cycle. The address is
+    // registered as two one-of-four groups, the low one empty without req,
+    // which leaves one gate of the word-line decode after the registers.
+    logic       req_q, write_q, wdata_q;
+    logic [3:0] addr_low_q, addr_high_q;
 
-    kalsa_seq_decode decode (
-        .req(req), .we(we), .addr(addr), .selected(selected), .write(write)
-    );
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            req_q       <= 1'b0;
+            write_q     <= 1'b0;
+            addr_low_q  <= 4'd0;
+            addr_high_q <= 4'd0;
+            wdata_q     <= 1'b0;
+        end else begin
+            req_q       <= req;
+            write_q     <= req && we;
+            addr_low_q  <= {4{req}} & (4'b1 << addr[1:0]);
+            addr_high_q <= 4'b1 << addr[3:2];
+            wdata_q     <= wdata;
+        end
+    end
 
     // ---- phases --------------------------------------------------------------
-    // One flag for each of A, S1 and S2, and P when none is set. pch_b is high
-    // in exactly those three, so it serves as the busy flag. Every register
-    // resets to 0 except ready and wl_b, because the kit's set flops are about
-    // 0.5 ns slower from clock to output at the slow corner.
-    logic phase_a, phase_s1, phase_s2;
+    // One flag for each of A, S1 and S2, and P when none is set. busy is high
+    // in exactly those three, like pch_b, but closes its own loop, so that
+    // synthesis keeps it apart and pch_b drives its port alone. busy_o takes
+    // the same next state into a flop without reset, which falls about 0.17 ns
+    // sooner after the clock at the slow corner, and drives ready, we_col and
+    // din, so that busy loads only its own loop and phase_a. It has the reset
+    // value from the first rising edge in reset on. Every register resets to
+    // 0 except ready and wl_b, because the kit's set flops are about 0.5 ns
+    // slower from clock to output at the slow corner.
+    logic phase_a, phase_s1, phase_s2, busy, busy_next, busy_o;
+
+    assign busy_next = busy ? !phase_s2 : req_q;
+
+    always_ff @(posedge clk)
+        busy_o <= busy_next;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_a  <= 1'b0;
             phase_s1 <= 1'b0;
             phase_s2 <= 1'b0;
+            busy     <= 1'b0;
         end else begin
-            phase_a  <= !pch_b && req;
+            phase_a  <= !busy && req_q;
             phase_s1 <= phase_a;
             phase_s2 <= phase_s1;
+            busy     <= busy_next;
         end
     end
 
@@ -64,28 +91,47 @@ module kalsa_seq (
             din    <= 1'b0;
             sae    <= 1'b0;
         end else begin
-            pch_b  <= pch_b ? !phase_s2 : req;
-            ready  <= pch_b ? phase_s2 : !req;
-            we_col <= pch_b ? we_col && !phase_s2 : write;
-            if (!pch_b && write)
-                din <= wdata;
+            pch_b  <= pch_b ? !phase_s2 : req_q;
+            ready  <= busy_o ? phase_s2 : !req_q;
+            we_col <= busy_o ? we_col && !phase_s2 : write_q;
+            if (!busy_o && write_q)
+                din <= wdata_q;
             sae    <= phase_a ? !we_col : sae && !phase_s2;
         end
     end
 
     // ---- word lines ----------------------------------------------------------
-    // wl_busy follows pch_b but closes its own loop, so synthesis keeps it as a
-    // separate register and the sixteen word-line gates do not load pch_b.
-    logic wl_busy;
+    // row_b takes the decoded line on the edge that opens A, and wl_b takes
+    // row_b on the falling edge, so a word line opens half a cycle after the
+    // precharge is released and closes half a cycle into S1. wl_busy follows
+    // busy in four copies, each closing its own loop and loading four of the
+    // word-line gates. Copy (high + low) mod 4 gates line 4 high + low, so no
+    // copy shares a gate input with one address group on two lines and each
+    // line stays one three-input gate after its registers.
+    logic [3:0]  wl_busy;
+    logic [15:0] row_b;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            wl_busy <= 1'b0;
-            wl_b    <= '1;
-        end else begin
-            wl_busy <= wl_busy ? !phase_s2 : req;
-            wl_b    <= ~selected | {16{wl_busy}};
-        end
+        if (!rst_n)
+            wl_busy <= '0;
+        else
+            for (int copy = 0; copy < 4; copy++)
+                wl_busy[copy] <= wl_busy[copy] ? !phase_s2 : req_q;
+    end
+
+    // row_b has no reset, because the half cycle to wl_b leaves no room for
+    // the slower reset flop. It loads all ones on any rising edge in reset,
+    // so rst_n must stay low over one rising edge at least.
+    always_ff @(posedge clk)
+        for (int line = 0; line < 16; line++)
+            row_b[line] <= !(addr_high_q[line / 4] && addr_low_q[line % 4]
+                             && !wl_busy[(line / 4 + line % 4) % 4]);
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wl_b <= '1;
+        else
+            wl_b <= row_b;
     end
 
     // ---- read capture --------------------------------------------------------
@@ -126,20 +172,5 @@ module kalsa_seq (
             end
         end
     end
-
-endmodule
-
-// ---- request decode ----------------------------------------------------------
-(* keep_hierarchy *)
-module kalsa_seq_decode (
-    input  logic        req,
-    input  logic        we,
-    input  logic [3:0]  addr,
-    output logic [15:0] selected,
-    output logic        write
-);
-
-    assign selected = {16{req}} & (16'b1 << addr);
-    assign write    = req && we;
 
 endmodule
