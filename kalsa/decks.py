@@ -201,8 +201,9 @@ def request_levels(operations, name="function"):
     """Level of each request pin that the sequencer samples on each rising edge.
 
     Entry c is sampled on the edge at c periods. Reset holds through the edge
-    at time zero, and each request is taken on the edge that opens its access
-    phase, so the phases of operation k fall exactly where sequence.py puts them.
+    at time zero, and each request is registered on the edge that starts its
+    operation, one cycle before the edge that opens its access phase, so the
+    phases of operation k fall exactly where sequence.py puts them.
     """
     cycles = round(run_ns(name, operations) / seq.PERIOD_NS)
     levels = {pin: [0] * cycles for pin in REQUESTS}
@@ -214,15 +215,15 @@ def request_levels(operations, name="function"):
     for index, operation in enumerate(operations):
         if operation.kind == "idle":
             continue
-        access = lead + index * seq.CYCLES_PER_OPERATION + 1
-        levels["req"][access] = 1
+        taken = lead + index * seq.CYCLES_PER_OPERATION
+        levels["req"][taken] = 1
         # Address, kind and data are held from one request to the next.
         held = {"req_we": int(operation.kind == "write")}
         held.update({f"addr{bit}": (operation.address >> bit) & 1 for bit in range(4)})
         if operation.kind == "write":
             held["wdata"] = operation.data
         for pin, level in held.items():
-            for cycle in range(access, cycles):
+            for cycle in range(taken, cycles):
                 levels[pin][cycle] = level
     return levels
 

@@ -12,36 +12,51 @@ OPERATION_NS = PERIOD_NS * CYCLES_PER_OPERATION
 EDGE_NS = 0.05
 
 # Clock to output of each sequencer output, rising and falling, as the column
-# benches run it. The figures are the routed sequencer's latest arrivals at
-# its slow library corner (seq_flow: ss_n40C_1v60, 5% derate) less the
-# 0.533 ns of clock-tree latency that its capture registers see as well. They
-# are used at every corner, which puts the capture of DOUT and DOUTB as late
-# as the flow allows. The word lines come from set flops, which fall 0.62 ns
-# sooner than they rise, so a word line opens early and closes late.
+# benches run it, from seq_flow's run of the routed sequencer. The slow table
+# is the latest arrival at ss_n40C_1v60 less the 0.623 ns of clock-tree
+# latency that its capture registers see as well, the fast table the earliest
+# at ff_n40C_1v95 less 0.197 ns, both with the 5% derate. The slow table is
+# used at every corner, which puts the capture of DOUT and DOUTB as late as
+# the flow allows, and the fast one by the function_fast bench, which shows
+# every race in the phases at its shortest. The word lines count from the
+# falling edge and come from set flops, which rise about 0.6 ns later than
+# they fall, so a word line closes late.
 SEQUENCER_DELAY_NS = {
     #        rise   fall
-    "pch":   (0.986, 1.032),
-    "wl":    (1.388, 0.765),
-    "we":    (0.880, 0.910),
-    "din":   (0.802, 0.869),
-    "sae":   (0.849, 0.895),
-    "rdata": (0.810, 0.872),
-    "rerr":  (0.803, 0.865),
+    "pch":   (0.897, 0.928),
+    "wl":    (1.543, 0.924),
+    "we":    (0.979, 0.957),
+    "din":   (0.892, 0.922),
+    "sae":   (0.973, 0.955),
+    "rdata": (0.817, 0.875),
+    "rerr":  (0.802, 0.866),
 }
-SEQUENCER_FAST_DELAY_NS = SEQUENCER_DELAY_NS
+SEQUENCER_FAST_DELAY_NS = {
+    #        rise   fall
+    "pch":   (0.249, 0.256),
+    "wl":    (0.323, 0.238),
+    "we":    (0.277, 0.271),
+    "din":   (0.249, 0.256),
+    "sae":   (0.276, 0.270),
+    "rdata": (0.225, 0.239),
+    "rerr":  (0.219, 0.235),
+}
 
 # The phases reach the column late by the delays above and a kit buffer, so
 # a measurement window opens this long after its clock edge.
 PHASE_LAG_NS = 0.5
 
-# The word line opens this long after the edge that opens A.
-WORD_LINE_OPENS_NS = 0.0
+# The word line opens on the falling edge in A, half a cycle after the edge
+# that opens A and releases the precharge.
+WORD_LINE_OPENS_NS = PERIOD_NS / 2
 CELLS = 16
 
-# One idle precharge cycle before the first operation, so that the bitlines
-# start restored, and two after the last, so that the sequencer has given out
-# the last read's data.
-LEAD_NS = PERIOD_NS
+# The sequencer registers each request on the edge that starts its operation
+# and opens A on the next. Reset holds over the edge at time zero, and req
+# must be low on the first edge after its release, so the first operation
+# starts two cycles in, with the bitlines restored. Two cycles follow the
+# last operation, so that the sequencer has given out the last read's data.
+LEAD_NS = 2 * PERIOD_NS
 TAIL_NS = 2 * PERIOD_NS
 
 

@@ -12,27 +12,37 @@ def cycle_of(time_ns):
     return round(time_ns / seq.PERIOD_NS)
 
 
-def test_each_request_is_taken_on_the_edge_that_opens_its_access_phase():
+def test_each_request_is_taken_one_edge_before_the_edge_that_opens_its_access_phase():
     operations, _initial = seq.read_programme()
     levels = decks.request_levels(operations)
-    accesses = {cycle_of(seq.access_phase_ns(index)) for index in range(len(operations))}
-    assert accesses == {1 + cycle_of(seq.LEAD_NS) + 4 * index for index in range(len(operations))}
+    taken = {cycle_of(seq.access_phase_ns(index)) - 1 for index in range(len(operations))}
+    assert taken == {cycle_of(seq.LEAD_NS) + 4 * index for index in range(len(operations))}
+    assert taken == {cycle_of(seq.start_ns(index)) for index in range(len(operations))}
     for cycle, level in enumerate(levels["req"]):
-        assert level == int(cycle in accesses)
+        assert level == int(cycle in taken)
+
+
+def test_no_request_on_the_edge_after_the_reset_release():
+    for name in ("function", "sleep"):
+        operations, _initial = seq.PROGRAMMES[name]()
+        levels = decks.request_levels(operations, name)
+        for cycle in range(1, len(levels["rst_n"])):
+            if levels["rst_n"][cycle] and not levels["rst_n"][cycle - 1]:
+                assert levels["req"][cycle] == 0, (name, cycle)
 
 
 def test_address_kind_and_data_match_each_request():
     operations = [seq.write(5, 1), seq.read(10), seq.write(3, 0)]
     levels = decks.request_levels(operations)
     for index, operation in enumerate(operations):
-        access = cycle_of(seq.access_phase_ns(index))
-        address = sum(levels[f"addr{bit}"][access] << bit for bit in range(4))
+        taken = cycle_of(seq.start_ns(index))
+        address = sum(levels[f"addr{bit}"][taken] << bit for bit in range(4))
         assert address == operation.address
-        assert levels["req_we"][access] == int(operation.kind == "write")
+        assert levels["req_we"][taken] == int(operation.kind == "write")
     # A read leaves the data of the write before it in place.
-    assert levels["wdata"][cycle_of(seq.access_phase_ns(0))] == 1
-    assert levels["wdata"][cycle_of(seq.access_phase_ns(1))] == 1
-    assert levels["wdata"][cycle_of(seq.access_phase_ns(2))] == 0
+    assert levels["wdata"][cycle_of(seq.start_ns(0))] == 1
+    assert levels["wdata"][cycle_of(seq.start_ns(1))] == 1
+    assert levels["wdata"][cycle_of(seq.start_ns(2))] == 0
 
 
 def test_reset_holds_through_the_first_edge_only():
@@ -78,7 +88,7 @@ def test_sleep_holds_reset_low_from_sleep_to_release_and_requests_nothing():
     requested = [cycle for cycle, level in enumerate(levels["req"]) if level]
     assert not [cycle for cycle in requested if first <= cycle <= last]
     assert len(requested) == 2 * seq.CELLS
-    assert cycle_of(seq.access_phase_ns(seq.CELLS + seq.SLEEP_SLOTS)) in requested
+    assert cycle_of(seq.start_ns(seq.CELLS + seq.SLEEP_SLOTS)) in requested
 
 
 def test_power_up_holds_reset_until_its_release():
