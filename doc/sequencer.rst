@@ -184,8 +184,15 @@ setup (OpenSTA run by hand on the kit's ss_n40C_1v60 Liberty, one cell into
   gate of the word-line decode is left after the registers.
 * busy is high in A, S1 and S2, like pch_b, and closes its own loop, so that
   synthesis keeps it apart. It drives the next-state logic, and pch_b drives
-  only its port and its own loop. wl_busy repeats it in two copies, each for
-  eight word-line gates.
+  only its port and its own loop. wl_busy repeats it in four copies, each
+  closing its own loop and loading four word-line gates. Copy (high + low)
+  mod 4 gates line 4 high + low, so that no copy shares a gate input with one
+  address group on two lines, and each line is one three-input gate after its
+  registers.
+* busy_o takes the same next state as busy into a dfxtp without reset, which
+  leaves its clock about 0.17 ns sooner than a dfrtp at the slow corner, and
+  drives ready, we_col and din. It holds its reset value from the first
+  rising edge in reset on.
 * row_b registers the decoded line on the edge that opens A, and wl_b takes
   row_b on the falling edge. The flow maps wl_b to dfstp_1 on a local clock
   inverter. The path from row_b to wl_b has half a cycle, which leaves no room
@@ -273,7 +280,7 @@ listed below with their reasons.
    * - HOLD_SLACK_MARGIN 0.10 ns, SETUP_SLACK_MARGIN 0.05 ns
      - margin for the repair
    * - die 60 um square, placement density 0.7
-     - 180 cells; a run at density 0.8 left 0.11 ns less setup slack
+     - 150 logic cells; a run at density 0.8 left 0.11 ns less setup slack
 
 The clock is 2 ns with an uncertainty of 50 ps for setup and 20 ps for hold,
 and a 5% derate applies early and late to cells and nets. Port delays count
@@ -391,12 +398,12 @@ more cycle for setup.
 6. Results
 ==========
 
-The figures below are from ``signoff sim signoff/kalsa.toml seq_flow``, which
-runs the whole flow once and times the routed sequencer with its OpenRCX
-parasitics at both corners, with the derate and the clock uncertainty. The
-column's part of the capture path is extracted. The logic has no
-configuration of kind block, so sign-off's own timing, layout and equivalence
-checks were not run on it.
+The figures below are from ``signoff sim -j 1 signoff/kalsa.toml seq_flow``,
+which runs the whole flow once and times the routed sequencer with its
+OpenRCX parasitics at both corners, with the derate and the clock
+uncertainty. The column's part of the capture path is extracted. The logic
+has no configuration of kind block, so sign-off's own timing, layout and
+equivalence checks were not run on it.
 
 .. list-table::
    :header-rows: 1
@@ -406,37 +413,40 @@ checks were not run on it.
      - Value
      - Row
    * - setup_slack_ns (slow)
-     - -0.007 ns
-     - sequencer_setup, at least 0, missed
+     - 0.0039 ns
+     - sequencer_setup, at least 0
    * - hold_slack_ns (fast)
-     - 0.090 ns
+     - 0.0898 ns
      - sequencer_hold, at least 0
    * - route_violations
      - 0
      - sequencer_routing, at most 0
    * - capture_slack_ns (slow, S two cycles)
-     - 0.484 ns
+     - 0.3957 ns
      -
-   * - cells, area
-     - 180, 2087 um2
+   * - logic cells (fill, decap and tap cells not counted), design area
+     - 150, 2227 um2 (the final report's figure)
      -
    * - CPU time of the bench
-     - 176 s (user and system)
+     - 133 s (user and system)
      -
 
-The worst setup path runs from one copy of wl_busy (dfrtp_2, 1.00 ns from
-clock to output into 23 fF) through a nor2b_4 and a nand2_1 into row_b, and
-misses by 7 ps at slow. The next endpoints, busy and we_col, have 0.02 ns.
-The half-cycle path from row_b to wl_b has 0.12 ns to spare, wl_b at its
-port 0.33 ns, and the host inputs into their registers 0.31 ns. The recovery
-of rst_n into ready has 0.06 ns. The worst hold path runs from wdata into
-wdata_q at fast.
+The worst setup path at slow runs from busy_o (dfxtp_2, 0.91 ns from clock
+to output) through a nand3b_1 and an o21ai_0 into din, with 0.00 ns to spare
+(the 0.0039 ns above). The next endpoints are we_col with 0.04 ns and one
+copy of wl_busy with 0.05 ns. The paths into row_b have 0.15 ns, the
+half-cycle path from row_b to wl_b 0.11 ns, wl_b at its port 0.28 ns, and the
+host inputs into their registers 0.18 ns. The recovery of rst_n has 0.36 ns.
+The worst hold path runs from wdata into wdata_q at fast, 0.09 ns. These
+endpoint lists come from report_checks run on the same routed design through
+the flow's run target with ``flow/timing.tcl``.
 
 The column benches take the clock to output of each output less the tree
 latency that the capture registers dout_q and doutb_q see at the same
-corner, 0.641 ns (late) at slow and 0.202 ns (early) at fast. wl_b counts from
+corner, 0.623 ns (late) at slow and 0.197 ns (early) at fast. wl_b counts from
 the falling edge. The tables below come from the same run, latest at slow
-and earliest at fast, with the derate.
+and earliest at fast, with the derate, and are the tables of
+``kalsa/sequence.py``.
 
 .. list-table::
    :header-rows: 1
@@ -448,44 +458,45 @@ and earliest at fast, with the derate.
      - Fast rise (ns)
      - Fast fall (ns)
    * - pch_b
-     - 0.854
-     - 0.898
-     - 0.236
-     - 0.246
+     - 0.897
+     - 0.928
+     - 0.249
+     - 0.256
    * - wl_b, from the falling edge
-     - 1.485
-     - 0.870
-     - 0.321
-     - 0.237
+     - 1.543
+     - 0.924
+     - 0.323
+     - 0.238
    * - we_col
-     - 0.858
-     - 0.900
-     - 0.237
-     - 0.247
+     - 0.979
+     - 0.957
+     - 0.277
+     - 0.271
    * - din
-     - 0.845
-     - 0.894
-     - 0.233
-     - 0.245
+     - 0.892
+     - 0.922
+     - 0.249
+     - 0.256
    * - sae
-     - 0.830
-     - 0.884
-     - 0.228
-     - 0.241
+     - 0.973
+     - 0.955
+     - 0.276
+     - 0.270
    * - rdata
-     - 0.798
-     - 0.864
-     - 0.218
-     - 0.233
+     - 0.817
+     - 0.875
+     - 0.225
+     - 0.239
    * - rerr
-     - 0.823
-     - 0.879
-     - 0.226
-     - 0.240
+     - 0.802
+     - 0.866
+     - 0.219
+     - 0.235
 
 By these tables the word line leaves its port about 1.0 ns after pch_b rises
-at either corner (half a cycle plus 0.870 ns against 0.854 ns at slow, plus
-0.237 ns against 0.236 ns at fast). wl_b rises late because
-its set flop is slow to rise, which the extra cycle for a closing word line
-covers. ready, which the column does not use, reaches its port 2.00 ns (rise)
-and 1.39 ns (fall) after the edge at the clock port at slow.
+at either corner (half a cycle plus 0.924 ns against 0.897 ns at slow, plus
+0.238 ns against 0.249 ns at fast). wl_b rises late because its set flop is
+slow to rise, which the extra cycle for a closing word line covers. ready,
+which the column does not use, reaches its port 1.998 ns (rise) and 1.386 ns
+(fall) after the edge at the clock port at slow, and 0.503 ns and 0.419 ns at
+fast.

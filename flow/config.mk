@@ -24,12 +24,15 @@ export FAST_LIB_FILES = $(KALSA_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Synthesis maps against the slow view, because a mux2 that is quick in the
 # platform's typical view takes 0.86 ns there. The platform sets LIB_FILES
-# after this file, hence the override.
+# after this file, hence the override. The falling-edge reset flop dfrtn_1
+# needs 0.446 ns of setup at the slow corner, which the half-cycle path into
+# the word lines does not leave, so those map to dfrtp on a local inverter.
 override export LIB_FILES = $(SLOW_LIB_FILES)
 export DONT_USE_CELLS += sky130_fd_sc_hd__mux2_* sky130_fd_sc_hd__or2* \
                          sky130_fd_sc_hd__or3* sky130_fd_sc_hd__or4* \
                          sky130_fd_sc_hd__nor3* sky130_fd_sc_hd__nor4* \
-                         sky130_fd_sc_hd__and3b* sky130_fd_sc_hd__and4b*
+                         sky130_fd_sc_hd__and3b* sky130_fd_sc_hd__and4b* \
+                         sky130_fd_sc_hd__dfrtn_*
 
 # ---- floorplan ---------------------------------------------------------------
 export DIE_AREA       = 0 0 60 60

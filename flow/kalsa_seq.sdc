@@ -15,13 +15,13 @@ set_timing_derate -early -net_delay  0.95
 set_timing_derate -late  -net_delay  1.05
 
 # ---- loads and drivers ---------------------------------------------------------
-# Every output drives a kit buf_2 input or the host, 5 fF with wire. The
+# Every output drives a kit cell's input or the host, 5 fF with wire. The
 # returned outputs come from the return shifter, whose falling edge takes
 # 112 ps at ss on the extracted column.
 set host_inputs [get_ports {rst_n req we addr[*] wdata}]
 set column_inputs [get_ports {dout doutb}]
 set column_outputs [get_ports {pch_b we_col din}]
-set word_lines [get_ports {wl_b[*]}]
+set word_lines [get_ports {wl[*]}]
 set host_outputs [get_ports {rdata rerr ready}]
 
 set_load 0.005 [all_outputs]
@@ -30,14 +30,17 @@ set_input_transition 0.112 $column_inputs
 
 # ---- read capture path ----------------------------------------------------------
 # sae leaves on the edge that opens S1, and the restored outputs are captured
-# on the edge that closes S2, two cycles later. The path outside is 1.995 ns
-# at ss on the extracted column with its drawn return shifter (kit buffer
-# 0.185 ns, SAE to DOUT 0.869 ns, return shifter 0.942 ns), taken 5% late
-# like the cells. The path is split at the ports: each side carries the
-# outside delay plus a budget for the other side's part inside the sequencer.
+# on the edge that closes S2, two cycles later. The path outside is 2.202 ns
+# at ss on the extracted column with its drawn return shifter (kit isolation
+# cell 0.335 ns, SAE to DOUT 0.958 ns, return shifter 0.909 ns; capture
+# bench), taken 5% late like the cells. The path is split at the ports: each
+# side carries the outside delay plus a budget for the other side's part
+# inside the sequencer, which is larger than that part in the routed design
+# (sae register to its port about 0.93 ns at slow, dout port to the capture
+# register with its setup about 0.43 ns).
 set capture_cycles 2
-set outside_ns     [expr {1.05 * 1.995}]
-set launch_budget  1.20
+set outside_ns     [expr {1.05 * 2.202}]
+set launch_budget  1.10
 set capture_budget 0.60
 
 # ---- host budget ---------------------------------------------------------------
@@ -50,15 +53,20 @@ set host_late_ns  [expr {0.673 + 0.10}]
 set host_early_ns [expr {0.182 - 0.08}]
 
 # ---- word-line budget ------------------------------------------------------------
-# wl_b leaves on the falling edge in A, half a cycle before sae leaves on the
-# rising edge that opens S1. The word line must be open at the column before
-# sae arrives there through the same kit buffer, by the 0.20 ns that the split
-# takes to reach 100 mV at ss. sae leaves no sooner than a kit reset flop's
-# earliest clock to output at ss_n40C_1v60 (dfrtp_1, 0.656 ns less the 5%
-# early derate), so wl_b may reach its port that much after the edge.
-set split_ns       0.20
+# wl leaves on the falling edge in A, half a cycle before sae leaves on the
+# rising edge that opens S1. The word line must be open at the column pin
+# WLB before sae reaches the SAE pin, by the 0.20 ns that the split takes to
+# reach 100 mV at ss. From the port, a word line takes 0.508 ns at ss
+# through its isolation cell and inverter to WLB, and sae 0.335 ns through
+# its isolation cell to SAE (capture bench, extracted column), taken 5% early.
+# sae leaves no sooner than a kit reset flop's earliest clock to output at
+# ss_n40C_1v60 (dfrtp_1, 0.656 ns less the 5% early derate), so wl may reach
+# its port that much after the edge.
+set split_ns        0.20
+set word_line_pin_ns 0.508
+set sae_pin_ns      [expr {0.95 * 0.335}]
 set sae_earliest_ns [expr {0.95 * 0.656}]
-set word_line_ns    [expr {0.19 - ($sae_earliest_ns - $split_ns)}]
+set word_line_ns    [expr {$word_line_pin_ns - ($sae_earliest_ns + $sae_pin_ns - $split_ns)}]
 
 # ---- port delays ---------------------------------------------------------------
 set outside [at_mean_arrival clk]
@@ -75,15 +83,16 @@ set_input_delay {*}$outside -min 0.15 $column_inputs
 
 # Every register loads its reset value while req is low, so the release of
 # rst_n has no removal check. Recovery stays timed on the rising edge. The
-# falling-edge registers load row_b, which is all ones from the first rising
+# falling-edge registers load row, which is all zeros from the first rising
 # edge in reset until the edge that opens the first A, two rising edges after
 # the release at the earliest, so their recovery is not timed either.
 set_false_path -hold -from [get_ports rst_n]
 set_false_path -setup -from [get_ports rst_n] -to [all_registers -fall_clock clk]
 
-# A phase must reach the column through its kit buffer (0.185 ns at ss)
-# before the next edge. The host captures its outputs in registers.
-set_output_delay {*}$outside -max 0.19 $column_outputs
+# A phase must reach the column through its isolation cell before the next
+# edge; the slowest, pch_b into PCHB, takes 0.406 ns at ss (capture bench).
+# The host captures its outputs in registers.
+set_output_delay {*}$outside -max 0.41 $column_outputs
 set_output_delay {*}$outside -max $word_line_ns $word_lines
 set_output_delay {*}$outside -max 0.40 $host_outputs
 set_output_delay {*}$outside -min 0.00 [concat $column_outputs $word_lines $host_outputs]
@@ -98,7 +107,7 @@ set_multicycle_path -setup $capture_cycles -from $column_inputs
 set_multicycle_path -hold  [expr {$capture_cycles - 1}] -from $column_inputs
 
 # A word line closes on the falling edge in S1 and only has to be shut before
-# the precharge starts on the edge that opens P, so a rising wl_b gets one
+# the precharge starts on the edge that opens P, so a falling wl gets one
 # more cycle for setup, and hold stays on the edge that opens S1.
-set_multicycle_path -setup 2 -rise_to $word_lines
-set_multicycle_path -hold  1 -rise_to $word_lines
+set_multicycle_path -setup 2 -fall_to $word_lines
+set_multicycle_path -hold  1 -fall_to $word_lines

@@ -43,7 +43,7 @@ puts "budget capture_ns [format %.4f $capture_budget]"
 
 # ---- clock to output -------------------------------------------------------------
 # Latest arrival at the slow corner and earliest at the fast corner, rising and
-# falling apart, from the edge at the clock port with the derates. wl_b leaves
+# falling apart, from the edge at the clock port with the derates. wl leaves
 # on the falling edge and counts from it. The column benches take these less
 # the tree latency at the capture registers, late at slow and early at fast.
 proc edge_arrival_ns {ports transition side corner offset_ns} {
@@ -71,9 +71,9 @@ proc capture_latency_ns {side corner} {
 puts "latency capture slow_late_ns [capture_latency_ns max slow] fast_early_ns [capture_latency_ns min fast]"
 
 set half_period_ns [expr {[get_property [get_clocks clk] period] / 2}]
-foreach name {pch_b wl_b we_col din sae rdata rerr ready} {
-    set ports [get_ports [expr {$name eq "wl_b" ? "wl_b\[*\]" : $name}]]
-    set offset [expr {$name eq "wl_b" ? $half_period_ns : 0.0}]
+foreach name {pch_b wl we_col din sae rdata rerr ready} {
+    set ports [get_ports [expr {$name eq "wl" ? "wl\[*\]" : $name}]]
+    set offset [expr {$name eq "wl" ? $half_period_ns : 0.0}]
     foreach transition {rise fall} {
         puts "delay $name $transition slow_late_ns [edge_arrival_ns $ports $transition max slow $offset] fast_early_ns [edge_arrival_ns $ports $transition min fast $offset]"
     }

@@ -33,11 +33,12 @@ COLUMN_PINS.update({f"wl{address}": f"wlb{address}" for address in range(seq.CEL
 REQUESTS = [pin for pin in SEQUENCER_INPUTS if pin not in ("clk", "dout", "doutb")]
 
 # Phase inputs pass the kit's input isolation cells on the array rail, which
-# hold their output while SLP is high: the active-low word-line inputs high
-# (X = A or SLEEP), precharge on and WE, DIN and SAE low (X = A and not SLEEP).
-ISOLATION = {phase: "sky130_fd_sc_hd__lpflow_inputiso0p_1" for phase in ("pch", "we", "din", "sae")}
-ISOLATION.update({f"wl{address}": "sky130_fd_sc_hd__lpflow_inputiso1p_1"
-                  for address in range(seq.CELLS)})
+# hold their output low while SLP is high (X = A and not SLEEP): precharge
+# on, WE, DIN and SAE low, and, through a kit inverter on the array rail, the
+# active-low word-line inputs high. The sequencer's word lines are active
+# high, so that each opens on the isolation cell's fast rising edge.
+ISOLATION_CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+WORD_LINE_INVERTER = "sky130_fd_sc_hd__inv_2"
 
 BRIDGE_EDGE_PS = 50
 BRIDGE_DELAY_PS = 10
@@ -139,11 +140,12 @@ def harness(name):
     for phase in PHASES:
         pin = COLUMN_PINS[phase]
         lines.append(f"R{phase}  {phase}_seq {phase}_in {SOURCE_OHMS}")
-        probed = phase.startswith("wl")
-        drive = f"{pin}_drive" if probed else pin
-        lines.append(f"XI{phase}  {phase}_in slp 0 0 vbuf vbuf {drive} {ISOLATION[phase]}")
-        if probed:
-            lines.append(f"V{pin}  {drive} {pin} 0")
+        if phase.startswith("wl"):
+            lines.append(f"XI{phase}  {phase}_in slp 0 0 vbuf vbuf {phase}_iso {ISOLATION_CELL}")
+            lines.append(f"XN{phase}  {phase}_iso 0 0 vbuf vbuf {pin}_drive {WORD_LINE_INVERTER}")
+            lines.append(f"V{pin}  {pin}_drive {pin} 0")
+        else:
+            lines.append(f"XI{phase}  {phase}_in slp 0 0 vbuf vbuf {pin} {ISOLATION_CELL}")
     lines.append("")
     lines += rule("Column")
     pins = (["pchb"] + [f"wlb{a}" for a in range(seq.CELLS)] + [f"wl{a}" for a in range(seq.CELLS)]

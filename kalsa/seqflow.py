@@ -32,7 +32,7 @@ CHECKS = ("setup_ns", "hold_ns", "sae_ns", "return_ns")
 BUDGETS = ("period_ns", "cycles", "outside_ns", "launch_ns", "capture_ns")
 
 # Output ports and their names in the column benches' delay table.
-OUTPUTS = {"pch_b": "pch", "wl_b": "wl", "we_col": "we", "din": "din",
+OUTPUTS = {"pch_b": "pch", "wl": "wl", "we_col": "we", "din": "din",
            "sae": "sae", "rdata": "rdata", "rerr": "rerr"}
 EDGES = ("rise", "fall")
 

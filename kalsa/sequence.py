@@ -13,33 +13,32 @@ EDGE_NS = 0.05
 
 # Clock to output of each sequencer output, rising and falling, as the column
 # benches run it, from seq_flow's run of the routed sequencer. The slow table
-# is the latest arrival at ss_n40C_1v60 less the 0.623 ns of clock-tree
+# is the latest arrival at ss_n40C_1v60 less the 0.627 ns of clock-tree
 # latency that its capture registers see as well, the fast table the earliest
-# at ff_n40C_1v95 less 0.197 ns, both with the 5% derate. The slow table is
+# at ff_n40C_1v95 less 0.198 ns, both with the 5% derate. The slow table is
 # used at every corner, which puts the capture of DOUT and DOUTB as late as
 # the flow allows, and the fast one by the function_fast bench, which shows
-# every race in the phases at its shortest. The word lines count from the
-# falling edge and come from set flops, which rise about 0.6 ns later than
-# they fall, so a word line closes late.
+# every race in the phases at its shortest. The word lines are active high
+# and count from the falling edge.
 SEQUENCER_DELAY_NS = {
     #        rise   fall
-    "pch":   (0.897, 0.928),
-    "wl":    (1.543, 0.924),
-    "we":    (0.979, 0.957),
-    "din":   (0.892, 0.922),
-    "sae":   (0.973, 0.955),
+    "pch":   (0.847, 0.893),
+    "wl":    (0.956, 1.028),
+    "we":    (0.955, 0.940),
+    "din":   (0.815, 0.875),
+    "sae":   (0.950, 0.938),
     "rdata": (0.817, 0.875),
-    "rerr":  (0.802, 0.866),
+    "rerr":  (0.822, 0.878),
 }
 SEQUENCER_FAST_DELAY_NS = {
     #        rise   fall
-    "pch":   (0.249, 0.256),
-    "wl":    (0.323, 0.238),
-    "we":    (0.277, 0.271),
-    "din":   (0.249, 0.256),
-    "sae":   (0.276, 0.270),
-    "rdata": (0.225, 0.239),
-    "rerr":  (0.219, 0.235),
+    "pch":   (0.234, 0.245),
+    "wl":    (0.226, 0.246),
+    "we":    (0.270, 0.265),
+    "din":   (0.224, 0.238),
+    "sae":   (0.268, 0.264),
+    "rdata": (0.224, 0.239),
+    "rerr":  (0.226, 0.240),
 }
 
 # The phases reach the column late by the delays above and a kit buffer, so

@@ -18,7 +18,7 @@ module kalsa_seq (
     input  logic        dout,
     input  logic        doutb,
     output logic        pch_b,
-    output logic [15:0] wl_b,
+    output logic [15:0] wl,
     output logic        we_col,
     output logic        din,
     output logic        sae,
@@ -59,8 +59,8 @@ module kalsa_seq (
     // sooner after the clock at the slow corner, and drives ready, we_col and
     // din, so that busy loads only its own loop and phase_a. It has the reset
     // value from the first rising edge in reset on. Every register resets to
-    // 0 except ready and wl_b, because the kit's set flops are about 0.5 ns
-    // slower from clock to output at the slow corner.
+    // 0 except ready, because the kit's set flops are about 0.5 ns slower
+    // from clock to output at the slow corner.
     logic phase_a, phase_s1, phase_s2, busy, busy_next, busy_o;
 
     assign busy_next = busy ? !phase_s2 : req_q;
@@ -101,15 +101,18 @@ module kalsa_seq (
     end
 
     // ---- word lines ----------------------------------------------------------
-    // row_b takes the decoded line on the edge that opens A, and wl_b takes
-    // row_b on the falling edge, so a word line opens half a cycle after the
-    // precharge is released and closes half a cycle into S1. wl_busy follows
-    // busy in four copies, each closing its own loop and loading four of the
-    // word-line gates. Copy (high + low) mod 4 gates line 4 high + low, so no
-    // copy shares a gate input with one address group on two lines and each
-    // line stays one three-input gate after its registers.
+    // The word lines are active high, so that they come from reset flops and
+    // open on the fast edge of the interface's isolation cells, whose output
+    // rises through one PMOS. row takes the decoded line on the edge that
+    // opens A, and wl takes row on the falling edge, so a word line opens
+    // half a cycle after the precharge is released and closes half a cycle
+    // into S1. wl_busy follows busy in four copies, each closing its own loop
+    // and loading four of the word-line gates. Copy (high + low) mod 4 gates
+    // line 4 high + low, so no copy shares a gate input with one address
+    // group on two lines and each line stays one three-input gate after its
+    // registers.
     logic [3:0]  wl_busy;
-    logic [15:0] row_b;
+    logic [15:0] row;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -119,19 +122,19 @@ module kalsa_seq (
                 wl_busy[copy] <= wl_busy[copy] ? !phase_s2 : req_q;
     end
 
-    // row_b has no reset, because the half cycle to wl_b leaves no room for
-    // the slower reset flop. It loads all ones on any rising edge in reset,
-    // so rst_n must stay low over one rising edge at least.
+    // row has no reset, because the half cycle to wl leaves no room for the
+    // slower reset flop. It loads all zeros on any rising edge in reset, so
+    // rst_n must stay low over one rising edge at least.
     always_ff @(posedge clk)
         for (int line = 0; line < 16; line++)
-            row_b[line] <= !(addr_high_q[line / 4] && addr_low_q[line % 4]
-                             && !wl_busy[(line / 4 + line % 4) % 4]);
+            row[line] <= addr_high_q[line / 4] && addr_low_q[line % 4]
+                         && !wl_busy[(line / 4 + line % 4) % 4];
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            wl_b <= '1;
+            wl <= '0;
         else
-            wl_b <= row_b;
+            wl <= row;
     end
 
     // ---- read capture --------------------------------------------------------

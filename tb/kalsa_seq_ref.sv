@@ -16,7 +16,7 @@ module kalsa_seq_ref (
     input  logic        dout,
     input  logic        doutb,
     output logic        pch_b,
-    output logic [15:0] wl_b,
+    output logic [15:0] wl,
     output logic        we_col,
     output logic        din,
     output logic        sae,
@@ -29,7 +29,7 @@ module kalsa_seq_ref (
     // step is 0 when idle, 1 in A, 2 in S1 and 3 in S2. The pair read at the
     // end of S2 waits in returned_dout and returned_doutb until the end of the
     // following P, while reporting is set. A request acts one edge after it
-    // is sampled into the held fields, and wl_b takes word_lines on the
+    // is sampled into the held fields, and wl takes word_lines on the
     // falling edge.
     int   step;
     logic writing;
@@ -42,7 +42,7 @@ module kalsa_seq_ref (
 
     task automatic idle_outputs();
         pch_b      = 1'b0;
-        word_lines = 16'hffff;
+        word_lines = 16'h0000;
         we_col     = 1'b0;
         sae        = 1'b0;
         ready      = 1'b1;
@@ -60,13 +60,13 @@ module kalsa_seq_ref (
         held_we    = 1'b0;
         held_addr  = 4'd0;
         held_wdata = 1'b0;
-        wl_b       = 16'hffff;
+        wl         = 16'h0000;
         idle_outputs();
     end
 
     always @(negedge clk)
         if (rst_n)
-            wl_b = word_lines;
+            wl = word_lines;
 
     always @(posedge clk) begin
         if (rst_n) begin
@@ -100,15 +100,15 @@ module kalsa_seq_ref (
             case (step)
                 1: begin
                     pch_b      = 1'b1;
-                    word_lines = 16'hffff;
+                    word_lines = 16'h0000;
                     we_col     = writing;
                     sae        = 1'b0;
                     ready      = 1'b0;
-                    word_lines[target] = 1'b0;
+                    word_lines[target] = 1'b1;
                 end
                 2, 3: begin
                     pch_b      = 1'b1;
-                    word_lines = 16'hffff;
+                    word_lines = 16'h0000;
                     we_col     = writing;
                     sae        = !writing;
                     ready      = 1'b0;

@@ -28,21 +28,21 @@ module kalsa_seq_tb;
 
     // ---- sequencer and reference model -----------------------------------------
     logic        dut_pch_b, dut_we_col, dut_din, dut_sae, dut_rdata, dut_rerr, dut_ready;
-    logic [15:0] dut_wl_b;
+    logic [15:0] dut_wl;
     logic        ref_pch_b, ref_we_col, ref_din, ref_sae, ref_rdata, ref_rerr, ref_ready;
-    logic [15:0] ref_wl_b;
+    logic [15:0] ref_wl;
 
     kalsa_seq dut (
         .clk(clk), .rst_n(rst_n), .req(req), .we(we), .addr(addr), .wdata(wdata),
         .dout(dout), .doutb(doutb),
-        .pch_b(dut_pch_b), .wl_b(dut_wl_b), .we_col(dut_we_col), .din(dut_din),
+        .pch_b(dut_pch_b), .wl(dut_wl), .we_col(dut_we_col), .din(dut_din),
         .sae(dut_sae), .rdata(dut_rdata), .rerr(dut_rerr), .ready(dut_ready)
     );
 
     kalsa_seq_ref reference (
         .clk(clk), .rst_n(rst_n), .req(req), .we(we), .addr(addr), .wdata(wdata),
         .dout(dout), .doutb(doutb),
-        .pch_b(ref_pch_b), .wl_b(ref_wl_b), .we_col(ref_we_col), .din(ref_din),
+        .pch_b(ref_pch_b), .wl(ref_wl), .we_col(ref_we_col), .din(ref_din),
         .sae(ref_sae), .rdata(ref_rdata), .rerr(ref_rerr), .ready(ref_ready)
     );
 
@@ -87,17 +87,17 @@ module kalsa_seq_tb;
             cells[row] = 1'b0;
     end
 
-    function automatic int low_lines(input logic [15:0] lines);
+    function automatic int open_lines(input logic [15:0] lines);
         int count = 0;
         for (int row = 0; row < 16; row++)
-            if (lines[row] === 1'b0)
+            if (lines[row] === 1'b1)
                 count++;
         return count;
     endfunction
 
-    always @(dut_wl_b) begin
+    always @(dut_wl) begin
         for (int row = 0; row < 16; row++)
-            if (dut_wl_b[row] === 1'b0)
+            if (dut_wl[row] === 1'b1)
                 open_row = row;
     end
 
@@ -136,7 +136,7 @@ module kalsa_seq_tb;
     task automatic column_step(input logic after_fall);
         int   lines;
         logic released;
-        lines    = low_lines(dut_wl_b);
+        lines    = open_lines(dut_wl);
         released = !after_fall && dut_pch_b === 1'b1 && !pch_b_before;
         if (lines > 1)
             protocol_error("more than one word line open");
@@ -166,14 +166,14 @@ module kalsa_seq_tb;
     // ==========================================================================
     task automatic compare_outputs();
         logic [22:0] got, want;
-        got  = {dut_pch_b, dut_wl_b, dut_we_col, dut_din, dut_sae, dut_rdata, dut_rerr, dut_ready};
-        want = {ref_pch_b, ref_wl_b, ref_we_col, ref_din, ref_sae, ref_rdata, ref_rerr, ref_ready};
+        got  = {dut_pch_b, dut_wl, dut_we_col, dut_din, dut_sae, dut_rdata, dut_rerr, dut_ready};
+        want = {ref_pch_b, ref_wl, ref_we_col, ref_din, ref_sae, ref_rdata, ref_rerr, ref_ready};
         for (int bit_index = 0; bit_index < 23; bit_index++)
             if (got[bit_index] !== 1'b0 && got[bit_index] !== 1'b1)
                 unknown_outputs++;
         if (got !== want) begin
             if (shown() < SHOWN_ERRORS)
-                $display("%0t ns: outputs %b, reference %b (pch_b wl_b we_col din sae rdata rerr ready)",
+                $display("%0t ns: outputs %b, reference %b (pch_b wl we_col din sae rdata rerr ready)",
                          $realtime, got, want);
             mismatches++;
         end

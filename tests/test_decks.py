@@ -65,7 +65,7 @@ def test_levels_settle_half_a_period_before_their_edge():
 def test_sequencer_vectors_list_every_pin_once():
     assert len(decks.SEQUENCER_INPUTS) == 11 == len(set(decks.SEQUENCER_INPUTS))
     assert len(decks.SEQUENCER_OUTPUTS) == 22 == len(set(decks.SEQUENCER_OUTPUTS))
-    # Most significant bit first: wl_b[15] comes right after pch_b.
+    # Most significant bit first: wl[15] comes right after pch_b.
     assert decks.SEQUENCER_OUTPUTS[:3] == ["pch", "wl15", "wl14"]
     assert decks.SEQUENCER_OUTPUTS[-5:] == ["we", "din", "sae", "rdata", "rerr"]
 
@@ -111,11 +111,17 @@ def test_sleep_deck_lowers_the_array_rail_and_switches_the_sense_rail_off():
 
 
 def test_every_phase_passes_an_isolation_cell_that_holds_it_idle():
-    harness = decks.harness("column_harness.spice")
+    harness = decks.harness("column_harness.spice").splitlines()
     for phase in decks.PHASES:
-        cell = "inputiso1p" if phase.startswith("wl") else "inputiso0p"
-        assert any(line.startswith(f"XI{phase} ") and " slp " in line and cell in line
-                   for line in harness.splitlines())
+        cell, = [line.split() for line in harness if line.startswith(f"XI{phase} ")]
+        assert cell[2] == "slp" and cell[-1].endswith("inputiso0p_1")
+        if phase.startswith("wl"):
+            # The isolated word line is inverted onto the active-low WLB.
+            inverter, = [line.split() for line in harness if line.startswith(f"XN{phase} ")]
+            assert inverter[1] == cell[-2] and inverter[-1].endswith("inv_2")
+            assert inverter[-2] == f"{decks.COLUMN_PINS[phase]}_drive"
+        else:
+            assert cell[-2] == decks.COLUMN_PINS[phase]
 
 
 def test_only_the_sleep_harness_puts_the_sequencer_on_the_sense_rail():

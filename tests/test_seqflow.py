@@ -134,7 +134,7 @@ def test_latency_moves_every_delay():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("delay wl_b fall slow_late_ns 1.265 fast_early_ns 0.500\n", ""),
+    ("delay wl fall slow_late_ns 1.265 fast_early_ns 0.500\n", ""),
     ("delay rerr rise slow_late_ns 1.303 fast_early_ns 0.393",
      "delay rerr rise slow_late_ns 1.303"),
     ("delay din rise slow_late_ns 1.302", "delay din rising slow_late_ns 1.302"),

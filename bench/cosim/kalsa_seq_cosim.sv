@@ -21,7 +21,7 @@ module kalsa_seq_cosim (
         .dout   (bench_in[1]),
         .doutb  (bench_in[0]),
         .pch_b  (bench_out[21]),
-        .wl_b   (bench_out[20:5]),
+        .wl     (bench_out[20:5]),
         .we_col (bench_out[4]),
         .din    (bench_out[3]),
         .sae    (bench_out[2]),

@@ -9,50 +9,69 @@ KALSA sequencer capture path: sense enable out, restored data back
 .include $ROOT/spice/kalsa_column.spice
 
 * ------------------------------------------------------------------------------
-* Phase buffers on VDDA, column and word-line loads
+* Isolation cells on VDDA, column and word-line loads
 * ------------------------------------------------------------------------------
-* As in the column benches, each phase reaches the column through a kit
-* buffer on VDDA, and every word line carries the other fifteen columns.
+* As in the column benches, each phase reaches the column through the kit's
+* input isolation cell on VDDA with SLP low, the word lines through an
+* lpflow_inputiso0p_1 and a kit inv_2 onto the active-low WLB, and every word
+* line carries the other fifteen columns. The sequencer drives them at the
+* sense-rail swing.
 Rpch  pch_src pch_in 100
-XBpch  pch_in 0 0 vbuf vbuf pchb sky130_fd_sc_hd__buf_2
+XIpch  pch_in 0 0 0 vbuf vbuf pchb sky130_fd_sc_hd__lpflow_inputiso0p_1
 Rwl0  wl0_src wl0_in 100
-XBwl0  wl0_in 0 0 vbuf vbuf wlb0 sky130_fd_sc_hd__buf_2
+XIwl0  wl0_in 0 0 0 vbuf vbuf wl0_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl0  wl0_iso 0 0 vbuf vbuf wlb0 sky130_fd_sc_hd__inv_2
 Rwl1  wl1_src wl1_in 100
-XBwl1  wl1_in 0 0 vbuf vbuf wlb1 sky130_fd_sc_hd__buf_2
+XIwl1  wl1_in 0 0 0 vbuf vbuf wl1_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl1  wl1_iso 0 0 vbuf vbuf wlb1 sky130_fd_sc_hd__inv_2
 Rwl2  wl2_src wl2_in 100
-XBwl2  wl2_in 0 0 vbuf vbuf wlb2 sky130_fd_sc_hd__buf_2
+XIwl2  wl2_in 0 0 0 vbuf vbuf wl2_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl2  wl2_iso 0 0 vbuf vbuf wlb2 sky130_fd_sc_hd__inv_2
 Rwl3  wl3_src wl3_in 100
-XBwl3  wl3_in 0 0 vbuf vbuf wlb3 sky130_fd_sc_hd__buf_2
+XIwl3  wl3_in 0 0 0 vbuf vbuf wl3_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl3  wl3_iso 0 0 vbuf vbuf wlb3 sky130_fd_sc_hd__inv_2
 Rwl4  wl4_src wl4_in 100
-XBwl4  wl4_in 0 0 vbuf vbuf wlb4 sky130_fd_sc_hd__buf_2
+XIwl4  wl4_in 0 0 0 vbuf vbuf wl4_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl4  wl4_iso 0 0 vbuf vbuf wlb4 sky130_fd_sc_hd__inv_2
 Rwl5  wl5_src wl5_in 100
-XBwl5  wl5_in 0 0 vbuf vbuf wlb5 sky130_fd_sc_hd__buf_2
+XIwl5  wl5_in 0 0 0 vbuf vbuf wl5_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl5  wl5_iso 0 0 vbuf vbuf wlb5 sky130_fd_sc_hd__inv_2
 Rwl6  wl6_src wl6_in 100
-XBwl6  wl6_in 0 0 vbuf vbuf wlb6 sky130_fd_sc_hd__buf_2
+XIwl6  wl6_in 0 0 0 vbuf vbuf wl6_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl6  wl6_iso 0 0 vbuf vbuf wlb6 sky130_fd_sc_hd__inv_2
 Rwl7  wl7_src wl7_in 100
-XBwl7  wl7_in 0 0 vbuf vbuf wlb7 sky130_fd_sc_hd__buf_2
+XIwl7  wl7_in 0 0 0 vbuf vbuf wl7_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl7  wl7_iso 0 0 vbuf vbuf wlb7 sky130_fd_sc_hd__inv_2
 Rwl8  wl8_src wl8_in 100
-XBwl8  wl8_in 0 0 vbuf vbuf wlb8 sky130_fd_sc_hd__buf_2
+XIwl8  wl8_in 0 0 0 vbuf vbuf wl8_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl8  wl8_iso 0 0 vbuf vbuf wlb8 sky130_fd_sc_hd__inv_2
 Rwl9  wl9_src wl9_in 100
-XBwl9  wl9_in 0 0 vbuf vbuf wlb9 sky130_fd_sc_hd__buf_2
+XIwl9  wl9_in 0 0 0 vbuf vbuf wl9_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl9  wl9_iso 0 0 vbuf vbuf wlb9 sky130_fd_sc_hd__inv_2
 Rwl10  wl10_src wl10_in 100
-XBwl10  wl10_in 0 0 vbuf vbuf wlb10 sky130_fd_sc_hd__buf_2
+XIwl10  wl10_in 0 0 0 vbuf vbuf wl10_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl10  wl10_iso 0 0 vbuf vbuf wlb10 sky130_fd_sc_hd__inv_2
 Rwl11  wl11_src wl11_in 100
-XBwl11  wl11_in 0 0 vbuf vbuf wlb11 sky130_fd_sc_hd__buf_2
+XIwl11  wl11_in 0 0 0 vbuf vbuf wl11_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl11  wl11_iso 0 0 vbuf vbuf wlb11 sky130_fd_sc_hd__inv_2
 Rwl12  wl12_src wl12_in 100
-XBwl12  wl12_in 0 0 vbuf vbuf wlb12 sky130_fd_sc_hd__buf_2
+XIwl12  wl12_in 0 0 0 vbuf vbuf wl12_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl12  wl12_iso 0 0 vbuf vbuf wlb12 sky130_fd_sc_hd__inv_2
 Rwl13  wl13_src wl13_in 100
-XBwl13  wl13_in 0 0 vbuf vbuf wlb13 sky130_fd_sc_hd__buf_2
+XIwl13  wl13_in 0 0 0 vbuf vbuf wl13_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl13  wl13_iso 0 0 vbuf vbuf wlb13 sky130_fd_sc_hd__inv_2
 Rwl14  wl14_src wl14_in 100
-XBwl14  wl14_in 0 0 vbuf vbuf wlb14 sky130_fd_sc_hd__buf_2
+XIwl14  wl14_in 0 0 0 vbuf vbuf wl14_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl14  wl14_iso 0 0 vbuf vbuf wlb14 sky130_fd_sc_hd__inv_2
 Rwl15  wl15_src wl15_in 100
-XBwl15  wl15_in 0 0 vbuf vbuf wlb15 sky130_fd_sc_hd__buf_2
+XIwl15  wl15_in 0 0 0 vbuf vbuf wl15_iso sky130_fd_sc_hd__lpflow_inputiso0p_1
+XNwl15  wl15_iso 0 0 vbuf vbuf wlb15 sky130_fd_sc_hd__inv_2
 Rwe  we_src we_in 100
-XBwe  we_in 0 0 vbuf vbuf we sky130_fd_sc_hd__buf_2
+XIwe  we_in 0 0 0 vbuf vbuf we sky130_fd_sc_hd__lpflow_inputiso0p_1
 Rdin  din_src din_in 100
-XBdin  din_in 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2
+XIdin  din_in 0 0 0 vbuf vbuf din sky130_fd_sc_hd__lpflow_inputiso0p_1
 Rsae  sae_src sae_in 100
-XBsae  sae_in 0 0 vbuf vbuf sae sky130_fd_sc_hd__buf_2
+XIsae  sae_in 0 0 0 vbuf vbuf sae sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xcol pchb wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
 +    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +    we din sae 0 dout doutb vdda vddw vdds 0 kalsa_column
@@ -86,23 +105,23 @@ VBUF  vbuf 0 {vdd}
 * ------------------------------------------------------------------------------
 * Phases
 * ------------------------------------------------------------------------------
-Vpch  pch_src 0 PWL(0n 0  4n 0  4.05n {vdd}  8n {vdd}  8.05n 0  10n 0  10.05n {vdd}  14n {vdd}  14.05n 0)
-Vwl0  wl0_src 0 PWL(0n {vdd}  4n {vdd}  4.05n 0  6n 0  6.05n {vdd})
-Vwl1  wl1_src 0 PWL(0n {vdd}  10n {vdd}  10.05n 0  12n 0  12.05n {vdd})
-Vwl2  wl2_src 0 {vdd}
-Vwl3  wl3_src 0 {vdd}
-Vwl4  wl4_src 0 {vdd}
-Vwl5  wl5_src 0 {vdd}
-Vwl6  wl6_src 0 {vdd}
-Vwl7  wl7_src 0 {vdd}
-Vwl8  wl8_src 0 {vdd}
-Vwl9  wl9_src 0 {vdd}
-Vwl10  wl10_src 0 {vdd}
-Vwl11  wl11_src 0 {vdd}
-Vwl12  wl12_src 0 {vdd}
-Vwl13  wl13_src 0 {vdd}
-Vwl14  wl14_src 0 {vdd}
-Vwl15  wl15_src 0 {vdd}
+Vpch  pch_src 0 PWL(0n 0  4n 0  4.05n {vdds}  8n {vdds}  8.05n 0  10n 0  10.05n {vdds}  14n {vdds}  14.05n 0)
+Vwl0  wl0_src 0 PWL(0n 0  4n 0  4.05n {vdds}  6n {vdds}  6.05n 0)
+Vwl1  wl1_src 0 PWL(0n 0  10n 0  10.05n {vdds}  12n {vdds}  12.05n 0)
+Vwl2  wl2_src 0 0
+Vwl3  wl3_src 0 0
+Vwl4  wl4_src 0 0
+Vwl5  wl5_src 0 0
+Vwl6  wl6_src 0 0
+Vwl7  wl7_src 0 0
+Vwl8  wl8_src 0 0
+Vwl9  wl9_src 0 0
+Vwl10  wl10_src 0 0
+Vwl11  wl11_src 0 0
+Vwl12  wl12_src 0 0
+Vwl13  wl13_src 0 0
+Vwl14  wl14_src 0 0
+Vwl15  wl15_src 0 0
 Vwe   we_src  0 0
 Vdin  din_src 0 0
 Vsae  sae_src 0 PWL(0n 0  6n 0  6.08n {vdds}  8n {vdds}  8.08n 0  12n 0  12.08n {vdds}  14n {vdds}  14.08n 0)
@@ -141,6 +160,7 @@ CRSB  rdoutb 0 5f
 .tran 10p 16n
 .control
 save v(vdda) v(vdds) v(sae_in) v(sae) v(dout) v(doutb) v(rdout) v(rdoutb)
++    v(pch_in) v(pchb) v(wl0_in) v(wlb0)
 run
 let half_a = v(vdda)[0]/2
 let half_s = v(vdds)[0]/2
@@ -163,11 +183,25 @@ meas tran lo0 when v(rdout)=0.2*v(vdds)[0]  fall=1
 meas tran hi1 when v(rdoutb)=0.8*v(vdds)[0] fall=1
 meas tran lo1 when v(rdoutb)=0.2*v(vdds)[0] fall=1
 
-let buf_ns    = 1e9*max(pin0 - in0, pin1 - in1)
+* ---- precharge release and word line 0 through their isolation cells
+meas tran pchin  when v(pch_in)=half_s rise=1
+meas tran pchpin when v(pchb)=half_a   rise=1
+meas tran wlon   when v(wl0_in)=half_s rise=1
+meas tran wlbon  when v(wlb0)=half_a   fall=1
+meas tran wloff  when v(wl0_in)=half_s fall=1
+meas tran wlboff when v(wlb0)=half_a   rise=1
+
+let iso_ns    = 1e9*max(pin0 - in0, pin1 - in1)
+let pch_ns    = 1e9*(pchpin - pchin)
+let wl_open_ns  = 1e9*(wlbon - wlon)
+let wl_close_ns = 1e9*(wlboff - wloff)
 let sense_ns  = 1e9*max(out0 - pin0, out1 - pin1)
 let shift_ns  = 1e9*max(back0 - out0, back1 - out1)
 let return_ns = 1e9*max(back0 - in0, back1 - in1)
-echo "buf_ns = $&buf_ns"
+echo "iso_ns = $&iso_ns"
+echo "pch_ns = $&pch_ns"
+echo "wl_open_ns = $&wl_open_ns"
+echo "wl_close_ns = $&wl_close_ns"
 echo "sense_ns = $&sense_ns"
 echo "shift_ns = $&shift_ns"
 let slew_ns   = 1e9*max(lo0 - hi0, lo1 - hi1)
