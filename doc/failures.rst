@@ -1217,3 +1217,40 @@ The pair moves only after sae or pch_b leaves its register, no sooner than a
 dfrtp_1 at ff_n40C_1v95 (0.199 ns less the early derate), so the minimum is
 now 0.15 ns, and the worst hold slack is 0.09 ns at fast (wdata into
 wdata_q).
+
+10.5 Word line opened with the sense enable through the OR isolation cell
+------------------------------------------------------------------------
+
+With the sleep mode the phase buffers became the kit's input isolation
+cells, and each active-low word line passed lpflow_inputiso1p_1 (X = A or
+SLEEP) so that SLP held WLB high. Moved to the falling edge in A, the word
+line then opened at the same time as the sense enable: in ``signoff sim -j 1
+signoff/kalsa.toml read --corner ss`` WL15 crossed 50% 1.48 ns after the
+sequencer's wl_b fell, WLB15 alone 1.1 ns after it, and the split at SAEH was
+118 mV against 1152 mV before. Seven of the ten mismatch samples found no
+word-line edge inside the measurement window. In a run of the cell alone into
+one word-line driver at ss, 1.32 V, 0 C, WL rose 1.43 ns after its input
+fell, against 0.72 ns through a buf_2. The cell is a NOR of two series
+0.42 um hvt PMOS and an inverter, and its falling output waits for that NOR
+to rise; every OR-type isolation cell in the kit (inputiso1p, inputiso1n)
+has the same stack. The AND-type cell lpflow_inputiso0p_1 rises through one
+output PMOS. The fix makes the sequencer's word lines active high, from
+reset flops, through lpflow_inputiso0p_1 and a kit inv_2 on VDDA onto WLB, so
+that SLP still holds WLB high and the opening edge is the cell's fast one:
+0.508 ns from the port to WLB at ss (capture bench), 0.78 ns to WL 50% in the
+run of the cell alone. A sequencer without supply now gives a low word line,
+which the inverter turns into a closed one.
+
+10.6 Falling-edge reset flop without room for its setup
+-------------------------------------------------------
+
+With the word lines active high, synthesis mapped them to the kit's
+falling-edge reset flop dfrtn_1, which needs 0.446 ns of setup at slow, and
+the half-cycle path from row missed by 0.17 ns, with the capture return path
+at -0.002 ns after the outside delay grew to 2.202 ns through the isolation
+cell. dfrtn_* is now kept out of synthesis, so the word lines map to dfrtp_1
+on a local clock inverter (0.36 ns of setup, with the inverter's delay on the
+capture clock), and the dout budget for the part from the sae register to
+its port went from 1.20 to 1.10 ns, still above the 0.93 ns it stands for.
+sequencer_setup is met with 8.9 ps, sequencer_hold with 0.093 ns, and the
+whole capture path has 0.20 ns.

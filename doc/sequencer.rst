@@ -10,8 +10,10 @@ The sequencer turns a clock and a request into the precharge, word-line, write
 and sense-enable phases of the column, and registers the read data that comes
 back. It is written in SystemVerilog (``rtl/kalsa_seq.sv``), mapped to
 sky130_fd_sc_hd and runs on the sense rail VDDS. Each phase output reaches the
-column through a kit buf_2 on VDDA, and DOUT and DOUTB return through two
-kalsa_lshift instances. Every output is a register, with no logic between the
+column through the kit's input isolation cell lpflow_inputiso0p_1 on VDDA,
+which SLP holds low, and each word line through that cell and a kit inv_2
+onto its active-low WLB pin. DOUT and DOUTB return through two kalsa_lshift
+instances. Every output is a register, with no logic between the
 flop and the port. The host inputs are registered before they are used, and
 the word lines are registered on the falling clock edge.
 
@@ -64,11 +66,12 @@ The ports are listed below.
      - out
      - 1
      - precharge and equalise, low in P
-   * - wl_b
+   * - wl
      - out
      - 16
-     - word-line driver inputs, one low for the addressed cell from the
-       falling edge in A to the falling edge in S1
+     - word lines, active high, one high for the addressed cell from the
+       falling edge in A to the falling edge in S1; inverted onto the
+       column's WLB pins after their isolation cells
    * - we_col
      - out
      - 1
@@ -114,14 +117,14 @@ cycles. The table gives the outputs after each edge of one operation.
 
    * - Edge that opens
      - pch_b
-     - wl_b
+     - wl
      - we_col
      - din
      - sae
      - rdata, rerr
    * - A
      - rises
-     - addressed line falls half a cycle later
+     - addressed line rises half a cycle later
      - we
      - wdata (write)
      - low
@@ -161,10 +164,10 @@ and not by buffer loads. The word line is open for one full period, and sae
 and the word line are both active in the first half of S1 only.
 
 ready is low from the edge that opens A to the edge that opens P. The reset
-sets pch_b, we_col, din, sae, rdata and rerr low and wl_b and ready high. req
+sets pch_b, wl, we_col, din, sae, rdata and rerr low and ready high. req
 must be low in the cycle in which rst_n rises, so that every register loads
 its reset value whatever the release time. rst_n must stay low over one
-rising edge at least, because the word-line stage row_b has no reset and
+rising edge at least, because the word-line stage row has no reset and
 takes its idle value on that edge.
 
 3. Structure
@@ -177,8 +180,12 @@ output, a mux2_1 0.86 ns and a nand2_1 0.20 ns, and a dfxtp_1 needs 0.40 ns of
 setup (OpenSTA run by hand on the kit's ss_n40C_1v60 Liberty, one cell into
 5 fF with a 150 ps input edge, no derate). The points below follow from that.
 
-* Only wl_b and ready reset to 1. The kit's set flop (dfstp_1, 1.22 ns) is
-  about 0.5 ns slower than its reset flop.
+* Only ready resets to 1. The kit's set flop (dfstp_1, 1.22 ns) is about
+  0.5 ns slower than its reset flop. The word lines are active high for the
+  same reason, and because the isolation cells pass a rising output faster:
+  the kit's OR-type cell lpflow_inputiso1p_1, which would have held an
+  active-low output high, took 1.1 ns at ss to pull WLB down through its two
+  series PMOS (KALSA design failures, section 10.5).
 * req, wdata and write (req and we) are registered bare. addr is registered
   as two one-of-four groups, the low group empty when req is low, so that one
   gate of the word-line decode is left after the registers.
@@ -193,10 +200,12 @@ setup (OpenSTA run by hand on the kit's ss_n40C_1v60 Liberty, one cell into
   leaves its clock about 0.17 ns sooner than a dfrtp at the slow corner, and
   drives ready, we_col and din. It holds its reset value from the first
   rising edge in reset on.
-* row_b registers the decoded line on the edge that opens A, and wl_b takes
-  row_b on the falling edge. The flow maps wl_b to dfstp_1 on a local clock
-  inverter. The path from row_b to wl_b has half a cycle, which leaves no room
-  for a reset flop, so row_b has none (section 2).
+* row registers the decoded line on the edge that opens A, and wl takes row
+  on the falling edge. The flow maps wl to dfrtp_1 on a local clock inverter,
+  because the kit's falling-edge reset flop dfrtn_1 needs 0.446 ns of setup at
+  slow, which the half cycle does not leave (it is kept out of synthesis).
+  The path from row to wl has half a cycle, which leaves no room for a reset
+  flop in row, so row has none (section 2).
 * dout_q and doutb_q register dout and doutb on every edge with no gate in
   front of their D pins, so the slow path back from the column ends at a bare
   flop. returned is high in the P after a read and is the only enable of
@@ -301,16 +310,17 @@ delays of ``flow/kalsa_seq.sdc``.
      - a host dfxtp_1, 0.673 ns at ss plus 0.10 ns of wire; 0.182 ns at ff
        less 0.08 ns for an early host clock; driver buf_2
    * - pch_b, we_col, din (out)
-     - 0.19
+     - 0.41
      - 0
-     - the kit buf_2 on VDDA into the column pin, 0.185 ns at ss, must
-       finish within the cycle
-   * - wl_b (out, falling)
+     - the kit isolation cell on VDDA into the column pin, at most 0.406 ns
+       at ss (pch_b into PCHB), must finish within the cycle
+   * - wl (out, rising)
      - -0.233
      - 0
-     - open at the column 0.20 ns before sae can arrive, sae leaving no
+     - open at the WLB pin 0.20 ns before sae reaches the SAE pin; wl takes
+       0.508 ns to WLB and sae 0.335 ns to SAE at ss, and sae leaves no
        sooner than 0.623 ns after the edge that opens S1
-   * - wl_b (out, rising)
+   * - wl (out, falling)
      - -0.233, one more cycle
      - 0
      - shut before the precharge starts on the edge that opens P
@@ -319,80 +329,84 @@ delays of ``flow/kalsa_seq.sdc``.
      - 0
      - host registers, 20% of the period
    * - sae (out)
-     - 2.69
+     - 2.91
      - 0
-     - outside delay 2.095 ns plus a capture budget of 0.60 ns, two cycles
+     - outside delay 2.312 ns plus a capture budget of 0.60 ns, two cycles
    * - dout, doutb (in)
-     - 3.29
+     - 3.41
      - 0.15
-     - launch budget of 1.20 ns plus the outside delay 2.095 ns, two cycles;
+     - launch budget of 1.10 ns plus the outside delay 2.312 ns, two cycles;
        112 ps input slew; the pair moves no sooner than a dfrtp_1 at ff
 
 The outside delay of the read capture path is measured by the command bench
-``capture`` (``bench/seq/capture.sp``). It drives SAE through the kit buf_2 on
-VDDA into the extracted column and returns each restored output through its
-own kalsa_lshift, extracted from its drawn layout, into 5 fF. The worse of a
-stored 0 and a stored 1 is taken. The constraints use the figures of a run
-of ``signoff sim -j 1 signoff/kalsa.toml capture --corner ss`` on the drawn
-shifter, listed below with a later run of the same command on the layout as
-it now stands (``make layout`` first).
+``capture`` (``bench/seq/capture.sp``). It drives SAE through the kit
+isolation cell on VDDA into the extracted column, as the column benches do,
+and returns each restored output through its own kalsa_lshift, extracted
+from its drawn layout, into 5 fF. The worse of a stored 0 and a stored 1 is
+taken. The same bench times the precharge release and one word line through
+their isolation cells. The constraints use the figures of one run of
+``signoff sim -j 1 signoff/kalsa.toml capture --corner ss``, listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 50 25 25
 
    * - Part at ss, extracted
      - Figure
-     - Used (ns)
-     - Latest run (ns)
-   * - kit buf_2 on VDDA
-     - buf_ns
-     - 0.185
-     - 0.185
+     - ns
+   * - isolation cell on VDDA, sae to SAE
+     - iso_ns
+     - 0.335
+   * - isolation cell on VDDA, pch_b to PCHB (slowest column output)
+     - pch_ns
+     - 0.406
+   * - isolation cell and inv_2, wl rising to WLB falling
+     - wl_open_ns
+     - 0.508
+   * - the same, wl falling to WLB rising
+     - wl_close_ns
+     - 0.858
    * - column, SAE pin to DOUT
      - sense_ns
-     - 0.869
-     - 0.869
+     - 0.958
    * - return shifter, falling output
      - shift_ns
-     - 0.942
-     - 0.907
+     - 0.909
    * - whole outside path
      - return_ns
-     - 1.995
-     - 1.962
+     - 2.202
    * - falling slew at the sequencer input, 80% to 20% of VDDS
      - slew_ns
-     - 0.112
      - 0.111
 
-The constraints keep the larger figures. They take 1.995 ns with 5% added
-like the cells, 2.095 ns, and an input slew of 112 ps. The shifter's falling
-output is its slow edge, because its cross-coupled PMOS are weak, and its
-drawn wiring roughly doubles it against the schematic.
+The constraints take 2.202 ns with 5% added like the cells, 2.312 ns, and
+an input slew of 112 ps. The shifter's falling output is its slow edge,
+because its cross-coupled PMOS are weak, and its drawn wiring roughly
+doubles it against the schematic. The isolation cell's rising output is
+slower than the buf_2 that stood in its place before the sleep mode (0.185
+ns), because its output PMOS is a single 1 um device.
 
 The path is split at the ports. The sae check carries the outside delay and a
 budget for the part from the dout port to the capture register, and the dout
 check carries a budget for the part from the sae register to its port and the
 outside delay. Each budget is at least the part it stands for in the routed
 design, so each check alone is pessimistic. At slow the sae register to its
-port takes 0.90 ns, and the dout port to the capture register with its setup
-0.43 ns. The
-figure capture_slack_ns puts the two checks together and gives the slack of
-the whole path. The minimum input delay of dout and doutb is 0.15 ns, because
-the pair only moves in answer to sae or pch_b, whose registers take at least
-0.19 ns from clock to output at ff. The hold and removal checks of rst_n are
-not timed, because every register loads its reset value while req is low.
-Its recovery check is timed into the rising-edge registers. The wl_b
-registers load row_b, which is all ones from the first rising edge in reset
-until two rising edges after the release at the earliest, so their recovery
-is not timed either.
+port takes about 0.93 ns, and the dout port to the capture register with its
+setup about 0.43 ns. The figure capture_slack_ns puts the two checks
+together and gives the slack of the whole path. The minimum input delay of
+dout and doutb is 0.15 ns, because the pair only moves in answer to sae or
+pch_b, whose registers take at least 0.19 ns from clock to output at ff. The
+hold and removal checks of rst_n are not timed, because every register loads
+its reset value while req is low. Its recovery check is timed into the
+rising-edge registers. The wl registers load row, which is all zeros from the
+first rising edge in reset until two rising edges after the release at the
+earliest, so their recovery is not timed either.
 
 The word line leaves half a cycle before sae, and its budget is set against
 sae rather than against the next edge. The split needs 0.20 ns of open word
 line to reach 100 mV at ss, and sae leaves its register no sooner than a
 dfrtp_1 at ss (0.656 ns less the early derate). A word line that closes late
-only has to be shut before the precharge starts, so a rising wl_b has one
+only has to be shut before the precharge starts, so a falling wl has one
 more cycle for setup.
 
 6. Results
@@ -413,37 +427,36 @@ equivalence checks were not run on it.
      - Value
      - Row
    * - setup_slack_ns (slow)
-     - 0.0039 ns
+     - 0.0089 ns
      - sequencer_setup, at least 0
    * - hold_slack_ns (fast)
-     - 0.0898 ns
+     - 0.0934 ns
      - sequencer_hold, at least 0
    * - route_violations
      - 0
      - sequencer_routing, at most 0
    * - capture_slack_ns (slow, S two cycles)
-     - 0.3957 ns
+     - 0.2013 ns
      -
    * - logic cells (fill, decap and tap cells not counted), design area
-     - 150, 2227 um2 (the final report's figure)
+     - 166, 2198 um2 (the final report's figure)
      -
    * - CPU time of the bench
-     - 133 s (user and system)
+     - 151 s (user and system)
      -
 
-The worst setup path at slow runs from busy_o (dfxtp_2, 0.91 ns from clock
-to output) through a nand3b_1 and an o21ai_0 into din, with 0.00 ns to spare
-(the 0.0039 ns above). The next endpoints are we_col with 0.04 ns and one
-copy of wl_busy with 0.05 ns. The paths into row_b have 0.15 ns, the
-half-cycle path from row_b to wl_b 0.11 ns, wl_b at its port 0.28 ns, and the
-host inputs into their registers 0.18 ns. The recovery of rst_n has 0.36 ns.
-The worst hold path runs from wdata into wdata_q at fast, 0.09 ns. These
-endpoint lists come from report_checks run on the same routed design through
-the flow's run target with ``flow/timing.tcl``.
+The worst setup path at slow is the half cycle from row (dfxtp_1, 0.66 ns
+from clock to output) into wl on its local clock inverter (dfrtp_1, 0.36 ns
+of setup), with 0.01 ns to spare (the 0.0089 ns above). we_col has 0.03 ns,
+the paths into row 0.33 ns, wl at its port 0.24 ns, the host inputs into
+their registers 0.21 ns and sae at its port 0.10 ns. The recovery of rst_n
+has 0.32 ns. The worst hold path runs from wdata into wdata_q at fast,
+0.09 ns. These endpoint lists come from report_checks run on the same routed
+design through the flow's run target with ``flow/timing.tcl``.
 
 The column benches take the clock to output of each output less the tree
 latency that the capture registers dout_q and doutb_q see at the same
-corner, 0.623 ns (late) at slow and 0.197 ns (early) at fast. wl_b counts from
+corner, 0.627 ns (late) at slow and 0.198 ns (early) at fast. wl counts from
 the falling edge. The tables below come from the same run, latest at slow
 and earliest at fast, with the derate, and are the tables of
 ``kalsa/sequence.py``.
@@ -458,45 +471,43 @@ and earliest at fast, with the derate, and are the tables of
      - Fast rise (ns)
      - Fast fall (ns)
    * - pch_b
-     - 0.897
-     - 0.928
-     - 0.249
-     - 0.256
-   * - wl_b, from the falling edge
-     - 1.543
-     - 0.924
-     - 0.323
-     - 0.238
+     - 0.847
+     - 0.893
+     - 0.234
+     - 0.245
+   * - wl, from the falling edge
+     - 0.956
+     - 1.028
+     - 0.226
+     - 0.246
    * - we_col
-     - 0.979
-     - 0.957
-     - 0.277
-     - 0.271
-   * - din
-     - 0.892
-     - 0.922
-     - 0.249
-     - 0.256
-   * - sae
-     - 0.973
      - 0.955
-     - 0.276
+     - 0.940
      - 0.270
+     - 0.265
+   * - din
+     - 0.815
+     - 0.875
+     - 0.224
+     - 0.238
+   * - sae
+     - 0.950
+     - 0.938
+     - 0.268
+     - 0.264
    * - rdata
      - 0.817
      - 0.875
-     - 0.225
+     - 0.224
      - 0.239
    * - rerr
-     - 0.802
-     - 0.866
-     - 0.219
-     - 0.235
+     - 0.822
+     - 0.878
+     - 0.226
+     - 0.240
 
-By these tables the word line leaves its port about 1.0 ns after pch_b rises
-at either corner (half a cycle plus 0.924 ns against 0.897 ns at slow, plus
-0.238 ns against 0.249 ns at fast). wl_b rises late because its set flop is
-slow to rise, which the extra cycle for a closing word line covers. ready,
-which the column does not use, reaches its port 1.998 ns (rise) and 1.386 ns
-(fall) after the edge at the clock port at slow, and 0.503 ns and 0.419 ns at
-fast.
+By these tables the word line leaves its port about 1.1 ns after pch_b rises
+at slow (half a cycle plus 0.956 ns against 0.847 ns) and 1.0 ns at fast
+(plus 0.226 ns against 0.234 ns). ready, which the column does not use,
+reaches its port 1.986 ns (rise) and 1.376 ns (fall) after the edge at the
+clock port at slow, and 0.500 ns and 0.415 ns at fast.
