@@ -18,7 +18,9 @@ lifts the sense enable from VDDA to VDDS, and two inverter buffers restore the
 latch outputs to the array level, each driving 20 fF. A sequencer on VDDS
 (section 7) turns a clock and a request into the column's phases and
 registers the read data, and an error model (section 6) predicts the bitline
-split and the read-failure probability. Section 5 sets the sense rail
+split and the read-failure probability. A sleep input SLP from the
+always-on domain lets the sense rail and the sequencer be switched off while
+the array keeps its data on a lowered rail (section 3.1). Section 5 sets the sense rail
 against the usual precharge to three quarters of VDDA.
 
 Every device is ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``.
@@ -81,6 +83,11 @@ The pins of ``kalsa_column`` are listed below in netlist order.
      - in
      - VDDA
      - sense enable, active high
+   * - SLP
+     - in
+     - VDDA
+     - sleep, active high, from the always-on domain; holds DOUT and DOUTB
+       high (section 3.1)
    * - DOUT, DOUTB
      - out
      - VDDA
@@ -107,9 +114,10 @@ The pins of ``kalsa_column`` are listed below in netlist order.
 
 A 500 MHz clock (2 ns cycle) gives every operation three phases: P
 (precharge) and A (access) of one cycle each, and S (sense) of two cycles, S1
-and S2. An operation therefore takes four cycles (8 ns). All phases change on
-the rising clock edge, and the column idles in P. The phases are given in the
-table below.
+and S2. An operation therefore takes four cycles (8 ns). Every phase but the
+word line changes on the rising clock edge, and the word line opens on the
+falling edge in A and closes on the falling edge in S1. The column idles in
+P. The phases are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +138,8 @@ table below.
    * - WLB[n] (word-line driver input)
      - low
      - off
-     - on
-     - off
+     - second half
+     - first half
      - off
    * - WE with DIN (write)
      - high
@@ -159,13 +167,16 @@ DOUT and DOUTB on the edge that closes S2 and gives out rdata and rerr on the
 next edge, one cycle later, whether or not the column stays in P. ready is
 high from the edge that closes S2, one cycle before rdata is valid.
 
-In A one word line opens and the selected cell discharges one bitline. The
-word line closes on the edge that raises SAE. With the sequencer's set flops
-on the word lines it closes about 0.5 ns after SAE rises at the sequencer's
-slow corner, so the low bitline goes on falling while the latch decides,
-which only adds to the split. The latch output on the side of the higher bitline falls, so a stored
-0 (cell node ``q`` low) discharges BL and DOUT falls, and a stored 1 makes
-DOUTB fall. Both outputs idle high while the latch is reset in P and A.
+Half a cycle into A, after the precharge has been released, one word line
+opens and the selected cell discharges one bitline. The word line closes
+half a cycle after the edge that raises SAE, so the low bitline goes on
+falling while the latch decides, which only adds to the split. The order of
+the precharge release and the word line is set by the clock: PCHB reaches
+90% 1.09 to 1.17 ns before the word line reaches 10% at every corner
+(read.pch_wl_gap_ns, row pch_wl_gap, section 4). The latch output on the
+side of the higher bitline falls, so a stored 0 (cell node ``q`` low)
+discharges BL and DOUT falls, and a stored 1 makes DOUTB fall. Both outputs
+idle high while the latch is reset in P and A.
 
 In a write, DIN is presented with WE on the edge that opens A and held through
 the following P. Data launched on the edge that ends a write reaches the
@@ -177,20 +188,160 @@ of both bitlines in P to clear its last decision. The sense bench reads the
 opposite value with a full split first, and a 10 mV decision must then come
 out right (KALSA design failures, section 2.5).
 
-3.1 Power sequence
-------------------
+3.1 Power modes and sequences
+-----------------------------
 
-VDDS must be up, with rst_n low, before VDDA rises, and VDDA must fall before
-VDDS. With VDDS up and VDDA off, a VDDA-gated hold in the level shifter keeps
-SAEH low and the sense rail draws 1.8 nA at ff, 85 C (sense_rail_first rows of
-section 4, schematic). The reverse order is not protected. With VDDA up and
-VDDS off the sequencer's outputs sit near 0 V, so the phase buffers on VDDA
-drive every WLB low and PCHB low. All sixteen word lines then open with the
-precharge on, which at a read current of about 30 to 60 uA a cell draws in the
-order of 0.5 to 1 mA a column (an estimate from the cell current, not a run),
-and the stored data is not assured. The column has no hold on this side, and
-the sense rail must therefore not be switched off while the array keeps its
-data.
+The column has two power modes. In operation both rails are up and SLP is
+low. In sleep the sense rail VDDS and the sequencer are off, SLP is high, and
+the array rails VDDA and VDDW may drop to the retention rail V_RET = 0.55 V.
+SLP comes from the always-on domain at the array level. In the column it
+holds DOUT and DOUTB high through the NOR first stage of each restore buffer,
+so that neither buffer is left with its output PMOS off when the latch outputs
+fall with VDDS. The phases reach the column through the kit's input isolation
+cells on VDDA (lpflow_inputiso0p_1, X = A and not SLEEP), one a phase, with a
+kit inv_2 after each word line's cell onto its active-low WLB pin. With SLP
+high they hold PCHB low (precharge on), WE, DIN and SAE low and every WLB
+high, whatever the sequencer's outputs do and whether VDDS is up or not. The
+isolation cells and inverters belong to the interface: they are placed with
+the column, drawn from the kit's layout, and every column bench simulates
+them with the kit's layout and its capacitance.
+
+V_RET is the lowest 50 mV step that keeps the hold margin of the cell at
+least 60 mV with room at every corner (KALSA design failures, section 8.2):
+109 mV at fs, the worst corner, against 19 mV at 0.50 V. A lower rail would
+save little, because the off pull-up of each cell carries most of its
+leakage and falls only slowly with the rail.
+
+Sleep is entered from P with no request pending, and the sleep bench takes
+the steps below, times from the end of the last operation:
+
+1. rst_n falls on the first falling clock edge (1 ns), and SLP rises
+   (2 ns).
+2. VDDS ramps to 0 in 100 ns (from 4 ns), and the clock stops low until
+   VDDS is back up.
+3. VDDA and VDDW ramp to V_RET in 100 ns (from 106 ns) and are held there
+   for 200 ns.
+4. VDDA and VDDW ramp back to the operating rail (from 406 ns).
+5. VDDS ramps up with rst_n low (from 508 ns), and the clock runs again
+   once it is up (608 ns).
+6. SLP falls (610 ns), and rst_n rises at 613 ns with req low.
+
+Either supply may come up first. With VDDS up and VDDA off, a VDDA-gated hold
+in the level shifter keeps SAEH low (the sense_rail_first rows). With VDDA up
+and VDDS off, SLP must be high from the start, and the isolation cells keep
+every word line closed (the array_rail_first rows). SLP must stay high until
+VDDS is up and the sequencer is held in reset. The earlier rule that forbade
+switching VDDS off while VDDA is up is withdrawn.
+
+While VDDA itself ramps up from 0, below about 0.5 V the kit cells' pull-ups
+cannot hold WLB at the rail and each word-line driver is a subthreshold
+divider, so a word line follows the rail part of the way: it peaks at 224 to
+301 mV before VDDA reaches 90% of its rail (power_up.ramp_wordline_mv, the
+five corners). The cells hold no data at that point. The array_rail_first
+rows count from VDDA at 90%, and a ramp from V_RET back to the operating rail
+is inside the sleep bench's word-line window, which counts from SLP rising
+to the release of rst_n.
+
+The figures of the sleep mode are rows of the project's own, listed in the
+table below with their benches. Each sleep and power-up bench runs the
+extracted column with the sequencer in Icarus, its outputs passed through kit
+buf_2 cells on VDDS so that they fall with the sense rail. The figures are
+from the same ``signoff run`` as section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 12 8 8 8 8 8
+
+   * - Row (bench)
+     - Netlist
+     - Unit
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - sleep_function, reads after the sleep (sleep)
+     - extracted
+     - bits
+     - at least 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - sleep_function_registered, rerr low (sleep)
+     - extracted
+     - bits
+     - at least 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - sleep_wordline_peak, share of VDDA (sleep)
+     - extracted
+     - %
+     - at most 10
+     - 1.25
+     - 1.28
+     - 0.50
+     - 0.22
+     - 1.30
+   * - retention_leakage, VDDA and VDDW at V_RET, VDDS off (sleep)
+     - extracted
+     - nA
+     - at most 3
+     -
+     -
+     - 1.81
+     -
+     -
+   * - hold_snm_retention, WL low, 30 samples, mean less 3 sigma (hsnm)
+     - schematic
+     - mV
+     - at least 60
+     - 196
+     - 203
+     - 179
+     - 155
+     - 109
+   * - array_rail_first_wordline, share of VDDA (power_up)
+     - extracted
+     - %
+     - at most 10
+     - 0.011
+     - 0.014
+     - 0.010
+     - 0.010
+     - 0.016
+   * - array_rail_first_current, static I(VDDA) and I(VDDW) (power_up)
+     - extracted
+     - uA
+     - at most 1
+     -
+     -
+     - 0.031
+     -
+     -
+   * - power_up.ramp_wordline_mv, VDDA below 90%, no row (power_up)
+     - extracted
+     - mV
+     -
+     - 274
+     - 301
+     - 224
+     - 252
+     - 241
+
+The retention current is taken over the second half of the 200 ns hold. At
+ff, 85 C it has settled: 1.81 nA, of which the sixteen cells draw about
+1.33 nA (KALSA design failures, section 8.2) and the rest is the periphery
+on the array rails. At the cold corners the rails' nodes are still
+discharging into the retention rail at the end of the hold, and the same
+figure reads -24 to +6.4 nA, so it is quoted at ff only, where the row
+stands. The hold margins are those of the cell with both bitlines at the
+rail and the word line at 0, the worse lobe of the two.
 
 4. Electrical characteristics
 =============================
