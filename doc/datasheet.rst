@@ -335,13 +335,15 @@ from the same ``signoff run`` as section 4.
      - 241
 
 The retention current is taken over the second half of the 200 ns hold. At
-ff, 85 C it has settled: 1.81 nA, of which the sixteen cells draw about
-1.33 nA (KALSA design failures, section 8.2) and the rest is the periphery
-on the array rails. At the cold corners the rails' nodes are still
-discharging into the retention rail at the end of the hold, and the same
-figure reads -24 to +6.4 nA, so it is quoted at ff only, where the row
-stands. The hold margins are those of the cell with both bitlines at the
-rail and the word line at 0, the worse lobe of the two.
+ff, 85 C it reads 1.81 nA, and a hold of 3 us at 0.55 V, run by hand outside
+CI from a copy of the power-up bench, settles at 2.28 nA (VDDA 1.67 nA, VDDW
+0.61 nA), inside the row. At fs, 85 C the same window reads 4.56 nA and the
+3 us hold settles at 5.15 nA, above the 3 nA that the row sets at ff: the
+sixteen cells' off pull-ups draw 4.0 nA there, three times their draw at ff
+(KALSA design failures, section 8.3). At the colder corners the column's
+nodes are still discharging into the rail at the end of the hold, and the
+window reads -24 to +6.4 nA. The hold margins are those of the cell with
+both bitlines at the rail and the word line at 0, the worse lobe of the two.
 
 4. Electrical characteristics
 =============================
@@ -393,12 +395,12 @@ In the kit's model library sf holds fast NMOS with slow PMOS and fs the
 reverse. The rows of the specification are given below from one ``signoff
 run`` of both configurations (``make signoff``) on a fresh clone of the
 project. Rows marked extracted simulate the drawn column, word-line load and
-return shifters as Magic extracts them, with the kit's buffers from the kit's
-layout and the sequencer in Icarus through d_cosim. Rows marked schematic
-simulate one block alone. Read access, write and read SNM are taken with the
-array at 1.32 V, and the other rows at the supplies of each corner. The
-function_typical row is the tt entry of the function row, and the last line
-carries no row.
+return shifters as Magic extracts them, with the kit's interface cells
+(buffers, isolation cells and inverters) from the kit's layout and the
+sequencer in Icarus through d_cosim. Rows marked schematic simulate one block
+alone. Read access, write and read SNM are taken with the array at 1.32 V,
+and the other rows at the supplies of each corner. The function_typical row
+is the tt entry of the function row, and the last two lines carry no row.
 
 .. list-table::
    :header-rows: 1
@@ -435,29 +437,29 @@ carries no row.
      - extracted
      - ns
      - at most 4.0
-     - 2.35
-     - 2.33
-     - 2.35
-     - 2.20
-     - 2.49
+     - 1.41
+     - 1.51
+     - 1.34
+     - 1.38
+     - 1.47
    * - bitline_split (read)
      - extracted
      - mV
      - at least 100
-     - 1222
-     - 1152
-     - 1304
-     - 1137
-     - 1170
+     - 1201
+     - 1016
+     - 1302
+     - 1118
+     - 1038
    * - write_time (write)
      - extracted
      - ns
      - at most 1.5
-     - 0.40
-     - 0.45
-     - 0.36
-     - 0.35
-     - 0.51
+     - 0.24
+     - 0.31
+     - 0.20
+     - 0.24
+     - 0.29
    * - read_snm, 30 samples, mean less 3 sigma (rsnm)
      - schematic
      - mV
@@ -471,7 +473,7 @@ carries no row.
      - schematic
      - mV
      - at most 15
-     - 9.11
+     - 9.07
      - 
      - 
      - 
@@ -480,7 +482,7 @@ carries no row.
      - extracted
      - pJ
      - at most 0.4
-     - 0.342
+     - 0.343
      - 
      - 
      - 
@@ -500,7 +502,7 @@ carries no row.
      - at most 50
      - 
      - 
-     - 6.33
+     - 7.03
      - 
      - 
    * - model_vmin, stretch (model)
@@ -516,20 +518,35 @@ carries no row.
      - extracted
      - ns
      - 
-     - 0.65
-     - 0.83
-     - 0.53
-     - 0.69
-     - 0.69
+     - 0.73
+     - 0.95
+     - 0.59
+     - 0.79
+     - 0.75
+   * - read.pch_wl_gap_ns, PCHB 90% to WL 10% (read)
+     - extracted
+     - ns
+     - 
+     - 1.13
+     - 1.13
+     - 1.12
+     - 1.09
+     - 1.17
 
 Read access runs from WL 50% to the falling output at 50%. At the
-sequencer's slow corner the word-line output falls 0.77 ns after the edge
-that opens A and SAE rises 0.85 ns after the edge that opens S1, so access is
-about one cycle plus the sense path. The word line closes 0.54 ns after SAE
-rises. The sequencer's rows stand at one corner and are given
-in section 7.
+sequencer's slow corner the word line leaves its port 0.96 ns after the
+falling edge in A and reaches WLB 0.51 ns later through its isolation cell
+and inverter, and SAE leaves 0.95 ns after the edge that opens S1, so access
+is about half a cycle plus the sense path. The word line closes half a cycle
+after SAE rises. The sequencer's rows stand at one corner and are given in
+section 7. model_split is passed by signoff with a note that the model bench
+simulates four leaf blocks (bitcell, word-line driver, latch and restore
+buffer) from their SPICE netlists with no layout extracted, and its table
+marks the row met on the schematic. The split the model is compared with is
+the extracted column's.
 
 The rows of the project's own come from the same run and are given below.
+The rows of the sleep mode are given in section 3.1.
 
 .. list-table::
    :header-rows: 1
@@ -547,19 +564,19 @@ The rows of the project's own come from the same run and are given below.
      - 259 mV
    * - read_access_mismatch, 10 samples, every sample (read)
      - extracted
-     - fs
+     - ss
      - at most 4.0 ns
-     - 2.52 ns
+     - 1.55 ns
    * - bitline_split_mismatch, 10 samples, every sample (read)
      - extracted
-     - fs
+     - ss
      - at least 100 mV
-     - 1165 mV
+     - 934 mV
    * - write_time_mismatch, 10 samples, every sample (write)
      - extracted
-     - fs
+     - ss
      - at most 1.5 ns
-     - 0.56 ns
+     - 0.34 ns
    * - sense_rail_first_enable, VDDA at 0 (lshift_novdda)
      - schematic
      - ff
@@ -570,11 +587,26 @@ The rows of the project's own come from the same run and are given below.
      - ff
      - at most 1 uA
      - 1.8 nA
+   * - pch_wl_gap, every operation (read)
+     - extracted
+     - all five
+     - at least 0 ns
+     - 1.09 ns (sf)
+   * - function_fast_sequencer, fast clock-to-output table (function_fast)
+     - extracted
+     - ff
+     - at least 32 bits
+     - 32 bits
+   * - function_fast_sequencer_registered, rerr low (function_fast)
+     - extracted
+     - ff
+     - at least 32 bits
+     - 32 bits
 
 The read energy counts both rails of the column, the whole word-line driver
 and the charge into its input WLB, over one four-cycle operation that ends
 after the restore in the next P. Its parts at tt from the same run are given
-below (energy bench, extracted). S2 draws no charge from any rail.
+below (energy bench, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -585,16 +617,16 @@ below (energy bench, extracted). S2 draws no charge from any rail.
      - Charge per read
    * - VDDA, array
      - energy.vdda_fc
-     - 56.3 fC
+     - 51.2 fC
    * - VDDW, word-line drivers
      - energy.vddw_fc
-     - 74.0 fC
+     - 74.2 fC
    * - VDDS, sense rail
      - energy.vdds_fc
-     - 73.4 fC
+     - 78.4 fC
    * - WLB, driver input
      - energy.wlb_fc
-     - 19.6 fC
+     - 19.0 fC
 
 The standby leakage and the model's lowest rail are stretch rows, printed by
 sign-off, and gate nothing.
@@ -1010,10 +1042,11 @@ The sequencer (``rtl/kalsa_seq.sv``, SystemVerilog) turns a clock and a
 request into the phases of section 3 and registers the read data that comes
 back. It runs on the sense rail, because at ss_n40C_1v28 one kit register
 alone would take more than the 2 ns cycle. Each phase output reaches the
-column through a kit buf_2 on VDDA, and DOUT and DOUTB return through two
-kalsa_lshift cells, drawn alone for this purpose. Its ports, phases and flow
-settings are given in KALSA phase sequencer, sections 1 to 5. The interface
-seen by the host is listed below.
+column through a kit input isolation cell on VDDA, and each word line through
+that cell and a kit inv_2 onto its active-low WLB (section 3.1). DOUT and
+DOUTB return through two kalsa_lshift cells, drawn alone for this purpose.
+Its ports, phases and flow settings are given in KALSA phase sequencer,
+sections 1 to 5. The interface seen by the host is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1024,11 +1057,13 @@ seen by the host is listed below.
      - Function
    * - clk, rst_n
      - in
-     - 500 MHz clock, asynchronous reset (active low, req low while it is
-       released)
+     - 500 MHz clock, asynchronous reset (active low, held over one rising
+       edge at least, req low in the cycle in which it is released)
    * - req, we, addr[3:0], wdata
      - in
-     - request, sampled on a rising edge while ready is high
+     - request, registered on every rising edge; a request registered while
+       ready is high opens A on the next edge, so it takes one cycle more
+       than the phases themselves
    * - rdata, rerr
      - out
      - read data and read error (both or neither output fell), given out one
@@ -1041,13 +1076,15 @@ seen by the host is listed below.
 Every output is a register. The column benches run the sequencer in Icarus
 through d_cosim, with each output late by the routed sequencer's own
 clock-to-output at its slow corner for each edge, less the clock-tree
-latency that its capture registers see as well (0.77 to 1.39 ns, used at
-every corner). The
-testbench and the flow give the figures below (``signoff run
-signoff/kalsa.toml``, benches seq_bench and seq_flow). The flow is the kit's
-stock OpenROAD flow for sky130hd, with CORNERS slow and fast from
-ss_n40C_1v60 and ff_n40C_1v95, a 2 ns clock and a 5% derate early and late on
-cells and nets.
+latency that its capture registers see as well (0.82 to 1.03 ns, used at
+every corner), and the function_fast bench with its earliest clock-to-output
+at the fast corner (0.22 to 0.27 ns). The testbench and the flow give the
+figures below (``signoff run signoff/kalsa.toml``, benches seq_bench and
+seq_flow). The flow is the kit's stock OpenROAD flow for sky130hd, with
+CORNERS slow and fast from ss_n40C_1v60 and ff_n40C_1v95, a 2 ns clock with
+50 ps of setup and 20 ps of hold uncertainty, and a 5% derate early and late
+on cells and nets. The host inputs are budgeted at a kit dfxtp_1's clock to
+output at ss_n40C_1v60 plus 0.10 ns of wire.
 
 .. list-table::
    :header-rows: 1
@@ -1060,35 +1097,35 @@ cells and nets.
      - 0
      - sequencer_bench, at most 0
    * - seq_bench.checked_cycles
-     - 4024
+     - 4000
      - sequencer_checks, at least 1000
    * - seq_bench.unknown_outputs after reset
      - 0
      - sequencer_reset, at most 0
    * - seq_flow.setup_slack_ns, worst of both corners
-     - 0.0094 ns
+     - 0.0089 ns
      - sequencer_setup, at least 0
    * - seq_flow.hold_slack_ns, worst of both corners
-     - 0.0073 ns
+     - 0.0934 ns
      - sequencer_hold, at least 0
    * - seq_flow.route_violations
      - 0
      - sequencer_routing, at most 0
    * - seq_flow.capture_slack_ns, SAE out to DOUT back, slow
-     - 0.585 ns
+     - 0.201 ns
      -
 
 The capture path leaves on the edge that opens S1 and is captured on the
 edge that closes S2. Its part outside the sequencer was measured at ss on the
 extracted column with the drawn return shifters (``signoff sim
-signoff/kalsa.toml capture --corner ss``): 0.185 ns in the VDDA buffer,
-0.869 ns from SAE to DOUT and 0.907 ns in the return shifter, whose falling
-output is its slow edge (KALSA design failures, section 4.15). The constraints
-take 1.995 ns, from an earlier run of the same bench, and add 5%. The setup
-and hold slacks are small. The worst setup path runs from req through the
-request decode into we_col, and the worst hold path from doutb into its
-capture register at the fast corner, where the repair did not reach its own
-0.10 ns margin.
+signoff/kalsa.toml capture --corner ss``): 0.335 ns in the isolation cell,
+0.958 ns from SAE to DOUT and 0.909 ns in the return shifter, whose falling
+output is its slow edge (KALSA design failures, section 4.15). The
+constraints take 2.202 ns and add 5%. The setup slack is small: the worst
+setup path is the half cycle from the word-line decode register into the
+word-line register on the falling edge, and the worst hold path runs from
+wdata into its register at the fast corner (KALSA phase sequencer, section
+6).
 
 8. Layout
 =========
@@ -1114,11 +1151,11 @@ failures, section 4.
    * - Figure
      - Value
    * - Area of the column
-     - 956 um2
+     - 996 um2
    * - Cell pitch along the bitline
      - 2.84 um
    * - Extracted wiring capacitance, whole column
-     - 193 fF
+     - 209 fF
    * - Bitline wiring, BL and BLB
      - 12.6 and 11.2 fF
    * - Bitline width and spacing in the array
@@ -1159,11 +1196,12 @@ in the load, so the load understates the array slightly.
 9. Unmet and pending rows
 =========================
 
-Every row of the specification is met in the run of section 4, and every
-planted fault is caught (fault_latch_minimum_pair by latch_offset,
-fault_equaliser_tied by model_split, fault_sense_enable_early by
-sequencer_bench, and fault_missing_blb_via by LVS of the column). The items
-below stand in the project's pending list with their reasons.
+Every row of the specification and every row of the project's own is met in
+the run of section 4. Four of the five planted faults are caught
+(fault_latch_minimum_pair by latch_offset, fault_equaliser_tied by
+model_split, fault_sense_enable_early by sequencer_bench, and
+fault_missing_blb_via by LVS of the column). The item below stands in the
+project's pending list with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -1171,17 +1209,17 @@ below stand in the project's pending list with their reasons.
 
    * - Item
      - Reason
-   * - layout of model_split
-     - Sign-off reports model_split as met on the schematic, because the
-       model bench also runs the leaf blocks, which have no layout of their
-       own, for its parameters. The split it is compared with is the
-       extracted column's, and the bench prints which netlist it read. The
-       worst error is 1.78% (sf) against the 15% limit. The row stays open
-       as a fault of the sign-off tool's labelling, with the bench's own
-       print of its column netlist standing in.
+   * - fault_sleep_wordline_open
+     - The planted fault ties the SLEEP pin of the last word line's
+       isolation cell to ground, and array_rail_first_wordline stays at
+       0.0097% of VDDA at ff with it. The word lines are active high from
+       the sequencer (section 3.1), so a sequencer without supply drives
+       them low, and the ungated cell still passes a closed line. SLP guards
+       against levels that no bench of the project produces, such as a
+       sense-rail domain that floats instead of falling to 0 V.
 
-The sequencer's setup and hold slacks (0.0094 and 0.0073 ns) meet their rows
-with little margin, and the hold repair did not reach the flow's own 0.10 ns
-margin on the returned outputs (section 7). The comparison of section 5, the
+The sequencer's setup slack (0.0089 ns) meets its row with little margin
+(section 7). The retention current is met at ff, 85 C, where its row stands,
+and is larger at fs, 85 C (section 3.1). The comparison of section 5, the
 model plots of section 6 and the block benches that carry no row are run by
 make targets outside CI.

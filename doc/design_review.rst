@@ -336,3 +336,88 @@ to X3, and the checks it left open are X4 to X6. The table gives them all.
      - checked
      - It takes about 150 s of CPU at tt, within its 5 minute budget.
      - function (run)
+
+4. Review of the finished column
+================================
+
+KALSA architecture: design review, section "Review of the finished column",
+raised F1 to F5. The table gives each finding, its fix and the rows that
+cover it, with the figures of ``signoff run
+signoff/kalsa.toml`` on the column as it now stands (extracted column with
+the sequencer in Icarus unless a netlist is named). W5 was met while making
+the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The array loses its data when the sense rail is off: with VDDS at 0
+       the sequencer's active-low word-line outputs sit near 0 V, and every
+       word line opens with the precharge on. With the phase inputs idle
+       the restore buffers are left with their output PMOS off across the
+       rail.
+     - serious
+     - A sleep input SLP from the always-on domain. The phases pass the
+       kit's input isolation cells on VDDA, which SLP holds low, and each
+       word line a kit inverter onto WLB, so that every WLB is high, WE,
+       DIN and SAE are low and the precharge is on in sleep. The sequencer's
+       word lines are active high (W5). Each restore buffer's first stage is
+       a NOR with SLP (KALSA design failures, section 9). The array rails may
+       drop to V_RET = 0.55 V in sleep (section 8). The datasheet gives the
+       sleep entry and exit and both supply orders.
+     - sleep_function and sleep_function_registered 16 bits at every
+       corner, sleep_wordline_peak at most 1.30%, retention_leakage
+       1.81 nA at ff, hold_snm_retention at least 109 mV (schematic),
+       array_rail_first_wordline at most 0.016%, array_rail_first_current
+       at most 0.034 uA (run). The planted fault fault_sleep_wordline_open
+       is not caught (section 9 of the datasheet).
+   * - F2
+     - The host inputs had 0.40 ns of input delay at ss, less than a kit
+       register's clock to output, and no clock uncertainty.
+     - serious
+     - req, we, addr and wdata are registered inside the sequencer, one
+       cycle more of latency, which the reference model, the testbench and
+       the column harness follow. Their input delay is a host dfxtp_1 at
+       ss plus 0.10 ns of wire (0.773 ns), and the clock has 50 ps of setup
+       and 20 ps of hold uncertainty.
+     - sequencer_setup 0.0089 ns, sequencer_hold 0.0934 ns (seq_flow, run)
+   * - F3
+     - A pending row with nothing failing under it, whose reason was not
+       what signoff printed.
+     - minor
+     - The row is removed, and the README and datasheet now say what
+       signoff prints for model_split: passed, with a note that the model
+       bench simulates four leaf blocks from their SPICE netlists with no
+       layout extracted.
+     - signoff's own check of the pending list (run)
+   * - F4
+     - The fast corner never saw the fast sequencer's clock to output.
+     - minor
+     - A function run at ff with the routed sequencer's earliest
+       clock-to-output table at ff_n40C_1v95.
+     - function_fast_sequencer and function_fast_sequencer_registered,
+       32 bits each at ff (run)
+   * - F5
+     - Precharge release and word-line rise had no designed order and
+       overlapped by about 0.1 ns at ff.
+     - minor
+     - The word line is registered on the falling edge in A, half a cycle
+       after the precharge release, and closes half a cycle into S1. The
+       read bench prints the gap from PCHB at 90% to the word line at 10%.
+     - pch_wl_gap at least 1.09 ns at every corner (run)
+   * - W5
+     - With the OR-type isolation cell in front of each active-low WLB, the
+       word line opened 1.1 ns late at ss, together with the sense enable,
+       and the split at SAEH fell to 118 mV.
+     - serious
+     - Active-high word lines from reset flops through the AND-type cell
+       and a kit inv_2, 0.508 ns from port to WLB at ss (KALSA design
+       failures, section 10.5).
+     - bitline_split at least 1016 mV, bitline_split_mismatch at ss,
+       read_access at most 1.51 ns (run)

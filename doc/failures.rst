@@ -1025,6 +1025,27 @@ The off pull-up carries most of it and falls only slowly with the rail
 buy little leakage. At 0.55 V the sixteen cells take 44% of the 3 nA retention
 budget, which leaves 1.67 nA for the periphery on the array rails.
 
+8.3 Retention current not settled in the hold, and larger at fs
+---------------------------------------------------------------
+
+In the sleep bench the array rails' current over the second half of the
+200 ns hold reads 1.81 nA at ff, 85 C, but -24 to +6.4 nA at the other
+corners (``signoff run signoff/kalsa.toml``, sleep bench, extracted column):
+at 0 C the nodes of the column are still discharging into the retention rail
+when VDDA comes back. In 25 ns windows the ff figure still rose from 1.33 to
+2.02 nA across the hold. A copy of the power-up deck held at 0.55 V for 3 us
+with VDDS at 0, SLP high and the clock stopped, run by hand outside CI,
+settled at 2.28 nA at ff (VDDA 1.67 nA, VDDW 0.61 nA) and at 5.15 nA at fs,
+85 C (VDDA 4.17 nA, VDDW 0.98 nA). Printing the drain current of every
+device of the extracted column at the end of that run at fs showed the
+sixteen cells' off pull-up PMOS at 0.25 nA each, 4.0 of the 4.12 nA from
+VDDA; at ff the cell leakage bench gives 83 pA a cell. The fs models pair
+fast PMOS with slow NMOS, and the off pull-up leaks three times as much as
+at ff. retention_leakage stands at ff, 85 C as the architecture sets it, and
+is met there settled too. At fs it is not: the cell's pull-up sets the
+figure, and a longer pull-up would change the cell under the locked read
+rows. Nothing was changed, and the fs figure is given in the datasheet.
+
 9. Restore buffer in sleep
 ==========================
 
@@ -1127,6 +1148,20 @@ strip runs under the ground rail. Access is now 2.365, 2.355 and 2.361 ns
 (18, 29 and 10 ps over before) and the read energy 0.3425 pJ, 0.6 fJ over
 before. What remains on OUT is 0.11 fF to VDDA and 0.10 fF to the header node
 around the two-finger XMP1. The column grew from 956.2 to 995.6 um2.
+
+9.5 Word lines follow the array rail while it ramps from 0
+---------------------------------------------------------
+
+With VDDA ramping from 0 in 100 ns, VDDS at 0 and SLP high, every word line
+rose with the rail to 224 to 301 mV before VDDA reached 90% of its rail
+(power_up.ramp_wordline_mv, five corners). Below about 0.5 V the kit cells'
+pull-ups on the interface cannot hold WLB at the rail, and each word-line
+driver is a subthreshold divider between its PMOS and NMOS. The lines fall
+back to 0.010 to 0.016% of VDDA once it is up. The cells hold no data while
+the rail first comes up, and a return from V_RET (0.55 V) stays above that
+level, where the sleep bench finds the highest word line at 1.3% of VDDA. The
+array_rail_first rows therefore count from VDDA at 90%, and the bench prints
+the ramp's own peak in mV apart. No design change was made.
 
 10. Sequencer host timing and word-line order
 =============================================

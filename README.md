@@ -7,6 +7,8 @@ cross-coupled sense latch on its own higher rail VDDS (1.71 to 1.89 V) reads
 them through its input gates. Its result is restored to the array level by two
 inverter buffers, each driving 20 fF. A SystemVerilog sequencer on VDDS turns
 a clock and a request into the column's phases and registers the read data.
+A sleep input SLP lets the sense rail and the sequencer be switched off while
+the array keeps its data on a retention rail of 0.55 V.
 
 Every device is `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`. The
 column is drawn by one Magic script (`layout/kalsa_column.tcl`) from the kit's
@@ -41,15 +43,22 @@ columns (`kalsa_wlload` and their wire) on them.
 ## 2. Operation
 
 A 500 MHz clock gives every operation four cycles: P (precharge, PCHB low),
-A (one word line high, write data driven when WE is high) and S in two
-cycles, S1 and S2 (sense enable high for a read, write held). The column
-idles in P. A stored 0 (cell node `q` low) discharges BL, so DOUT falls; a
+A (write data driven when WE is high, and one word line high from the
+falling edge in A, half a cycle after the precharge is released) and S in
+two cycles, S1 and S2 (sense enable high for a read, write held; the word
+line closes on the falling edge in S1). The column idles in P. A stored 0 (cell node `q` low) discharges BL, so DOUT falls; a
 stored 1 makes DOUTB fall. Both outputs idle high. The sequencer
 (`rtl/kalsa_seq.sv`) registers DOUT and DOUTB on the edge that closes S2,
 through two level shifters, and gives out rdata and rerr one cycle later. S
 takes two cycles because one cycle does not leave the returned data enough
-time at the slow corner. VDDS must be up, with rst_n low, before VDDA rises,
-and must not be switched off while VDDA is up (datasheet, section 3.1).
+time at the slow corner. The sequencer registers the host's request, address
+and data on every rising edge and opens A on the next one. Its outputs reach
+the column through the kit's input isolation cells on VDDA, and each
+active-high word line through its cell and a kit inverter onto WLB. With SLP
+high those cells hold every word line, WE and SAE off and the precharge on,
+and the column holds DOUT and DOUTB high, so either supply may come up first
+and VDDS may be switched off in sleep, with VDDA and VDDW lowered to 0.55 V
+(datasheet, section 3.1).
 
 The pins of `kalsa_column` are listed below in netlist order.
 
@@ -61,6 +70,7 @@ The pins of `kalsa_column` are listed below in netlist order.
 | WE | in | VDDA | write enable, active high |
 | DIN | in | VDDA | write data |
 | SAE | in | VDDA | sense enable, active high |
+| SLP | in | VDDA | sleep, active high, from the always-on domain |
 | DOUT, DOUTB | out | VDDA | restored read data, idle high, one falls |
 | VDDA | supply | | array rail |
 | VDDW | supply | | word-line driver rail, tied to VDDA |
@@ -79,55 +89,74 @@ access, read SNM and write are taken with the array at 1.32 V.
 | Row | Bench | Netlist | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | function (bits) | function | extracted | at least 32 | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | read | extracted | at most 4.0 | 2.35 | 2.33 | 2.35 | 2.20 | 2.49 |
-| bitline_split (mV) | read | extracted | at least 100 | 1222 | 1152 | 1304 | 1137 | 1170 |
-| write_time (ns) | write | extracted | at most 1.5 | 0.40 | 0.45 | 0.36 | 0.35 | 0.51 |
+| read_access (ns) | read | extracted | at most 4.0 | 1.41 | 1.51 | 1.34 | 1.38 | 1.47 |
+| bitline_split (mV) | read | extracted | at least 100 | 1201 | 1016 | 1302 | 1118 | 1038 |
+| write_time (ns) | write | extracted | at most 1.5 | 0.24 | 0.31 | 0.20 | 0.24 | 0.29 |
 | read_snm, 30 samples, mean less 3 sigma (mV) | rsnm | schematic | at least 60 | 293 | 290 | 290 | 251 | 323 |
-| latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 9.11 | | | | |
-| read_energy (pJ) | energy | extracted | at most 0.4 | 0.342 | | | | |
+| latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 9.07 | | | | |
+| read_energy (pJ) | energy | extracted | at most 0.4 | 0.343 | | | | |
 | model_split (%) | model | model against extracted | at most 15 | 1.56 | 1.56 | 1.57 | 1.78 | 1.43 |
-| standby_leakage, stretch (nA) | leakage | extracted | at most 50 | | | 6.33 | | |
+| standby_leakage, stretch (nA) | leakage | extracted | at most 50 | | | 7.03 | | |
 | model_vmin, stretch (V) | model | model | at most 1.25 | | 1.12 | | | |
 
 The sequencer's rows stand at one corner: its testbench against the reference
-model gives 0 errors over 4024 cycles and 0 unknown outputs after reset, and
-the stock flow gives 0.0094 ns of setup slack, 0.0073 ns of hold slack and no
-route violation at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. The
-capture path from SAE out to DOUT back has 0.585 ns to spare. The rows of the
-project's own are given in the next table, from the same run.
+model gives 0 errors over 4000 cycles and 0 unknown outputs after reset, and
+the stock flow gives 0.0089 ns of setup slack, 0.0934 ns of hold slack and no
+route violation at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and 50 ps
+of setup and 20 ps of hold clock uncertainty, the host inputs budgeted at a
+kit register's clock to output plus 0.10 ns of wire. The capture path from
+SAE out to DOUT back has 0.201 ns to spare. The rows of the project's own
+are given in the next table, from the same run.
 
 | Row | Bench | Netlist | Limit | Figure |
 |---|---|---|---|---|
 | function_registered, every corner | function | extracted | at least 32 bits | 32 bits at each |
+| function_fast_sequencer and _registered, ff, fast sequencer timing | function_fast | extracted | at least 32 bits | 32 bits each |
+| pch_wl_gap, PCHB 90% to WL 10%, every corner | read | extracted | at least 0 ns | 1.09 ns (sf) |
 | read_snm_sf_hot, sf, 85 C, 1.32 V, 30 samples | rsnm | schematic | at least 60 mV | 259 mV |
-| read_access_mismatch, fs, 10 samples, every sample | read | extracted | at most 4.0 ns | 2.52 ns |
-| bitline_split_mismatch, fs, 10 samples, every sample | read | extracted | at least 100 mV | 1165 mV |
-| write_time_mismatch, fs, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.56 ns |
+| read_access_mismatch, ss, 10 samples, every sample | read | extracted | at most 4.0 ns | 1.55 ns |
+| bitline_split_mismatch, ss, 10 samples, every sample | read | extracted | at least 100 mV | 934 mV |
+| write_time_mismatch, ss, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.34 ns |
 | sense_rail_first_enable, ff, VDDA at 0 | lshift_novdda | schematic | SAEH at most 10% of VDDS | 0.00014% |
 | sense_rail_first_current, ff, VDDA at 0 | lshift_novdda | schematic | at most 1 uA | 1.8 nA |
+| sleep_function and _registered, every corner | sleep | extracted | at least 16 bits | 16 bits each |
+| sleep_wordline_peak, every corner | sleep | extracted | at most 10% of VDDA | 1.30% (fs) |
+| retention_leakage, ff, 85 C, VDDA and VDDW at 0.55 V, VDDS off | sleep | extracted | at most 3 nA | 1.81 nA |
+| hold_snm_retention, 0.55 V, 30 samples, every corner | hsnm | schematic | at least 60 mV | 109 mV (fs) |
+| array_rail_first_wordline, every corner | power_up | extracted | at most 10% of VDDA | 0.016% (fs) |
+| array_rail_first_current, ff and fs | power_up | extracted | at most 1 uA | 0.034 uA (fs) |
+
+The retention current is met at ff, where the architecture sets it; at fs,
+85 C the cells' pull-ups draw more, and a 3 us hold run by hand outside CI
+settles at 5.15 nA there (datasheet, section 3.1). The planted fault that
+leaves one word line ungated by SLP is not caught, because the word lines
+are active high and a sequencer without supply holds them closed; it stands
+in `signoff/pending` (datasheet, section 9).
 
 The drawn column's own configuration gives zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match for the column, the
-word-line load and the return shifter, and read_access of 2.35, 2.33 and
-2.35 ns at tt, ss and ff on the extracted column. The column is 956 um2 with
-193 fF of extracted wiring, and the cell pitch along the bitline is 2.84 um.
+word-line load and the return shifter, and read_access of 1.41, 1.51 and
+1.34 ns at tt, ss and ff on the extracted column. The column is 996 um2 with
+209 fF of extracted wiring, and the cell pitch along the bitline is 2.84 um.
 
 The read energy counts both rails of the column, the whole word-line driver
-and the charge into its input WLB. At tt the read draws 56.3 fC from VDDA,
-74.0 fC from the word-line drivers' VDDW, 73.4 fC from VDDS and 19.6 fC into
+and the charge into its input WLB. At tt the read draws 51.2 fC from VDDA,
+74.2 fC from the word-line drivers' VDDW, 78.4 fC from VDDS and 19.0 fC into
 WLB (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc, extracted). The sense path from
-SAE to the restored output (read.sense_ns) takes 0.83 ns at ss on the
-extracted column. signoff reports model_split as passed, with a note that
-the model bench simulates four leaf blocks from their schematics for its
-parameters. The split it compares with is the extracted column's. The stretch
-rows are printed and gate nothing.
+SAE to the restored output (read.sense_ns) takes 0.95 ns at ss on the
+extracted column. signoff passes model_split with a note that the model bench
+simulates four leaf blocks (bitcell, word-line driver, latch and restore
+buffer) from their SPICE netlists with no layout extracted, and its table
+marks the row met on the schematic. The split the model is compared with is
+the extracted column's. The stretch rows are printed and gate nothing.
 
 The waveform below is a read of a stored 0 at tt on the extracted column
-(`make plots`, phases from the sequencer). PCHB rises late in A and lifts
-both bitlines about 70 mV above VDDA, the word line opens and BL falls, and
-in S1 the latch enable SAEH swings to VDDS while DOUT falls from VDDA. The
-word line closes about 0.5 ns after SAEH rises. The high bitline BLB drops as
-BL falls and again when the latch fires (kickback).
+(`make plots`, phases from the sequencer). PCHB rises early in A and lifts
+both bitlines about 60 mV above VDDA. Half a cycle later the word line opens
+and BL falls, and in S1 the latch enable SAEH swings to VDDS while DOUT falls
+from VDDA. The word line closes about 1.3 ns after SAEH rises, half a cycle
+into S1. The high bitline BLB drops as BL falls and again when the latch
+fires (kickback).
 
 ![Read at tt](doc/read_tt.png)
 
