@@ -230,8 +230,12 @@ Either supply may come up first. With VDDS up and VDDA off, a VDDA-gated hold
 in the level shifter keeps SAEH low (the sense_rail_first rows). With VDDA up
 and VDDS off, SLP must be high from the start, and the isolation cells keep
 every word line closed (the array_rail_first rows). SLP must stay high until
-VDDS is up and the sequencer is held in reset. The earlier rule that forbade
-switching VDDS off while VDDA is up is withdrawn.
+VDDS is up and the sequencer has been held in reset over one rising edge. It
+may stay high longer: a request made while it is high runs in the sequencer
+but reaches no word line, WE or SAE. The power-up bench checks this by
+releasing rst_n at 249 ns with SLP high and writing the last cell, and SLP
+falls at 262 ns. The earlier rule that forbade switching VDDS off while VDDA
+is up is withdrawn.
 
 While VDDA itself ramps up from 0, below about 0.5 V the kit cells' pull-ups
 cannot hold WLB at the rail and each word-line driver is a subthreshold
@@ -1197,26 +1201,12 @@ in the load, so the load understates the array slightly.
 =========================
 
 Every row of the specification and every row of the project's own is met in
-the run of section 4. Four of the five planted faults are caught
+the run of section 4, and every planted fault is caught
 (fault_latch_minimum_pair by latch_offset, fault_equaliser_tied by
-model_split, fault_sense_enable_early by sequencer_bench, and
-fault_missing_blb_via by LVS of the column). The item below stands in the
-project's pending list with its reason.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 66
-
-   * - Item
-     - Reason
-   * - fault_sleep_wordline_open
-     - The planted fault ties the SLEEP pin of the last word line's
-       isolation cell to ground, and array_rail_first_wordline stays at
-       0.0097% of VDDA at ff with it. The word lines are active high from
-       the sequencer (section 3.1), so a sequencer without supply drives
-       them low, and the ungated cell still passes a closed line. SLP guards
-       against levels that no bench of the project produces, such as a
-       sense-rail domain that floats instead of falling to 0 V.
+model_split, fault_sense_enable_early by sequencer_bench,
+fault_sleep_wordline_open by array_rail_first_wordline, and
+fault_missing_blb_via by LVS of the column). The project's pending list is
+empty.
 
 The sequencer's setup slack (0.0089 ns) meets its row with little margin
 (section 7). The retention current is met at ff, 85 C, where its row stands,

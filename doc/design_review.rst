@@ -375,8 +375,9 @@ the fixes.
        corner, sleep_wordline_peak at most 1.30%, retention_leakage
        1.81 nA at ff, hold_snm_retention at least 109 mV (schematic),
        array_rail_first_wordline at most 0.016%, array_rail_first_current
-       at most 0.034 uA (run). The planted fault fault_sleep_wordline_open
-       is not caught (section 9 of the datasheet).
+       at most 0.034 uA (run), with a write requested while SLP is high;
+       the planted fault fault_sleep_wordline_open is caught by
+       array_rail_first_wordline.
    * - F2
      - The host inputs had 0.40 ns of input delay at ss, less than a kit
        register's clock to output, and no clock uncertainty.

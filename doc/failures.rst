@@ -1289,3 +1289,19 @@ capture clock), and the dout budget for the part from the sae register to
 its port went from 1.20 to 1.10 ns, still above the 0.93 ns it stands for.
 sequencer_setup is met with 8.9 ps, sequencer_hold with 0.093 ns, and the
 whole capture path has 0.20 ns.
+
+10.7 Planted ungated word line not seen by the power-up bench
+-------------------------------------------------------------
+
+With the word lines active high, the planted fault fault_sleep_wordline_open
+(the last word line's isolation cell with its SLEEP pin on ground) left
+array_rail_first_wordline at 0.0097% of VDDA at ff (``signoff sim -j 1
+signoff/kalsa.toml power_up --corner ff`` on a patched copy), and the full
+``signoff run`` reported it not caught. A sequencer without supply now
+drives its word lines low, so an ungated cell still passes a closed line,
+and the bench never drove a phase input active while SLP was high. SLP must
+hold the word lines, WE and SAE off whatever the phase inputs do, so the
+power-up bench now releases rst_n with SLP still high and the sequencer
+writes the last cell before SLP falls. The row then reads 0.0097% on the
+column and 103% with the fault.
+

@@ -230,20 +230,31 @@ def sleep_event_ns(name):
 
 # Power-up with the array rail first: VDDA ramps with SLP high and VDDS off,
 # the static current is taken while only VDDA is up, then VDDS comes up with
-# rst_n low and SLP falls.
+# rst_n low. rst_n is released while SLP is still high, and the sequencer
+# writes the last cell, so that SLP must hold every word line and WE off
+# against a running sequencer, not only against a dead one. SLP falls two
+# nanoseconds after that operation ends.
 POWER_UP_EVENTS_NS = {
     "vdda_up": 5.0,
     "static_from": 5.0 + SUPPLY_RAMP_NS + 20.0,
     "static_to": 5.0 + SUPPLY_RAMP_NS + 40.0,
     "vdds_up": 7.0 + SUPPLY_RAMP_NS + 40.0,
-    "slp_fall": 9.0 + 2 * SUPPLY_RAMP_NS + 40.0,
-    "reset_release": 12.0 + 2 * SUPPLY_RAMP_NS + 40.0,
+    "reset_release": 9.0 + 2 * SUPPLY_RAMP_NS + 40.0,
 }
-POWER_UP_NS = 20.0 + 2 * SUPPLY_RAMP_NS + 40.0
+# The blocked write takes the first slot that starts a cycle after the
+# release, since req must be low on the first edge after it.
+POWER_UP_SLOTS = -(-round(POWER_UP_EVENTS_NS["reset_release"] + PERIOD_NS - LEAD_NS)
+                   // round(OPERATION_NS))
+POWER_UP_EVENTS_NS["slp_fall"] = end_ns(POWER_UP_SLOTS) + 2.0
+POWER_UP_NS = POWER_UP_EVENTS_NS["slp_fall"] + 6.0
 
 
 def power_up_programme():
-    return [], checkerboard(False)
+    """Idle slots through the power-up, then a write of the last cell that
+    SLP blocks: the cell holds its initial 1 where the write would give 0."""
+    operations = [idle() for _slot in range(POWER_UP_SLOTS)]
+    operations.append(write(CELLS - 1, 0))
+    return operations, checkerboard(False)
 
 
 PROGRAMMES = {

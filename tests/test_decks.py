@@ -92,10 +92,27 @@ def test_sleep_holds_reset_low_from_sleep_to_release_and_requests_nothing():
 
 
 def test_power_up_holds_reset_until_its_release():
-    levels = decks.request_levels([], "power_up")
+    operations, _initial = seq.power_up_programme()
+    levels = decks.request_levels(operations, "power_up")
     assert len(levels["rst_n"]) == round(seq.POWER_UP_NS / seq.PERIOD_NS)
     release = cycle_of(seq.POWER_UP_EVENTS_NS["reset_release"] + seq.PERIOD_NS / 2)
     assert levels["rst_n"] == [0] * release + [1] * (len(levels["rst_n"]) - release)
+
+
+def test_power_up_requests_one_write_while_sleep_is_high():
+    operations, initial = seq.power_up_programme()
+    levels = decks.request_levels(operations, "power_up")
+    events = seq.POWER_UP_EVENTS_NS
+    requested = [cycle for cycle, level in enumerate(levels["req"]) if level]
+    # One request, after the first edge of the release and with the whole
+    # operation ending before SLP falls.
+    assert requested == [cycle_of(seq.start_ns(seq.POWER_UP_SLOTS))]
+    assert levels["rst_n"][requested[0] - 1] == 1
+    assert seq.end_ns(seq.POWER_UP_SLOTS) < events["slp_fall"] < seq.POWER_UP_NS
+    assert levels["req_we"][requested[0]] == 1
+    address = sum(levels[f"addr{bit}"][requested[0]] << bit for bit in range(4))
+    # The write would flip the cell it addresses.
+    assert address == seq.CELLS - 1 and initial[address] == 1 and levels["wdata"][requested[0]] == 0
 
 
 def test_sleep_deck_lowers_the_array_rail_and_switches_the_sense_rail_off():

@@ -128,10 +128,10 @@ are given in the next table, from the same run.
 
 The retention current is met at ff, where the architecture sets it; at fs,
 85 C the cells' pull-ups draw more, and a 3 us hold run by hand outside CI
-settles at 5.15 nA there (datasheet, section 3.1). The planted fault that
-leaves one word line ungated by SLP is not caught, because the word lines
-are active high and a sequencer without supply holds them closed; it stands
-in `signoff/pending` (datasheet, section 9).
+settles at 5.15 nA there (datasheet, section 3.1). The power-up bench also
+releases the sequencer's reset while SLP is still high and has it write the
+last cell, which SLP must block, so the planted fault that leaves one word
+line ungated by SLP is caught (103% of VDDA on that line).
 
 The drawn column's own configuration gives zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match for the column, the
