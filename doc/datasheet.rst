@@ -239,7 +239,7 @@ is up is withdrawn.
 
 While VDDA itself ramps up from 0, below about 0.5 V the kit cells' pull-ups
 cannot hold WLB at the rail and each word-line driver is a subthreshold
-divider, so a word line follows the rail part of the way: it peaks at 224 to
+divider, so a word line follows the rail part of the way: it peaks at 223 to
 301 mV before VDDA reaches 90% of its rail (power_up.ramp_wordline_mv, the
 five corners). The cells hold no data at that point. The array_rail_first
 rows count from VDDA at 90%, and a ramp from V_RET back to the operating rail
@@ -291,14 +291,14 @@ from the same ``signoff run`` as section 4.
      - 1.28
      - 0.50
      - 0.22
-     - 1.30
+     - 1.29
    * - retention_leakage, VDDA and VDDW at V_RET, VDDS off (sleep)
      - extracted
      - nA
      - at most 3
      -
      -
-     - 1.81
+     - 1.80
      -
      -
    * - hold_snm_retention, WL low, 30 samples, mean less 3 sigma (hsnm)
@@ -327,21 +327,21 @@ from the same ``signoff run`` as section 4.
      -
      - 0.031
      -
-     -
+     - 0.034
    * - power_up.ramp_wordline_mv, VDDA below 90%, no row (power_up)
      - extracted
      - mV
      -
-     - 274
+     - 273
      - 301
-     - 224
+     - 223
      - 252
      - 241
 
 The retention current is taken over the second half of the 200 ns hold. At
-ff, 85 C it reads 1.81 nA, and a hold of 3 us at 0.55 V, run by hand outside
+ff, 85 C it reads 1.80 nA, and a hold of 3 us at 0.55 V, run by hand outside
 CI from a copy of the power-up bench, settles at 2.28 nA (VDDA 1.67 nA, VDDW
-0.61 nA), inside the row. At fs, 85 C the same window reads 4.56 nA and the
+0.61 nA), inside the row. At fs, 85 C the same window reads 4.55 nA and the
 3 us hold settles at 5.15 nA, above the 3 nA that the row sets at ff: the
 sixteen cells' off pull-ups draw 4.0 nA there, three times their draw at ff
 (KALSA design failures, section 8.3). At the colder corners the column's

@@ -372,8 +372,8 @@ the fixes.
        drop to V_RET = 0.55 V in sleep (section 8). The datasheet gives the
        sleep entry and exit and both supply orders.
      - sleep_function and sleep_function_registered 16 bits at every
-       corner, sleep_wordline_peak at most 1.30%, retention_leakage
-       1.81 nA at ff, hold_snm_retention at least 109 mV (schematic),
+       corner, sleep_wordline_peak at most 1.29%, retention_leakage
+       1.80 nA at ff, hold_snm_retention at least 109 mV (schematic),
        array_rail_first_wordline at most 0.016%, array_rail_first_current
        at most 0.034 uA (run), with a write requested while SLP is high;
        the planted fault fault_sleep_wordline_open is caught by

@@ -1029,7 +1029,7 @@ budget, which leaves 1.67 nA for the periphery on the array rails.
 ---------------------------------------------------------------
 
 In the sleep bench the array rails' current over the second half of the
-200 ns hold reads 1.81 nA at ff, 85 C, but -24 to +6.4 nA at the other
+200 ns hold reads 1.80 nA at ff, 85 C, but -24 to +6.4 nA at the other
 corners (``signoff run signoff/kalsa.toml``, sleep bench, extracted column):
 at 0 C the nodes of the column are still discharging into the retention rail
 when VDDA comes back. In 25 ns windows the ff figure still rose from 1.33 to
@@ -1153,7 +1153,7 @@ around the two-finger XMP1. The column grew from 956.2 to 995.6 um2.
 ---------------------------------------------------------
 
 With VDDA ramping from 0 in 100 ns, VDDS at 0 and SLP high, every word line
-rose with the rail to 224 to 301 mV before VDDA reached 90% of its rail
+rose with the rail to 223 to 301 mV before VDDA reached 90% of its rail
 (power_up.ramp_wordline_mv, five corners). Below about 0.5 V the kit cells'
 pull-ups on the interface cannot hold WLB at the rail, and each word-line
 driver is a subthreshold divider between its PMOS and NMOS. The lines fall

@@ -120,8 +120,8 @@ are given in the next table, from the same run.
 | sense_rail_first_enable, ff, VDDA at 0 | lshift_novdda | schematic | SAEH at most 10% of VDDS | 0.00014% |
 | sense_rail_first_current, ff, VDDA at 0 | lshift_novdda | schematic | at most 1 uA | 1.8 nA |
 | sleep_function and _registered, every corner | sleep | extracted | at least 16 bits | 16 bits each |
-| sleep_wordline_peak, every corner | sleep | extracted | at most 10% of VDDA | 1.30% (fs) |
-| retention_leakage, ff, 85 C, VDDA and VDDW at 0.55 V, VDDS off | sleep | extracted | at most 3 nA | 1.81 nA |
+| sleep_wordline_peak, every corner | sleep | extracted | at most 10% of VDDA | 1.29% (fs) |
+| retention_leakage, ff, 85 C, VDDA and VDDW at 0.55 V, VDDS off | sleep | extracted | at most 3 nA | 1.80 nA |
 | hold_snm_retention, 0.55 V, 30 samples, every corner | hsnm | schematic | at least 60 mV | 109 mV (fs) |
 | array_rail_first_wordline, every corner | power_up | extracted | at most 10% of VDDA | 0.016% (fs) |
 | array_rail_first_current, ff and fs | power_up | extracted | at most 1 uA | 0.034 uA (fs) |
