@@ -47,9 +47,12 @@ BRIDGE_DELAY_PS = 10
 # sleep harness also passes the phases through kit buffers on VDDS, so that
 # they fall with the sense rail as the sequencer's own outputs do.
 HARNESSES = {
-    "column_harness.spice": (seq.SEQUENCER_DELAY_NS, False),
-    "column_harness_fast.spice": (seq.SEQUENCER_FAST_DELAY_NS, False),
-    "column_harness_sleep.spice": (seq.SEQUENCER_DELAY_NS, True),
+    "column_harness.spice": (seq.SEQUENCER_DELAY_NS, False,
+                             "Column with its sequencer, isolation cells and loads"),
+    "column_harness_fast.spice": (seq.SEQUENCER_FAST_DELAY_NS, False,
+                                  "Column harness with the fast sequencer timing"),
+    "column_harness_sleep.spice": (seq.SEQUENCER_DELAY_NS, True,
+                                   "Column harness with the sequencer on VDDS"),
 }
 BENCH_HARNESS = {"function_fast": "column_harness_fast.spice", "sleep": "column_harness_sleep.spice",
                  "power_up": "column_harness_sleep.spice"}
@@ -81,17 +84,10 @@ def common_delay_ns(delays):
     return min(min(edges) for edges in delays.values())
 
 
-DESCRIPTIONS = {
-    "column_harness.spice": "Column with its sequencer, isolation cells and loads",
-    "column_harness_fast.spice": "Column harness with the fast sequencer timing",
-    "column_harness_sleep.spice": "Column harness with the sequencer on VDDS",
-}
-
-
 def harness(name):
-    delays, switched = HARNESSES[name]
+    delays, switched, description = HARNESSES[name]
     common = common_delay_ns(delays)
-    lines = banner(name, DESCRIPTIONS[name])
+    lines = banner(name, description)
     lines += [GENERATED, ""]
     lines += rule("Sequencer in Icarus through d_cosim")
     lines.append("* The sequencer runs on the sense rail. Every bridge has its own delay")
