@@ -167,11 +167,18 @@ def precharge_gap(data, index, vdda):
     return opening - release
 
 
+def clock_edge(data, index, vdds):
+    """The rising clock edge that opens A in operation index, at half VDDS."""
+    opens = seq.access_phase_ns(index)
+    return crossing(data, "v(clk_src)", vdds / 2, "rise", (opens - seq.PERIOD_NS / 2) * NS,
+                    (opens + seq.PERIOD_NS / 2) * NS)
+
+
 def read_figures(data):
     operations, initial = seq.read_programme()
     vdda = supply(data, "v(vdda)")
     vdds = supply(data, "v(vdds)")
-    accesses, splits, senses = [], [], []
+    accesses, splits, senses, latencies = [], [], [], []
     for index, _address, bit in seq.expected_reads(operations, initial):
         end = seq.end_ns(index) * NS
         word_line = word_line_rise(data, index, vdda)
@@ -191,11 +198,12 @@ def read_figures(data):
         # The bitline on the side of the stored 0 is the one that discharges.
         split = complement - bitline if bit == 0 else bitline - complement
         splits.append(split * 1e3)
+        latencies.append((output - clock_edge(data, index, vdds)) / NS)
     if not accesses:
         raise FigureError("the read programme holds no read")
     gaps = [precharge_gap(data, index, vdda) / NS for index in range(len(operations))]
     return {"access_ns": max(accesses), "split_mv": min(splits), "sense_ns": max(senses),
-            "pch_wl_gap_ns": min(gaps)}
+            "pch_wl_gap_ns": min(gaps), "clock_to_dout_ns": max(latencies)}
 
 
 def write_figures(data):
@@ -288,13 +296,50 @@ def word_line_peak_pct(data, start_s, stop_s, vdda):
     return 100 * peak / vdda
 
 
-def array_current(data, start_s, stop_s):
-    """Mean current drawn from VDDA and VDDW over a window, in amperes."""
-    total = {"time": data["time"], "i": -sum(data[name] for name in ARRAY_CURRENTS)}
+def array_current(data, start_s, stop_s, sources=ARRAY_CURRENTS):
+    """Mean current drawn from the named sources over a window, in amperes."""
+    total = {"time": data["time"], "i": -sum(data[name] for name in sources)}
     time, current = window(total, "i", start_s, stop_s)
     if len(time) < 2:
         raise FigureError(f"no samples between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
     return float(np.mean(current))
+
+
+def word_line_share_pct(data, start_s, stop_s):
+    """Highest of the sixteen word lines over a window, as a share of VDDA at
+    the same instant."""
+    _time, rail = window(data, "v(vdda)", start_s, stop_s)
+    if len(rail) < 2 or np.min(rail) <= 0:
+        raise FigureError("VDDA is not a positive supply over the word-line window")
+    peak = max(float(np.max(window(data, name, start_s, stop_s)[1] / rail)) for name in WORD_LINES)
+    return 100 * peak
+
+
+# Every supply that stays up in sleep: the column's array rail and word-line
+# rail, the interface cells, and the return shifters' array side.
+RETENTION_SUPPLIES = {"vdda": "i(vdda)", "vddw": "i(vddw)", "vbuf": "i(vbuf)", "vret": "i(vret)"}
+
+
+def retention_figures(data):
+    """Retention current of every supply held at V_RET over the last quarter
+    of the hold, and its change from the third quarter as a share of it.
+
+    At 0 C the interface cells' nodes are still discharging into the rail at
+    the end of the hold, and the current can come out negative. It is printed
+    with its sign, so that a row against a lone maximum fails on it.
+    """
+    hold_end = seq.sleep_event_ns("vdda_up") * NS
+    quarter = seq.RETENTION_HOLD_NS / 4 * NS
+    sources = tuple(RETENTION_SUPPLIES.values())
+    third = array_current(data, hold_end - 2 * quarter, hold_end - quarter, sources)
+    last = array_current(data, hold_end - quarter, hold_end, sources)
+    if last == 0:
+        raise FigureError("no current over the last quarter of the hold")
+    values = {"retention_na": last * 1e9,
+              "retention_settled_pct": 100 * abs(third - last) / abs(last)}
+    for rail, name in RETENTION_SUPPLIES.items():
+        values[f"retention_{rail}_na"] = array_current(data, hold_end - quarter, hold_end, (name,)) * 1e9
+    return values
 
 
 def sleep_figures(data):
@@ -303,11 +348,8 @@ def sleep_figures(data):
     values = count_reads(data, operations, initial, vdda, vdds)
     asleep = seq.sleep_event_ns("slp_rise") * NS
     awake = seq.sleep_event_ns("reset_release") * NS
-    values["wordline_peak_pct"] = word_line_peak_pct(data, asleep, awake, vdda)
-    # Second half of the hold at the retention rail.
-    hold_end = seq.sleep_event_ns("vdda_up")
-    hold_mid = hold_end - seq.RETENTION_HOLD_NS / 2
-    values["retention_na"] = array_current(data, hold_mid * NS, hold_end * NS) * 1e9
+    values["wordline_peak_pct"] = word_line_share_pct(data, asleep, awake)
+    values.update(retention_figures(data))
     return values
 
 
@@ -336,13 +378,14 @@ BENCHES = {
     "function": (function_figures, FUNCTION_VECTORS),
     "function_fast": (function_figures, FUNCTION_VECTORS),
     "read": (read_figures, ["v(vdda)", "v(vdds)", f"v(wl{seq.PROBE_ADDRESS})", "v(sae)", "v(dout)",
-                            "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)", "v(pchb)"]),
+                            "v(doutb)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.saeh)", "v(pchb)",
+                            "v(clk_src)"]),
     "write": (write_figures, ["v(vdda)", f"v(wl{seq.PROBE_ADDRESS})",
                               f"v(xcol.xc{seq.PROBE_ADDRESS}.q)", f"v(xcol.xc{seq.PROBE_ADDRESS}.qb)"]),
     "energy": (energy_figures, ["v(vdda)", "v(vddw)", "v(vdds)", "i(vdda)", "i(vddw)", "i(vdds)",
                                 WLB_CURRENT]),
     "leakage": (leakage_figures, ["i(vdda)", "i(vddw)", "i(vdds)"]),
-    "sleep": (sleep_figures, FUNCTION_VECTORS + WORD_LINES + list(ARRAY_CURRENTS)),
+    "sleep": (sleep_figures, FUNCTION_VECTORS + WORD_LINES + list(RETENTION_SUPPLIES.values())),
     "power_up": (power_up_figures, ["v(vdda)"] + WORD_LINES + list(ARRAY_CURRENTS)),
 }
 

@@ -31,8 +31,8 @@ def write_table(path, columns):
     return path
 
 
-def grid(stop_ns):
-    return np.arange(0.0, stop_ns * NS + STEP / 2, STEP)
+def grid(stop_ns, step=STEP):
+    return np.arange(0.0, stop_ns * NS + step / 2, step)
 
 
 def ramp(time, start_s, low, high, edge_s=50e-12):
@@ -200,7 +200,15 @@ def read_waves(accesses_ns, splits_v, wrong_output=False, pch_late=None):
     return {"time": time, "v(vdda)": np.full_like(time, VDDA), "v(vdds)": np.full_like(time, VDDS),
             f"v(wl{seq.PROBE_ADDRESS})": word_line, "v(dout)": dout, "v(doutb)": doutb,
             "v(xcol.bl)": bl, "v(xcol.blb)": blb, "v(xcol.saeh)": saeh, "v(sae)": sae,
-            "v(pchb)": pchb}
+            "v(pchb)": pchb, "v(clk_src)": clock_wave(time)}
+
+
+def clock_wave(time):
+    """The bench clock: rising at every period, falling half a period later,
+    with 50 ps edges, so each rising edge crosses half VDDS 25 ps in."""
+    phase = np.mod(time, seq.PERIOD_NS * NS)
+    half, edge = seq.PERIOD_NS / 2 * NS, seq.EDGE_NS * NS
+    return VDDS * (np.clip(phase / edge, 0, 1) - np.clip((phase - half) / edge, 0, 1))
 
 
 @pytest.mark.parametrize("accesses, splits", [((1.5, 2.5), (0.3, 0.8)), ((2.5, 1.5), (0.8, 0.3))])
@@ -214,6 +222,27 @@ def test_read_takes_slowest_access_and_smallest_split(tmp_path, accesses, splits
     sense = 2.5 - (seq.PERIOD_NS + 0.05 - WL_RISE / NS)
     assert values["sense_ns"] == pytest.approx(sense, abs=0.02)
     assert values["pch_wl_gap_ns"] == pytest.approx(0.3, abs=0.02)
+    # DOUT falls LAG + WL_RISE + 2.5 ns after the A edge, whose 50% point is
+    # 25 ps after it starts.
+    latency = (LAG + WL_RISE) / NS + 2.5 - seq.EDGE_NS / 2
+    assert values["clock_to_dout_ns"] == pytest.approx(latency, abs=0.02)
+
+
+def test_read_latency_counts_from_the_rising_edge(tmp_path):
+    # With the clock inverted its first rising edge in the window comes half
+    # a period before the one that opens A.
+    waves = read_waves((2.0, 2.0), (0.5, 0.5))
+    latency = figures.figures("read", write_table(tmp_path / "r.dat", waves))["clock_to_dout_ns"]
+    waves["v(clk_src)"] = VDDS - waves["v(clk_src)"]
+    inverted = figures.figures("read", write_table(tmp_path / "i.dat", waves))["clock_to_dout_ns"]
+    assert inverted == pytest.approx(latency + seq.PERIOD_NS / 2, abs=0.02)
+
+
+def test_read_without_clock_fails(tmp_path):
+    waves = read_waves((2.0, 2.0), (0.5, 0.5))
+    del waves["v(clk_src)"]
+    with pytest.raises(figures.FigureError):
+        figures.figures("read", write_table(tmp_path / "r.dat", waves))
 
 
 @pytest.mark.parametrize("late", [0, 3])
@@ -357,14 +386,23 @@ def test_leakage_sums_three_rails(tmp_path):
 # Sleep and power-up benches
 # ------------------------------------------------------------------------------
 
-def sleep_waves(bumps=(), flip=None, hold_na=(2.0, 1.0)):
+# The sleep run is long, so its waveforms are written on the sleep bench's
+# own 50 ps grid.
+SLEEP_STEP = 50e-12
+
+# Current of each supply held at V_RET over the last quarter of the hold (nA).
+HOLD_NA = {"i(vdda)": 0.6, "i(vddw)": 0.2, "i(vbuf)": 0.3, "i(vret)": 0.1}
+
+
+def sleep_waves(bumps=(), flip=None, hold_na=HOLD_NA, third_share=1.05):
     """A clean sleep run at 1.32 V: reads after the sleep, word lines pulsed
     full in every read, and bumps (address, volts, ns after sleep start) on
-    word lines. hold_na gives VDDA and VDDW current in the second half of the
-    hold; the first half draws ten times as much.
+    word lines. hold_na gives each supply's current in the last quarter of
+    the hold, the third quarter draws third_share times as much, and the
+    first half ten times as much.
     """
     operations, initial = seq.sleep_programme()
-    time = grid(seq.stop_ns(operations))
+    time = grid(seq.stop_ns(operations), SLEEP_STEP)
     start = seq.sleep_start_ns()
     vdda = np.full_like(time, VDDA)
     held = (time >= seq.sleep_event_ns("vdda_down") * NS) & (time < seq.sleep_event_ns("vdda_up") * NS)
@@ -386,30 +424,68 @@ def sleep_waves(bumps=(), flip=None, hold_na=(2.0, 1.0)):
     for address, volts, at_ns in bumps:
         word_lines[f"v(wl{address})"][np.abs(time - (start + at_ns) * NS) < 1 * NS] = volts
     hold_end = seq.sleep_event_ns("vdda_up") * NS
-    hold_mid = hold_end - seq.RETENTION_HOLD_NS / 2 * NS
-    ivdda, ivddw = np.zeros_like(time), np.zeros_like(time)
-    first = (time >= hold_mid - 50 * NS) & (time < hold_mid)
-    second = (time >= hold_mid) & (time <= hold_end)
-    ivdda[first], ivddw[first] = -10 * hold_na[0] * 1e-9, -10 * hold_na[1] * 1e-9
-    ivdda[second], ivddw[second] = -hold_na[0] * 1e-9, -hold_na[1] * 1e-9
+    quarter = seq.RETENTION_HOLD_NS / 4 * NS
+    first = (time >= hold_end - 4 * quarter) & (time < hold_end - 2 * quarter)
+    third = (time >= hold_end - 2 * quarter) & (time < hold_end - quarter)
+    last = (time >= hold_end - quarter) & (time <= hold_end)
     waves = {"time": time, "v(vdda)": vdda, "v(vdds)": vdds, "v(dout)": dout, "v(doutb)": doutb,
-             "v(rdata_seq)": rdata, "v(rerr_seq)": rerr, "i(vdda)": ivdda, "i(vddw)": ivddw}
+             "v(rdata_seq)": rdata, "v(rerr_seq)": rerr}
+    for name, amps in hold_na.items():
+        current = np.zeros_like(time)
+        current[first], current[third], current[last] = (-10 * amps * 1e-9, -third_share * amps * 1e-9,
+                                                         -amps * 1e-9)
+        waves[name] = current
     waves.update(word_lines)
     return waves
 
 
-def test_sleep_counts_reads_and_sums_both_array_rails(tmp_path):
+def test_sleep_counts_reads_and_sums_every_retention_supply(tmp_path):
     values = figures.figures("sleep", write_table(tmp_path / "s.dat", sleep_waves()))
     assert values["bits_read_correctly"] == 16
     assert values["rdata_correct"] == 16
-    assert values["retention_na"] == pytest.approx(3.0, rel=0.01)
+    assert values["retention_na"] == pytest.approx(1.2, rel=0.01)
+    assert values["retention_vdda_na"] == pytest.approx(0.6, rel=0.01)
+    assert values["retention_vddw_na"] == pytest.approx(0.2, rel=0.01)
+    assert values["retention_vbuf_na"] == pytest.approx(0.3, rel=0.01)
+    assert values["retention_vret_na"] == pytest.approx(0.1, rel=0.01)
+    assert values["retention_settled_pct"] == pytest.approx(5.0, abs=0.1)
     # The reads open every word line to VDDA outside the sleep.
     assert values["wordline_peak_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("bumps", [((3, 0.066, 150.0), (12, 0.132, 300.0)),
-                                   ((3, 0.132, 150.0), (12, 0.066, 300.0))])
-def test_sleep_word_line_peak_is_the_highest_line_against_the_full_rail(tmp_path, bumps):
+@pytest.mark.parametrize("share", [1.25, 0.75])
+def test_sleep_settling_counts_a_change_either_way(tmp_path, share):
+    values = figures.figures("sleep", write_table(tmp_path / "s.dat", sleep_waves(third_share=share)))
+    assert values["retention_settled_pct"] == pytest.approx(25.0, abs=0.2)
+    assert values["retention_na"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_sleep_without_current_in_the_last_quarter_fails(tmp_path):
+    waves = sleep_waves(hold_na={name: 0.0 for name in HOLD_NA})
+    with pytest.raises(figures.FigureError):
+        figures.figures("sleep", write_table(tmp_path / "s.dat", waves))
+
+
+def test_sleep_current_into_the_rails_keeps_its_sign(tmp_path):
+    hold = {"i(vdda)": 0.2, "i(vddw)": 0.1, "i(vbuf)": -0.8, "i(vret)": 0.0}
+    values = figures.figures("sleep", write_table(tmp_path / "s.dat", sleep_waves(hold_na=hold)))
+    assert values["retention_na"] == pytest.approx(-0.5, rel=0.01)
+    assert values["retention_vbuf_na"] == pytest.approx(-0.8, rel=0.01)
+    assert values["retention_settled_pct"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_sleep_without_a_retention_supply_fails(tmp_path):
+    waves = sleep_waves()
+    del waves["i(vret)"]
+    with pytest.raises(figures.FigureError):
+        figures.figures("sleep", write_table(tmp_path / "s.dat", waves))
+
+
+# A line at 10% of the rail at the same instant: 0.055 V in the hold at
+# 0.55 V, or 0.132 V before it at 1.32 V, each beside one at 5%.
+@pytest.mark.parametrize("bumps", [((3, 0.055, 1000.0), (12, 0.066, 3.5)),
+                                   ((3, 0.132, 3.5), (12, 0.0275, 1000.0))])
+def test_sleep_word_line_peak_is_taken_against_the_rail_at_that_instant(tmp_path, bumps):
     values = figures.figures("sleep", write_table(tmp_path / "s.dat", sleep_waves(bumps)))
     assert values["wordline_peak_pct"] == pytest.approx(10.0, abs=0.01)
 
