@@ -14,8 +14,12 @@ radio SoC on SKY130. Sixteen 6T cells sit on a scaled array rail VDDA (1.32 to
 1.5 V). The bitlines precharge to the full array rail, and a cross-coupled
 sense latch on its own higher rail VDDS (1.71 to 1.89 V) reads them through
 the gates of its input pair, so it draws no bitline current. A level shifter
-lifts the sense enable from VDDA to VDDS, and two inverter buffers restore the
-latch outputs to the array level, each driving 20 fF. A sequencer on VDDS
+lifts the sense enable from VDDA to VDDS, and two restore buffers bring the
+latch outputs back to the array level, each driving 20 fF. Each buffer is a
+NOR of the latch output and SLP followed by an inverter, where the
+specification names two inverters: with the sense rail off the latch outputs
+fall to 0 V, and the NOR holds DOUT and DOUTB high in sleep instead of leaving
+the output PMOS off across the rail (section 3.1). A sequencer on VDDS
 (section 7) turns a clock and a request into the column's phases and
 registers the read data, and an error model (section 6) predicts the bitline
 split and the read-failure probability. A sleep input SLP from the

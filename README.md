@@ -5,7 +5,9 @@ radio SoC on SKY130. Sixteen 6T cells sit on a scaled array rail VDDA
 (1.32 to 1.5 V). The bitlines precharge to the full array rail, and a
 cross-coupled sense latch on its own higher rail VDDS (1.71 to 1.89 V) reads
 them through its input gates. Its result is restored to the array level by two
-inverter buffers, each driving 20 fF. A SystemVerilog sequencer on VDDS turns
+buffers, each driving 20 fF. Each is a NOR with SLP followed by an inverter,
+where the specification names two inverters, so that DOUT and DOUTB stay high
+in sleep. A SystemVerilog sequencer on VDDS turns
 a clock and a request into the column's phases and registers the read data.
 A sleep input SLP lets the sense rail and the sequencer be switched off while
 the array keeps its data on a retention rail of 0.55 V.
