@@ -316,6 +316,28 @@ def sleep_figures(data):
 # subthreshold divider, so the ramp's own peak is printed apart in mV.
 RAIL_UP_SHARE = 0.9
 
+ENABLES = ("v(we)", "v(sae)")
+
+
+def enable_peak_pct(data, start_s, stop_s):
+    """Highest of WE and SAE over a window, each sample a share of VDDA at that instant."""
+    time, rail = window(data, "v(vdda)", start_s, stop_s)
+    if len(time) < 2:
+        raise FigureError(f"no samples between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
+    if np.min(rail) <= 0:
+        raise FigureError(f"VDDA is not up between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
+    peak = max(float(np.max(window(data, name, start_s, stop_s)[1] / rail)) for name in ENABLES)
+    return 100 * peak
+
+
+def blocked_write_window():
+    """A to the end of S2 of the write made while SLP is high, phase lag included."""
+    operations, _initial = seq.power_up_programme()
+    blocked = len(operations) - 1
+    if operations[blocked].kind != "write":
+        raise FigureError("the power-up programme does not end with a write")
+    return lagged(seq.access_phase_ns(blocked)), lagged(seq.end_ns(blocked))
+
 
 def power_up_figures(data):
     events = seq.POWER_UP_EVENTS_NS
@@ -324,10 +346,13 @@ def power_up_figures(data):
     # The run's last sample may fall a rounding short of its stop time.
     stop = (seq.POWER_UP_NS - seq.EDGE_NS) * NS
     ramp_peak = word_line_peak_pct(data, 0.0, up, vdda) * vdda * 10
+    blocked_from, blocked_to = blocked_write_window()
     return {"wordline_peak_pct": word_line_peak_pct(data, up, stop, vdda),
             "ramp_wordline_mv": ramp_peak,
             "static_ua": array_current(data, events["static_from"] * NS,
-                                       events["static_to"] * NS) * 1e6}
+                                       events["static_to"] * NS) * 1e6,
+            "blocked_enable_peak_pct": enable_peak_pct(data, blocked_from, blocked_to),
+            "blocked_write_ua": array_current(data, blocked_from, blocked_to) * 1e6}
 
 
 FUNCTION_VECTORS = ["v(vdda)", "v(vdds)", "v(dout)", "v(doutb)", "v(rdata_seq)", "v(rerr_seq)"]
@@ -343,7 +368,7 @@ BENCHES = {
                                 WLB_CURRENT]),
     "leakage": (leakage_figures, ["i(vdda)", "i(vddw)", "i(vdds)"]),
     "sleep": (sleep_figures, FUNCTION_VECTORS + WORD_LINES + list(ARRAY_CURRENTS)),
-    "power_up": (power_up_figures, ["v(vdda)"] + WORD_LINES + list(ARRAY_CURRENTS)),
+    "power_up": (power_up_figures, ["v(vdda)"] + list(ENABLES) + WORD_LINES + list(ARRAY_CURRENTS)),
 }
 
 

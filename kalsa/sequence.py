@@ -231,8 +231,8 @@ def sleep_event_ns(name):
 # Power-up with the array rail first: VDDA ramps with SLP high and VDDS off,
 # the static current is taken while only VDDA is up, then VDDS comes up with
 # rst_n low. rst_n is released while SLP is still high, and the sequencer
-# writes the last cell, so that SLP must hold every word line and WE off
-# against a running sequencer, not only against a dead one. SLP falls two
+# writes the last cell, so that SLP must hold every word line, WE and SAE
+# off against a running sequencer, not only against a dead one. SLP falls two
 # nanoseconds after that operation ends.
 POWER_UP_EVENTS_NS = {
     "vdda_up": 5.0,
@@ -250,8 +250,8 @@ POWER_UP_NS = POWER_UP_EVENTS_NS["slp_fall"] + 6.0
 
 
 def power_up_programme():
-    """Idle slots through the power-up, then a write of the last cell that
-    SLP blocks: the cell holds its initial 1 where the write would give 0."""
+    """Idle slots through the power-up, then a write of 0 over the last
+    cell's initial 1, made while SLP is high."""
     operations = [idle() for _slot in range(POWER_UP_SLOTS)]
     operations.append(write(CELLS - 1, 0))
     return operations, checkerboard(False)

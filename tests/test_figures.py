@@ -432,10 +432,24 @@ def test_sleep_without_word_lines_fails(tmp_path):
         figures.figures("sleep", write_table(tmp_path / "s.dat", waves))
 
 
-def power_up_waves(ramp_bump_v=0.2, up_bump_v=0.03, static_na=20.0):
+# The write that SLP blocks, and VDDA over it, lowered so that a share of the
+# run's highest rail reads apart from a share of the rail at the instant.
+BLOCKED = seq.POWER_UP_SLOTS
+RAIL_IN_WRITE = 1.2
+
+
+def power_up_waves(ramp_bump_v=0.2, up_bump_v=0.03, static_na=20.0, enables=(), blocked_ua=(0.3, 0.1)):
+    """A power-up run to 1.5 V. enables holds bumps (vector, volts, ns after
+    the edge that opens the blocked write's A). blocked_ua gives VDDA and
+    VDDW current from that edge to the end of its S2, both lagged; the run
+    draws 1 uA from VDDA elsewhere.
+    """
     events = seq.POWER_UP_EVENTS_NS
     time = grid(seq.POWER_UP_NS)
     vdda = ramp(time, events["vdda_up"] * NS, 0.0, 1.5, seq.SUPPLY_RAMP_NS * NS)
+    access = seq.access_phase_ns(BLOCKED) * NS
+    end = seq.end_ns(BLOCKED) * NS
+    vdda[(time >= access) & (time <= end + LAG + 0.5 * NS)] = RAIL_IN_WRITE
     word_lines = {name: np.zeros_like(time) for name in figures.WORD_LINES}
     middle = (events["vdda_up"] + seq.SUPPLY_RAMP_NS / 2) * NS
     word_lines["v(wl2)"][np.abs(time - middle) < 1 * NS] = ramp_bump_v
@@ -443,8 +457,15 @@ def power_up_waves(ramp_bump_v=0.2, up_bump_v=0.03, static_na=20.0):
     current = np.full_like(time, -1e-6)
     static = (time >= events["static_from"] * NS) & (time <= events["static_to"] * NS)
     current[static] = -static_na * 1e-9
-    waves = {"time": time, "v(vdda)": vdda, "i(vdda)": current, "i(vddw)": np.zeros_like(time)}
+    word_line_current = np.zeros_like(time)
+    blocked = (time >= access + LAG) & (time <= end + LAG)
+    current[blocked] = -blocked_ua[0] * 1e-6
+    word_line_current[blocked] = -blocked_ua[1] * 1e-6
+    waves = {"time": time, "v(vdda)": vdda, "v(we)": np.zeros_like(time), "v(sae)": np.zeros_like(time),
+             "i(vdda)": current, "i(vddw)": word_line_current}
     waves.update(word_lines)
+    for name, volts, at_ns in enables:
+        waves[name][np.abs(time - access - at_ns * NS) < 0.2 * NS] = volts
     return waves
 
 
@@ -458,6 +479,58 @@ def test_power_up_parts_the_ramp_from_the_rail_up(tmp_path):
 def test_power_up_word_line_at_the_rail_is_counted(tmp_path):
     waves = power_up_waves(up_bump_v=1.5)
     assert figures.figures("power_up", write_table(tmp_path / "p.dat", waves))["wordline_peak_pct"] == 100
+
+
+def test_power_up_blocked_write_against_the_rail_at_the_instant(tmp_path):
+    waves = power_up_waves(enables=(("v(we)", 0.12, 0.8),))
+    values = figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
+    assert seq.power_up_programme()[0][BLOCKED].kind == "write"
+    assert values["blocked_enable_peak_pct"] == pytest.approx(10.0, abs=0.01)
+    assert values["blocked_write_ua"] == pytest.approx(0.4, rel=0.01)
+
+
+@pytest.mark.parametrize("levels", [(0.06, 0.12), (0.12, 0.06)])
+def test_power_up_blocked_enable_peak_is_the_higher_of_we_and_sae(tmp_path, levels):
+    # WE early in A, SAE late in S2
+    enables = (("v(we)", levels[0], 0.8), ("v(sae)", levels[1], 6.3))
+    values = figures.figures("power_up", write_table(tmp_path / "p.dat", power_up_waves(enables=enables)))
+    assert values["blocked_enable_peak_pct"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_power_up_enable_outside_the_blocked_write_is_not_counted(tmp_path):
+    # WE before the lagged A edge, SAE after the lagged end of S2, both before SLP falls
+    after = seq.OPERATION_NS + seq.PHASE_LAG_NS + 0.3
+    enables = (("v(we)", RAIL_IN_WRITE, 0.2), ("v(sae)", RAIL_IN_WRITE, after))
+    values = figures.figures("power_up", write_table(tmp_path / "p.dat", power_up_waves(enables=enables)))
+    assert values["blocked_enable_peak_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["v(we)", "v(sae)", "i(vddw)"])
+def test_power_up_without_an_enable_or_rail_current_fails(tmp_path, missing):
+    waves = power_up_waves()
+    del waves[missing]
+    with pytest.raises(figures.FigureError):
+        figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
+
+
+def test_power_up_run_ending_inside_the_blocked_write_fails(tmp_path):
+    waves = power_up_waves(enables=(("v(we)", 0.12, 0.8),))
+    keep = waves["time"] < (seq.sense_phase_ns(BLOCKED) + 1) * NS
+    waves = {name: wave[keep] for name, wave in waves.items()}
+    with pytest.raises(figures.FigureError):
+        figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
+    start, stop = figures.blocked_write_window()
+    with pytest.raises(figures.FigureError):
+        figures.enable_peak_pct(waves, start, stop)
+    with pytest.raises(figures.FigureError):
+        figures.array_current(waves, start, stop)
+
+
+def test_power_up_blocked_write_with_the_rail_down_fails(tmp_path):
+    waves = power_up_waves()
+    waves["v(vdda)"][waves["time"] >= seq.access_phase_ns(BLOCKED) * NS] = 0.0
+    with pytest.raises(figures.FigureError):
+        figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
 
 
 def test_power_up_without_rail_ramp_fails(tmp_path):
