@@ -373,12 +373,36 @@ def enable_peak_pct(data, start_s, stop_s):
 
 
 def blocked_write_window():
-    """A to the end of S2 of the write made while SLP is high, phase lag included."""
+    """From A of the write made while SLP is high, phase lag included, to the
+    fall of SLP. The sleep harness's phases lag their edges by up to 1.25 ns
+    at ff, so the window runs past the end of S2 to the fall of SLP, two
+    nanoseconds after it."""
     operations, _initial = seq.power_up_programme()
     blocked = len(operations) - 1
     if operations[blocked].kind != "write":
         raise FigureError("the power-up programme does not end with a write")
-    return lagged(seq.access_phase_ns(blocked)), lagged(seq.end_ns(blocked))
+    return lagged(seq.access_phase_ns(blocked)), seq.POWER_UP_EVENTS_NS["slp_fall"] * NS
+
+
+# The blocked write's current is averaged over this long, so that a fight of
+# the write driver with the precharge (tens of microamperes for nanoseconds)
+# stands out and the sequencer's edges, which couple a microampere into the
+# rails for some tens of picoseconds either way, do not.
+AVERAGE_NS = 1.0
+
+
+def peak_current(data, start_s, stop_s, sources=ARRAY_CURRENTS):
+    """Highest current drawn from the named sources together, averaged over
+    any AVERAGE_NS inside a window, in amperes."""
+    total = {"time": data["time"], "i": -sum(data[name] for name in sources)}
+    time, current = window(total, "i", start_s, stop_s)
+    span = AVERAGE_NS * NS
+    if len(time) < 2 or time[-1] - time[0] < span:
+        raise FigureError(f"fewer than {AVERAGE_NS:g} ns of samples between {start_s / NS:.3f} "
+                          f"and {stop_s / NS:.3f} ns")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    starts = time[time <= time[-1] - span]
+    return float(np.max((np.interp(starts + span, time, charge) - np.interp(starts, time, charge)) / span))
 
 
 def power_up_figures(data):
@@ -394,7 +418,7 @@ def power_up_figures(data):
             "static_ua": array_current(data, events["static_from"] * NS,
                                        events["static_to"] * NS) * 1e6,
             "blocked_enable_peak_pct": enable_peak_pct(data, blocked_from, blocked_to),
-            "blocked_write_ua": array_current(data, blocked_from, blocked_to) * 1e6}
+            "blocked_write_ua": peak_current(data, blocked_from, blocked_to) * 1e6}
 
 
 FUNCTION_VECTORS = ["v(vdda)", "v(vdds)", "v(dout)", "v(doutb)", "v(rdata_seq)", "v(rerr_seq)"]

@@ -517,8 +517,8 @@ RAIL_IN_WRITE = 1.2
 def power_up_waves(ramp_bump_v=0.2, up_bump_v=0.03, static_na=20.0, enables=(), blocked_ua=(0.3, 0.1)):
     """A power-up run to 1.5 V. enables holds bumps (vector, volts, ns after
     the edge that opens the blocked write's A). blocked_ua gives VDDA and
-    VDDW current from that edge to the end of its S2, both lagged; the run
-    draws 1 uA from VDDA elsewhere.
+    VDDW current from that edge, lagged, to the fall of SLP; the run draws
+    1 uA from VDDA elsewhere.
     """
     events = seq.POWER_UP_EVENTS_NS
     time = grid(seq.POWER_UP_NS)
@@ -534,7 +534,7 @@ def power_up_waves(ramp_bump_v=0.2, up_bump_v=0.03, static_na=20.0, enables=(), 
     static = (time >= events["static_from"] * NS) & (time <= events["static_to"] * NS)
     current[static] = -static_na * 1e-9
     word_line_current = np.zeros_like(time)
-    blocked = (time >= access + LAG) & (time <= end + LAG)
+    blocked = (time >= access + LAG) & (time <= events["slp_fall"] * NS)
     current[blocked] = -blocked_ua[0] * 1e-6
     word_line_current[blocked] = -blocked_ua[1] * 1e-6
     waves = {"time": time, "v(vdda)": vdda, "v(we)": np.zeros_like(time), "v(sae)": np.zeros_like(time),
@@ -574,7 +574,7 @@ def test_power_up_blocked_enable_peak_is_the_higher_of_we_and_sae(tmp_path, leve
 
 
 def test_power_up_enable_outside_the_blocked_write_is_not_counted(tmp_path):
-    # WE before the lagged A edge, SAE after the lagged end of S2, both before SLP falls
+    # WE before the lagged A edge, SAE after SLP falls
     after = seq.OPERATION_NS + seq.PHASE_LAG_NS + 0.3
     enables = (("v(we)", RAIL_IN_WRITE, 0.2), ("v(sae)", RAIL_IN_WRITE, after))
     values = figures.figures("power_up", write_table(tmp_path / "p.dat", power_up_waves(enables=enables)))
@@ -589,6 +589,31 @@ def test_power_up_without_an_enable_or_rail_current_fails(tmp_path, missing):
         figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
 
 
+def test_power_up_blocked_write_current_is_the_highest_drawn(tmp_path):
+    # 1.6 uA more for 2 ns late in S2, where the lagged phases still act,
+    # beside the 0.4 uA drawn through the rest of the window.
+    waves = power_up_waves()
+    extra = np.abs(waves["time"] - (seq.end_ns(BLOCKED) + 0.5) * NS) < 1.0 * NS
+    waves["i(vddw)"][extra] = -1.7e-6
+    values = figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
+    assert values["blocked_write_ua"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_power_up_blocked_write_current_is_averaged_over_a_nanosecond(tmp_path):
+    # 10 uA more for 0.1 ns adds 1 uA to the 0.4 uA over the nanosecond.
+    waves = power_up_waves()
+    spike = np.abs(waves["time"] - (seq.sense_phase_ns(BLOCKED) + 1.0) * NS) < 0.05 * NS
+    waves["i(vdda)"][spike] -= 10e-6
+    values = figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
+    assert values["blocked_write_ua"] == pytest.approx(1.4, rel=0.02)
+
+
+def test_power_up_current_into_the_rails_reads_negative(tmp_path):
+    values = figures.figures("power_up", write_table(tmp_path / "p.dat",
+                                                     power_up_waves(blocked_ua=(-0.3, -0.1))))
+    assert values["blocked_write_ua"] == pytest.approx(-0.4, rel=0.01)
+
+
 def test_power_up_run_ending_inside_the_blocked_write_fails(tmp_path):
     waves = power_up_waves(enables=(("v(we)", 0.12, 0.8),))
     keep = waves["time"] < (seq.sense_phase_ns(BLOCKED) + 1) * NS
@@ -599,7 +624,7 @@ def test_power_up_run_ending_inside_the_blocked_write_fails(tmp_path):
     with pytest.raises(figures.FigureError):
         figures.enable_peak_pct(waves, start, stop)
     with pytest.raises(figures.FigureError):
-        figures.array_current(waves, start, stop)
+        figures.peak_current(waves, start, stop)
 
 
 def test_power_up_blocked_write_with_the_rail_down_fails(tmp_path):
