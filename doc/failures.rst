@@ -1046,6 +1046,26 @@ is met there settled too. At fs it is not: the cell's pull-up sets the
 figure, and a longer pull-up would change the cell under the locked read
 rows. Nothing was changed, and the fs figure is given in the datasheet.
 
+8.4 Interface nodes still discharging at 0 C after 2 us
+-------------------------------------------------------
+
+With the hold lengthened to 2 us and every supply held at V_RET counted
+(``signoff sim signoff/kalsa.toml sleep --corner ff,ss``, extracted column
+before the retention repairs), the ff figure settled within 1.2% between the
+third and last quarters (4.41 nA: VDDA 1.71, VDDW 0.61, VBUF 0.27, VRET
+1.81 nA). At ss the supplies delivered -0.74 nA over the last quarter. VBUF
+still took charge back from the interface in 250 ns windows (-41, -15, -8.7,
+-5.9, -4.3, -3.2, -2.5 and -2.0 nA across the hold), falling about as one over
+time. The kit's hvt PMOS that hold the WLB pins and the other isolated inputs
+high are below threshold at 0.55 V and 0 C, and each pin with its word-line
+driver's gates discharges through them from the operating rail for several
+microseconds. The first cut of the figure script refused a current that was
+not positive, which voided the whole sleep bench at ss. The figure is now
+printed with its sign at every corner, the retention rows stand at the two
+85 C corners where leakage is largest, and signoff fails a figure that meets
+its maximum only by being negative. The 0 C figures are not a leakage and are
+given in the datasheet as found.
+
 9. Restore buffer in sleep
 ==========================
 
@@ -1304,4 +1324,20 @@ hold the word lines, WE and SAE off whatever the phase inputs do, so the
 power-up bench now releases rst_n with SLP still high and the sequencer
 writes the last cell before SLP falls. The row then reads 0.0097% on the
 column and 103% with the fault.
+
+10.8 Blocked-write current of either sign
+-----------------------------------------
+
+The first cut of blocked_write_current was the mean of the VDDA and VDDW
+current from A of the blocked write to the end of its S2. On the column it
+read -0.0088 to 0.0152 uA at the five corners (``signoff sim
+signoff/kalsa.toml power_up``), negative at fs, where a row with a lone
+maximum fails a negative figure. The mean is a few picoamperes of leakage and
+of nodes still settling after VDDS came up, beside the coupling of the
+sequencer's edges. Its bare peak read 1.43 uA at ff and 1.06 uA at fs, set by
+spikes of some tens of picoseconds at the clock edges. The figure is now the
+highest 1 ns mean of the current, 0.198 uA at ff and 0.122 uA at fs, against
+110 to 177 uA for the five corners' mean with the planted ungated WE. The
+window also ran 0.8 ns short of WE at the column, whose phases lag their
+edges by up to 1.25 ns in the sleep harness, and now runs to the fall of SLP.
 
