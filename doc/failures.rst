@@ -1337,7 +1337,8 @@ of nodes still settling after VDDS came up, beside the coupling of the
 sequencer's edges. Its bare peak read 1.43 uA at ff and 1.06 uA at fs, set by
 spikes of some tens of picoseconds at the clock edges. The figure is now the
 highest 1 ns mean of the current, 0.198 uA at ff and 0.122 uA at fs, against
-110 to 177 uA for the five corners' mean with the planted ungated WE. The
-window also ran 0.8 ns short of WE at the column, whose phases lag their
-edges by up to 1.25 ns in the sleep harness, and now runs to the fall of SLP.
+59 to 177 uA at the five corners with the planted ungated WE (mean over the
+write, patched copy). The window also ran 0.8 ns short of WE at the column,
+whose phases lag their edges by up to 1.25 ns in the sleep harness, and now
+runs to the fall of SLP.
 
