@@ -14,8 +14,8 @@ set sizes {
     XC.XMPGR                  nfet  0.42  0.30  1
     XC.XMPDL                  nfet  1.00  0.20  1
     XC.XMPDR                  nfet  1.00  0.20  1
-    XC.XMPUL                  pfet  0.42  0.20  1
-    XC.XMPUR                  pfet  0.42  0.20  1
+    XC.XMPUL                  pfet  0.42  0.30  1
+    XC.XMPUR                  pfet  0.42  0.30  1
     XWD.XMP                   pfet  7.00  0.20  2
     XWD.XMN                   nfet  2.00  0.15  2
     XPRE.XMPBL                pfet  1.26  0.15  1
@@ -174,12 +174,15 @@ proc lparam {instance key} {
 # halves form one diffusion along the bitline that the mirrored neighbours
 # share at the BL and BLB contacts. Each pass gate keeps its own storage-node
 # contact apart from the pull-down's, because the wide pull-down diffusion
-# must not start within 0.075 um of the pass-gate poly end.
+# must not start within 0.075 um of the pass-gate poly end. Each pull-up keeps
+# its source contact on the rail and grows toward its storage node, where the
+# PMOS column has room, so a longer pull-up leaves the pitch as it is.
 
 begin kalsa_cell
 
 set pgL [lparam XC.XMPGL l]
 set pdL [lparam XC.XMPDL l]
+set puL [lparam XC.XMPUL l]
 set pgHalf [expr {[lparam XC.XMPGL w] / 2 + 0.13}]
 set pdHalf [expr {[lparam XC.XMPDL w] / 2 + 0.13}]
 set puHalf [expr {[lparam XC.XMPUL w] / 2 + 0.13}]
@@ -190,6 +193,8 @@ set yNodePD  [expr {$yNodePG + 0.34}]
 set yPD      [expr {$yNodePD + $pdL / 2 + 0.145}]
 set yRail    [expr {$yPD + $pdL / 2 + 0.145}]
 set pitch    [expr {2 * $yRail}]
+set yPU      [expr {$yRail - $puL / 2 - 0.145}]
+set yNodePU  [expr {$yPU - $puL / 2 - 0.145}]
 set yWL      [expr {$pitch - 0.84}]
 
 set xN       2.04
@@ -210,8 +215,8 @@ place [device XC.XMPGR] $xN $yPG 90
 place [device XC.XMPDR] $xN $yPD 90
 place [device XC.XMPDL] $xN [expr {$pitch - $yPD}] 90
 place [device XC.XMPGL] $xN [expr {$pitch - $yPG}] 90
-place [device XC.XMPUR] $xP $yPD 90
-place [device XC.XMPUL] $xP [expr {$pitch - $yPD}] 90
+place [device XC.XMPUR] $xP $yPU 90
+place [device XC.XMPUL] $xP [expr {$pitch - $yPU}] 90
 foreach y [list [expr {$yNodePG + 0.1}] [expr {$pitch - $yNodePG - 0.1}]] {
     patch ndiff $xN $y [lparam XC.XMPGL w] 0.2
 }
@@ -221,14 +226,15 @@ foreach y [list $yPG [expr {$pitch - $yPG}]] {
     rect poly $xW [expr {$y - $pgL / 2}] [expr {$xN - $pgHalf + 0.02}] [expr {$y + $pgL / 2}]
     polycontact $xW $y h
 }
-foreach y [list $yPD [expr {$pitch - $yPD}]] {
-    rect poly [expr {$xN + $pdHalf - 0.02}] [expr {$y - $pdL / 2}] [expr {$xP - $puHalf + 0.02}] [expr {$y + $pdL / 2}]
-}
+set gateLow  [expr {min($yPD - $pdL / 2, $yPU - $puL / 2)}]
+set gateHigh [expr {max($yPD + $pdL / 2, $yPU + $puL / 2)}]
+rect poly [expr {$xN + $pdHalf - 0.02}] $gateLow [expr {$xP - $puHalf + 0.02}] $gateHigh
+rect poly [expr {$xN + $pdHalf - 0.02}] [expr {$pitch - $gateHigh}] [expr {$xP - $puHalf + 0.02}] [expr {$pitch - $gateLow}]
 set yInvL [expr {$pitch - $yPD}]
 rect poly $xL [expr {$yInvL - $pdL / 2}] [expr {$xN - $pdHalf + 0.02}] [expr {$yInvL + $pdL / 2}]
 polycontact $xL $yInvL h
-rect poly [expr {$xP + $puHalf - 0.02}] [expr {$yPD - $pdL / 2}] $xR [expr {$yPD + $pdL / 2}]
-polycontact $xR $yPD h
+rect poly [expr {$xP + $puHalf - 0.02}] [expr {$yPU - $puL / 2}] $xR [expr {$yPU + $puL / 2}]
+polycontact $xR $yPU h
 
 # word line
 rect li [expr {$xW - 0.085}] [expr {$yPG - 0.165}] [expr {$xW + 0.085}] [expr {$pitch - $yPG + 0.165}]
@@ -243,7 +249,9 @@ rect li [expr {$xN - 0.2}] [expr {$pitch - $yNodePG}] [expr {$xN + 0.2}] $yQ
 rect li [expr {$xL - 0.085}] [expr {$yQB - 0.085}] [expr {$xP + 0.085}] [expr {$yQB + 0.085}]
 rect li [expr {$xL - 0.085}] [expr {$yQB - 0.085}] [expr {$xL + 0.085}] [expr {$yInvL + 0.165}]
 rect li $xN [expr {$yQ - 0.085}] [expr {$xR + 0.085}] [expr {$yQ + 0.085}]
-rect li [expr {$xR - 0.085}] [expr {$yPD - 0.165}] [expr {$xR + 0.085}] [expr {$yQ + 0.085}]
+rect li [expr {$xR - 0.085}] [expr {$yPU - 0.165}] [expr {$xR + 0.085}] [expr {$yQ + 0.085}]
+rect li [expr {$xP - 0.085}] $yNodePU [expr {$xP + 0.085}] $yQB
+rect li [expr {$xP - 0.085}] [expr {$pitch - $yNodePU}] [expr {$xP + 0.085}] $yQ
 
 # rails and taps
 mcon $xN $yRail h

@@ -21,7 +21,7 @@ XMPDR  qb   q   VSS  VSS   sky130_fd_pr__nfet_01v8 w=1.00 l=0.20 ad=0.29   as=0.
 * ------------------------------------------------------------------------------
 * Pull-ups
 * ------------------------------------------------------------------------------
-XMPUL  q    qb  VDDA VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak load for fs writes, leaks 14x less than L = 0.15 at ff, 85 C
-XMPUR  qb   q   VDDA VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak load for fs writes, leaks 14x less than L = 0.15 at ff, 85 C
+XMPUL  q    qb  VDDA VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L = 0.30 for retention, 16x less leakage than L = 0.20 at fs, 85 C
+XMPUR  qb   q   VDDA VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L = 0.30 for retention, 16x less leakage than L = 0.20 at fs, 85 C
 
 .ends kalsa_bitcell
