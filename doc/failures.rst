@@ -1046,6 +1046,107 @@ is met there settled too. At fs it is not: the cell's pull-up sets the
 figure, and a longer pull-up would change the cell under the locked read
 rows. Nothing was changed, and the fs figure is given in the datasheet.
 
+8.4 Pull-up lengthened for the retention current
+------------------------------------------------
+
+With the pull-up at 0.42/0.20 um the sixteen cells drew 4.04 nA at fs and
+1.33 nA at ff, 85 C, 0.55 V, against a retention budget of 2 nA for every
+supply that stays up (8.3). The aim for the cells was about 0.3 nA at both
+corners. The cell leakage bench (``signoff sim signoff/kalsa.toml
+cell_leakage --corner ff,fs --at vdd=0.55``, schematic) gave the currents
+below for sixteen cells, with the pull-up 0.42 um wide and of the length
+given.
+
+==========  ========  ========
+L (um)      fs (nA)   ff (nA)
+==========  ========  ========
+0.20        4.04      1.33
+0.25        1.10      0.48
+0.26        0.80      0.38
+0.27        0.59      0.31
+0.28        0.44      0.26
+0.29        0.33      0.23
+0.30        0.25      0.21
+==========  ========  ========
+
+Every length below 0.30 um missed the aim at fs. The pull-up is now
+0.42/0.30 um. The width stays at the kit's smallest pfet_01v8 bin, because a
+wider device only leaks more. At ff the pass gates now carry 7.6 pA a cell
+from the bitlines, more than half of the 0.21 nA, so a still longer pull-up
+would buy little there.
+
+The weaker pull-up lowers the switching point of every half-cell at 0.55 V,
+from 0.397 to 0.350 V at fs, from 0.307 to 0.264 V at tt and from 0.216 to
+0.181 V at sf (means of 30 samples). This centres fs, but moves sf and ss
+further below mid-rail, so their hold margins moved the wrong way. The
+margins before and after are given below in mV (``signoff sim
+signoff/kalsa.toml rsnm hsnm``, the rows' own settings, schematic, mean less
+three sigma of 30 samples).
+
+=====================  ======  ======  ======  ======  ======  =========
+Row                    tt      ss      ff      sf      fs      sf, 85 C
+=====================  ======  ======  ======  ======  ======  =========
+Hold, 0.55 V, L 0.20   195.7   202.7   178.7   154.9   109.4
+Hold, 0.55 V, L 0.30   208.7   179.9   205.9   118.1   158.5
+Read, 1.32 V, L 0.20   292.7   290.3   290.3   250.6   322.9   259.0
+Read, 1.32 V, L 0.30   280.1   281.2   274.2   240.6   310.9   246.2
+=====================  ======  ======  ======  ======  ======  =========
+
+sf is now the worst hold corner at 118.1 mV, 8.7 mV above the old worst at
+fs. A wider pull-up would raise the sf switching point again, but only by
+giving back leakage in proportion, and the margin is twice the row, so no
+change was made for it. The read margin fell 9 to 16 mV at every corner for
+the same reason and stays four times the row.
+
+The crossings of 8.2 at the other end of the temperature range now hold
+177.9 mV at fs, 0 C, 157.6 mV at sf, 85 C, 209.0 mV at ss, 85 C and
+201.6 mV at ff, 0 C (``hsnm --at temp=0 --at vdd=0.55``, and ``temp=85``),
+so sf at 0 C, a locked corner, stays the worst.
+
+The pull-ups were redrawn with their source contact on the shared rail
+contact, as before, and the longer gate growing toward the storage node,
+where the PMOS column of the cell has room. The gate poly from each
+pull-down is widened to the pull-up's length, and an li strap joins the
+moved drain to its storage node. The pitch stays 2.84 um and the column's
+area 995.6 um2, and ``signoff run signoff/kalsa_column.toml --only drc,lvs``
+passed on the first layout.
+
+The extracted column benches at 1.32 V gave the figures below before and
+after the change (``signoff sim signoff/kalsa.toml write``, ``read --corner
+ss --samples 0``, ``function --corner fs,sf`` and ``model --corner ss,sf``).
+The write is slightly faster against the weaker pull-up, and the read path
+does not see the pull-up.
+
+=================================  ==========  ==========
+Figure                             L 0.20      L 0.30
+=================================  ==========  ==========
+write_time, tt (ns)                0.245       0.241
+write_time, ss (ns)                0.308       0.306
+write_time, ff (ns)                0.203       0.198
+write_time, sf (ns)                0.242       0.242
+write_time, fs (ns)                0.291       0.276
+write_time_mismatch, ss (ns)       0.343       0.332
+read_access, ss (ns)               1.515       1.514
+bitline_split, ss (mV)             1016.0      1016.9
+function, fs and sf (bits)         32, 32      32, 32
+model_split, ss (%)                1.556       1.555
+model_split, sf (%)                1.780       1.777
+=================================  ==========  ==========
+
+The current of the array rails in the same runs is given below (``signoff
+sim signoff/kalsa.toml sleep --corner ff,fs`` and ``leakage --corner ff``,
+extracted). The sleep figure is still taken over the 200 ns hold of 8.3,
+which has not settled, but it fell by 1.12 nA at ff and 3.79 nA at fs,
+exactly what the cell leakage bench predicts for sixteen cells.
+
+=====================================  ==========  ==========
+Figure                                 L 0.20      L 0.30
+=====================================  ==========  ==========
+retention_leakage, ff, 0.55 V (nA)     1.80        0.68
+retention_leakage, fs, 0.55 V (nA)     4.55        0.76
+standby_leakage, ff, 1.5 V (nA)        7.03        4.53
+=====================================  ==========  ==========
+
 9. Restore buffer in sleep
 ==========================
 
