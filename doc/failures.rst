@@ -1271,7 +1271,7 @@ before. What remains on OUT is 0.11 fF to VDDA and 0.10 fF to the header node
 around the two-finger XMP1. The column grew from 956.2 to 995.6 um2.
 
 9.5 Word lines follow the array rail while it ramps from 0
----------------------------------------------------------
+----------------------------------------------------------
 
 With VDDA ramping from 0 in 100 ns, VDDS at 0 and SLP high, every word line
 rose with the rail to 223 to 301 mV before VDDA reached 90% of its rail
@@ -1375,7 +1375,7 @@ now 0.15 ns, and the worst hold slack is 0.09 ns at fast (wdata into
 wdata_q).
 
 10.5 Word line opened with the sense enable through the OR isolation cell
-------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 With the sleep mode the phase buffers became the kit's input isolation
 cells, and each active-low word line passed lpflow_inputiso1p_1 (X = A or
