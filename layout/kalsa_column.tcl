@@ -16,7 +16,7 @@ set sizes {
     XC.XMPDR                  nfet  1.00  0.20  1
     XC.XMPUL                  pfet  0.42  0.20  1
     XC.XMPUR                  pfet  0.42  0.20  1
-    XWD.XMP                   pfet  7.00  0.20  2
+    XWD.XMP                   pfet 10.50  0.25  3
     XWD.XMN                   nfet  2.00  0.15  2
     XPRE.XMPBL                pfet  1.26  0.15  1
     XPRE.XMPBLB               pfet  1.26  0.15  1
@@ -32,7 +32,7 @@ set sizes {
     XWR.XMNWB                 nfet  2.00  0.15  2
     XWR.XMNDB                 nfet  2.00  0.15  2
     XLS.XMNI                  nfet  0.42  0.15  1
-    XLS.XMPI                  pfet  0.42  0.15  1
+    XLS.XMPI                  pfet  1.25  0.25  1
     XLS.XMN1                  nfet  0.84  0.15  1
     XLS.XMN2                  nfet  0.84  0.15  1
     XLS.XMP1                  pfet  0.42  0.30  1
@@ -278,9 +278,11 @@ foreach x [list $xBL $xBLB] {
 # Word-line driver
 # ------------------------------------------------------------------------------
 # Turned like the cell devices. The kit's generator puts the gate contacts of
-# a short two-finger device at opposite ends, so a poly bar at one end joins
-# the fingers, and a poly bridge between the devices joins the PMOS gate to
-# the NMOS gate.
+# neighbouring fingers of a short device at opposite ends, so a poly bar at
+# one end joins the fingers, and a poly bridge from the PMOS middle finger
+# joins its gate to the NMOS gate. The three-finger PMOS stands below the
+# NMOS centre, with one drain on the word line and the other on a strip
+# below, and the well taps sit between its row and the next.
 
 begin kalsa_wldrv
 
@@ -307,14 +309,20 @@ set xMN   [expr {$xMP + $mpWell + 0.34 + $mnW / 2}]
 set xVddw [expr {$xMP - $mpW / 4}]
 set xVss  $xMN
 set driverWidth [expr {$xMN + $mnPc + 0.165 + 0.3}]
+if {[lparam XWD.XMP nf] != 3 || [lparam XWD.XMN nf] != 2 || $mpL >= 0.26} {
+    error "XWD.XMP is drawn with three fingers under 0.26 um and XWD.XMN with two"
+}
+set yMP   [expr {$yD - $mpDx / 2}]
+set yDrain [expr {$yD - 2 * $mpDx}]
 
-place [device XWD.XMP] $xMP $yD 90
+place [device XWD.XMP] $xMP $yMP 90
 place [device XWD.XMN] $xMN $yD 90
 
 # gates
-foreach {x w dx l} [list $xMP $mpW $mpDx $mpL $xMN $mnW $mnDx $mnL] {
-    rect poly [expr {$x - $w / 2 - 0.23}] [expr {$yD - $dx / 2 - $l / 2}] \
-        [expr {$x - $w / 2 - 0.075}] [expr {$yD + $dx / 2 + $l / 2}]
+foreach {x y w dx l nf} [list $xMP $yMP $mpW $mpDx $mpL 3 $xMN $yD $mnW $mnDx $mnL 2] {
+    set span [expr {($nf - 1) * $dx / 2 + $l / 2}]
+    rect poly [expr {$x - $w / 2 - 0.23}] [expr {$y - $span}] \
+        [expr {$x - $w / 2 - 0.075}] [expr {$y + $span}]
 }
 set xJoin [expr {$xMP + $mpPc}]
 rect poly [expr {$xJoin - 0.165}] [expr {$yD - $mpDx / 2 - 0.165}] \
@@ -331,6 +339,11 @@ rect m1 [expr {$xMP - $mpW / 2}] [expr {$yD - 0.115}] $driverWidth [expr {$yD + 
 foreach x [list [expr {$xMP - $mpW / 4}] [expr {$xMP + $mpW / 4}] $xMN] {
     mcon $x $yD h
 }
+rect m1 [expr {$xMP - $mpW / 2}] [expr {$yDrain - 0.115}] [expr {$xMP + $mpW / 2}] [expr {$yDrain + 0.115}]
+rect m1 [expr {$xMP + $mpW / 2 - 0.23}] $yDrain [expr {$xMP + $mpW / 2}] $yD
+foreach x [list [expr {$xMP - $mpW / 4}] [expr {$xMP + $mpW / 4}]] {
+    mcon $x $yDrain h
+}
 
 # supplies
 foreach sign {-1 1} {
@@ -343,7 +356,11 @@ foreach sign {-1 1} {
     mcon $xVss $y h
     via1 $xVss $y v
 }
-set yTap [expr {$yD - $mpDx - 0.6}]
+# The taps stand 0.18 um inside the well edge at the ends of the array.
+set yTap 0.33
+if {$yDrain - $yTap - 0.29 < 0.27} {
+    error "word-line driver taps too close to the PMOS"
+}
 foreach {kind x} [list n $xVddw n [expr {$xMP + $mpW / 4}] p $xVss] {
     tap $kind $x $yTap
     mcon $x $yTap v
@@ -1536,7 +1553,12 @@ pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 # reached by met2 stubs. XMPI sits on its own VDDA well at the left.
 
 begin kalsa_lshift
-set shiftP  [maxw XLS.XMPI XLS.XMP1 XLS.XMP2 XLS.XMH XLS.XMPO]
+set shiftP  [maxw XLS.XMP1 XLS.XMP2 XLS.XMH XLS.XMPO]
+# XMPI may reach up to 0.1 um short of its own VDDA rail, so that its length
+# for retention costs the row no height.
+if {[maxw XLS.XMPI] > $shiftP + 0.65} {
+    set shiftP [expr {[maxw XLS.XMPI] - 0.65}]
+}
 set shiftN  [maxw XLS.XMNI XLS.XMN1 XLS.XMN2 XLS.XMNO]
 set shiftBottom [pair 0 $shiftP $shiftN 3.9]
 set tVdda [expr {$pEdge - 0.65}]

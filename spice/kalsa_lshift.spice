@@ -6,12 +6,14 @@
 * the pull-downs meet little contention. XMH holds upb at VDDS, and so OUT low,
 * while VDDA is off. With VDDA up its gate is at most 0.57 V below its source,
 * and it passes about 50 pA against the 140 uA of XMN1 at fs, 0 C, 1.89 V.
+* As a return shifter on DOUT or DOUTB, XMPI raises inb on the read capture
+* edge and stands off across the retention rail in sleep.
 
 .subckt kalsa_lshift IN OUT VDDA VDDS VSS
 
 * ---- input inverter on VDDA ------------------------------------------------
 XMNI  inb  IN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small input load on SAE
-XMPI  inb  IN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives only the reset edge
+XMPI  inb  IN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.25 l=0.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ L = 0.25 leaks 3.5 pA in sleep at fs, 85 C against 2.2 nA at 0.42/0.15; the width keeps the capture edge
 
 * ---- pull-down pair --------------------------------------------------------
 XMN1  upb  IN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ firing side, three times the XMP1 current at fs, 0 C, 1.89 V

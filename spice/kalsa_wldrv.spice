@@ -7,9 +7,10 @@
 * ------------------------------------------------------------------------------
 * Pull-up
 * ------------------------------------------------------------------------------
-* L = 0.20 leaks over two hundred times less than L = 0.15 at ff, 85 C for
-* half the drive. Width sets the 10 to 90% rise near 260 ps at sf, 0 C.
-XMP  WL  WLB  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=7.0  l=0.20 nf=2 ad=1.015 as=2.03   pd=7.58  ps=15.16
+* Off in sleep with the retention rail across it. L = 0.25 um leaks 11 pA at
+* fs, 85 C, 0.55 V against 63 pA at 7.0/0.20. Three fingers of 3.5 um keep
+* the rise of 7.0/0.20 and the driver's width.
+XMP  WL  WLB  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=10.5 l=0.25 nf=3 ad=2.03  as=2.03   pd=15.16 ps=15.16
 
 * ------------------------------------------------------------------------------
 * Pull-down
