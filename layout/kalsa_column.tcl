@@ -1549,10 +1549,16 @@ pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 # ------------------------------------------------------------------------------
 # kalsa_lshift on its own, for the sequencer's side of DOUT and DOUTB, with
 # the column's device sizes. One row pair: PMOS under the rails on top, NMOS
-# over VSS below. Each internal net has its own met3 track in the channel,
-# reached by met2 stubs. XMPI sits on its own VDDA well at the left.
+# over VSS below, and from the left the input inverter on a VDDA well of its
+# own, XMN2 under XMP2, XMN1 under XMP1, the output inverter and XMH. The
+# falling output is the timed edge here, so the internal nets are wired as in
+# the sense path, on met1 rows in a narrow channel: upb on the top row, inb
+# and up sharing the middle one and IN on the bottom one. Each NMOS stands
+# with its drain contact under that of its PMOS, joined in met2. XMH takes
+# VDDA from the VDDA rail on one met3 track over the PMOS.
 
 begin kalsa_lshift
+set rows {}
 set shiftP  [maxw XLS.XMP1 XLS.XMP2 XLS.XMH XLS.XMPO]
 # XMPI may reach up to 0.1 um short of its own VDDA rail, so that its length
 # for retention costs the row no height.
@@ -1560,68 +1566,81 @@ if {[maxw XLS.XMPI] > $shiftP + 0.65} {
     set shiftP [expr {[maxw XLS.XMPI] - 0.65}]
 }
 set shiftN  [maxw XLS.XMNI XLS.XMN1 XLS.XMN2 XLS.XMNO]
-set shiftBottom [pair 0 $shiftP $shiftN 3.9]
-set tVdda [expr {$pEdge - 0.65}]
-set tUp   [expr {$pEdge - 1.3}]
-set tUpb  [expr {$pEdge - 1.95}]
-set tInb  [expr {$pEdge - 2.6}]
-set tIn   [expr {$pEdge - 3.25}]
+set shiftBottom [pair 0 $shiftP $shiftN 1.54]
+set rowUpb  [expr {$pEdge - 0.32}]
+set rowMid  [expr {$pEdge - 0.77}]
+set rowIn   [expr {$pEdge - 1.22}]
+set tVdda   [expr {$pEdge + 0.8}]
 
-proc shiftput {key instance left} {
-    lassign [dict get $::size $instance] kind w l nf
-    set edge [expr {$kind eq "pfet" ? $::pEdge : $::nEdge}]
-    set near [expr {$kind eq "pfet" ? -1 : 1}]
-    put $key $kind [expr {$w / $nf}] $l $nf $left $edge $near
+# A PMOS and the NMOS under it, the NMOS moved right so that both drain
+# contacts (contact 1) line up. Returns the right edge.
+proc shiftcolumn {key pname nname left {mode bar}} {
+    lassign [keyed $pname] kind w l nf
+    set right [put P$key $kind $w $l $nf $left $::pEdge -1 $mode]
+    if {$nname eq ""} {
+        return $right
+    }
+    lassign [keyed $nname] kindN wN lN nfN
+    set dxP [lindex [geometry $w $l 1] 0]
+    set dxN [lindex [geometry $wN $lN 1] 0]
+    set shift [snapped [expr {$dxP - $dxN}]]
+    expr {max($right, [put N$key $kindN $wN $lN $nfN [expr {$left + $shift}] $::nEdge 1 $mode])}
 }
 
-# columns: input inverter, pull-down with XMP2, pull-down with XMP1, XMH,
-# output inverter. The falling output is the timed edge here, so inb, up and
-# upb are kept short: each pair of columns that a net joins stands side by
-# side.
+# Gate link across the channel for an inverter whose gates stand apart by
+# the channel-length step.
+proc shiftgates {key row net} {
+    lassign [gatepin P$key] xp yp
+    lassign [gatepin N$key] xn yn
+    rect li [expr {min($xp, $xn) - 0.085}] $yn [expr {max($xp, $xn) + 0.085}] $yp
+    if {$row ne ""} {
+        land $net $row $xp li
+    }
+}
+
 set xShift 1.5
-set right [shiftput SPI XLS.XMPI $xShift]
-shiftput SNI XLS.XMNI $xShift
-set wellVdda [expr {$right + 0.4}]
-set xB [expr {$right + 2.6}]
-set right [expr {max([shiftput SP2 XLS.XMP2 $xB], [shiftput SN2 XLS.XMN2 $xB])}]
-set xC [expr {$right + 0.7}]
-set right [expr {max([shiftput SP1 XLS.XMP1 $xC], [shiftput SN1 XLS.XMN1 $xC])}]
-set right [shiftput SH XLS.XMH [expr {$right + 0.7}]]
-set xE [expr {$right + 0.7}]
-set right [expr {max([shiftput SPO XLS.XMPO $xE], [shiftput SNO XLS.XMNO $xE])}]
+set right [shiftcolumn I XLS.XMPI XLS.XMNI $xShift]
+set wellVdda [expr {$right + 0.2}]
+set xB [expr {$wellVdda + 1.6}]
+set right [shiftcolumn 2 XLS.XMP2 XLS.XMN2 $xB]
+set right [shiftcolumn 1 XLS.XMP1 XLS.XMN1 [expr {$right + 0.65}]]
+set xE [expr {$right + 0.65}]
+set right [shiftcolumn O XLS.XMPO XLS.XMNO $xE]
+set right [shiftcolumn H XLS.XMH "" [expr {$right + 0.4}] barright]
 set shiftRight [expr {$right + 0.8}]
 
-# inverters
-inverter SPI SNI
-inverter SPO SNO
-
 # sources to the rails
-foreach key {SPI SP1 SP2 SH SPO} {
+foreach key {PI P2 P1 PO} {
     torail $key 0 $railP
 }
-foreach key {SNI SN1 SN2 SNO} {
+torail PH 1 $railP
+foreach key {NI N2 N1 NO} {
     torail $key 0 $railN
 }
 
-# internal nets on their tracks
-term [gatepin SNI] $tIn
-term [gatepin SN1] $tIn
-mterm [cx SNI 1] [expr {$tInb + 0.5}] $tInb
-term [gatepin SN2] $tInb
-foreach point [list [cend SN1 1 near] [cend SP1 1 near] [cend SH 1 near] [gatepin SP2] [gatepin SNO]] {
-    term $point $tUpb
-}
-foreach point [list [cend SN2 1 near] [cend SP2 1 near] [gatepin SP1]] {
-    term $point $tUp
-}
+# internal nets
+shiftgates I $rowIn in
+shiftgates O $rowUpb upb
+mjoin PI 1 NI 1 $rowMid inb
+lto [gatepin N2] $rowMid inb
+mjoin P2 1 N2 1 $rowMid up
+lto [gatepin P2] $rowUpb upb
+lto [gatepin P1] $rowMid up
+lto [gatepin N1] $rowIn in
+mjoin P1 1 N1 1 $rowUpb upb
+mto PH 0 $rowUpb upb
+lassign [cend PO 1 near] xOut yTop
+lassign [cend NO 1 near] xOut yBottom
+stack $xOut $yTop
+stack $xOut $yBottom
+rect m2 [expr {$xOut - 0.07}] $yBottom [expr {$xOut + 0.07}] $yTop
+finish_rows
+
+# XMH gate
 set xVddaRiser [expr {$xShift - 0.9}]
-term [gatepin SH] $tVdda
+term [gatepin PH] $tVdda
 mterm $xVddaRiser $railP $tVdda
-track $tIn   0.3 [lindex [gatepin SN1] 0]
-track $tInb  [cx SNI 1] [lindex [gatepin SN2] 0]
-track $tUpb  [lindex [gatepin SP2] 0] [lindex [gatepin SNO] 0]
-track $tUp   [cx SP2 1] [lindex [gatepin SP1] 0]
-track $tVdda $xVddaRiser [lindex [gatepin SH] 0]
+track $tVdda $xVddaRiser [lindex [gatepin PH] 0]
 
 # rails, wells and taps
 rect m1 0.1 [expr {$railP - 0.24}] [expr {$wellVdda - 0.2}] [expr {$railP + 0.24}]
@@ -1630,16 +1649,15 @@ rail $railN 0.1 $shiftRight
 railtap n [expr {$xShift - 0.4}] $railP
 railtap n [expr {$xB + 0.2}] $railP
 railtap n [expr {$shiftRight - 0.5}] $railP
-foreach x [list 0.6 [expr {$xB - 0.5}] [expr {$xE - 0.5}] [expr {$shiftRight - 0.5}]] {
+foreach x [list 0.6 [expr {$xB - 0.5}] [expr {$xE - 0.3}] [expr {$shiftRight - 0.5}]] {
     railtap p $x $railN
 }
 rect nwell 0.0 [expr {$pEdge - 0.75}] $wellVdda 0.1
-rect nwell [expr {$xB - 0.6}] [expr {$pEdge - 0.75}] [expr {$shiftRight + 0.1}] 0.1
+rect nwell [expr {$xB - 0.3}] [expr {$pEdge - 0.75}] [expr {$shiftRight + 0.1}] 0.1
 
 # ports
-set xOut [cx SNO 1]
-pin IN   m3 0.5 $tIn
-pin OUT  m1 $xOut $yGap
+pin IN   m1 [lindex [gatepin PI] 0] $rowIn
+pin OUT  m2 $xOut $yGap
 pin VDDA m1 0.4 $railP
 pin VDDS m1 [expr {$shiftRight - 0.3}] $railP
 pin VSS  m1 0.4 $railN
