@@ -1046,6 +1046,149 @@ is met there settled too. At fs it is not: the cell's pull-up sets the
 figure, and a longer pull-up would change the cell under the locked read
 rows. Nothing was changed, and the fs figure is given in the datasheet.
 
+8.5 Return shifters off across the retention rail
+-------------------------------------------------
+
+In sleep the column holds DOUT and DOUTB at V_RET, so the input inverter PMOS
+XMPI of each return shifter stands off with the retention rail across it.
+At 0.42/0.15 um the two shifters drew 1.81 nA from VRET at ff, 85 C and
+4.31 nA at fs (``signoff sim signoff/kalsa.toml retention_blocks --corner fs
+--at vdd=0.55`` on the netlists before the change). A deck of single
+pfet_01v8 devices, run by hand at fs, 85 C with 0.55 V across them and the
+gate at the source, gave the off-current per device below in pA.
+
+==========  ==========  ==========  ==========  ==========
+W (um)      L = 0.15    L = 0.20    L = 0.25    L = 0.30
+==========  ==========  ==========  ==========  ==========
+0.42        2202        251         67.2        14.1
+0.84        3129        99.2        7.17        2.08
+1.25        3196        50.4        3.54        1.55
+==========  ==========  ==========  ==========  ==========
+
+Narrow devices leak far more per device at L = 0.20 and 0.25 um than the
+wide ones of 9.2, so a longer channel alone is not enough at 0.42 um. XMPI is
+now 1.25/0.25 um, as tall as the input pair of row 1 in the column, so it
+costs the column no height. The two shifters draw 4.05 pA at ff and 7.08 pA
+at fs (``retention_blocks``, both corners). A deck of the shifter alone,
+driven by a restore buffer and run by hand at ss on the schematic with the
+extracted wiring of inb and upb (1.8 and 3.45 fF) added as capacitors, gave a
+falling output 48 ps faster with 1.25/0.25 um and 45 ps slower with
+0.84/0.25 um than with 0.42/0.15 um.
+
+The first cut missed on the read capture path. The shifter's falling output
+took 0.865 ns against 0.909 ns, but the outside delay of the capture path
+grew from 2.201 to 2.215 ns (``signoff sim signoff/kalsa.toml capture
+--corner ss``, extracted). The level shifter inside the column is the same
+cell, so the longer XMPI also loads SAE, which the kit's weak isolation cell
+drives. SAE reached the column 42 ps later (iso_ns 0.335 to 0.377 ns) and the
+sense took 16 ps longer (sense_ns 0.958 to 0.973 ns). The fix is in 8.6.
+
+8.6 Return shifter wiring on its capture edge
+---------------------------------------------
+
+The return shifter drawn alone carried its internal nets on met3 tracks in
+a 3.9 um channel, with 3.45 fF of wiring on upb, 1.82 fF on inb and 1.57 fF
+on up (extracted netlist of kalsa_lshift). It is now drawn like the sense
+path: each NMOS stands with its drain contact under that of its PMOS, joined
+in met2, and the nets run on three met1 rows in a 1.54 um channel, with XMH
+at the right end and its VDDA gate on one met3 track over the PMOS. The
+wiring fell to 2.30 fF on upb, 1.31 fF on inb and 1.19 fF on up, and the
+cell from 102.5 to 65.9 um2. The first drawing stood the columns 0.55 um
+apart and failed Magic's licon.9 + psdm.5a twice (``signoff run
+signoff/kalsa_column.toml --only drc,lvs``): a gate contact 0.165 um from the
+P-diffusion of the column to its left, against 0.235 um. The columns now
+stand 0.65 um apart.
+
+The capture path at ss is given below in ns (``capture --corner ss``,
+extracted, before the change and with both changes).
+
+===========  ========  ========
+Figure       Before    After
+===========  ========  ========
+iso_ns       0.335     0.377
+sense_ns     0.958     0.972
+shift_ns     0.909     0.761
+return_ns    2.201     2.110
+slew_ns      0.111     0.104
+wl_open_ns   0.508     0.526
+wl_close_ns  0.858     0.960
+===========  ========  ========
+
+The outside delay is 92 ps shorter and the shifter 148 ps faster. SAE still
+reaches the column 42 ps later, which the sequencer's word-line budget takes
+as sae_pin_ns. The schematic sense delay rose from 359.3 to 363.6 ps at tt
+and from 509.8 to 518.2 ps at ss (``sense --corner tt --schematic``, and
+ss), and the sense_rail_first rows stand at 0.00014% and 0.0020 uA at ff
+(``lshift_novdda --corner ff``, 0.0018 uA before).
+
+8.7 Word-line drivers off across the retention rail
+---------------------------------------------------
+
+In sleep each word-line driver holds WLB at V_RET, so its PMOS (7.0/0.20 um,
+two fingers) stands off across the retention rail. The sixteen drew 0.59 nA
+from VDDW at ff and 0.90 nA at fs, 85 C (``retention_blocks --corner fs --at
+vdd=0.55``, before the change). At L = 0.25 um a 3.5 um finger leaks 3.7 pA
+at fs against 31.7 pA at L = 0.20 um, and at L = 0.22 and 0.23 um it still
+leaks 10.3 and 6.8 pA, so that sixteen drivers of the same drive would draw
+0.33 and 0.21 nA at fs. Kept at 7.0 um, L = 0.25 um slowed the word line's
+10 to 90% rise at sf from 433 to 616 ps. In two fingers the drive of
+7.0/0.20 um needs 11 um (426 ps), which would widen the driver and the column
+by 2 um (a copy of the wldrv deck with the driver's sizes varied, run by
+hand at sf). The PMOS is now 10.5/0.25 um in three fingers of the old width,
+with one drain on the word line and one on a strip below, so the driver
+keeps its width and the row its pitch. The sixteen drivers draw 0.074 nA at
+ff and 0.120 nA at fs (``retention_blocks``).
+
+The word line's rise at sf is 430 ps in the wldrv bench (433 ps before), and
+the architecture's budget of 300 ps was not met before either. The line in
+that bench carries the extracted load of the other columns. In the drawn
+column, where a kit inv_2 drives WLB, WL15 rises in 414 ps at sf against
+407 ps before (``read --corner sf``, from its waveform file), because the
+wider gate slows WLB. At L = 0.25 um even 14 um of PMOS in two fingers left
+345 ps in the copied deck. The wider gate costs elsewhere too. The fall at sf
+grew from 190 to 214 ps in the wldrv bench and from 190 to 221 ps in the
+column, the word line closes 0.10 ns later at ss through its kit inverter
+(wl_close_ns above), and the read energy at tt rose from 0.343 to 0.364 pJ,
+with the WLB charge from 19.0 to 28.2 fC and the VDDW charge from 74.2 to
+79.5 fC (``energy --corner tt``, extracted).
+
+The locked rows of the read and write benches are given below before and
+after both changes (``read`` and ``write`` at each corner, 1.32 V,
+extracted, nominal sample). The function bench reads 32 bits at sf.
+
+=========  ===============  ===============  ===============
+Corner     read_access      bitline_split    write_time
+           (ns)             (mV)             (ns)
+=========  ===============  ===============  ===============
+tt         1.360 / 1.356    1201 / 1203      0.245 / 0.242
+ss         1.515 / 1.519    1016 / 1020      0.308 / 0.306
+ff         1.244 / 1.243    1303 / 1300      0.203 / 0.200
+sf         1.377 / 1.383    1118 / 1120      0.242 / 0.239
+fs         1.472 / 1.456    1038 / 1031      0.291 / 0.286
+=========  ===============  ===============  ===============
+
+The drivers' well taps first stood where the lower drain now is. Moved down
+to 0.6 um below it, they lay 0.175 um from the well edge at the bottom and
+top of the array, and Magic's diff/tap.10 failed 16 times (``signoff run
+signoff/kalsa_column.toml --only drc,lvs``). They now stand 0.33 um from the
+row edge.
+
+A copy of the sleep bench's deck held at V_RET for 3 us with VDDS at 0, SLP
+high and the clock stopped, run by hand outside CI on the extracted column
+with both changes, gave the currents below in nA, each averaged over the last
+quarter of the hold.
+
+=========  ======  ======  ======  ======  ======
+Corner     VDDA    VDDW    VBUF    VRET    Total
+=========  ======  ======  ======  ======  ======
+ff, 85 C   1.719   0.093   0.176   0.005   1.99
+fs, 85 C   4.192   0.147   -0.128  0.008   4.22
+=========  ======  ======  ======  ======  ======
+
+VDDW and VRET are within their share at both corners. VDDA is still the
+sixteen cells' pull-ups (8.3). The VBUF figure at fs is negative and was
+not looked into, since the interface cells lie outside these blocks.
+
 9. Restore buffer in sleep
 ==========================
 
