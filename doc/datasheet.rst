@@ -210,11 +210,21 @@ isolation cells and inverters belong to the interface: they are placed with
 the column, drawn from the kit's layout, and every column bench simulates
 them with the kit's layout and its capacitance.
 
+VDDW is tied to VDDA in sleep as in operation, so it drops to V_RET with it,
+and its current is counted in the retention current. The word-line drivers'
+PMOS are long enough that sixteen of them draw about a tenth of a nanoampere
+there (KALSA design failures, section 8.7), so no switch of its own is needed.
+
 V_RET is the lowest 50 mV step that keeps the hold margin of the cell at
-least 60 mV with room at every corner (KALSA design failures, section 8.2):
-109 mV at fs, the worst corner, against 19 mV at 0.50 V. A lower rail would
-save little, because the off pull-up of each cell carries most of its
-leakage and falls only slowly with the rail.
+least 60 mV with room at every corner (KALSA design failures, sections 8.2
+and 8.4). With the cell's pull-ups at 0.42/0.30 um the margin at 0.55 V is
+118 mV at sf, the worst corner (hold_snm_retention, section 3.1 table). At
+0.50 V the sweep gives 82.5 mV at sf, 22.5 mV above the row, and 130 mV at fs
+(``signoff sim signoff/kalsa.toml hsnm --corner fs,sf,ss --at
+vdd=0.45,0.50``, schematic, 30 samples); with the earlier 0.20 um pull-ups it
+gave 79 mV at fs, 19 mV above the row. A lower rail would save little,
+because the off devices of each cell carry most of its leakage and their
+current falls only slowly with the rail.
 
 Sleep is entered from P with no request pending, and the sleep bench takes
 the steps below, times from the end of the last operation:
@@ -224,11 +234,11 @@ the steps below, times from the end of the last operation:
 2. VDDS ramps to 0 in 100 ns (from 4 ns), and the clock stops low until
    VDDS is back up.
 3. VDDA and VDDW ramp to V_RET in 100 ns (from 106 ns) and are held there
-   for 200 ns.
-4. VDDA and VDDW ramp back to the operating rail (from 406 ns).
-5. VDDS ramps up with rst_n low (from 508 ns), and the clock runs again
-   once it is up (608 ns).
-6. SLP falls (610 ns), and rst_n rises at 613 ns with req low.
+   for 3 us.
+4. VDDA and VDDW ramp back to the operating rail (from 3206 ns).
+5. VDDS ramps up with rst_n low (from 3308 ns), and the clock runs again
+   once it is up (3408 ns).
+6. SLP falls (3410 ns), and rst_n rises at 3413 ns with req low.
 
 Either supply may come up first. With VDDS up and VDDA off, a VDDA-gated hold
 in the level shifter keeps SAEH low (the sense_rail_first rows). With VDDA up

@@ -422,3 +422,102 @@ the fixes.
        failures, section 10.5).
      - bitline_split at least 1016 mV, bitline_split_mismatch at ss,
        read_access at most 1.51 ns (run)
+
+5. Review of the sleep mode
+===========================
+
+KALSA architecture: design review, section "Review of the sleep mode",
+raised F6 to F9 and four lesser points, named L1 to L4 here. The table gives each finding, its
+fix and the rows that cover it, with the figures of ``signoff run
+signoff/kalsa.toml`` on the column as it now stands (extracted column with
+the sequencer in Icarus unless a netlist is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F6
+     - retention_leakage counted VDDA and VDDW over the second half of a
+       200 ns hold at ff alone. The interface cells (VBUF) and the return
+       shifters' array side (VRET) stay at V_RET too, and a 3 us hold drew
+       4.44 nA at ff and 9.78 nA at fs against 3 nA.
+     - serious
+     - The sleep bench holds V_RET for 3 us and sums every supply held
+       there over the last quarter. The cell's pull-ups are 0.42/0.30 um, the
+       return shifter's input PMOS 1.25/0.25 um and the word-line driver's
+       PMOS 10.5/0.25 um in three fingers (KALSA design failures, sections
+       8.4 to 8.7). VDDW stays tied to VDDA in sleep and is counted. The
+       limit is 2 nA at ff and fs.
+     - retention_leakage {RET_FF} nA at ff and {RET_FS} nA at fs,
+       retention_settled {SET_FF}% and {SET_FS}% (run)
+   * - F7
+     - read_access fell from 2.20 to 2.49 ns to 1.34 to 1.51 ns only
+       because the word line opens half a cycle later, and the documents
+       read it as a faster column.
+     - serious for the datasheet
+     - The read bench prints read.clock_to_dout_ns from the edge that opens
+       A, and the datasheet and README say that read latency did not
+       change.
+     - read.clock_to_dout_ns {C2D_LO} to {C2D_HI} ns at the five corners
+       (run)
+   * - F8
+     - Nothing showed that SLP holds WE and SAE off against a running
+       sequencer.
+     - coverage gap
+     - The power-up bench watches WE and SAE at the column and the array
+       rails' current from A of the write made while SLP is high to the fall
+       of SLP. The planted fault fault_sleep_write_open leaves the WE
+       isolation cell ungated.
+     - blocked_write_enable_peak at most {BWE}%, blocked_write_current at
+       most {BWC} uA at ff and fs; the fault is caught by
+       blocked_write_enable_peak (run)
+   * - F9
+     - The word line is launched from the falling clock edge with 8.9 ps of
+       setup slack and no duty-cycle allowance, so a 45/55 clock fails it
+       and a missed word line fails silently.
+     - minor
+     - Open. The fix (a 5% duty-cycle allowance on every half-cycle path, or
+       a word line launched from a rising edge) is made with the low-swing
+       read mode, which changes the same paths.
+     - none yet
+   * - L1
+     - sleep_wordline_peak was a share of the run's highest VDDA, which
+       allowed 24 to 27% of V_RET during the hold.
+     - minor
+     - Each word line is taken against VDDA at the same instant.
+     - sleep_wordline_peak at most {SWP}% (run)
+   * - L2
+     - The datasheet read 19 mV of hold margin at 0.50 V where the sweep
+       gives 79 mV at fs, 19 mV above the row.
+     - minor
+     - The datasheet gives the margin and its height above the row, with
+       the sweep of the present cell.
+     - hold_snm_retention, and hsnm at 0.50 V (run, schematic)
+   * - L3
+     - The restore buffer's first stage is a NOR with SLP where the
+       specification names a two-inverter restore buffer, and no document
+       recorded it.
+     - minor
+     - Recorded here and in the datasheet's and README's block
+       descriptions. The NOR is kept because with VDDS off the latch
+       outputs fall to 0 V, and two inverters would then leave DOUT and
+       DOUTB low with the output PMOS off across the rail (KALSA design
+       failures, section 9.1). In operation SLP is low and the buffer is
+       two inverting stages as specified.
+     - sleep_function, the restore buffer's row of the sense path
+       (read_access) (run)
+   * - L4
+     - The 0 C corners did not reach V_RET within the 200 ns hold, and the
+       power-up programme's docstring claimed a held value that no figure
+       read.
+     - minor
+     - The hold is 3 us. The docstring claims only the write made while
+       SLP is high. At 0 C the interface cells' nodes are still discharging
+       into VBUF at the end of the 3 us hold, so the 0 C figures are printed
+       but are not a leakage (KALSA design failures, section 8.8).
+     - sleep_function at every corner (run)

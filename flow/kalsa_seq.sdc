@@ -16,8 +16,9 @@ set_timing_derate -late  -net_delay  1.05
 
 # ---- loads and drivers ---------------------------------------------------------
 # Every output drives a kit cell's input or the host, 5 fF with wire. The
-# returned outputs come from the return shifter, whose falling edge takes
-# 112 ps at ss on the extracted column.
+# returned outputs come from the return shifter, whose falling edge took
+# 112 ps at ss on the extracted column as first drawn, and takes 104 ps as
+# redrawn; the constraint keeps the slower edge.
 set host_inputs [get_ports {rst_n req we addr[*] wdata}]
 set column_inputs [get_ports {dout doutb}]
 set column_outputs [get_ports {pch_b we_col din}]
@@ -30,10 +31,12 @@ set_input_transition 0.112 $column_inputs
 
 # ---- read capture path ----------------------------------------------------------
 # sae leaves on the edge that opens S1, and the restored outputs are captured
-# on the edge that closes S2, two cycles later. The path outside is 2.202 ns
-# at ss on the extracted column with its drawn return shifter (kit isolation
-# cell 0.335 ns, SAE to DOUT 0.958 ns, return shifter 0.909 ns; capture
-# bench), taken 5% late like the cells. The path is split at the ports: each
+# on the edge that closes S2, two cycles later. The path outside was 2.202 ns
+# at ss on the extracted column with its first drawn return shifter (kit
+# isolation cell 0.335 ns, SAE to DOUT 0.958 ns, return shifter 0.909 ns;
+# capture bench), taken 5% late like the cells. With the longer input PMOS of
+# the shifters and the return shifter redrawn it is 2.110 ns (0.377, 0.972
+# and 0.761 ns), and the constraint keeps the longer path. The path is split at the ports: each
 # side carries the outside delay plus a budget for the other side's part
 # inside the sequencer, which is larger than that part in the routed design
 # (sae register to its port about 0.93 ns at slow, dout port to the capture
@@ -56,9 +59,11 @@ set host_early_ns [expr {0.182 - 0.08}]
 # wl leaves on the falling edge in A, half a cycle before sae leaves on the
 # rising edge that opens S1. The word line must be open at the column pin
 # WLB before sae reaches the SAE pin, by the 0.20 ns that the split takes to
-# reach 100 mV at ss. From the port, a word line takes 0.508 ns at ss
+# reach 100 mV at ss. From the port, a word line took 0.508 ns at ss
 # through its isolation cell and inverter to WLB, and sae 0.335 ns through
 # its isolation cell to SAE (capture bench, extracted column), taken 5% early.
+# The column now gives 0.526 and 0.377 ns, which leave the word line 22 ps
+# more than this budget, so the earlier figures stand.
 # sae leaves no sooner than a kit reset flop's earliest clock to output at
 # ss_n40C_1v60 (dfrtp_1, 0.656 ns less the 5% early derate), so wl may reach
 # its port that much after the edge.

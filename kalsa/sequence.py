@@ -190,12 +190,13 @@ def leakage_programme():
 # Sleep and power-up
 # ------------------------------------------------------------------------------
 # In sleep the sense rail is off and the array rail sits at the retention
-# rail. Each supply ramps in SUPPLY_RAMP_NS. The interface cells' nodes
-# settle onto the retention rail in about 0.5 us at 85 C, and far slower at
-# 0 C, so the hold is long enough that its last quarter is settled at 85 C.
+# rail. Each supply ramps in SUPPLY_RAMP_NS. Nodes left floating in sleep
+# are coupled below ground by the rail steps and take microseconds to come
+# back at 85 C, and far longer at 0 C, so the hold is long enough that its
+# last quarter is settled within the row at 85 C.
 RETENTION_V = 0.55
 SUPPLY_RAMP_NS = 100.0
-RETENTION_HOLD_NS = 3000.0
+RETENTION_HOLD_NS = 4000.0
 
 # Sleep events from the end of the last operation before the sleep, each a
 # few nanoseconds after the ramp before it. rst_n is held low from the first
