@@ -1310,6 +1310,30 @@ printed with its sign at every corner, the retention rows stand at the two
 its maximum only by being negative. The 0 C figures are not a leakage and are
 given in the datasheet as found.
 
+8.9 Retention current still rising at fs at the end of the hold
+----------------------------------------------------------------
+
+With every retention repair in place, a 3 us hold gave 1.019 nA at ff and
+0.887 nA at fs over its last quarter, but the change from the third quarter
+was 9.15% at fs, just inside the 10% row (``signoff run
+signoff/kalsa.toml``, sleep bench, extracted column). In 250 ns windows the
+fs total still rose by 0.021 to 0.030 nA a window at the end, VDDA from 0.359
+to 0.414 nA and VBUF from 0.15 to 0.34 nA. A copy of the fs deck that saved
+every node, run by hand, showed nodes left floating in sleep still below
+ground 3 us into the hold and coming back slowly: the header node of each
+restore buffer (-0.28 V at 1 us into the run, -0.15 V at 3.2 us), SAEH
+(-0.20 to -0.14 V), the write driver's inner node on the BLB side, and in the
+harness the outputs of the sequencer's buffers on VDDS (-0.15 to -0.12 V).
+Each is a junction in a well or on a substrate whose rail steps down in sleep
+entry, and it is coupled below ground by the step and then leaks back. The
+supplies' currents follow those nodes. The hold is now 4 us, with the step
+limit raised from 500 ps to 2 ns over its quiet length (1.020 against
+1.019 nA and 0.887 against 0.887 nA for the 3 us hold, ``signoff sim
+signoff/kalsa.toml sleep --corner ff,fs``), which gives 1.056 nA at ff and
+0.957 nA at fs, settled to 4.2% and 8.6%. No node was given a keeper, so the
+figure at fs still rises slowly, and the datasheet gives it as the current at
+the end of a 4 us hold.
+
 9. Restore buffer in sleep
 ==========================
 
