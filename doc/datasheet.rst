@@ -248,8 +248,12 @@ VDDS is up and the sequencer has been held in reset over one rising edge. It
 may stay high longer: a request made while it is high runs in the sequencer
 but reaches no word line, WE or SAE. The power-up bench checks this by
 releasing rst_n at 249 ns with SLP high and writing the last cell, and SLP
-falls at 262 ns. The earlier rule that forbade switching VDDS off while VDDA
-is up is withdrawn.
+falls at 262 ns. Over that write, from its A phase to the fall of SLP, WE and
+SAE stay below 0.3% of VDDA and the array rails draw at most 0.19 uA in any
+nanosecond (the blocked_write rows), where a WE isolation cell left ungated
+raises WE to the rail and draws 59 to 177 uA (KALSA design failures, section
+10.8). The earlier rule that forbade switching VDDS off while VDDA is up is
+withdrawn.
 
 While VDDA itself ramps up from 0, below about 0.5 V the kit cells' pull-ups
 cannot hold WLB at the rail and each word-line driver is a subthreshold
@@ -297,71 +301,140 @@ from the same ``signoff run`` as section 4.
      - 16
      - 16
      - 16
-   * - sleep_wordline_peak, share of VDDA (sleep)
+   * - sleep_wordline_peak, share of VDDA at that instant (sleep)
      - extracted
      - %
      - at most 10
-     - 1.25
-     - 1.28
-     - 0.50
-     - 0.22
-     - 1.29
-   * - retention_leakage, VDDA and VDDW at V_RET, VDDS off (sleep)
+     - 2.97
+     - 4.79
+     - 1.40
+     - 1.32
+     - 3.01
+   * - retention_leakage, every supply at V_RET, VDDS off, last quarter of the hold (sleep)
      - extracted
      - nA
-     - at most 3
+     - at most 2
      -
      -
-     - 1.80
+     - 1.06
+     -
+     - 0.96
+   * - retention_settled, third quarter to last, share of the last (sleep)
+     - extracted
+     - %
+     - at most 10
      -
      -
+     - 4.2
+     -
+     - 8.6
    * - hold_snm_retention, WL low, 30 samples, mean less 3 sigma (hsnm)
      - schematic
      - mV
      - at least 60
-     - 196
-     - 203
-     - 179
-     - 155
-     - 109
+     - 209
+     - 180
+     - 206
+     - 118
+     - 158
    * - array_rail_first_wordline, share of VDDA (power_up)
      - extracted
      - %
      - at most 10
-     - 0.011
-     - 0.014
-     - 0.010
-     - 0.010
+     - 0.013
      - 0.016
+     - 0.011
+     - 0.012
+     - 0.019
    * - array_rail_first_current, static I(VDDA) and I(VDDW) (power_up)
      - extracted
      - uA
      - at most 1
      -
      -
-     - 0.031
+     - 0.028
      -
-     - 0.034
+     - 0.026
+   * - blocked_write_enable_peak, WE and SAE, share of VDDA at that instant (power_up)
+     - extracted
+     - %
+     - at most 10
+     - 0.29
+     - 0.27
+     - 0.29
+     - 0.30
+     - 0.18
+   * - blocked_write_current, highest 1 ns mean of I(VDDA) and I(VDDW) (power_up)
+     - extracted
+     - uA
+     - at most 1
+     -
+     -
+     - 0.19
+     -
+     - 0.11
    * - power_up.ramp_wordline_mv, VDDA below 90%, no row (power_up)
      - extracted
      - mV
-     -
-     - 273
-     - 301
-     - 223
-     - 252
-     - 241
+     - 
+     - 271
+     - 300
+     - 230
+     - 253
+     - 259
 
-The retention current is taken over the second half of the 200 ns hold. At
-ff, 85 C it reads 1.80 nA, and a hold of 3 us at 0.55 V, run by hand outside
-CI from a copy of the power-up bench, settles at 2.28 nA (VDDA 1.67 nA, VDDW
-0.61 nA), inside the row. At fs, 85 C the same window reads 4.55 nA and the
-3 us hold settles at 5.15 nA, above the 3 nA that the row sets at ff: the
-sixteen cells' off pull-ups draw 4.0 nA there, three times their draw at ff
-(KALSA design failures, section 8.3). At the colder corners the column's
-nodes are still discharging into the rail at the end of the hold, and the
-window reads -24 to +6.4 nA. The hold margins are those of the cell with
-both bitlines at the rail and the word line at 0, the worse lobe of the two.
+The retention current counts every supply that stays up in sleep, averaged
+over the last quarter of the 4 us hold: VDDA, VDDW, which stays tied to VDDA,
+VBUF, the supply of the interface cells, and VRET, the return shifters' array
+side. Its parts by supply are given below in nA from the same run (sleep
+bench, extracted). They came down from 4.44 nA at ff and 9.78 nA at fs, 85 C
+(a 3 us hold of the column before the repair, run by hand outside CI) with
+the cell's pull-ups at 0.42/0.30 um, the return shifters' input PMOS at
+1.25/0.25 um and the word-line drivers' PMOS at 10.5/0.25 um (KALSA design
+failures, sections 8.4 to 8.7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - VDDA
+     - VDDW
+     - VBUF
+     - VRET
+     - Total
+   * - ff, 85 C
+     - 0.612
+     - 0.093
+     - 0.347
+     - 0.004
+     - 1.056
+   * - fs, 85 C
+     - 0.438
+     - 0.147
+     - 0.365
+     - 0.007
+     - 0.957
+   * - tt, 27 C
+     - 0.368
+     - 0.026
+     - 0.038
+     - 0.002
+     - 0.434
+
+The figure is not fully settled at fs: it still rose by about 2% in each
+quarter of a microsecond at the end of a 3 us hold, because nodes left
+floating in sleep (the restore buffers' header nodes, SAEH and the
+sequencer's buffer outputs on VDDS) are coupled below ground by the rail
+steps of sleep entry and come back slowly (KALSA design failures, section
+8.9). At 0 C those nodes and the interface cells' pins are still coming
+back at the end of the hold, and the supplies read -0.58 nA at sf and
+-0.007 nA at ss, so no retention figure is given there; the cells' own
+leakage is far below that at 85 C. The hold margins are those of the cell
+with both bitlines at the rail and the word line at 0, the worse lobe of the
+two. For comparison, OpenRAM's sky130 1 kB macro gives about 1.16 nW a bit of
+leakage at tt, 1.8 V in its Liberty, with no retention mode, against about
+36 pW a bit here at ff, 85 C, 0.55 V.
 
 4. Electrical characteristics
 =============================
@@ -418,7 +491,8 @@ return shifters as Magic extracts them, with the kit's interface cells
 sequencer in Icarus through d_cosim. Rows marked schematic simulate one block
 alone. Read access, write and read SNM are taken with the array at 1.32 V,
 and the other rows at the supplies of each corner. The function_typical row
-is the tt entry of the function row, and the last two lines carry no row.
+is the tt entry of the function row, and the last three lines carry no row
+and are taken at 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -456,42 +530,42 @@ is the tt entry of the function row, and the last two lines carry no row.
      - ns
      - at most 4.0
      - 1.41
-     - 1.51
-     - 1.34
+     - 1.52
+     - 1.33
      - 1.38
-     - 1.47
+     - 1.46
    * - bitline_split (read)
      - extracted
      - mV
      - at least 100
-     - 1201
-     - 1016
-     - 1302
-     - 1118
-     - 1038
+     - 1203
+     - 1021
+     - 1300
+     - 1120
+     - 1031
    * - write_time (write)
      - extracted
      - ns
      - at most 1.5
      - 0.24
-     - 0.31
+     - 0.30
      - 0.20
      - 0.24
-     - 0.29
+     - 0.27
    * - read_snm, 30 samples, mean less 3 sigma (rsnm)
      - schematic
      - mV
      - at least 60
-     - 293
-     - 290
-     - 290
-     - 251
-     - 323
+     - 280
+     - 281
+     - 274
+     - 241
+     - 311
    * - latch_offset, 40 samples, sigma (offset)
      - schematic
      - mV
      - at most 15
-     - 9.07
+     - 9.08
      - 
      - 
      - 
@@ -500,7 +574,7 @@ is the tt entry of the function row, and the last two lines carry no row.
      - extracted
      - pJ
      - at most 0.4
-     - 0.343
+     - 0.364
      - 
      - 
      - 
@@ -510,17 +584,17 @@ is the tt entry of the function row, and the last two lines carry no row.
      - %
      - at most 15
      - 1.56
-     - 1.56
-     - 1.57
-     - 1.78
-     - 1.43
+     - 1.55
+     - 1.55
+     - 1.77
+     - 1.42
    * - standby_leakage, stretch (leakage)
      - extracted
      - nA
      - at most 50
      - 
      - 
-     - 7.03
+     - 3.18
      - 
      - 
    * - model_vmin, stretch (model)
@@ -536,26 +610,42 @@ is the tt entry of the function row, and the last two lines carry no row.
      - extracted
      - ns
      - 
-     - 0.73
-     - 0.95
-     - 0.59
-     - 0.79
-     - 0.75
+     - 0.74
+     - 0.97
+     - 0.60
+     - 0.80
+     - 0.76
    * - read.pch_wl_gap_ns, PCHB 90% to WL 10% (read)
      - extracted
      - ns
      - 
+     - 1.18
+     - 1.18
+     - 1.16
      - 1.13
-     - 1.13
-     - 1.12
-     - 1.09
-     - 1.17
+     - 1.21
+   * - read.clock_to_dout_ns, edge that opens A to DOUT 50% (read)
+     - extracted
+     - ns
+     - 
+     - 3.97
+     - 4.33
+     - 3.76
+     - 4.10
+     - 3.99
 
 Read access runs from WL 50% to the falling output at 50%. At the
 sequencer's slow corner the word line leaves its port 0.96 ns after the
-falling edge in A and reaches WLB 0.51 ns later through its isolation cell
+falling edge in A and reaches WLB 0.53 ns later through its isolation cell
 and inverter, and SAE leaves 0.95 ns after the edge that opens S1, so access
-is about half a cycle plus the sense path. The word line closes half a cycle
+is about half a cycle plus the sense path. It fell from 2.20 to 2.49 ns to
+1.33 to 1.52 ns when the word line moved from the edge that opens A to the
+falling edge in A, because its starting point moved half a cycle later while
+SAE still comes on the S1 edge. The column did not become faster, and read
+latency did not improve: from the edge that opens A to DOUT 50% a read takes
+3.76 to 4.33 ns at 1.32 V (read.clock_to_dout_ns, in the table above at
+1.32 V), and the sequencer registers DOUT and DOUTB on the edge that closes
+S2, 6 ns after that edge. The word line closes half a cycle
 after SAE rises. The sequencer's rows stand at one corner and are given in
 section 7. model_split is passed by signoff with a note that the model bench
 simulates four leaf blocks (bitcell, word-line driver, latch and restore
@@ -579,22 +669,22 @@ The rows of the sleep mode are given in section 3.1.
      - schematic
      - sf
      - at least 60 mV
-     - 259 mV
+     - 246 mV
    * - read_access_mismatch, 10 samples, every sample (read)
      - extracted
      - ss
      - at most 4.0 ns
-     - 1.55 ns
+     - 1.61 ns
    * - bitline_split_mismatch, 10 samples, every sample (read)
      - extracted
      - ss
      - at least 100 mV
-     - 934 mV
+     - 926 mV
    * - write_time_mismatch, 10 samples, every sample (write)
      - extracted
      - ss
      - at most 1.5 ns
-     - 0.34 ns
+     - 0.33 ns
    * - sense_rail_first_enable, VDDA at 0 (lshift_novdda)
      - schematic
      - ff
@@ -604,12 +694,12 @@ The rows of the sleep mode are given in section 3.1.
      - schematic
      - ff
      - at most 1 uA
-     - 1.8 nA
+     - 2.0 nA
    * - pch_wl_gap, every operation (read)
      - extracted
      - all five
      - at least 0 ns
-     - 1.09 ns (sf)
+     - 1.13 ns (sf)
    * - function_fast_sequencer, fast clock-to-output table (function_fast)
      - extracted
      - ff
@@ -635,16 +725,16 @@ below (energy bench, extracted).
      - Charge per read
    * - VDDA, array
      - energy.vdda_fc
-     - 51.2 fC
+     - 52.2 fC
    * - VDDW, word-line drivers
      - energy.vddw_fc
-     - 74.2 fC
+     - 79.5 fC
    * - VDDS, sense rail
      - energy.vdds_fc
-     - 78.4 fC
+     - 77.8 fC
    * - WLB, driver input
      - energy.wlb_fc
-     - 19.0 fC
+     - 28.2 fC
 
 The standby leakage and the model's lowest rail are stretch rows, printed by
 sign-off, and gate nothing.
@@ -1139,7 +1229,12 @@ extracted column with the drawn return shifters (``signoff sim
 signoff/kalsa.toml capture --corner ss``): 0.335 ns in the isolation cell,
 0.958 ns from SAE to DOUT and 0.909 ns in the return shifter, whose falling
 output is its slow edge (KALSA design failures, section 4.15). The
-constraints take 2.202 ns and add 5%. The setup slack is small: the worst
+constraints take that 2.202 ns and add 5%. With the shifters' longer input
+PMOS and the return shifter redrawn for the retention current, the same
+bench gives 0.377, 0.972 and 0.761 ns, 2.110 ns in all, and the word line
+reaches WLB in 0.526 ns against 0.508 ns, which together leave the word line
+22 ps more than its budget (KALSA design failures, section 8.6). The
+constraints keep the earlier, longer figures. The setup slack is small: the worst
 setup path is the half cycle from the word-line decode register into the
 word-line register on the falling edge, and the worst hold path runs from
 wdata into its register at the fast corner (KALSA phase sequencer, section
@@ -1173,7 +1268,7 @@ failures, section 4.
    * - Cell pitch along the bitline
      - 2.84 um
    * - Extracted wiring capacitance, whole column
-     - 209 fF
+     - 225 fF
    * - Bitline wiring, BL and BLB
      - 12.6 and 11.2 fF
    * - Bitline width and spacing in the array
@@ -1185,7 +1280,7 @@ failures, section 4.
    * - Word-line load, area and extracted wiring
      - 254 um2, 26.7 fF
    * - Return shifter (kalsa_lshift drawn alone), area and extracted wiring
-     - 103 um2, 13.8 fF
+     - 66 um2, 11.6 fF
 
 The cells are stacked in mirrored pairs, with guard rings off and shared taps.
 Each pass gate keeps its own storage-node contact 0.34 um from the
@@ -1200,12 +1295,12 @@ both inner nodes carry the same wiring (1.55 and 1.70 fF), because a
 difference there offsets the latch whatever the device matching. Extraction is
 capacitance only.
 
-The return shifter is kalsa_lshift drawn alone in one row pair, with its
-input inverter on a VDDA well of its own and each internal net on a met3
-track in the channel. Its falling output, which the column does not time,
-takes 0.91 ns at ss extracted against 0.47 ns on the schematic (KALSA design
-failures, section 4.15), and the sequencer's capture path is closed with
-that figure.
+The return shifter is kalsa_lshift drawn alone in one row pair, each NMOS
+with its drain contact under that of its PMOS, and its internal nets on three
+met1 rows in a 1.54 um channel. Its falling output, which the column does
+not time, takes 0.76 ns at ss extracted (capture bench), against 0.91 ns as
+first drawn with met3 tracks (KALSA design failures, sections 4.15 and 8.6).
+The sequencer's capture path is closed with the earlier figure.
 
 The word-line load adds 31.5 fC of VDDW charge per read. A row of fifteen
 cells extracted on its own carries 25.6 fF of word-line wiring against 22.0 fF
@@ -1218,12 +1313,19 @@ Every row of the specification and every row of the project's own is met in
 the run of section 4, and every planted fault is caught
 (fault_latch_minimum_pair by latch_offset, fault_equaliser_tied by
 model_split, fault_sense_enable_early by sequencer_bench,
-fault_sleep_wordline_open by array_rail_first_wordline, and
+fault_sleep_wordline_open by array_rail_first_wordline,
+fault_sleep_write_open by blocked_write_enable_peak, and
 fault_missing_blb_via by LVS of the column). The project's pending list is
 empty.
 
 The sequencer's setup slack (0.0089 ns) meets its row with little margin
-(section 7). The retention current is met at ff, 85 C, where its row stands,
-and is larger at fs, 85 C (section 3.1). The comparison of section 5, the
+(section 7), and the half-cycle path of the word line is timed with an ideal
+50% clock, with no duty-cycle allowance (design review table, F9). The
+retention current is met at ff and fs, 85 C, and at fs it still rises slowly
+at the end of the hold, 8.6% from the third quarter to the last against the
+10% row (section 3.1). The word line's 10 to 90% rise at sf is 414 ps in the
+column, above the 300 ps that the architecture budgets, as it was before the
+word-line driver was lengthened (KALSA design failures, section 8.7); no row
+holds it. The comparison of section 5, the
 model plots of section 6 and the block benches that carry no row are run by
 make targets outside CI.

@@ -447,14 +447,14 @@ the sequencer in Icarus unless a netlist is named).
        shifters' array side (VRET) stay at V_RET too, and a 3 us hold drew
        4.44 nA at ff and 9.78 nA at fs against 3 nA.
      - serious
-     - The sleep bench holds V_RET for 3 us and sums every supply held
+     - The sleep bench holds V_RET for 4 us and sums every supply held
        there over the last quarter. The cell's pull-ups are 0.42/0.30 um, the
        return shifter's input PMOS 1.25/0.25 um and the word-line driver's
        PMOS 10.5/0.25 um in three fingers (KALSA design failures, sections
        8.4 to 8.7). VDDW stays tied to VDDA in sleep and is counted. The
        limit is 2 nA at ff and fs.
-     - retention_leakage {RET_FF} nA at ff and {RET_FS} nA at fs,
-       retention_settled {SET_FF}% and {SET_FS}% (run)
+     - retention_leakage 1.06 nA at ff and 0.96 nA at fs,
+       retention_settled 4.2% and 8.6% (run)
    * - F7
      - read_access fell from 2.20 to 2.49 ns to 1.34 to 1.51 ns only
        because the word line opens half a cycle later, and the documents
@@ -463,7 +463,7 @@ the sequencer in Icarus unless a netlist is named).
      - The read bench prints read.clock_to_dout_ns from the edge that opens
        A, and the datasheet and README say that read latency did not
        change.
-     - read.clock_to_dout_ns {C2D_LO} to {C2D_HI} ns at the five corners
+     - read.clock_to_dout_ns 3.76 to 4.33 ns at the five corners
        (run)
    * - F8
      - Nothing showed that SLP holds WE and SAE off against a running
@@ -473,8 +473,8 @@ the sequencer in Icarus unless a netlist is named).
        rails' current from A of the write made while SLP is high to the fall
        of SLP. The planted fault fault_sleep_write_open leaves the WE
        isolation cell ungated.
-     - blocked_write_enable_peak at most {BWE}%, blocked_write_current at
-       most {BWC} uA at ff and fs; the fault is caught by
+     - blocked_write_enable_peak at most 0.30%, blocked_write_current at
+       most 0.19 uA at ff and fs; the fault is caught by
        blocked_write_enable_peak (run)
    * - F9
      - The word line is launched from the falling clock edge with 8.9 ps of
@@ -490,14 +490,15 @@ the sequencer in Icarus unless a netlist is named).
        allowed 24 to 27% of V_RET during the hold.
      - minor
      - Each word line is taken against VDDA at the same instant.
-     - sleep_wordline_peak at most {SWP}% (run)
+     - sleep_wordline_peak at most 4.79% (run)
    * - L2
      - The datasheet read 19 mV of hold margin at 0.50 V where the sweep
        gives 79 mV at fs, 19 mV above the row.
      - minor
      - The datasheet gives the margin and its height above the row, with
        the sweep of the present cell.
-     - hold_snm_retention, and hsnm at 0.50 V (run, schematic)
+     - hold_snm_retention at least 118 mV at 0.55 V, and 82.5 mV at sf
+       at 0.50 V (hsnm, run, schematic)
    * - L3
      - The restore buffer's first stage is a NOR with SLP where the
        specification names a two-inverter restore buffer, and no document
@@ -516,8 +517,8 @@ the sequencer in Icarus unless a netlist is named).
        power-up programme's docstring claimed a held value that no figure
        read.
      - minor
-     - The hold is 3 us. The docstring claims only the write made while
+     - The hold is 4 us. The docstring claims only the write made while
        SLP is high. At 0 C the interface cells' nodes are still discharging
-       into VBUF at the end of the 3 us hold, so the 0 C figures are printed
-       but are not a leakage (KALSA design failures, section 8.8).
+       into VBUF at the end of the hold, so the 0 C figures are printed
+       but are not a leakage (KALSA design failures, sections 8.8 and 8.9).
      - sleep_function at every corner (run)
