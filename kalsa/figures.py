@@ -296,23 +296,29 @@ def word_line_peak_pct(data, start_s, stop_s, vdda):
     return 100 * peak / vdda
 
 
-def array_current(data, start_s, stop_s, sources=ARRAY_CURRENTS):
-    """Mean current drawn from the named sources over a window, in amperes."""
+def drawn_current(data, start_s, stop_s, sources):
+    """Time and the current drawn from the named sources together over a window."""
     total = {"time": data["time"], "i": -sum(data[name] for name in sources)}
     time, current = window(total, "i", start_s, stop_s)
     if len(time) < 2:
         raise FigureError(f"no samples between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
-    return float(np.mean(current))
+    return time, current
 
 
-def word_line_share_pct(data, start_s, stop_s):
-    """Highest of the sixteen word lines over a window, as a share of VDDA at
-    the same instant."""
+def array_current(data, start_s, stop_s, sources=ARRAY_CURRENTS):
+    """Mean current drawn from the named sources over a window, in amperes."""
+    return float(np.mean(drawn_current(data, start_s, stop_s, sources)[1]))
+
+
+def peak_share_pct(data, names, start_s, stop_s):
+    """Highest of the named vectors over a window, each sample a share of
+    VDDA at the same instant."""
     _time, rail = window(data, "v(vdda)", start_s, stop_s)
-    if len(rail) < 2 or np.min(rail) <= 0:
-        raise FigureError("VDDA is not a positive supply over the word-line window")
-    peak = max(float(np.max(window(data, name, start_s, stop_s)[1] / rail)) for name in WORD_LINES)
-    return 100 * peak
+    if len(rail) < 2:
+        raise FigureError(f"no samples between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
+    if np.min(rail) <= 0:
+        raise FigureError(f"VDDA is not up between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
+    return 100 * max(float(np.max(window(data, name, start_s, stop_s)[1] / rail)) for name in names)
 
 
 # Every supply that stays up in sleep: the column's array rail and word-line
@@ -324,8 +330,8 @@ def retention_figures(data):
     """Retention current of every supply held at V_RET over the last quarter
     of the hold, and its change from the third quarter as a share of it.
 
-    At 0 C the interface cells' nodes are still discharging into the rail at
-    the end of the hold, and the current can come out negative. It is printed
+    At 0 C nodes left floating in sleep are still coming back from below
+    ground at the end of the hold, and the current can come out negative. It is printed
     with its sign, so that a row against a lone maximum fails on it.
     """
     hold_end = seq.sleep_event_ns("vdda_up") * NS
@@ -348,7 +354,7 @@ def sleep_figures(data):
     values = count_reads(data, operations, initial, vdda, vdds)
     asleep = seq.sleep_event_ns("slp_rise") * NS
     awake = seq.sleep_event_ns("reset_release") * NS
-    values["wordline_peak_pct"] = word_line_share_pct(data, asleep, awake)
+    values["wordline_peak_pct"] = peak_share_pct(data, WORD_LINES, asleep, awake)
     values.update(retention_figures(data))
     return values
 
@@ -359,17 +365,6 @@ def sleep_figures(data):
 RAIL_UP_SHARE = 0.9
 
 ENABLES = ("v(we)", "v(sae)")
-
-
-def enable_peak_pct(data, start_s, stop_s):
-    """Highest of WE and SAE over a window, each sample a share of VDDA at that instant."""
-    time, rail = window(data, "v(vdda)", start_s, stop_s)
-    if len(time) < 2:
-        raise FigureError(f"no samples between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
-    if np.min(rail) <= 0:
-        raise FigureError(f"VDDA is not up between {start_s / NS:.3f} and {stop_s / NS:.3f} ns")
-    peak = max(float(np.max(window(data, name, start_s, stop_s)[1] / rail)) for name in ENABLES)
-    return 100 * peak
 
 
 def blocked_write_window():
@@ -394,10 +389,9 @@ AVERAGE_NS = 1.0
 def peak_current(data, start_s, stop_s, sources=ARRAY_CURRENTS):
     """Highest current drawn from the named sources together, averaged over
     any AVERAGE_NS inside a window, in amperes."""
-    total = {"time": data["time"], "i": -sum(data[name] for name in sources)}
-    time, current = window(total, "i", start_s, stop_s)
+    time, current = drawn_current(data, start_s, stop_s, sources)
     span = AVERAGE_NS * NS
-    if len(time) < 2 or time[-1] - time[0] < span:
+    if time[-1] - time[0] < span:
         raise FigureError(f"fewer than {AVERAGE_NS:g} ns of samples between {start_s / NS:.3f} "
                           f"and {stop_s / NS:.3f} ns")
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
@@ -417,7 +411,7 @@ def power_up_figures(data):
             "ramp_wordline_mv": ramp_peak,
             "static_ua": array_current(data, events["static_from"] * NS,
                                        events["static_to"] * NS) * 1e6,
-            "blocked_enable_peak_pct": enable_peak_pct(data, blocked_from, blocked_to),
+            "blocked_enable_peak_pct": peak_share_pct(data, ENABLES, blocked_from, blocked_to),
             "blocked_write_ua": peak_current(data, blocked_from, blocked_to) * 1e6}
 
 

@@ -622,7 +622,7 @@ def test_power_up_run_ending_inside_the_blocked_write_fails(tmp_path):
         figures.figures("power_up", write_table(tmp_path / "p.dat", waves))
     start, stop = figures.blocked_write_window()
     with pytest.raises(figures.FigureError):
-        figures.enable_peak_pct(waves, start, stop)
+        figures.peak_share_pct(waves, figures.ENABLES, start, stop)
     with pytest.raises(figures.FigureError):
         figures.peak_current(waves, start, stop)
 
