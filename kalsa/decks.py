@@ -318,19 +318,19 @@ TITLES = {
 }
 
 # The timing benches write their waveforms on a 10 ps grid and the function
-# and sleep benches, which only sample settled levels, on 50 ps. ngspice's
-# own step may grow to 50 ps between edges, to 500 ps in the power-up bench
-# and to 2 ns in the sleep bench, whose supply ramps and hold are quiet. A 10 ps limit on
-# the step doubled the CPU time of a read and moved its access by 9 ps
-# (0.4%) at tt. Against a 50 ps limit, 200 ps took 36% off the sleep bench's
-# CPU time at ff with every figure unchanged to three digits. Against 200 ps,
-# 500 ps took a further 19% off the sleep bench (240 to 194 s at ff) and 30%
-# off the power-up bench, with the word-line peaks within 0.6% and the
+# and sleep benches, which only sample settled levels, on 50 ps. ngspice's own
+# step may grow to 50 ps between edges, to 500 ps in the power-up bench and to
+# 2 ns in the sleep bench, whose supply ramps and hold are quiet. A 10 ps
+# limit on the step doubled the CPU time of a read and moved its access by 9
+# ps (0.4%) at tt. Against a 50 ps limit, 200 ps took 36% off the sleep
+# bench's CPU time at ff with every figure unchanged to three digits. Against
+# 200 ps, 500 ps took a further 19% off the sleep bench (240 to 194 s at ff)
+# and 30% off the power-up bench, with the word-line peaks within 0.6% and the
 # retention current within 0.4%. In the function bench 200 ps took only 5%
 # off, as its clock edges set the step, so it keeps 50 ps. The sleep bench's
-# microseconds at the retention rail are quiet, and with a 3 us hold 2 ns
-# took 44% off its CPU time against 500 ps at ff and fs, with the retention
-# current within 0.1% and its settling share 0.25 points higher.
+# microseconds at the retention rail are quiet, and with a 3 us hold 2 ns took
+# 44% off its CPU time against 500 ps at ff and fs, with the retention current
+# within 0.1% and its settling share 0.25 points higher.
 STEP_PS = {"function": 50, "function_fast": 50, "read": 10, "write": 10, "energy": 10,
            "leakage": 10, "sleep": 50, "power_up": 50}
 MAX_STEP_PS = {"sleep": 2000, "power_up": 500}
