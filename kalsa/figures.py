@@ -248,19 +248,43 @@ RAILS = {"vdda": ("v(vdda)", "i(vdda)"), "vddw": ("v(vddw)", "i(vddw)"), "vdds":
 WLB_CURRENT = f"i(vwlb{seq.PROBE_ADDRESS})"
 
 
+def read_energy(data, start_s, stop_s):
+    """Energy and charge of each counted supply over a window, both rails,
+    the word-line drivers and the charge into WLB."""
+    charges = {rail: charge(data, amps, start_s, stop_s) for rail, (_volts, amps) in RAILS.items()}
+    charges["wlb"] = inflow(data, WLB_CURRENT, start_s, stop_s)
+    energy = sum(supply(data, volts) * charges[rail] for rail, (volts, _amps) in RAILS.items())
+    # The buffer that drives WLB sits on the array rail.
+    energy += supply(data, "v(vdda)") * charges["wlb"]
+    return energy, charges
+
+
+def energy_windows():
+    """Windows that hold the whole of one read: a single read across the idle
+    slot after it, and a read that follows a read up to the next A edge."""
+    operations, _initial = seq.energy_programme()
+    kinds = [operation.kind for operation in operations]
+    single, back_to_back = [], []
+    for index in seq.SINGLE_READS:
+        if kinds[index - 1:index + 2] != ["write", "read", "idle"]:
+            raise FigureError(f"operation {index} is not a read between a write and an idle slot")
+        single.append((lagged(seq.access_phase_ns(index)), lagged(seq.access_phase_ns(index + 2))))
+    for index in seq.BACK_TO_BACK_READS:
+        if kinds[index - 1:index + 1] != ["read", "read"]:
+            raise FigureError(f"operation {index} is not a read that follows a read")
+        back_to_back.append((lagged(seq.access_phase_ns(index)),
+                             lagged(seq.access_phase_ns(index + 1))))
+    return single, back_to_back
+
+
 def energy_figures(data):
-    reads = []
-    for index in seq.ENERGY_READS:
-        start = lagged(seq.access_phase_ns(index))
-        stop = lagged(seq.access_phase_ns(index + 1))
-        charges = {rail: charge(data, amps, start, stop) for rail, (_volts, amps) in RAILS.items()}
-        charges["wlb"] = inflow(data, WLB_CURRENT, start, stop)
-        energy = sum(supply(data, volts) * charges[rail] for rail, (volts, _amps) in RAILS.items())
-        # The buffer that drives WLB sits on the array rail.
-        energy += supply(data, "v(vdda)") * charges["wlb"]
-        reads.append((energy, charges))
-    energy, charges = max(reads, key=lambda read: read[0])
-    values = {"read_pj": energy * 1e12}
+    single, back_to_back = energy_windows()
+    singles = [read_energy(data, start, stop) for start, stop in single]
+    followers = [read_energy(data, start, stop) for start, stop in back_to_back]
+    energy, charges = max(singles + followers, key=lambda read: read[0])
+    values = {"read_pj": energy * 1e12,
+              "single_read_pj": max(read[0] for read in singles) * 1e12,
+              "back_to_back_read_pj": max(read[0] for read in followers) * 1e12}
     values.update({f"{rail}_fc": coulombs * 1e15 for rail, coulombs in charges.items()})
     return values
 

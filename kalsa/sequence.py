@@ -167,14 +167,25 @@ def write_programme():
 
 
 def energy_programme():
-    # A read's bitline restore falls in the precharge cycle of the next
-    # operation, so each measured read is followed by a second read.
-    operations = [write(PROBE_ADDRESS, 0), read(PROBE_ADDRESS), read(PROBE_ADDRESS),
-                  write(PROBE_ADDRESS, 1), read(PROBE_ADDRESS), read(PROBE_ADDRESS)]
+    """Each value read once between a write and an idle slot, and twice in a
+    row.
+
+    A read's bitlines, latch and restored output come back in the precharge
+    cycle of the next operation, and DOUT or DOUTB reaches 50% only after the
+    next edge that opens A. A single read is therefore counted from its A
+    edge to the A edge two slots on, across the idle slot, and a read that
+    follows a read is counted from its A edge to the next one, which holds
+    the restore of the read before it in place of its own.
+    """
+    operations = []
+    for data in (0, 1):
+        operations += [write(PROBE_ADDRESS, data), read(PROBE_ADDRESS), idle(),
+                       read(PROBE_ADDRESS), read(PROBE_ADDRESS)]
     return operations, checkerboard(False)
 
 
-ENERGY_READS = (1, 4)
+SINGLE_READS = (1, 6)
+BACK_TO_BACK_READS = (4, 9)
 
 
 # Standby: the column idles in precharge with every word line low. Current is

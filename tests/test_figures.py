@@ -332,19 +332,28 @@ def test_write_that_never_flips_fails(tmp_path):
 # Energy and leakage benches
 # ------------------------------------------------------------------------------
 
-def energy_waves(first_ua, second_ua):
+def energy_waves(single_ua, follower_ua, first_higher=True):
+    """Supply currents of the energy programme, a constant VDDA current over
+    each counted window: single_ua over a single read's two slots, and
+    follower_ua over one slot of a read that follows a read. The other read
+    of each kind draws 10 uA less, the second one unless first_higher is
+    false."""
     operations, _initial = seq.energy_programme()
     time = grid(seq.stop_ns(operations))
     vdda_current = np.zeros_like(time)
     wlb_current = np.zeros_like(time)
-    for index, microamps in zip(seq.ENERGY_READS, (first_ua, second_ua)):
+    less = (0, 10) if first_higher else (10, 0)
+    counted = [(index, 2, single_ua - drop) for index, drop in zip(seq.SINGLE_READS, less)]
+    counted += [(index, 1, follower_ua - drop) for index, drop in zip(seq.BACK_TO_BACK_READS, less)]
+    for index, slots, microamps in counted:
         start = seq.access_phase_ns(index) * NS + LAG
-        window = (time >= start) & (time <= seq.access_phase_ns(index + 1) * NS + LAG)
-        vdda_current[window] = -microamps * 1e-6
+        stop = seq.access_phase_ns(index + slots) * NS + LAG
+        vdda_current[(time >= start) & (time <= stop)] = -microamps * 1e-6
         # WLB gives up 10 fC as it falls in A and takes 10 fC back as it
         # rises in S; only the inflow is drawn from a supply.
         falling = (time >= start) & (time < start + 1 * NS)
-        rising = (time >= seq.sense_phase_ns(index) * NS + LAG) & (time < seq.sense_phase_ns(index) * NS + LAG + 1 * NS)
+        sense = seq.sense_phase_ns(index) * NS + LAG
+        rising = (time >= sense) & (time < sense + 1 * NS)
         wlb_current[falling] = -10e-6
         wlb_current[rising] = 10e-6
     # The word-line rail delivers 2 uA and the sense rail 5 uA throughout.
@@ -354,22 +363,68 @@ def energy_waves(first_ua, second_ua):
             figures.WLB_CURRENT: wlb_current}
 
 
-@pytest.mark.parametrize("currents", [(10, 30), (30, 10)])
-def test_energy_takes_costlier_read(tmp_path, currents):
-    values = figures.figures("energy", write_table(tmp_path / "e.dat", energy_waves(*currents)))
-    # One 8 ns operation at (30 uA + 2 uA) x 1.4 V + 5 uA x 1.8 V, and 10 fC
-    # into WLB at 1.4 V
+def read_pj(vdda_ua, slots):
+    """Energy of a window of slots operations at vdda_ua on VDDA, 2 uA on
+    VDDW and 5 uA on VDDS, with 10 fC into WLB at 1.4 V."""
+    seconds = slots * seq.OPERATION_NS * NS
+    return seconds * ((vdda_ua + 2) * 1e-6 * 1.4 + 5e-6 * 1.8) * 1e12 + 0.014
+
+
+def test_energy_programme_counts_whole_reads():
+    operations, _initial = seq.energy_programme()
+    for index in seq.SINGLE_READS:
+        assert [op.kind for op in operations[index - 1:index + 2]] == ["write", "read", "idle"]
+    for index in seq.BACK_TO_BACK_READS:
+        assert [op.kind for op in operations[index - 1:index + 1]] == ["read", "read"]
+
+
+def test_energy_of_a_single_read_spans_the_idle_slot(tmp_path):
+    values = figures.figures("energy", write_table(tmp_path / "e.dat", energy_waves(30, 5)))
     assert seq.OPERATION_NS == 8.0
-    assert values["read_pj"] == pytest.approx(8e-9 * (32e-6 * 1.4 + 5e-6 * 1.8) * 1e12 + 0.014, rel=0.01)
-    assert values["vdda_fc"] == pytest.approx(240.0, rel=0.01)
-    assert values["vddw_fc"] == pytest.approx(16.0, rel=0.01)
-    assert values["vdds_fc"] == pytest.approx(40.0, rel=0.01)
+    # 16 ns at 30 uA on VDDA, 2 uA on VDDW and 5 uA on VDDS, and 10 fC into
+    # WLB: 0.8748 pJ. A window of one slot would read 0.4374 pJ.
+    assert values["single_read_pj"] == pytest.approx(read_pj(30, 2), rel=0.01)
+    assert values["single_read_pj"] == pytest.approx(0.8748, rel=0.01)
+    assert values["read_pj"] == pytest.approx(values["single_read_pj"])
+    assert values["vdda_fc"] == pytest.approx(480.0, rel=0.01)
+    assert values["vddw_fc"] == pytest.approx(32.0, rel=0.01)
+    assert values["vdds_fc"] == pytest.approx(80.0, rel=0.01)
     assert values["wlb_fc"] == pytest.approx(10.0, rel=0.02)
 
 
+@pytest.mark.parametrize("follower_ua", [100, 110])
+def test_energy_takes_the_costlier_way_of_counting(tmp_path, follower_ua):
+    values = figures.figures("energy", write_table(tmp_path / "e.dat", energy_waves(30, follower_ua)))
+    assert values["back_to_back_read_pj"] == pytest.approx(read_pj(follower_ua, 1), rel=0.01)
+    assert values["read_pj"] == pytest.approx(read_pj(follower_ua, 1), rel=0.01)
+    assert values["vdda_fc"] == pytest.approx(8 * follower_ua, rel=0.01)
+
+
+@pytest.mark.parametrize("first_higher", [True, False])
+def test_energy_takes_the_costlier_read_of_each_kind(tmp_path, first_higher):
+    values = figures.figures("energy", write_table(tmp_path / "e.dat", energy_waves(30, 100, first_higher)))
+    assert values["single_read_pj"] == pytest.approx(read_pj(30, 2), rel=0.01)
+    assert values["back_to_back_read_pj"] == pytest.approx(read_pj(100, 1), rel=0.01)
+
+
+def test_energy_with_a_changed_programme_fails(tmp_path, monkeypatch):
+    path = write_table(tmp_path / "e.dat", energy_waves(30, 100))
+    monkeypatch.setattr(seq, "SINGLE_READS", (2, 6))
+    with pytest.raises(figures.FigureError):
+        figures.figures("energy", path)
+
+
 def test_energy_without_wlb_probe_fails(tmp_path):
-    columns = energy_waves(10, 30)
+    columns = energy_waves(30, 100)
     del columns[figures.WLB_CURRENT]
+    with pytest.raises(figures.FigureError):
+        figures.figures("energy", write_table(tmp_path / "e.dat", columns))
+
+
+def test_energy_cut_short_fails(tmp_path):
+    columns = energy_waves(30, 100)
+    keep = columns["time"] < seq.access_phase_ns(seq.BACK_TO_BACK_READS[-1]) * NS
+    columns = {name: values[keep] for name, values in columns.items()}
     with pytest.raises(figures.FigureError):
         figures.figures("energy", write_table(tmp_path / "e.dat", columns))
 
