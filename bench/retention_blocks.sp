@@ -13,8 +13,8 @@ Vddw   vddw 0 {vdd}
 Vhigh  high 0 {vdd}
 
 * ---- return shifters, DOUT and DOUTB held high -------------------------------
-Xdout  high rdout  vret 0 0 kalsa_lshift
-Xdoutb high rdoutb vret 0 0 kalsa_lshift
+Xdout  high rdout  vret 0 0 kalsa_rshift
+Xdoutb high rdoutb vret 0 0 kalsa_rshift
 
 * ---- word-line driver, WLB held high -------------------------------------------
 Xdrv   high wl vddw 0 kalsa_wldrv

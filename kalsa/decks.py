@@ -153,8 +153,8 @@ def harness(name):
     lines += rule("Read data back to the sense rail")
     lines.append("* The shifters have rails of their own, so the column's supply charge is")
     lines.append("* measured alone.")
-    lines.append("XRdout   dout  dout_src  vret vrets 0 kalsa_lshift")
-    lines.append("XRdoutb  doutb doutb_src vret vrets 0 kalsa_lshift")
+    lines.append("XRdout   dout  dout_src  vret vrets 0 kalsa_rshift")
+    lines.append("XRdoutb  doutb doutb_src vret vrets 0 kalsa_rshift")
     lines.append("")
     lines += rule("Word lines of the other fifteen columns, with their wire")
     for address in range(seq.CELLS):

@@ -38,6 +38,7 @@ set sizes {
     XLS.XMP1                  pfet  0.42  0.30  1
     XLS.XMP2                  pfet  0.42  0.30  1
     XLS.XMH                   pfet  0.42  2.00  1
+    XLS.XMPF                  pfet  0.42  0.15  1
     XLS.XMNO                  nfet  0.42  0.15  1
     XLS.XMPO                  pfet  0.60  0.18  1
     XSA.XMT                   nfet  0.84  0.15  1
@@ -952,6 +953,7 @@ lassign [keyed XLS.XMPO] kindQO wQO lQO nfQO
 lassign [keyed XLS.XMH] kindH wH lH nfH
 lassign [keyed XLS.XMPI] kindIP wIP lIP nfIP
 lassign [keyed XLS.XMNI] kindIN wIN lIN nfIN
+lassign [keyed XLS.XMPF] kindF wF lF nfF
 if {[lparam XLS.XMP2 w] != $wQ || [lparam XLS.XMP2 l] != $lQ || $lQ < 0.26} {
     error "XLS.XMP1 and XLS.XMP2 share one diffusion and need one size with l of 0.26 um or more"
 }
@@ -969,7 +971,7 @@ set row2   [expr {$e2 - 1.22}]
 set row3   [expr {$e2 - 1.67}]
 set e3     [expr {$e2 - 2.27}]
 set e3Level [expr {$e2 - 1.82}]
-set railX  [expr {min($e3 - max($wP, $wR, $wQ, $wQO) - 0.5, $e2 - 1.82 - $wQ - 1.03)}]
+set railX  [expr {min($e3 - max($wP, $wR, $wQ, $wQO, $wF) - 0.5, $e2 - 1.82 - $wQ - 1.03)}]
 
 # ------------------------------------------------------------------------------
 # Row 2: cross-coupled NMOS
@@ -1159,8 +1161,17 @@ set dxQ [lindex [geometry $wQ $lQ 2] 0]
 put LN2 $kindL2 $wL2 $lL2 1 $xLevel $e2 -1 bare
 put LN1 $kindL1 $wL1 $lL1 1 [expr {[cx LN2 0] + 2 * $dxQ - 0.145}] $e2 -1 bare
 put LQ $kindQ $wQ $lQ 2 [expr {[cx LN2 0] - 0.145}] $e3Level 1 bare
+# XMPF shares the upb contact of XMP1, and its gate runs straight up to that
+# of XMN1, so that upb gains no wiring.
+if {$wF != $wQ || $nfF != 1} {
+    error "XLS.XMPF: drawn as one finger as wide as XLS.XMP1, on its drain"
+}
+put LQF $kindF $wF $lF $nfF [expr {[cx LQ 2] - 0.145}] $e3Level 1 bare
+if {abs([lindex [dv LQF gates] 0] - [lindex [dv LN1 gates] 0]) > 0.001} {
+    error "XLS.XMPF gate does not stand under that of XLS.XMN1"
+}
 set holdLength [lindex [geometry $wH $lH 1] 1]
-set xHold [expr {[dv LQ left] + [dv LQ width] + $unitGap + $wH / 2}]
+set xHold [expr {[dv LQF left] + [dv LQF width] + $unitGap + $wH / 2}]
 put LQO $kindQO $wQO $lQO 1 [expr {$xHold + $wH / 2 + $unitGap}] $e3Level 1 bare
 # XMNO stands under XMPO where the cross-coupled NMOS leaves room, and
 # otherwise just clear of them with its own landing.
@@ -1190,6 +1201,9 @@ if {abs($xg - $xq) < 0.03} {
     lto [list $xq $yq] $row1 upb
 }
 lto [gatecap LQ 0] $row1 upb
+lassign [gatecap LQF 0] x y
+lline $x $y $row0
+torail LQF 1 $railX
 land up $rowUp [lindex [gatecap LQ 1] 0] li
 lside LN1 1 far $railL vss
 lside LN2 1 far $railL vss
@@ -1555,8 +1569,8 @@ pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 # ------------------------------------------------------------------------------
 # Return level shifter
 # ------------------------------------------------------------------------------
-# kalsa_lshift on its own, for the sequencer's side of DOUT and DOUTB, with
-# the column's device sizes. One row pair: PMOS under the rails on top, NMOS
+# kalsa_rshift, the column's shifter without XMPF, on its own for the
+# sequencer's side of DOUT and DOUTB, with the column's device sizes. One row pair: PMOS under the rails on top, NMOS
 # over VSS below, and from the left the input inverter on a VDDA well of its
 # own, XMN2 under XMP2, XMN1 under XMP1, the output inverter and XMH. The
 # falling output is the timed edge here, so the internal nets are wired as in
@@ -1565,7 +1579,7 @@ pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 # with its drain contact under that of its PMOS, joined in met2. XMH takes
 # VDDA from the VDDA rail on one met3 track over the PMOS.
 
-begin kalsa_lshift
+begin kalsa_rshift
 set rows {}
 set shiftP  [maxw XLS.XMP1 XLS.XMP2 XLS.XMH XLS.XMPO]
 # XMPI may reach up to 0.1 um short of its own VDDA rail, so that its length
@@ -1711,7 +1725,7 @@ pin VDDA m1 0.1 $yHigh
 # Output
 # ------------------------------------------------------------------------------
 
-foreach cell {kalsa_column kalsa_wlload kalsa_lshift} {
+foreach cell {kalsa_column kalsa_wlload kalsa_rshift} {
     load $cell
     select top cell
     gds write [file join $out $cell.gds]

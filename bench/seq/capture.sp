@@ -129,8 +129,8 @@ Vsae  sae_src 0 PWL(0n 0  6n 0  6.08n {vdds}  8n {vdds}  8.08n 0  12n 0  12.08n 
 * ------------------------------------------------------------------------------
 * Return shifters into the sequencer
 * ------------------------------------------------------------------------------
-XRS   dout  rdout  vdda vdds 0 kalsa_lshift
-XRSB  doutb rdoutb vdda vdds 0 kalsa_lshift
+XRS   dout  rdout  vdda vdds 0 kalsa_rshift
+XRSB  doutb rdoutb vdda vdds 0 kalsa_rshift
 CRS   rdout  0 5f
 CRSB  rdoutb 0 5f
 
