@@ -18,8 +18,8 @@ The level shifter's weakest pull-down faces its strongest pull-up at fs, 0 C,
 VDDA 1.32 V and VDDS 1.89 V. The shifter bench and the column read and write
 benches were run there with ``--corner fs --at temp=0 --at vdds=1.89``, and
 the column benches again at the locked fs corner for comparison. The shifter
-figures are schematic. The column figures come from the extracted column with
-its final sense path and write driver.
+figures are schematic. The column figures come from the extracted column as
+it now stands, with the read bench's access at 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -31,16 +31,16 @@ its final sense path and write driver.
      - Locked fs corner
    * - lshift
      - SAE to SAEH delay, rise / fall
-     - 115 / 286 ps
+     - 135 / 97 ps
      - not run
    * - read
      - access_ns, split_mv, sense_ns
-     - 2.47 ns, 1174 mV, 0.71 ns
-     - 2.50 ns, 1179 mV, 0.70 ns
+     - 1.48 ns, 1087 mV, 0.80 ns
+     - 1.49 ns, 1049 mV, 0.78 ns
    * - write
      - write_ns
-     - 0.37 ns
-     - 0.41 ns
+     - 0.27 ns
+     - 0.27 ns
 
 The shifter switches at the crossing, and the read completes with the same
 access time as at the locked corner. The falling SAEH edge resets the latch
@@ -174,10 +174,10 @@ gives the figures beside those of the locked ss and ff corners.
      - ff
    * - lshift
      - SAE to SAEH, rise / fall
-     - 146 / 392 ps
-     - 149 / 432 ps
-     - 85 / 239 ps
-     - 66 / 191 ps
+     - 179 / 137 ps
+     - 179 / 171 ps
+     - 99 / 91 ps
+     - 76 / 79 ps
    * - latch
      - errors; SAEH to output, 100 mV / full split
      - 0; 129 / 119 ps
@@ -192,10 +192,10 @@ gives the figures beside those of the locked ss and ff corners.
      - 93 / 332 ps; 2.28 fF
    * - sense
      - errors; energy per sense; SAE to restored output
-     - 0; 170 fJ; 477 ps
-     - 0; 149 fJ; 496 ps
-     - 0; 155 fJ; 337 ps
-     - 0; 198 fJ; 273 ps
+     - 0; 170 fJ; 524 ps
+     - 0; 152 fJ; 540 ps
+     - 0; 158 fJ; 356 ps
+     - 0; 204 fJ; 287 ps
    * - lshift_powerup
      - errors
      - 0
@@ -212,10 +212,19 @@ at both.
 
 The level shifter was also run at its contention crossing (fs, 0 C, VDDA
 1.32 V, VDDS 1.89 V) with ``--corner fs --at temp=0 --at vdds=1.89``. SAEH
-rises in 115 ps and falls in 286 ps. With VDDA lowered to 1.2 V and 1.1 V at
-that crossing (``--at vdd=1.2`` and ``--at vdd=1.1``) it switches in 176 / 369 ps
-and 366 / 609 ps. At 1.0 V SAEH still rises, in 1.37 ns, and the falling edge
-does not finish within the bench's window.
+rises in 135 ps and falls in 97 ps. With VDDA lowered to 1.2 V and 1.1 V at
+that crossing (``--at vdd=1.2`` and ``--at vdd=1.1``) it switches in 213 / 96 ps
+and 486 / 90 ps. At 1.0 V SAEH still rises, in 1.36 ns, and the bench's
+falling figure comes out negative, as SAEH falls back below half of VDDS
+before SAE falls. There XMPF's gate is 0.89 V below its source and it holds
+upb against XMN1.
+
+The lshift, sense and lshift_powerup rows of this section and the lshift
+figures of section 1 were run again after the shifter's reset device XMPF
+was added (KALSA design failures, section 2.8). With it, SAEH falls two to
+three times faster and rises 10 to 33 ps later, and the sense bench's delay
+grows by 14 to 47 ps. The latch and rbuf rows, whose blocks did not change,
+were not run again.
 
 5. Return path
 ==============
@@ -238,31 +247,33 @@ capture constraint.
      - ff crossing
      - sf
      - ss
-   * - VDDA buffer, SAE port to column pin (ns)
-     - 0.115
-     - 0.097
-     - 0.157
-     - 0.185
+   * - Isolation cell on VDDA, sae to SAE (ns)
+     - 0.265
+     - 0.186
+     - 0.321
+     - 0.401
    * - Column, SAE to DOUT (ns)
-     - 0.724
-     - 0.549
-     - 0.702
-     - 0.869
+     - 0.818
+     - 0.611
+     - 0.832
+     - 1.005
    * - Return shifter, falling output (ns)
-     - 0.592
-     - 0.499
-     - 0.851
-     - 0.907
+     - 0.537
+     - 0.453
+     - 0.695
+     - 0.761
    * - Whole external path (ns)
-     - 1.431
-     - 1.145
-     - 1.710
-     - 1.962
+     - 1.620
+     - 1.250
+     - 1.847
+     - 2.168
    * - Falling slew at the sequencer input (ns)
-     - 0.081
-     - 0.082
-     - 0.098
-     - 0.111
+     - 0.077
+     - 0.077
+     - 0.091
+     - 0.104
 
-Both crossings and sf return the data inside the ss figure that the flow's
-constraint takes (1.995 ns with 5% added).
+Both crossings and sf return the data inside the ss figure, and the ss
+figure is inside the 2.202 ns that the flow's constraint takes (2.312 ns with
+5% added). The four runs were made on the column as it now stands, with the
+shifter's reset device XMPF.

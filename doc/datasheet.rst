@@ -316,18 +316,18 @@ from the same ``signoff run`` as section 4.
      - at most 2
      -
      -
-     - 1.06
+     - 1.02
      -
-     - 0.96
+     - 0.95
    * - retention_settled, third quarter to last, share of the last (sleep)
      - extracted
      - %
      - at most 10
      -
      -
-     - 4.2
+     - 5.2
      -
-     - 8.6
+     - 9.4
    * - hold_snm_retention, WL low, 30 samples, mean less 3 sigma (hsnm)
      - schematic
      - mV
@@ -404,37 +404,37 @@ failures, sections 8.4 to 8.7).
      - VRET
      - Total
    * - ff, 85 C
-     - 0.612
+     - 0.584
      - 0.093
-     - 0.347
+     - 0.341
      - 0.004
-     - 1.056
+     - 1.021
    * - fs, 85 C
-     - 0.438
+     - 0.432
      - 0.147
-     - 0.365
+     - 0.364
      - 0.007
-     - 0.957
+     - 0.950
    * - tt, 27 C
-     - 0.368
+     - 0.363
      - 0.026
      - 0.038
      - 0.002
-     - 0.434
+     - 0.429
 
-The figure is not fully settled at fs: it still rose by about 2% in each
-quarter of a microsecond at the end of a 3 us hold, because nodes left
+The figure is not fully settled at fs: it changes by 9.4% from the third
+quarter of the hold to the last, against the 10% row, because nodes left
 floating in sleep (the restore buffers' header nodes, SAEH and the
 sequencer's buffer outputs on VDDS) are coupled below ground by the rail
 steps of sleep entry and come back slowly (KALSA design failures, section
 8.9). At 0 C those nodes and the interface cells' pins are still coming
 back at the end of the hold, and the supplies read -0.58 nA at sf and
--0.007 nA at ss, so no retention figure is given there; the cells' own
+-0.003 nA at ss, so no retention figure is given there; the cells' own
 leakage is far below that at 85 C. The hold margins are those of the cell
 with both bitlines at the rail and the word line at 0, the worse lobe of the
 two. For comparison, OpenRAM's sky130 1 kB macro gives about 1.16 nW a bit of
 leakage at tt, 1.8 V in its Liberty, with no retention mode, against about
-36 pW a bit here at ff, 85 C, 0.55 V.
+35 pW a bit here at ff, 85 C, 0.55 V.
 
 4. Electrical characteristics
 =============================
@@ -529,20 +529,20 @@ and are taken at 1.32 V.
      - extracted
      - ns
      - at most 4.0
-     - 1.41
-     - 1.52
-     - 1.33
-     - 1.38
-     - 1.46
+     - 1.44
+     - 1.58
+     - 1.36
+     - 1.44
+     - 1.49
    * - bitline_split (read)
      - extracted
      - mV
      - at least 100
-     - 1203
-     - 1021
+     - 1202
+     - 1054
      - 1300
-     - 1120
-     - 1031
+     - 1126
+     - 1049
    * - write_time (write)
      - extracted
      - ns
@@ -565,16 +565,16 @@ and are taken at 1.32 V.
      - schematic
      - mV
      - at most 15
-     - 9.08
+     - 8.59
      - 
      - 
      - 
      - 
-   * - read_energy (energy)
+   * - read_energy, whole read (energy)
      - extracted
      - pJ
      - at most 0.4
-     - 0.364
+     - 0.389
      - 
      - 
      - 
@@ -610,11 +610,11 @@ and are taken at 1.32 V.
      - extracted
      - ns
      - 
-     - 0.74
-     - 0.97
-     - 0.60
-     - 0.80
-     - 0.76
+     - 0.77
+     - 1.00
+     - 0.62
+     - 0.83
+     - 0.78
    * - read.pch_wl_gap_ns, PCHB 90% to WL 10% (read)
      - extracted
      - ns
@@ -628,11 +628,11 @@ and are taken at 1.32 V.
      - extracted
      - ns
      - 
-     - 3.97
-     - 4.33
-     - 3.76
-     - 4.10
-     - 3.99
+     - 4.01
+     - 4.39
+     - 3.79
+     - 4.15
+     - 4.02
 
 Read access runs from WL 50% to the falling output at 50%. At the
 sequencer's slow corner the word line leaves its port 0.96 ns after the
@@ -641,10 +641,11 @@ and inverter, and SAE leaves 0.95 ns after the edge that opens S1, so access
 is about half a cycle plus the sense path. It fell from 2.20 to 2.49 ns to
 1.33 to 1.52 ns when the word line moved from the edge that opens A to the
 falling edge in A, because its starting point moved half a cycle later while
-SAE still comes on the S1 edge. The column did not become faster, and read
-latency did not improve: from the edge that opens A to DOUT 50% a read takes
-3.76 to 4.33 ns at 1.32 V (read.clock_to_dout_ns, in the table above at
-1.32 V), and the sequencer registers DOUT and DOUTB on the edge that closes
+SAE still comes on the S1 edge. It is now 1.36 to 1.58 ns, because the
+sense-enable shifter's reset device XMPF slows the sense path by up to 58 ps
+(section 4.1). The column did not become faster, and read latency did not
+improve: from the edge that opens A to DOUT 50% a read takes 3.79 to 4.39 ns
+at 1.32 V (read.clock_to_dout_ns, in the table above at 1.32 V), and the sequencer registers DOUT and DOUTB on the edge that closes
 S2, 6 ns after that edge. The word line closes half a cycle
 after SAE rises. The sequencer's rows stand at one corner and are given in
 section 7. model_split is passed by signoff with a note that the model bench
@@ -674,17 +675,17 @@ The rows of the sleep mode are given in section 3.1.
      - extracted
      - ss
      - at most 4.0 ns
-     - 1.61 ns
+     - 1.60 ns
    * - bitline_split_mismatch, 10 samples, every sample (read)
      - extracted
      - ss
      - at least 100 mV
-     - 926 mV
+     - 982 mV
    * - write_time_mismatch, 10 samples, every sample (write)
      - extracted
      - ss
      - at most 1.5 ns
-     - 0.33 ns
+     - 0.32 ns
    * - sense_rail_first_enable, VDDA at 0 (lshift_novdda)
      - schematic
      - ff
@@ -710,11 +711,31 @@ The rows of the sleep mode are given in section 3.1.
      - ff
      - at least 32 bits
      - 32 bits
+   * - read_energy_single, one read between a write and an idle slot (energy)
+     - extracted
+     - tt
+     - at most 0.4 pJ
+     - 0.388 pJ
+
+The standby leakage and the model's lowest rail are stretch rows, printed by
+sign-off, and gate nothing.
+
+4.1 Read energy
+---------------
 
 The read energy counts both rails of the column, the whole word-line driver
-and the charge into its input WLB, over one four-cycle operation that ends
-after the restore in the next P. Its parts at tt from the same run are given
-below (energy bench, extracted).
+and the charge into its input WLB, over the whole of one read. A read's
+bitlines, latch and restored output come back in the precharge cycle of the
+next operation, and DOUT or DOUTB is back at 50% 1.9 to 3.7 ns after the edge
+that opens that P, after the next edge that opens A. The energy bench
+therefore counts a single read, made after a write, from 0.5 ns after its A
+edge to 0.5 ns after the A edge two slots later, across the idle slot that
+follows it (energy.single_read_pj, 0.388 pJ), and a read that follows a read
+from 0.5 ns after its A edge to 0.5 ns after the next one, which holds the
+restore of the read before it in place of its own
+(energy.back_to_back_read_pj, 0.389 pJ). read_energy takes the larger. The
+charges of that read at tt from the same run are given below (energy bench,
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -725,19 +746,32 @@ below (energy bench, extracted).
      - Charge per read
    * - VDDA, array
      - energy.vdda_fc
-     - 52.2 fC
+     - 82.5 fC
    * - VDDW, word-line drivers
      - energy.vddw_fc
      - 79.5 fC
    * - VDDS, sense rail
      - energy.vdds_fc
-     - 77.8 fC
+     - 68.3 fC
    * - WLB, driver input
      - energy.wlb_fc
-     - 28.2 fC
+     - 28.1 fC
 
-The standby leakage and the model's lowest rail are stretch rows, printed by
-sign-off, and gate nothing.
+A copy of that run with a probe on every VDDA device outside the cells, run
+by hand, puts 39.1 fC of the VDDA charge in the restore of DOUT or DOUTB (20
+fF, the return shifter's input and the output's own wiring), 30.1 fC in the
+precharge and 7.7 fC in the restore buffer's first stage. SAE and PCHB fall
+on the same edge. The sense-enable shifter raises upb straight from SAE
+through XMPF, so SAEH falls 0.19 ns after SAE at tt (0.27 ns at ss),
+before the precharge has lifted the discharged bitline past its input
+device's threshold. Without XMPF, SAEH fell 0.49 ns after SAE, the latch
+drained its inner node through the tail while the bitline rose, and the
+reset recharged it from VDDS, which took the read to 0.412 pJ (KALSA design
+failures, section 2.8). XMPF's gate sits 0.4 to 0.57 V below its VDDS source
+while SAE is high in S, where it passes up to 0.5 uA against XMN1 at 85 C.
+The return shifters' inputs idle high, so they are the cell without XMPF
+(kalsa_rshift). Charges on the phase inputs other than WLB come from the
+interface cells' supply and are not counted.
 
 5. Dual-rail sensing against three-quarter-rail precharge
 =========================================================
@@ -1152,7 +1186,8 @@ back. It runs on the sense rail, because at ss_n40C_1v28 one kit register
 alone would take more than the 2 ns cycle. Each phase output reaches the
 column through a kit input isolation cell on VDDA, and each word line through
 that cell and a kit inv_2 onto its active-low WLB (section 3.1). DOUT and
-DOUTB return through two kalsa_lshift cells, drawn alone for this purpose.
+DOUTB return through two kalsa_rshift cells, the sense-enable shifter
+without its reset device XMPF, drawn alone for this purpose.
 Its ports, phases and flow settings are given in KALSA phase sequencer,
 sections 1 to 5. The interface seen by the host is listed below.
 
@@ -1230,11 +1265,13 @@ signoff/kalsa.toml capture --corner ss``): 0.335 ns in the isolation cell,
 0.958 ns from SAE to DOUT and 0.909 ns in the return shifter, whose falling
 output is its slow edge (KALSA design failures, section 4.15). The
 constraints take that 2.202 ns and add 5%. With the shifters' longer input
-PMOS and the return shifter redrawn for the retention current, the same
-bench gives 0.377, 0.972 and 0.761 ns, 2.110 ns in all, and the word line
-reaches WLB in 0.526 ns against 0.508 ns, which together leave the word line
-22 ps more than its budget (KALSA design failures, section 8.6). The
-constraints keep the earlier, longer figures. The setup slack is small: the worst
+PMOS, the return shifter redrawn for the retention current and the
+sense-enable shifter's reset device XMPF (KALSA design failures, section
+2.8), the same bench gives 0.401, 1.005 and 0.761 ns, 2.168 ns in all, and
+the word line reaches WLB in 0.526 ns against 0.508 ns, which together leave
+the word line 22 ps more than its budget (KALSA design failures, section
+8.6). The constraints keep the earlier, longer figures. The setup slack is
+small: the worst
 setup path is the half cycle from the word-line decode register into the
 word-line register on the falling edge, and the worst hold path runs from
 wdata into its register at the fast corner (KALSA phase sequencer, section
@@ -1279,7 +1316,7 @@ failures, section 4.
      - match
    * - Word-line load, area and extracted wiring
      - 254 um2, 26.7 fF
-   * - Return shifter (kalsa_lshift drawn alone), area and extracted wiring
+   * - Return shifter (kalsa_rshift drawn alone), area and extracted wiring
      - 66 um2, 11.6 fF
 
 The cells are stacked in mirrored pairs, with guard rings off and shared taps.
@@ -1289,13 +1326,16 @@ on met1. The sense path is three rows: the input pair and tail under the
 bitlines, the cross-coupled NMOS below them with their inner-node contacts
 straight under those of the pair, and the PMOS row facing the NMOS across one
 output channel. The level shifter takes the left end of the NMOS and PMOS
-rows, and the restore buffers stand below the PMOS row. No net of the sense
+rows, and the restore buffers stand below the PMOS row. The shifter's reset
+device XMPF shares the upb contact of XMP1, and its gate runs straight up to
+that of XMN1 on SAE, so that upb carries 0.2 fF more wiring than before it
+(2.1 fF). No net of the sense
 path uses met3 or met4. The input pair is drawn as single units, A B B A, and
 both inner nodes carry the same wiring (1.55 and 1.70 fF), because a
 difference there offsets the latch whatever the device matching. Extraction is
 capacitance only.
 
-The return shifter is kalsa_lshift drawn alone in one row pair, each NMOS
+The return shifter is kalsa_rshift drawn alone in one row pair, each NMOS
 with its drain contact under that of its PMOS, and its internal nets on three
 met1 rows in a 1.54 um channel. Its falling output, which the column does
 not time, takes 0.76 ns at ss extracted (capture bench), against 0.91 ns as
@@ -1322,7 +1362,7 @@ The sequencer's setup slack (0.0089 ns) meets its row with little margin
 (section 7), and the half-cycle path of the word line is timed with an ideal
 50% clock, with no duty-cycle allowance (design review table, F9). The
 retention current is met at ff and fs, 85 C, and at fs it still rises slowly
-at the end of the hold, 8.6% from the third quarter to the last against the
+at the end of the hold, 9.4% from the third quarter to the last against the
 10% row (section 3.1). The word line's 10 to 90% rise at sf is 414 ps in the
 column, above the 300 ps that the architecture budgets, as it was before the
 word-line driver was lengthened (KALSA design failures, section 8.7); no row

@@ -54,7 +54,7 @@ outside CI.
    * - R4
      - The sequencer had no DOUT input, so rdata had no source.
      - serious
-     - DOUT and DOUTB return through kalsa_lshift, are registered at the end
+     - DOUT and DOUTB return through kalsa_rshift, are registered at the end
        of S, and a read with both or neither fallen is flagged.
      - sequencer_bench, and function_registered with the sequencer driving
        the column (run)
@@ -411,7 +411,7 @@ the fixes.
      - The word line is registered on the falling edge in A, half a cycle
        after the precharge release, and closes half a cycle into S1. The
        read bench prints the gap from PCHB at 90% to the word line at 10%.
-     - pch_wl_gap at least 1.09 ns at every corner (run)
+     - pch_wl_gap at least 1.13 ns at every corner (run)
    * - W5
      - With the OR-type isolation cell in front of each active-low WLB, the
        word line opened 1.1 ns late at ss, together with the sense enable,
@@ -420,8 +420,15 @@ the fixes.
      - Active-high word lines from reset flops through the AND-type cell
        and a kit inv_2, 0.508 ns from port to WLB at ss (KALSA design
        failures, section 10.5).
-     - bitline_split at least 1016 mV, bitline_split_mismatch at ss,
-       read_access at most 1.51 ns (run)
+     - bitline_split at least 1049 mV, bitline_split_mismatch at ss,
+       read_access at most 1.58 ns (run)
+   * - E1
+     - The energy window missed each read's 20 fF output restore, 0.364 pJ
+       against 0.412 pJ whole.
+     - minor
+     - Whole-read windows, and XMPF takes SAEH low straight from SAE (KALSA
+       design failures, section 2.8).
+     - read_energy 0.389 pJ (run)
 
 5. Review of the sleep mode
 ===========================
@@ -453,8 +460,8 @@ the sequencer in Icarus unless a netlist is named).
        PMOS 10.5/0.25 um in three fingers (KALSA design failures, sections
        8.4 to 8.7). VDDW stays tied to VDDA in sleep and is counted. The
        limit is 2 nA at ff and fs.
-     - retention_leakage 1.06 nA at ff and 0.96 nA at fs,
-       retention_settled 4.2% and 8.6% (run)
+     - retention_leakage 1.02 nA at ff and 0.95 nA at fs,
+       retention_settled 5.2% and 9.4% (run)
    * - F7
      - read_access fell from 2.20 to 2.49 ns to 1.34 to 1.51 ns only
        because the word line opens half a cycle later, and the documents
@@ -463,7 +470,7 @@ the sequencer in Icarus unless a netlist is named).
      - The read bench prints read.clock_to_dout_ns from the edge that opens
        A, and the datasheet and README say that read latency did not
        change.
-     - read.clock_to_dout_ns 3.76 to 4.33 ns at the five corners
+     - read.clock_to_dout_ns 3.79 to 4.39 ns at the five corners
        (run)
    * - F8
      - Nothing showed that SLP holds WE and SAE off against a running

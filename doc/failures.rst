@@ -289,6 +289,61 @@ word-line drivers' VDDW. With XMPO at 0.6/0.15 the column gives 17.8 nA. The
 longer channel costs 21 ps at ss on the sense bench (475.6 ps against
 496.5 ps) and 15 ps at tt, inside the first cut's 519.2 ps, so it is kept.
 
+2.8 Read energy over the limit, counted whole
+---------------------------------------------
+
+The energy bench counted each read from its A edge to the next, and took
+only reads that follow a write. A read's bitlines, latch and restored output
+come back in the precharge cycle of the next operation, and DOUT or DOUTB
+reaches 50% about 0.5 ns after the next A edge at tt, so none of those
+windows held the 20 fF restore of its own read. The bench now counts a
+single read across the idle slot after it and a read that follows a read up
+to the next A edge. Counted so, the extracted column took 0.4123 pJ at tt
+(VDDA 82.9, VDDW 79.5, VDDS 80.8 and WLB 28.1 fC a read), against 0.364 pJ in
+the old window and the 0.4 pJ limit (``signoff sim signoff/kalsa.toml energy
+--corner tt``).
+
+Probes in a copy of that run, run by hand in ngspice with signoff's start-up
+file, placed 47.6 fC of the sense-rail charge in the precharge cycle. 9.7 fC
+of it left through the latch tail before the reset PMOS turned on, not
+through the reset device as 4.10 assumed. SAE and PCHB fall on the same edge,
+and SAEH followed SAE by 0.49 ns at tt (0.70 ns at ss), so the precharge
+lifted the discharged bitline 0.02 ns after SAE fell into a latch still
+enabled. The rising bitline's input device then drained its inner node and
+the tail to ground, and the reset recharged them from VDDS. In the same copy
+a precharge started 0.5 ns later took the sense rail to 69.2 fC a read.
+
+The attempts were made in copies of the extracted run unless a commit is
+named, and are given below with the sense delay they cost, SAE 50% to the
+falling output at 50% at ss against 0.895 ns before.
+
+=================================================  ========  ========
+Change                                             Energy    Delay
+=================================================  ========  ========
+none, counted whole                                0.412 pJ  0.895 ns
+NMOS on PCHB under the tail, 1.25 um               0.396 pJ  +93 ps
+the same, 2.0 um                                   0.397 pJ  +56 ps
+the same with the tail, both 1.0 um                0.397 pJ  +108 ps
+NMOS on SAE under the tail, 1.25 um                0.395 pJ  +168 ps
+PMOS from VDDS to upb on SAE, 0.42/0.15 um         0.389 pJ  +34 ps
+the same, 0.42/0.18 um                             0.391 pJ  +38 ps
+=================================================  ========  ========
+
+A device under the tail must be drawn in one diffusion with XMT, so at its
+width, and it slows every sense, since its gate sits at VDDA. The PMOS
+(XMPF in kalsa_lshift) raises upb straight from SAE, so SAEH falls 0.19 ns
+after SAE at tt and 0.27 ns at ss, before the precharge has lifted the low
+bitline past the input device's threshold. Drawn with its drain on a met2
+riser and its own landing on the upb row it gave 0.396 pJ, because upb took
+0.82 fF more wiring and each fF there costs about 5 fC of sense-rail charge.
+It now shares the upb contact of XMP1, and its gate runs straight up to that
+of XMN1, which gives 0.389 pJ (VDDS 68.3 fC) with 0.2 fF more on upb. With
+SAE high its gate is 0.4 to 0.57 V below its VDDS source, and it passes up to
+0.5 uA against XMN1 at 85 C. The return shifters' inputs idle high, so they
+keep the cell without XMPF as kalsa_rshift. Narrowing the latch input pair to
+2.0 um, the cross-coupled NMOS to 1.0 um or the restore buffer's XMP1 to
+1.0 um saved 1.6 to 2.6 fJ each and was not taken.
+
 3. Column
 =========
 
@@ -519,7 +574,8 @@ extracted read energy rose from 0.369 to 0.397 pJ at tt, VDDS from 78.4 to
 93.8 fC, and the falling SAEH edge at fs, 0 C, 1.32 V and 1.89 V slowed from
 286 to 343 ps, because XMN2 then fights a stronger XMP2. It was not kept. The
 row is met with the weak pair, and the reset-cycle charge stays open as the
-next saving in the sense path.
+next saving in the sense path. Section 2.8 later found 9.7 fC of this charge
+leaving through the tail before the reset device turns on.
 
 4.11 Inner-node wiring out of balance
 -------------------------------------

@@ -12,7 +12,7 @@ back. It is written in SystemVerilog (``rtl/kalsa_seq.sv``), mapped to
 sky130_fd_sc_hd and runs on the sense rail VDDS. Each phase output reaches the
 column through the kit's input isolation cell lpflow_inputiso0p_1 on VDDA,
 which SLP holds low, and each word line through that cell and a kit inv_2
-onto its active-low WLB pin. DOUT and DOUTB return through two kalsa_lshift
+onto its active-low WLB pin. DOUT and DOUTB return through two kalsa_rshift
 instances. Every output is a register, with no logic between the
 flop and the port. The host inputs are registered before they are used, and
 the word lines are registered on the falling clock edge.
@@ -341,15 +341,17 @@ delays of ``flow/kalsa_seq.sdc``.
 The outside delay of the read capture path is measured by the command bench
 ``capture`` (``bench/seq/capture.sp``). It drives SAE through the kit
 isolation cell on VDDA into the extracted column, as the column benches do,
-and returns each restored output through its own kalsa_lshift, extracted
+and returns each restored output through its own kalsa_rshift, extracted
 from its drawn layout, into 5 fF. The worse of a stored 0 and a stored 1 is
 taken. The same bench times the precharge release and one word line through
 their isolation cells. The constraints use the figures of one run of
 ``signoff sim -j 1 signoff/kalsa.toml capture --corner ss``, listed below
 with those of the column as it now stands, after the shifters' input PMOS
 was lengthened and the return shifter redrawn for the retention current
-(KALSA design failures, section 8.6). The later figures leave every budget
-at least as much room, so the constraints keep the earlier ones.
+(KALSA design failures, section 8.6), and the sense-enable shifter given its
+reset device XMPF (KALSA design failures, section 2.8). The later figures
+leave every budget at least as much room, so the constraints keep the
+earlier ones.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +364,7 @@ at least as much room, so the constraints keep the earlier ones.
    * - isolation cell on VDDA, sae to SAE
      - iso_ns
      - 0.335
-     - 0.377
+     - 0.401
    * - isolation cell on VDDA, pch_b to PCHB (slowest column output)
      - pch_ns
      - 0.406
@@ -378,7 +380,7 @@ at least as much room, so the constraints keep the earlier ones.
    * - column, SAE pin to DOUT
      - sense_ns
      - 0.958
-     - 0.972
+     - 1.005
    * - return shifter, falling output
      - shift_ns
      - 0.909
@@ -386,7 +388,7 @@ at least as much room, so the constraints keep the earlier ones.
    * - whole outside path
      - return_ns
      - 2.202
-     - 2.110
+     - 2.168
    * - falling slew at the sequencer input, 80% to 20% of VDDS
      - slew_ns
      - 0.111

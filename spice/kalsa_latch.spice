@@ -28,7 +28,7 @@ XMP1  OUTB      OUT  VDDS      VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 XMP2  OUT       OUTB VDDS      VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ late in the decision, only restores the high output
 
 * ---- reset -----------------------------------------------------------------
-XMR1  OUTB      SAEH VDDS      VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the output, and the inner node through XMN1 or XMN2, within P
-XMR2  OUT       SAEH VDDS      VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the output, and the inner node through XMN1 or XMN2, within P
+XMR1  OUTB      SAEH VDDS      VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the output, and the inner node through XMN1 or XMN2, before the next SAE
+XMR2  OUT       SAEH VDDS      VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the output, and the inner node through XMN1 or XMN2, before the next SAE
 
 .ends kalsa_latch

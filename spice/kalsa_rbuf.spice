@@ -22,6 +22,6 @@ XMNS  mid SLP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.0609 as=
 * ------------------------------------------------------------------------------
 * Second stage, fast fall
 * ------------------------------------------------------------------------------
-XMP2  OUT mid VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ restores OUT within P, small load on mid
+XMP2  OUT mid VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ small load on mid; OUT is back at 50% 1.9 to 3.7 ns after the edge that opens P, in A of the next operation at tt and the slow corners
 XMN2  OUT mid VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15      ad=0.435  as=0.435  pd=3.58  ps=3.58 $ 20 fF fall
 .ends kalsa_rbuf

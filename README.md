@@ -91,12 +91,12 @@ access, read SNM and write are taken with the array at 1.32 V.
 | Row | Bench | Netlist | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | function (bits) | function | extracted | at least 32 | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | read | extracted | at most 4.0 | 1.41 | 1.52 | 1.33 | 1.38 | 1.46 |
-| bitline_split (mV) | read | extracted | at least 100 | 1203 | 1021 | 1300 | 1120 | 1031 |
+| read_access (ns) | read | extracted | at most 4.0 | 1.44 | 1.58 | 1.36 | 1.44 | 1.49 |
+| bitline_split (mV) | read | extracted | at least 100 | 1202 | 1054 | 1300 | 1126 | 1049 |
 | write_time (ns) | write | extracted | at most 1.5 | 0.24 | 0.30 | 0.20 | 0.24 | 0.27 |
 | read_snm, 30 samples, mean less 3 sigma (mV) | rsnm | schematic | at least 60 | 280 | 281 | 274 | 241 | 311 |
-| latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 9.08 | | | | |
-| read_energy (pJ) | energy | extracted | at most 0.4 | 0.364 | | | | |
+| latch_offset, 40 samples, sigma (mV) | offset | schematic | at most 15 | 8.59 | | | | |
+| read_energy, whole read (pJ) | energy | extracted | at most 0.4 | 0.389 | | | | |
 | model_split (%) | model | model against extracted | at most 15 | 1.56 | 1.55 | 1.55 | 1.77 | 1.42 |
 | standby_leakage, stretch (nA) | leakage | extracted | at most 50 | | | 3.18 | | |
 | model_vmin, stretch (V) | model | model | at most 1.25 | | 1.12 | | | |
@@ -116,15 +116,16 @@ are given in the next table, from the same run.
 | function_fast_sequencer and _registered, ff, fast sequencer timing | function_fast | extracted | at least 32 bits | 32 bits each |
 | pch_wl_gap, PCHB 90% to WL 10%, every corner | read | extracted | at least 0 ns | 1.13 ns (sf) |
 | read_snm_sf_hot, sf, 85 C, 1.32 V, 30 samples | rsnm | schematic | at least 60 mV | 246 mV |
-| read_access_mismatch, ss, 10 samples, every sample | read | extracted | at most 4.0 ns | 1.61 ns |
-| bitline_split_mismatch, ss, 10 samples, every sample | read | extracted | at least 100 mV | 926 mV |
-| write_time_mismatch, ss, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.33 ns |
+| read_access_mismatch, ss, 10 samples, every sample | read | extracted | at most 4.0 ns | 1.60 ns |
+| bitline_split_mismatch, ss, 10 samples, every sample | read | extracted | at least 100 mV | 982 mV |
+| write_time_mismatch, ss, 10 samples, every sample | write | extracted | at most 1.5 ns | 0.32 ns |
+| read_energy_single, tt, one read between a write and an idle slot | energy | extracted | at most 0.4 pJ | 0.388 pJ |
 | sense_rail_first_enable, ff, VDDA at 0 | lshift_novdda | schematic | SAEH at most 10% of VDDS | 0.00014% |
 | sense_rail_first_current, ff, VDDA at 0 | lshift_novdda | schematic | at most 1 uA | 2.0 nA |
 | sleep_function and _registered, every corner | sleep | extracted | at least 16 bits | 16 bits each |
 | sleep_wordline_peak, every corner | sleep | extracted | at most 10% of VDDA at that instant | 4.79% (ss) |
-| retention_leakage, ff and fs, 85 C, every supply at 0.55 V, VDDS off, last quarter of a 4 us hold | sleep | extracted | at most 2 nA | 1.06 nA (ff), 0.96 nA (fs) |
-| retention_settled, ff and fs, change from the third quarter of the hold to the last | sleep | extracted | at most 10% | 4.2% (ff), 8.6% (fs) |
+| retention_leakage, ff and fs, 85 C, every supply at 0.55 V, VDDS off, last quarter of a 4 us hold | sleep | extracted | at most 2 nA | 1.02 nA (ff), 0.95 nA (fs) |
+| retention_settled, ff and fs, change from the third quarter of the hold to the last | sleep | extracted | at most 10% | 5.2% (ff), 9.4% (fs) |
 | hold_snm_retention, 0.55 V, 30 samples, every corner | hsnm | schematic | at least 60 mV | 118 mV (sf) |
 | array_rail_first_wordline, every corner | power_up | extracted | at most 10% of VDDA | 0.019% (fs) |
 | array_rail_first_current, ff and fs | power_up | extracted | at most 1 uA | 0.028 uA (ff) |
@@ -133,15 +134,17 @@ are given in the next table, from the same run.
 
 Read access counts from WL 50%, and fell from 2.20 to 2.49 ns to 1.33 to
 1.52 ns when the word line moved to the falling edge in A, half a cycle after
-the edge that opens A, while the sense enable still comes on the S1 edge.
-Read latency did not improve: from the edge that opens A to DOUT 50% a read
-takes 3.76 to 4.33 ns at 1.32 V (read.clock_to_dout_ns, extracted, the five
-corners), and the sequencer registers the data on the edge that closes S2.
+the edge that opens A, while the sense enable still comes on the S1 edge. It
+is now 1.36 to 1.58 ns, since the sense-enable shifter's reset device slows
+the sense path by up to 58 ps. Read latency did not improve: from the edge
+that opens A to DOUT 50% a read takes 3.79 to 4.39 ns at 1.32 V
+(read.clock_to_dout_ns, extracted, the five corners), and the sequencer
+registers the data on the edge that closes S2.
 
 The retention current counts every supply that stays up in sleep: VDDA,
 VDDW, which stays tied to VDDA at V_RET, the interface cells' supply and the
 return shifters' array side. It fell from 4.44 nA at ff and 9.78 nA at fs to
-1.06 and 0.96 nA with the cell's pull-ups at 0.42/0.30 um, the return
+1.02 and 0.95 nA with the cell's pull-ups at 0.42/0.30 um, the return
 shifters' input PMOS at 1.25/0.25 um and the word-line drivers' PMOS at
 10.5/0.25 um (datasheet, section 3.1). At 0 C nodes left floating in sleep
 are still coming back from below ground at the end of the hold, so the
@@ -152,17 +155,25 @@ caught (105% and 104% of VDDA).
 
 The drawn column's own configuration gives zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match for the column, the
-word-line load and the return shifter, and read_access of 1.41, 1.52 and
-1.33 ns at tt, ss and ff on the extracted column. The column is 996 um2 with
+word-line load and the return shifter, and read_access of 1.44, 1.58 and
+1.36 ns at tt, ss and ff on the extracted column. The column is 996 um2 with
 225 fF of extracted wiring, and the cell pitch along the bitline is 2.84 um.
 
 The read energy counts both rails of the column, the whole word-line driver
-and the charge into its input WLB. At tt the read draws 52.2 fC from VDDA,
-79.5 fC from the word-line drivers' VDDW, 77.8 fC from VDDS and 28.2 fC into
-WLB (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc, extracted). The longer
-word-line driver PMOS, sized for the retention current, added 14 fC of VDDW
-and WLB charge. The sense path from SAE to the restored output
-(read.sense_ns) takes 0.97 ns at ss on the extracted column. signoff passes model_split with a note that the model bench
+and the charge into its input WLB, over the whole read. A read's bitlines,
+latch and restored output come back in the precharge cycle of the next
+operation, and DOUT or DOUTB reaches 50% after the next edge that opens A,
+so the energy bench counts a single read from its A edge across the idle
+slot after it (0.388 pJ) and a read that follows a read from its A edge to
+the next (0.389 pJ), and read_energy takes the larger. At tt that read draws
+82.5 fC from VDDA, 79.5 fC from the word-line drivers' VDDW, 68.3 fC from
+VDDS and 28.1 fC into WLB (energy.vdda_fc, vddw_fc, vdds_fc, wlb_fc,
+extracted). The sense-enable shifter takes upb high straight from SAE, so
+that SAEH falls 0.19 ns after SAE at tt, before the precharge has lifted the
+discharged bitline into the latch. The return shifters, whose inputs idle
+high, are the cell without that device (kalsa_rshift). The sense path from
+SAE to the restored output (read.sense_ns) takes 1.00 ns at ss on the
+extracted column. signoff passes model_split with a note that the model bench
 simulates four leaf blocks (bitcell, word-line driver, latch and restore
 buffer) from their SPICE netlists with no layout extracted, and its table
 marks the row met on the schematic. The split the model is compared with is
@@ -174,7 +185,8 @@ both bitlines about 60 mV above VDDA. Half a cycle later the word line opens
 and BL falls, and in S1 the latch enable SAEH swings to VDDS while DOUT falls
 from VDDA. The word line closes about 1.3 ns after SAEH rises, half a cycle
 into S1. The high bitline BLB drops as BL falls and again when the latch
-fires (kickback).
+fires (kickback). In the next P SAEH falls as the precharge starts to lift
+BL, and DOUT comes back after the next edge that opens A.
 
 ![Read at tt](doc/read_tt.png)
 
