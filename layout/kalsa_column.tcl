@@ -1570,14 +1570,15 @@ pin VDDW  m2 [expr {$xVddw}] [expr {$arrayTop - 1.0}]
 # Return level shifter
 # ------------------------------------------------------------------------------
 # kalsa_rshift, the column's shifter without XMPF, on its own for the
-# sequencer's side of DOUT and DOUTB, with the column's device sizes. One row pair: PMOS under the rails on top, NMOS
-# over VSS below, and from the left the input inverter on a VDDA well of its
-# own, XMN2 under XMP2, XMN1 under XMP1, the output inverter and XMH. The
-# falling output is the timed edge here, so the internal nets are wired as in
-# the sense path, on met1 rows in a narrow channel: upb on the top row, inb
-# and up sharing the middle one and IN on the bottom one. Each NMOS stands
-# with its drain contact under that of its PMOS, joined in met2. XMH takes
-# VDDA from the VDDA rail on one met3 track over the PMOS.
+# sequencer's side of DOUT and DOUTB, with the column's device sizes. One row
+# pair: PMOS under the rails on top, NMOS over VSS below, and from the left
+# the input inverter on a VDDA well of its own, XMN2 under XMP2, XMN1 under
+# XMP1, the output inverter and XMH. The falling output is the timed edge
+# here, so the internal nets are wired as in the sense path, on met1 rows in a
+# narrow channel: upb on the top row, inb and up sharing the middle one and IN
+# on the bottom one. Each NMOS stands with its drain contact under that of its
+# PMOS, joined in met2. XMH takes VDDA from the VDDA rail on one met3 track
+# over the PMOS.
 
 begin kalsa_rshift
 set rows {}
